@@ -1,0 +1,93 @@
+import tomllib
+from pathlib import Path
+
+from . import kit
+
+PAD_DIR = Path(__file__).resolve().parent.parent / "pads"
+MODE_KEYS = {"dm": None, "slow": "SLOW", "oe_n": "OE_N", "inp_dis": "INP_DIS",
+             "vtrip_sel": "VTRIP_SEL"}
+
+
+class PadError(Exception):
+    pass
+
+
+def load(pad, pad_dir=None):
+    kit.check_pad(pad)
+    path = Path(pad_dir or PAD_DIR) / f"{pad}.toml"
+    if not path.is_file():
+        raise PadError(f"pad {pad} is in the kit but has no description at {path}")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    if data.get("pad") != pad:
+        raise PadError(f"{path} describes {data.get('pad')!r}, not {pad!r}")
+    return data
+
+
+def parse_mode(text):
+    """'dm=110,slow=0' -> {'dm': '110', 'slow': '0'}"""
+    mode = {}
+    for part in filter(None, (p.strip() for p in text.split(","))):
+        key, sep, value = part.partition("=")
+        key = key.strip().lower()
+        value = value.strip()
+        if not sep or key not in MODE_KEYS:
+            raise PadError(f"mode item {part!r} is not one of {sorted(MODE_KEYS)}=VALUE")
+        if key == "dm":
+            if len(value) != 3 or set(value) - {"0", "1"}:
+                raise PadError(f"dm={value!r} is not a three-bit code")
+        elif value not in ("0", "1"):
+            raise PadError(f"{key}={value!r} is not 0 or 1")
+        mode[key] = value
+    return mode
+
+
+def mode_name(mode):
+    return ",".join(f"{k}={mode[k]}" for k in MODE_KEYS if k in mode)
+
+
+def mode_pin_levels(description, mode):
+    """Logic level of every mode pin for a mode: 1 or 0."""
+    levels = dict(description["mode_pins"])
+    for key, value in mode.items():
+        if key == "dm":
+            for bit, char in zip((2, 1, 0), value):
+                levels[f"DM[{bit}]"] = int(char)
+        else:
+            levels[MODE_KEYS[key]] = int(value)
+    return levels
+
+
+def expand_modes(text):
+    """'dm=110,dm=111,slow=0,slow=1' -> product of the values given per key."""
+    values = {}
+    for part in filter(None, (p.strip() for p in text.split(","))):
+        item = parse_mode(part)
+        for key, value in item.items():
+            values.setdefault(key, [])
+            if value not in values[key]:
+                values[key].append(value)
+    modes = [{}]
+    for key in MODE_KEYS:
+        if key in values:
+            modes = [dict(m, **{key: v}) for m in modes for v in values[key]]
+    return modes
+
+
+def edge_kinds(description, mode):
+    dm = mode.get("dm")
+    if dm is None:
+        levels = mode_pin_levels(description, mode)
+        dm = "".join(str(levels[f"DM[{b}]"]) for b in (2, 1, 0))
+    return description["edges"][dm]
+
+
+def arc_modes(description, arc_class, modes):
+    """Modes in which an arc class exists, among those asked for."""
+    kept = []
+    for mode in modes:
+        full = dict(parse_mode(arc_class["modes"][0]), **mode)
+        kinds = edge_kinds(description, full)
+        if kinds["rise"] in arc_class["edges"] and kinds["fall"] in arc_class["edges"]:
+            kept.append(full)
+    return kept

@@ -1,0 +1,64 @@
+import json
+import sys
+from pathlib import Path
+
+from . import corner as corner_mod, decks, kit, liberty, model as model_mod, pads, pending
+
+
+def verdicts(pad, build="build"):
+    path = Path(build) / "check" / f"{pad}.json"
+    if not path.is_file():
+        return {}
+    return json.loads(path.read_text()).get("arcs", {})
+
+
+def arc_key(pad, arc, mode):
+    return f"arc:{pad}:{arc}:{mode}"
+
+
+def library_text(pad, corner_text, build="build", exclude_misses=True):
+    """Liberty for a corner given as text; the path shared by predict and check."""
+    description = pads.load(pad)
+    model = model_mod.load(pad, "cnd", build)
+    corner = corner_mod.parse(corner_text, model["box"])
+    tables, cap = model_mod.lookup(model, corner)
+    left_out = []
+    if exclude_misses:
+        excluded = pending.arc_rows()
+        latest = verdicts(pad, build)
+        kept = []
+        for table in tables:
+            key = arc_key(pad, table["arc"], table["mode"])
+            if key in excluded:
+                reason = f"{key} (signoff/pending)"
+            elif latest.get(key, {}).get("verdict") == "miss":
+                reason = f"{key} (last check: {latest[key]['worst_pct']:.2f}% worst)"
+            else:
+                kept.append(table)
+                continue
+            if reason not in left_out:
+                left_out.append(reason)
+        tables = kept
+    net = Path(build) / "netlist" / f"{pad}.sp"
+    header = liberty.kit_header(kit.kit_liberty(pad, description["process"],
+                                                description["kit_corner"]))
+    text = liberty.write(description, corner, tables, cap, header,
+                         kit.lef_area(pad), decks.subckt_ports(net, pad),
+                         model_mod.model_path(pad, "cnd", build), left_out)
+    return corner, text, left_out
+
+
+def main(pad, corner_text, out, build="build"):
+    try:
+        corner, text, left_out = library_text(pad, corner_text, build)
+    except (corner_mod.CornerError, model_mod.ModelError, liberty.LibertyError) as error:
+        print(f"upvt predict: {error}", file=sys.stderr)
+        return 2
+    folder = Path(out)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{pad}__{corner.tag()}.lib"
+    path.write_text(text)
+    for item in left_out:
+        print(f"upvt predict: left out {item}")
+    print(f"upvt predict: {path}")
+    return 0
