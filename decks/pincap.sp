@@ -44,10 +44,15 @@ while i < p_count
       let q = -1 * i(vpad)
       meas tran q_rise INTEG q FROM=$&t_a TO=$&t_b
       meas tran q_fall INTEG q FROM=$&t_b TO=$&t_c
+      let t_hold_high = t_b - 0.1n
+      meas tran i_high FIND i(vpad) AT=$&t_hold_high
+      meas tran i_low FIND i(vpad) AT=$&t_c
       let c_rise = q_rise / vio
       let c_fall = -1 * q_fall / vio
+      let hiz_current = maximum(abs(i_high), abs(i_low))
       echo "$&pid c_rise = $&c_rise"
       echo "$&pid c_fall = $&c_fall"
+      echo "$&pid hiz_current = $&hiz_current"
       echo "$&pid status = ok"
     end
   end

@@ -82,7 +82,7 @@ def kit_comparison(description, ours_text, kit_path):
 
 # HELD-OUT CORNERS
 
-def holdout_check(description, pad, pvt, build, workers, cache, net):
+def holdout_check(description, pad, pvt, build, workers, cache, net, label):
     text = corner_mod.text_of(pvt)
     _, lib_text, _ = predict.library_text(pad, text, build, exclude_misses=False)
     arcs, _ = liberty.read_tables(lib_text)
@@ -97,10 +97,11 @@ def holdout_check(description, pad, pvt, build, workers, cache, net):
             transitions = list(map(float, arc_class["transition_ns"]))
             loads = list(map(float, arc_class["load_pf"]))
             on, failed_on = sample.run_tables(description, arc_class, mode, [pvt], transitions,
-                                              loads, workers, run_root, cache, net)
+                                              loads, workers, run_root, cache, net,
+                                              label=f"{label}_on")
             between, failed_between = sample.run_tables(
                 description, arc_class, mode, [pvt], midpoints(transitions), midpoints(loads),
-                workers, run_root, cache, net)
+                workers, run_root, cache, net, label=f"{label}_between")
             failed = failed_on + failed_between
             if failed:
                 raise CheckError(f"direct runs failed at {text}: {failed[0]['message']} "
@@ -165,8 +166,9 @@ def main(pad, holdout, seed, report, workers=None, build="build"):
         if not corners:
             raise CheckError("--holdout must name at least one corner")
         results = []
-        for pvt in corners:
-            results += holdout_check(description, pad, pvt, build, workers, cache, net)
+        for n, pvt in enumerate(corners):
+            results += holdout_check(description, pad, pvt, build, workers, cache, net,
+                                     f"holdout{n}")
     except (CheckError, corner_mod.CornerError, model_mod.ModelError, liberty.LibertyError,
             kit.KitError, pads.PadError, ngspice.RunError) as error:
         print(f"upvt check: {error}", file=sys.stderr)

@@ -12,17 +12,21 @@ OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3
 # Slew thresholds are 20 and 80%, so a ramp's full swing lasts the transition over 0.6.
 SLEW_BAND = 0.6
 
-# Required measures, the settle checks of a complete edge, and the per-point vectors.
+# Required measures, the settle checks of a complete edge, limits that fail a point outright,
+# and the per-point vectors. PAD held at either rail with the driver off may draw leakage
+# only; 10 uA is far below any driver's current and far above the pad's leakage.
 DECKS = {
     "output": {
         "measures": ["d_rise", "d_fall", "s_rise", "s_fall"],
         "settle": {"settle_high": (">=", 0.98), "settle_low": ("<=", 0.02)},
+        "limits": {},
         "vectors": ["id", "vccd", "vddio", "temp", "cload", "tramp", "tstart", "half",
                     "tstop", "tmax"],
     },
     "pincap": {
         "measures": ["c_rise", "c_fall"],
         "settle": {},
+        "limits": {"hiz_current": ("<=", 1e-5)},
         "vectors": ["id", "vccd", "vddio", "temp", "tramp", "half", "tstop", "tmax"],
     },
 }

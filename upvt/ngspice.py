@@ -110,6 +110,14 @@ class Cache:
 
 # OUTPUT PARSING
 
+def passes(value, sense, limit):
+    if sense == ">=":
+        return value >= limit
+    if sense == "<=":
+        return value <= limit
+    raise ValueError(f"unknown sense {sense!r}")
+
+
 def parse_output(text, count, deck, returncode=0):
     """Records for points 0..count-1 from one ngspice run's merged output."""
     spec = decks.DECKS[deck]
@@ -169,12 +177,16 @@ def parse_output(text, count, deck, returncode=0):
                     problems.append(f"{name} missing")
             elif measures[name] == 0.0:
                 problems.append(f"{name} is zero")
+        for name, (sense, limit) in spec["limits"].items():
+            if name not in measures:
+                problems.append(f"{name} missing")
+            elif not passes(measures[name], sense, limit):
+                problems.append(f"{name} = {measures[name]:.4g}, limit {sense} {limit:g}")
         incomplete = []
         for name, (sense, limit) in spec["settle"].items():
             if name not in measures:
                 problems.append(f"{name} missing")
-            elif (sense == ">=" and measures[name] < limit) or \
-                 (sense == "<=" and measures[name] > limit):
+            elif not passes(measures[name], sense, limit):
                 incomplete.append(f"{name} = {measures[name]:.4g}")
         record = {"measures": measures}
         if problems:
@@ -218,7 +230,7 @@ def split(items, parts):
 
 
 def run_points(deck, description, mode, points, netlist, workers, run_root, cache,
-               widen=None):
+               widen=None, label="grid"):
     """Simulate points (dicts) of one deck and mode; returns a record per point, in order.
 
     widen(point) gives the point with twice the window, for one rerun of an edge that did
@@ -241,7 +253,7 @@ def run_points(deck, description, mode, points, netlist, workers, run_root, cach
         chunks = split(list(zip(todo, batch)), workers)
         procs = []
         for n, chunk in enumerate(chunks):
-            folder = Path(run_root) / f"{deck}_{pads_mode_tag(mode)}_{attempt}_{n}"
+            folder = Path(run_root) / f"{label}_{deck}_{pads_mode_tag(mode)}_{attempt}_{n}"
             procs.append((chunk, folder, run_chunk(deck, description, mode,
                                                   [p for _, p in chunk], netlist, folder)))
         retry = []

@@ -57,7 +57,7 @@ def table_point(arc_class, mode, pvt, transition_ns, load_pf):
 
 
 def run_tables(description, arc_class, mode, pvts, transitions, loads, workers, run_root,
-               cache, net):
+               cache, net, label="grid"):
     """Direct runs of one arc class and mode: {(pvt, transition, load): measures in ns}."""
     keys, points = [], []
     for pvt in pvts:
@@ -67,7 +67,8 @@ def run_tables(description, arc_class, mode, pvts, transitions, loads, workers, 
                 points.append(table_point(arc_class, mode, pvt, t, c))
     records = ngspice.run_points(arc_class["deck"], description, mode, points, net, workers,
                                  run_root, cache,
-                                 widen=lambda p: windows.output_window(arc_class, p, 2.0))
+                                 widen=lambda p: windows.output_window(arc_class, p, 2.0),
+                                 label=label)
     results, failures = {}, []
     for key, record in zip(keys, records):
         if record["status"] != "ok":
