@@ -72,12 +72,16 @@ def kit_comparison(description, ours_text, kit_path):
                                     "transition": transition, "load": load,
                                     "ours": float(values[i, j]), "kit": reference,
                                     "error": float(values[i, j]) / reference - 1.0})
-    if not entries:
-        raise CheckError("no table of the written library matched the kit's")
-    median = statistics.median(abs(e["error"]) for e in entries) * 100.0
+    median, verdict = median_verdict([e["error"] for e in entries])
     return {"median_pct": median, "bound_pct": KIT_MEDIAN_PCT, "entries": entries,
-            "unmatched": unmatched, "pad_cap_shift_pf": None,
-            "verdict": "pass" if median <= KIT_MEDIAN_PCT else "miss"}
+            "unmatched": unmatched, "verdict": verdict}
+
+
+def median_verdict(errors):
+    if not errors:
+        raise CheckError("no table of the written library matched the kit's")
+    median = statistics.median(abs(e) for e in errors) * 100.0
+    return median, "pass" if median <= KIT_MEDIAN_PCT else "miss"
 
 
 # HELD-OUT CORNERS

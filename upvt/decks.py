@@ -2,9 +2,7 @@ import re
 import textwrap
 from pathlib import Path
 
-from . import kit, pads
-
-DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
+from . import kit, pads, paths
 
 # Simulator options of sign-off's arcs decks, so that both measure the same circuit alike.
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3e-10"
@@ -33,7 +31,7 @@ DECKS = {
 
 
 def template_path(deck):
-    return DECK_DIR / f"{deck}.sp"
+    return paths.project_root() / "decks" / f"{deck}.sp"
 
 
 def template_text(deck):

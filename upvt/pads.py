@@ -1,9 +1,8 @@
 import tomllib
 from pathlib import Path
 
-from . import kit
+from . import kit, paths
 
-PAD_DIR = Path(__file__).resolve().parent.parent / "pads"
 MODE_KEYS = {"dm": None, "slow": "SLOW", "oe_n": "OE_N", "inp_dis": "INP_DIS",
              "vtrip_sel": "VTRIP_SEL"}
 
@@ -14,7 +13,7 @@ class PadError(Exception):
 
 def load(pad, pad_dir=None):
     kit.check_pad(pad)
-    path = Path(pad_dir or PAD_DIR) / f"{pad}.toml"
+    path = Path(pad_dir or paths.project_root() / "pads") / f"{pad}.toml"
     if not path.is_file():
         raise PadError(f"pad {pad} is in the kit but has no description at {path}")
     with open(path, "rb") as handle:

@@ -1,10 +1,10 @@
 from pathlib import Path
 
-PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+from . import paths
 
 
 def rows(path=None):
-    path = Path(path or PENDING)
+    path = Path(path or paths.project_root() / "signoff" / "pending")
     if not path.is_file():
         return {}
     found = {}
