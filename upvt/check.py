@@ -73,8 +73,14 @@ def kit_comparison(description, ours_text, kit_path):
                                     "ours": float(values[i, j]), "kit": reference,
                                     "error": float(values[i, j]) / reference - 1.0})
     median, verdict = median_verdict([e["error"] for e in entries])
+    split = {}
+    for kind, names in (("delays", ("cell_rise", "cell_fall")),
+                        ("slews", ("rise_transition", "fall_transition"))):
+        errors = [e["error"] for e in entries if e["quantity"] in names]
+        if errors:
+            split[kind] = statistics.median(abs(e) for e in errors) * 100.0
     return {"median_pct": median, "bound_pct": KIT_MEDIAN_PCT, "entries": entries,
-            "unmatched": unmatched, "verdict": verdict}
+            "unmatched": unmatched, "verdict": verdict, "median_by_kind_pct": split}
 
 
 def median_verdict(errors):
@@ -86,41 +92,43 @@ def median_verdict(errors):
 
 # HELD-OUT CORNERS
 
-def holdout_check(description, pad, pvt, build, workers, cache, net, label):
-    text = corner_mod.text_of(pvt)
-    _, lib_text, _ = predict.library_text(pad, text, build, exclude_misses=False)
-    arcs, _ = liberty.read_tables(lib_text)
+def holdout_check(description, pad, corners, build, workers, cache, net):
+    """Direct runs at every held-out corner, on the index points and at the midpoint of every
+    table cell, against the Liberty that predict's path writes from the corner's text."""
+    written = {}
+    for pvt in corners:
+        _, lib_text, _ = predict.library_text(pad, corner_mod.text_of(pvt), build,
+                                              exclude_misses=False)
+        written[pvt] = liberty.read_tables(lib_text)[0]
     results = []
     run_root = Path(build) / "runs" / pad / "check"
     for arc_class in description["arc_class"]:
         for mode_text in arc_class["modes"]:
             mode = pads.parse_mode(mode_text)
             when = liberty.when_of(description, mode_text)
-            written = find_arc(arcs, arc_class["pin"], arc_class["related_pin"],
-                               arc_class["timing_type"], when)
             transitions = list(map(float, arc_class["transition_ns"]))
             loads = list(map(float, arc_class["load_pf"]))
-            on, failed_on = sample.run_tables(description, arc_class, mode, [pvt], transitions,
-                                              loads, workers, run_root, cache, net,
-                                              label=f"{label}_on")
-            between, failed_between = sample.run_tables(
-                description, arc_class, mode, [pvt], midpoints(transitions), midpoints(loads),
-                workers, run_root, cache, net, label=f"{label}_between")
-            failed = failed_on + failed_between
+            keys = (sample.table_keys(corners, transitions, loads) +
+                    sample.table_keys(corners, midpoints(transitions), midpoints(loads)))
+            direct, failed = sample.run_tables(description, arc_class, mode, keys, workers,
+                                               run_root, cache, net, label="holdout")
             if failed:
-                raise CheckError(f"direct runs failed at {text}: {failed[0]['message']} "
-                                 f"({len(failed)} points, first in {failed[0]['run']})")
+                raise CheckError(f"direct runs failed: {failed[0]['message']} at "
+                                 f"{failed[0]['point']} ({len(failed)} points, first in "
+                                 f"{failed[0]['run']})")
             key = predict.arc_key(pad, arc_class["name"], pads.mode_name(mode))
-            for (point, transition, load), measures in list(on.items()) + list(between.items()):
+            for (pvt, transition, load), measures in direct.items():
+                tables = find_arc(written[pvt], arc_class["pin"], arc_class["related_pin"],
+                                  arc_class["timing_type"], when)
                 for quantity, measure in MEASURES.items():
-                    index_1, index_2, values = written[quantity]
+                    index_1, index_2, values = tables[quantity]
                     predicted = interpolate(index_1, index_2, values, transition, load)
-                    direct = measures[measure]
-                    relative, excess = error_of(predicted, direct)
-                    results.append({"arc": key, "corner": text, "quantity": quantity,
-                                    "transition": transition, "load": load,
+                    relative, excess = error_of(predicted, measures[measure])
+                    results.append({"arc": key, "corner": corner_mod.text_of(pvt),
+                                    "quantity": quantity, "transition": transition,
+                                    "load": load,
                                     "on_index": transition in transitions and load in loads,
-                                    "predicted": predicted, "direct": direct,
+                                    "predicted": predicted, "direct": measures[measure],
                                     "error_pct": 100.0 * relative, "excess": excess})
     return results
 
@@ -169,10 +177,7 @@ def main(pad, holdout, seed, report, workers=None, build="build"):
         corners = sample.holdout_corners(description, holdout, seed)
         if not corners:
             raise CheckError("--holdout must name at least one corner")
-        results = []
-        for n, pvt in enumerate(corners):
-            results += holdout_check(description, pad, pvt, build, workers, cache, net,
-                                     f"holdout{n}")
+        results = holdout_check(description, pad, corners, build, workers, cache, net)
     except (CheckError, corner_mod.CornerError, model_mod.ModelError, liberty.LibertyError,
             kit.KitError, pads.PadError, ngspice.RunError) as error:
         print(f"upvt check: {error}", file=sys.stderr)
@@ -193,6 +198,8 @@ def main(pad, holdout, seed, report, workers=None, build="build"):
     print(f"upvt check: kit median {comparison['median_pct']:.2f}% over "
           f"{len(comparison['entries'])} entries (bound {KIT_MEDIAN_PCT:g}%): "
           f"{comparison['verdict']}")
+    for kind, value in comparison["median_by_kind_pct"].items():
+        print(f"upvt check: kit median of {kind} {value:.2f}% (reported)")
     for item in comparison["unmatched"]:
         print(f"upvt check: no kit table for {item}")
     if comparison["verdict"] == "miss":

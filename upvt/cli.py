@@ -45,6 +45,9 @@ def main(argv=None):
             from . import sample
             path, out = sample.sample(args.pad, args.modes, args.budget, args.workers,
                                       args.build)
+            if args.budget is not None and args.budget > len(out["grid_points"]):
+                print(f"upvt sample: refinement is not built, so {len(out['grid_points'])} "
+                      f"of the {args.budget} PVT points of the budget were used")
             print(f"upvt sample: {out['transients']} transients, "
                   f"{len(out['failures'])} failed, written to {path}")
             for failure in out["failures"]:

@@ -56,15 +56,15 @@ def table_point(arc_class, mode, pvt, transition_ns, load_pf):
     return windows.output_window(arc_class, point)
 
 
-def run_tables(description, arc_class, mode, pvts, transitions, loads, workers, run_root,
-               cache, net, label="grid"):
-    """Direct runs of one arc class and mode: {(pvt, transition, load): measures in ns}."""
-    keys, points = [], []
-    for pvt in pvts:
-        for t in transitions:
-            for c in loads:
-                keys.append((tuple(pvt), t, c))
-                points.append(table_point(arc_class, mode, pvt, t, c))
+def table_keys(pvts, transitions, loads):
+    return [(tuple(pvt), t, c) for pvt in pvts for t in transitions for c in loads]
+
+
+def run_tables(description, arc_class, mode, keys, workers, run_root, cache, net,
+               label="grid"):
+    """Direct runs of one arc class and mode at (pvt, transition, load) keys:
+    {key: measures in ns}, and the failures."""
+    points = [table_point(arc_class, mode, pvt, t, c) for pvt, t, c in keys]
     records = ngspice.run_points(arc_class["deck"], description, mode, points, net, workers,
                                  run_root, cache,
                                  widen=lambda p: windows.output_window(arc_class, p, 2.0),
@@ -116,14 +116,15 @@ def sample(pad, modes_text, budget, workers=None, build="build"):
     out = {"pad": pad, "netlist": str(net), "netlist_hash": netlist.file_hash(net),
            "substitutions": [f"{n}/{i}: {r['model']} -> {r['replacement']}"
                              for n, i, r in substitutions],
-           "grid": description["grid"], "budget": budget, "tables": [], "pincap": None,
+           "grid": description["grid"], "grid_points": [list(p) for p in grid],
+           "budget": budget, "tables": [], "pincap": None,
            "transients": 0}
     failures = []
     for arc_class in description["arc_class"]:
         for mode in pads.arc_modes(description, arc_class, modes):
-            results, failed = run_tables(description, arc_class, mode, grid,
-                                         arc_class["transition_ns"], arc_class["load_pf"],
-                                         workers, run_root, cache, net)
+            keys = table_keys(grid, arc_class["transition_ns"], arc_class["load_pf"])
+            results, failed = run_tables(description, arc_class, mode, keys, workers,
+                                         run_root, cache, net)
             failures += [dict(f, arc=arc_class["name"], mode=pads.mode_name(mode))
                          for f in failed]
             out["transients"] += len(results) + len(failed)
