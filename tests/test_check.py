@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from upvt import check, liberty, pads, sample
+from upvt import check, pads, sample
 from upvt.check import error_of, excused, interpolate, median_verdict, summarise
 
 PAD = "sky130_fd_io__top_gpiov2"

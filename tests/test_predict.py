@@ -14,8 +14,8 @@ def build(tmp_path):
     from upvt import kit
     net = tmp_path / "netlist" / f"{PAD}.sp"
     net.parent.mkdir()
-    net.write_text(next(l for l in netlist.logical_lines(kit.kit_spice().read_text())
-                        if l.lower().startswith(f".subckt {PAD}")) + "\n.ends\n")
+    block = netlist.read_subcircuits(kit.kit_spice().read_text())[PAD.lower()]
+    net.write_text("\n".join(block) + "\n")
     axes = {"vccd": [1.62, 1.98], "vddio": [2.97, 3.3, 3.63], "temp": [-40.0, 125.0]}
     grid = np.ones((2, 3, 2, 2, 6))
     tables = [{"arc": "out_pad", "mode": "dm=110,slow=0", "quantity": q,
@@ -55,3 +55,16 @@ def test_an_arc_whose_last_check_missed_is_left_out(build):
 def test_corner_outside_the_box_is_refused(build, capsys):
     assert predict.main(PAD, "vccd=1.7,vddio=3.0,temp=126", build / "lib", build) == 2
     assert "outside the fitted box" in capsys.readouterr().err
+
+
+def test_pin_directions_come_from_pininfo(build, tmp_path):
+    directions = netlist.pin_directions(build / "netlist" / f"{PAD}.sp", PAD)
+    assert directions["PAD"] == "inout" and directions["OUT"] == "input"
+    assert directions["IN"] == "output"
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text(f".subckt {PAD} PAD\n*.PININFO PAD:X\n.ends\n")
+    with pytest.raises(Exception, match="unreadable PININFO"):
+        netlist.pin_directions(garbled, PAD)
+    garbled.write_text(f".subckt {PAD} PAD\n.ends\n")
+    with pytest.raises(Exception, match="no PININFO"):
+        netlist.pin_directions(garbled, PAD)

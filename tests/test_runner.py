@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from upvt import ngspice, pads, sample, windows
+from upvt import ngspice, pads, sample
 
 CASES = Path(__file__).parent / "cases"
 PAD = "sky130_fd_io__top_gpiov2"

@@ -3,9 +3,7 @@ import statistics
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import corner as corner_mod, kit, liberty, model as model_mod, netlist, ngspice, pads
+from . import corner as corner_mod, kit, liberty, model as model_mod, ngspice, pads
 from . import pending, predict, sample
 from .surrogate import Multilinear
 
@@ -166,7 +164,7 @@ def excused(key, arc, excluded):
 def main(pad, holdout, seed, report, workers=None, build="build"):
     try:
         description = pads.load(pad)
-        model = model_mod.load(pad, "cnd", build)
+        model_mod.load(pad, "cnd", build)
         net = Path(build) / "netlist" / f"{pad}.sp"
         cache = ngspice.Cache(Path(build) / "cache")
         workers = workers or sample.default_workers()

@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 from liberty.parser import parse_liberty
 
@@ -110,7 +109,8 @@ def voltage_of(level, corner):
     return {"vccd": corner.vccd, "vddio": corner.vddio, "0": 0.0}[str(level)]
 
 
-def write(description, corner, tables, pad_cap, header, area, ports, source, left_out=()):
+def write(description, corner, tables, pad_cap, header, area, ports, directions, source,
+          left_out=()):
     pad = description["pad"]
     supplies = description["supplies"]
     name = corner_name(description["process"], corner)
@@ -158,22 +158,14 @@ def write(description, corner, tables, pad_cap, header, area, ports, source, lef
     arc_classes = {c["name"]: c for c in description["arc_class"]}
 
     def related(port):
-        signal = description["signals"].get(port)
-        if signal:
-            return signal["power"], signal["ground"]
-        level = description["static"].get(port) or ("vccd" if port in
-                                                    description["mode_pins"] or
-                                                    port.startswith("DM[") else "vddio")
-        return ("VDDIO", "VSSIO") if level == "vddio" else ("VCCD", "VSSD")
+        if port not in description["pin_supplies"]:
+            raise LibertyError(f"pad description gives no power and ground pin for {port}")
+        return description["pin_supplies"][port]
 
     def pin_lines(port, indent):
         tab = "\t" * indent
         power, ground = related(port)
-        signal = description["signals"].get(port, {})
-        if port in description["open"] and port not in description["signals"]:
-            direction = "output" if port.startswith(("IN", "TIE")) else "inout"
-        else:
-            direction = signal.get("direction", "input")
+        direction = directions[port]
         lines = [f"{tab}pin (\"{port}\") {{\n", f"{tab}\tdirection : {direction};\n",
                  f"{tab}\trelated_power_pin : \"{power}\";\n",
                  f"{tab}\trelated_ground_pin : \"{ground}\";\n"]

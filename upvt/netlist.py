@@ -112,3 +112,28 @@ def prepare(pad, out_dir="build/netlist", source=None):
 
 def file_hash(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+PININFO = {"I": "input", "O": "output", "B": "inout"}
+
+
+def pin_directions(path, top):
+    """Directions from the kit's '*.PININFO NAME:I|O|B' lines of a subcircuit."""
+    directions, inside = {}, False
+    for line in logical_lines(Path(path).read_text()):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == top.lower()
+        elif inside and words[0].lower() == "*.pininfo":
+            for item in words[1:]:
+                name, _, kind = item.rpartition(":")
+                if kind not in PININFO:
+                    raise kit.KitError(f"unreadable PININFO item {item!r} in {path}")
+                directions[name] = PININFO[kind]
+        elif inside and words[0].lower() == ".ends":
+            break
+    if not directions:
+        raise kit.KitError(f"{top} has no PININFO lines in {path}")
+    return directions

@@ -2,7 +2,8 @@ import json
 import sys
 from pathlib import Path
 
-from . import corner as corner_mod, decks, kit, liberty, model as model_mod, pads, pending
+from . import corner as corner_mod, decks, kit, liberty, model as model_mod, netlist, pads
+from . import pending
 
 
 def verdicts(pad, build="build"):
@@ -44,6 +45,7 @@ def library_text(pad, corner_text, build="build", exclude_misses=True):
                                                 description["kit_corner"]))
     text = liberty.write(description, corner, tables, cap, header,
                          kit.lef_area(pad), decks.subckt_ports(net, pad),
+                         netlist.pin_directions(net, pad),
                          model_mod.model_path(pad, "cnd", build), left_out)
     return corner, text, left_out
 
