@@ -7,6 +7,7 @@
 
 Vout out 0 PULSE(0 {{vccd}} 1n 100p 100p 5n 20n)
 Cload_pad pad 0 1p
+{{mode_sources}}
 
 {{dut}}
 
@@ -27,19 +28,30 @@ while i < p_count
   let ts = p_tstop[i]
   let tm = p_tmax[i]
   let tp = ts * 2
+  let ns = p_steps[i]
   option temp = $&tc
 {{alters}}
+{{mode_alters}}
   alter cload_pad = $&cl
   alter @vout[pulse] = [ 0 $&vc $&t0 $&tr $&tr $&pw $&tp ]
+  delete all
+  stop after $&ns
   tran 20p $&ts 0 $&tm
   strcmp noplot $curplot const
   if $noplot = 0
     echo "$&pid status = notran"
   else
-    let tend = time[length(time) - 1]
+    let npts = length(time)
+    let tend = time[npts - 1]
     let short = ts - tend
+    echo "$&pid steps = $&npts"
+    echo "$&pid reached = $&tend"
     if short > 1e-12
-      echo "$&pid status = short"
+      if npts >= ns
+        echo "$&pid status = steps"
+      else
+        echo "$&pid status = short"
+      end
     else
       let in50 = vc / 2
       let pad50 = vio / 2

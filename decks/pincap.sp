@@ -7,6 +7,7 @@
 
 Vout out 0 0
 Vpad pad 0 PULSE(0 {{vddio}} 1n 1n 1n 10n 40n)
+{{mode_sources}}
 
 {{dut}}
 
@@ -25,18 +26,29 @@ while i < p_count
   let ts = p_tstop[i]
   let tm = p_tmax[i]
   let tp = ts * 2
+  let ns = p_steps[i]
   option temp = $&tc
 {{alters}}
+{{mode_alters}}
   alter @vpad[pulse] = [ 0 $&vio 1n $&tr $&tr $&pw $&tp ]
+  delete all
+  stop after $&ns
   tran 20p $&ts 0 $&tm
   strcmp noplot $curplot const
   if $noplot = 0
     echo "$&pid status = notran"
   else
-    let tend = time[length(time) - 1]
+    let npts = length(time)
+    let tend = time[npts - 1]
     let short = ts - tend
+    echo "$&pid steps = $&npts"
+    echo "$&pid reached = $&tend"
     if short > 1e-12
-      echo "$&pid status = short"
+      if npts >= ns
+        echo "$&pid status = steps"
+      else
+        echo "$&pid status = short"
+      end
     else
       let t_a = 0.5n
       let t_b = 1n + tr + pw

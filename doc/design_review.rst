@@ -4,7 +4,11 @@ Design review
 Each row is a failing case found in the plan, with its severity, the fix taken, and the
 test or run that covers it. Where the part is not built yet, the row names the later work
 and signoff/pending holds it. Codes O, L, B and K are the plan's findings. Codes R1 to R4 are
-the cases of the second review of the plan.
+the cases of the second review of the plan. Codes C1 to C4 and D1 to D5 are the findings
+measured on the first landed build and the review of the committed model in the plan. Codes
+P1 to P8 are the findings of the one reviewer who read the requirements and our plan for
+"Characterise once, prove in CI" and nothing else. Codes Q1 to Q6 were found by a read of
+the code before it landed, each confirmed by a run on a copy.
 
 .. list-table::
    :header-rows: 1
@@ -160,3 +164,182 @@ the cases of the second review of the plan.
        stop on the worst entry error and will simulate cell centres too.
      - tests/test_check.py checks the centre corner. Refinement is signoff/pending
        ``upvt:refinement``.
+   * - C1
+     - CI cannot hold a second mode. One mode cost 13,300 CPU seconds, about 110 minutes
+       on 2 cores against 60.
+     - high
+     - Characterisation runs once per change and is committed as models/PAD.PROCESS.MODEL.json.
+       CI proves it by counts of points (``upvt proof`` and the fixed held-out subset).
+     - doc/run_record.rst gives CPU and wall time per CI step and the 2-core estimate.
+   * - C2
+     - Sign-off's trtol of 0.15 makes every transient slow.
+     - high
+     - The option study compares candidate sets with sign-off's on a fixed list of points.
+       trtol 1 agreed within 0.082% and the decks use it. trtol 2 and 3 differed by up to
+       0.16% and 0.22% and are not used.
+     - doc/option_study.rst, and ``upvt options --points ci`` in CI.
+   * - C3
+     - A stalled point holds up its chunk and turns a verdict into an error.
+     - high
+     - A step limit per point (``stop after``), a fresh process for the rest of a chunk
+       whose process ended inside a point, and the cheaper options.
+     - tests/test_runner.py runs tests/cases/stalled_point.toml in a chunk ahead of a
+       nominal point, a stub point past its step limit, and a process that dies mid-chunk.
+   * - C4
+     - An excluded arc would fail CI, since CI failed on any row whose reason starts with
+       "measured".
+     - medium
+     - ``upvt pending`` fails only on rows that name an accuracy check or a measured miss
+       outside a well-formed ``arc:PAD:ARC:MODE`` row stating its error.
+     - tests/test_pending.py, both kinds of row in both orders.
+   * - D1
+     - The committed model works only where it was made, since keys hash absolute paths.
+     - high
+     - Model files are hashed under kit-relative names, the netlist without its header, and
+       the deck renders relative names for the key. ``predict`` prepares the netlist itself.
+     - tests/test_runner.py keys the same table under a symlinked PDK_ROOT and another build
+       folder.
+   * - D2
+     - One key for all decks restales every table, and misses options and levels filled in
+       by Python.
+     - high
+     - A key per table on its rendered deck without point vectors, shared by cache and
+       model. ``sample`` takes unchanged tables from the committed model.
+     - tests/test_runner.py changes options, a static level, a mode-pin default, the mode
+       and the netlist, and each moves the key.
+   * - D3
+     - A refitting fault cannot run without a sample.
+     - high
+     - ``upvt fit --from-release`` refits from the committed grid values.
+     - tests/test_model.py refits from the committed model and gets equal tables.
+   * - D4
+     - An edited value can pass CI, since the held-out corners weight a grid corner at 0.04.
+     - high
+     - A value digest over the whole model file, recomputed by every reader, and a committed
+       whole-table check summary carrying the same digest.
+     - tests/test_model.py edits a value, a domain, the provenance and the pin capacitance.
+   * - D5
+     - CI overruns at release scope.
+     - high
+     - Proof runs at the cleared options, all modes of an arc class share one process per
+       worker through mode-pin sources, and the model is compact JSON at 6 significant
+       digits.
+     - doc/run_record.rst.
+   * - P1
+     - The digest left out domains and provenance, and one re-simulated entry per table at
+       one corner cannot see an edit elsewhere with a recomputed digest.
+     - high
+     - The digest covers the whole file but itself. The proof re-simulates two entries per
+       table, at the hot and the cold end of every axis, the first at the smallest load and
+       the second at the largest.
+     - tests/test_model.py, with the proof's limit tested at 0.2%, 0.05% and just either
+       side of 0.1%, both signs.
+   * - P2
+     - ``stop after`` counts saved time points. A ``tran`` with a start time or ``interp``
+       would let a stall run on uncounted, and ``rusage`` counts add up over a process.
+     - high
+     - The decks save from time zero without ``interp``, and each point prints its own
+       ``length(time)``. Failed points are never cached. We did not add a limit on
+       progress lines, because ngspice prints them by CPU clock, so such a limit is a limit
+       in seconds. A stall that accepts no points shrinks the step until ngspice stops with
+       "Timestep too small".
+     - tests/test_runner.py checks every deck's ``tran`` and the absence of ``interp``.
+   * - P3
+     - No test reaches the step limit or the fresh-process path, since the stalled point
+       ends in time at the cheaper options.
+     - high
+     - A stub point with a limit of 30 points fails ahead of a good point in the same
+       process. A stand-in ngspice dies inside a point, and the rest run in a new process.
+     - tests/test_runner.py.
+   * - P4
+     - The key may miss files ngspice reads: nested includes, a ``.spiceinit``, paths.
+     - medium
+     - Includes are followed to every depth (194 files under the combined library). ngspice
+       runs with HOME set to its run folder, so no user's ``.spiceinit`` is read. The decks
+       write no files. The init script of the ngspice installation is judged by the proof's
+       fresh runs, like the ngspice version.
+     - tests/test_runner.py keys under a symlinked kit root.
+   * - P5
+     - The worker count ignores a cgroup CPU quota, and sign-off of every mode can overrun.
+     - medium
+     - Workers are the CPUs of the process's affinity, bounded by a cgroup v2 quota. The CI
+       library holds the CI modes only. Signing off a fixed subset of modes comes with the
+       second mode (issue 3).
+     - tests/test_runner.py reads quotas. Sign-off's time is in doc/run_record.rst.
+   * - P6
+     - The option study covers only the driven OUT to PAD edges and holds VCCD at 1.8 V.
+     - medium
+     - The study crosses both VCCD ends with both VDDIO ends. Each new deck or edge kind
+       reruns the study before it may use the cheaper set.
+     - tests/test_study.py checks that the list covers both ends of every axis.
+   * - P7
+     - ``predict`` and ``check`` would take a build model without its process corner or key.
+     - medium
+     - The build model is named PAD.PROCESS.MODEL.json, and every load compares its
+       provenance key with the checkout's.
+     - tests/test_model.py refuses a stale model.
+   * - P8
+     - A timed-path miss under another key, or an ``arc:`` row with no error, would pass the
+       pending gate, and a fixed subset could move the kit median.
+     - low
+     - The gate fails any "measured" row outside a well-formed arc exclusion with its error.
+       The kit median is always taken over the whole tables, since it needs no simulation.
+     - tests/test_pending.py.
+   * - K4
+     - The kit median moves with our index. On the nominal sweep it is 24.25% on the present
+       index, 25.20% on the index that bisects every interval past the table's 2% share,
+       and 26.20% at the kit's own index points inside our range. The 24.0% of the first
+       landed build passed only by the weight of its coarse index at small loads.
+     - high
+     - None yet. The index stays as landed, and the kit median on it stays a gate. The
+       refined index and the extracted route (K1) are open in signoff/pending under
+       ``upvt:index``, since refining the index would fail the kit median on the plain
+       netlist.
+     - ``upvt sweep index`` prints all three medians; doc/grid_study.rst.
+   * - K5
+     - The starting grid misses at held-out corners: 6.26% worst at 16 corners on the rise
+       slew at 50 pF, which curves with temperature and is not monotonic in VDDIO.
+     - high
+     - The fitted grid has 5 VDDIO and 5 temperature lines, chosen by ``upvt sweep grid``.
+     - doc/grid_study.rst, and the committed check summary at 16 corners.
+   * - Q1
+     - A measure of ``nan`` or ``inf`` passed the parser, and a NaN error passed both the
+       proof's limit and the held-out worst.
+     - high
+     - A point fails on a measure that is not finite and on a negative delay, slew or
+       capacitance. The proof and ``check`` fail on an error that is not finite.
+     - tests/test_parse.py.
+   * - Q2
+     - The proof trusted the committed check summary's own list of misses, and an edit to
+       the summary went unseen.
+     - high
+     - The summary carries a digest of itself. The proof recomputes misses from every
+       arc's verdict and the exclusion rows, and wants a verdict on every table of the model.
+     - tests/test_model.py edits the summary with and without a fresh digest.
+   * - Q3
+     - The checkout's provenance was built from the model's own tables, so a mode added to
+       the pad description or a wider box left the model fresh.
+     - medium
+     - The provenance lists every mode of every arc class in the description, and the box.
+     - tests/test_model.py refuses a stale model.
+   * - Q4
+     - The key missed the edge estimate and window margin, which set the stop time and the
+       largest step that ngspice is given.
+     - medium
+     - The table key holds the arc class's estimate and the margin, and the point key holds
+       the window and the largest step.
+     - tests/test_runner.py moves the estimate and the largest step.
+   * - Q5
+     - A failing CI step died in its timing line, since GNU time writes a line about the
+       exit status first, and lost its message.
+     - medium
+     - The step reads the last line of the timing file and prints the exit status.
+     - A failing step run through the same function.
+   * - Q6
+     - A symlinked kit root cannot show an absolute path in the model-file hash, since the
+       path is resolved.
+     - low
+     - The test copies the 194 model files and the kit netlists into a second real kit
+       root, and edits one copy.
+     - tests/test_runner.py.
+

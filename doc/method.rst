@@ -27,8 +27,15 @@ netlist and loops over a list of points in its ``.control`` block. For each poin
 the temperature, alters the VCCD and VDDIO sources, the load and the input ramp, runs
 ``tran`` and measures.
 
-We use the simulator options of sign-off's arcs decks, ``noinit klu method=gear
-reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3e-10``.
+The decks run ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=3.3e-10``.
+That is sign-off's set with trtol relaxed from 0.15 to 1, which the option study
+(doc/option_study.rst) cleared. Every measure agreed with sign-off's set within 0.1% on the
+study's fixed list of points, and a transient costs about a quarter less CPU.
+
+Every mode pin (DM[2:0], SLOW, OE_N, INP_DIS and VTRIP_SEL) has its own DC source, which the
+loop sets from the point's mode. One rendered deck therefore serves every mode of an arc
+class, and one ngspice process runs the points of all modes. The static pins are tied to
+their supply nodes as the pad description gives them.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +64,26 @@ with a margin of 1.5. An edge is complete when PAD has reached 98% of VDDIO befo
 and is below 2% of VDDIO at the end. A point whose edge is incomplete is run once more with
 twice the window, and fails if it is still incomplete.
 
+Step limit
+----------
+
+Each point carries a limit on the time points its transient may accept, set with ``stop
+after`` before its ``tran``. The limit is 40 times the window over the largest step, and at
+least 20,000. In the sample of the committed model a transient accepted 707 to 1,797
+points, so a good point stays far below the limit. A transient that creeps on with tiny
+accepted steps reaches the limit, ends short of its stop time and fails with the time it
+reached, and the same process goes on with the next point. The held-out point at 1.93 V,
+3.02 V and -12 C that once sat at 0.5 ns for 25 minutes at sign-off's options is a
+committed case, tests/cases/stalled_point.toml, which must end ok or fail on this limit.
+The limit counts saved points, so no deck may start saving late (``tran`` with a start
+time) or use ``interp``. A test holds the decks to that. A transient whose step is rejected
+again and again accepts nothing, and ngspice ends it with "Timestep too small".
+
+If the ngspice process itself ends inside a point (a crash or an abort), the runner fails
+that point with the last time ngspice reported and runs the points it never began in a
+fresh process. ngspice runs with HOME set to its run folder, so that no user's
+``.spiceinit`` changes what it reads.
+
 Failed points
 -------------
 
@@ -71,10 +98,34 @@ message lands between the begin and end lines of the point it belongs to. A poin
 - an error, an aborted analysis or a singular matrix was reported inside it, or anywhere
   outside a point.
 
+- a measure is not finite, or a delay, slew or capacitance is negative,
+- its transient reached the step limit.
+
 A failed point is never given a value, and a sample with failed points is not fitted. Only
-ok points are cached. The cache key is a hash of the template, the point's parameters, the
-window rule, the parser version, the prepared netlist, every file that the model library
-includes and the ngspice version.
+ok points are cached.
+
+Keys
+----
+
+Each table, that is one arc class in one mode, has a key. It is a hash of
+
+- the deck as rendered for that table without its point vectors, with the model library
+  and the netlist under kit-relative and build-relative names, so that options, static
+  levels and mode-pin defaults all count,
+- the mode's name and the level of every mode pin,
+- the parser version and the window rule,
+- the contents of every file the model library includes, each under its name below the kit
+  root,
+- the prepared netlist without its leading comment lines, which name the kit path.
+
+A model made under another PDK_ROOT or in another build folder therefore keeps its keys.
+The table's key also holds what its windows depend on beyond each point's values, which
+is the arc class's edge estimate and the window margin, or the pad capacitance ramp. The
+run cache keys each point on its table's key and the point's own values (supplies,
+temperature, load, ramp, window and largest step), so the cache and the model share one
+key. The step limit only bounds a run and is not part of the key. The
+ngspice version is not in any key. It is recorded in the model, and a change of version
+is judged by the proof's fresh runs (below), which never read the cache.
 
 Load index
 ----------
@@ -120,3 +171,56 @@ others are uniform draws that keep clear of every grid line by a tenth of the ce
 A miss fails ``check`` unless signoff/pending holds a row for that arc that states its
 measured error. ``predict`` leaves out any arc on such a row or whose last check verdict is a
 miss, and prints what it left out.
+
+Committed model
+---------------
+
+``upvt fit --release`` writes models/PAD.PROCESS.MODEL.json beside build/model. Its first
+field names the command that made it. It holds the grid lines, each table's grid values at
+6 significant digits with the domain chosen for it, the pad capacitance, and the
+provenance: the key of every table, the deck templates, the options, the netlist and model
+file hashes, the grid, the index points and the ngspice version. The provenance key hashes
+all of these but the ngspice version. A value digest hashes the whole file but the digest
+itself, and every reader recomputes it, so an edited value, domain or key is refused.
+
+``upvt predict`` and ``upvt check`` use build/model/PAD.PROCESS.MODEL.json when it exists
+and the committed model otherwise. Both prepare the netlist themselves and refuse a model
+whose provenance key differs from the checkout's, so ``predict`` writes Liberty on a fresh
+machine without ngspice. ``upvt sample`` takes a table from the committed model, without
+simulating it, when the table's key, grid and index points equal the committed ones, so
+only changed tables are simulated again (``--resimulate`` runs them all). ``upvt fit
+--from-release`` refits from the committed grid values, for a planted fault in the fit.
+
+``upvt check --holdout 16 --release`` checks the committed model on the whole tables and
+writes its summary beside it, models/PAD.PROCESS.MODEL.check.json, with the model's digest.
+
+Proof
+-----
+
+``upvt proof`` is CI's proof that the committed model belongs to the checkout.
+
+1. The committed model reads and its digest recomputes.
+2. The provenance key from the checkout equals the committed one. Otherwise it fails with
+   "stale model: rerun upvt sample and upvt fit" and names the fields that differ.
+3. The committed check summary exists, carries the model's digest, covers 16 corners on
+   the whole tables and records no miss.
+4. Two grid entries of every table are simulated afresh, the last grid line of every axis
+   at the first transition and the smallest load, and the first grid line of every axis at
+   the last transition and the largest load. The pad capacitance is simulated at the same
+   two grid points. Every measure must equal the committed value within 0.1%.
+
+CI's held-out check runs at the two fixed held-out corners on a fixed subset of each table:
+both ends of the load index at the first transition, the last transition at the largest
+load, and the centre of the first table cell. The kit median needs no simulation and is
+always taken over the whole tables. ``upvt check --holdout N`` without ``--entries fixed``
+runs the whole tables.
+
+Open items
+----------
+
+signoff/pending lists what is not built or not met. ``upvt pending`` prints it and fails
+on a row that names a missed accuracy check, that is a key under ``upvt:accuracy:`` or a
+row whose reason starts with "measured" outside an arc exclusion. An arc left out of the
+library stands under ``arc:PAD:ARC:MODE`` with a reason that starts with "measured" and
+states its error in percent. Such a row does not fail CI.
+

@@ -172,3 +172,18 @@ def test_holdout_corners_are_fixed_and_off_every_grid_line():
 
 def test_midpoints():
     assert check.midpoints([1.0, 3.0, 7.0]) == [2.0, 5.0]
+
+
+# FIXED SUBSET
+
+def test_fixed_entries_per_table_and_corner():
+    corners = [(1.8, 3.135, 42.5), (1.7, 3.5, 0.0)]
+    transitions, loads = [0.05, 1.5], [1.0, 3.5, 7.5, 15.0, 30.0, 50.0]
+    keys = check.entry_keys(corners, transitions, loads, "fixed")
+    assert len(keys) == 8
+    assert [(t, c) for _, t, c in keys[:4]] == [(0.05, 1.0), (0.05, 50.0), (1.5, 50.0),
+                                                (0.775, 2.25)]
+    assert {pvt for pvt, _, _ in keys} == set(corners)
+    assert len(check.entry_keys(corners, transitions, loads, "all")) == 2 * (12 + 5)
+    with pytest.raises(check.CheckError):
+        check.entry_keys(corners, transitions, loads, "some")

@@ -1,6 +1,5 @@
 import json
 
-import numpy as np
 import pytest
 
 from upvt import netlist, predict
@@ -10,33 +9,16 @@ KEY = f"arc:{PAD}:out_pad:dm=110,slow=0"
 
 
 @pytest.fixture
-def build(tmp_path):
-    from upvt import kit
-    net = tmp_path / "netlist" / f"{PAD}.sp"
-    net.parent.mkdir()
-    block = netlist.read_subcircuits(kit.kit_spice().read_text())[PAD.lower()]
-    net.write_text("\n".join(block) + "\n")
-    axes = {"vccd": [1.62, 1.98], "vddio": [2.97, 3.3, 3.63], "temp": [-40.0, 125.0]}
-    grid = np.ones((2, 3, 2, 2, 6))
-    tables = [{"arc": "out_pad", "mode": "dm=110,slow=0", "quantity": q,
-               "transition_ns": [0.05, 1.5], "load_pf": [1, 3.5, 7.5, 15, 30, 50],
-               "domain": "plain", "values": (grid * (k + 1)).tolist()}
-              for k, q in enumerate(["cell_rise", "cell_fall", "rise_transition",
-                                     "fall_transition"])]
-    model = {"pad": PAD, "model": "cnd", "axes": axes,
-             "box": {"vccd": [1.62, 1.98], "vddio": [2.97, 3.63], "temp": [-40, 125]},
-             "netlist_hash": netlist.file_hash(net), "tables": tables,
-             "pincap": {"values": np.full((2, 3, 2), 0.6).tolist()}}
-    (tmp_path / "model").mkdir()
-    (tmp_path / "model" / f"{PAD}.cnd.json").write_text(json.dumps(model))
-    return tmp_path
+def build(fitted):
+    return fitted
 
 
 def test_arcs_are_written_with_their_when(build):
     corner, text, left_out = predict.library_text(PAD, "vccd=1.7,vddio=3.0,temp=0", build)
     assert left_out == []
     assert 'when : "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW";' in text
-    assert "capacitance : 0.600000;" in text
+    # Pad capacitance is the mean of c_rise (0.6 + 1e-4 * temp) and c_fall (0.59) at 0 C.
+    assert "capacitance : 0.595000;" in text
     assert 'operating_conditions ("tt_0C_1v7_3v00")' in text
 
 
@@ -68,3 +50,16 @@ def test_pin_directions_come_from_pininfo(build, tmp_path):
     garbled.write_text(f".subckt {PAD} PAD\n.ends\n")
     with pytest.raises(Exception, match="no PININFO"):
         netlist.pin_directions(garbled, PAD)
+
+
+def test_predict_needs_no_ngspice(build, monkeypatch, tmp_path):
+    from upvt import model, ngspice
+
+    def absent():
+        raise ngspice.RunError("ngspice is not on PATH")
+    monkeypatch.setattr(ngspice, "ngspice_version", absent)
+    (build / "model" / f"{PAD}.tt.cnd.json").unlink()
+    assert predict.main(PAD, "vccd=1.62,vddio=2.97,temp=-40", tmp_path / "lib", build) == 0
+    written = tmp_path / "lib" / f"{PAD}__vccd_1.62_vddio_2.97_temp_-40.lib"
+    assert "value digest" in written.read_text().splitlines()[0]
+    assert model.release_path(PAD, "tt").name in written.read_text().splitlines()[0]

@@ -1,15 +1,16 @@
-import shutil
+import os
+import stat
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from upvt import ngspice, pads, sample
+from upvt import decks, kit, netlist, ngspice, pads, sample, windows
 
 CASES = Path(__file__).parent / "cases"
 PAD = "sky130_fd_io__top_gpiov2"
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
-                                   reason="ngspice is not installed")
+STUB = CASES / "stub_gpiov2.sp"
+WINDOW = {"deck": "output", "stub": True}
 
 
 def points(description):
@@ -18,16 +19,17 @@ def points(description):
     good = sample.table_point(arc_class, mode, (1.8, 3.3, 25.0), 0.05, 1.0)
     failed_op = dict(good, vddio=-1e4)
     rejected_tran = dict(good, cload=2e-12, tstop=-1e-9)
-    return mode, [good, failed_op, rejected_tran]
+    return [good, failed_op, rejected_tran]
 
 
-@needs_ngspice
+# FAILED POINTS
+
 def test_failed_operating_point_and_rejected_tran_fail(tmp_path):
     description = pads.load(PAD)
-    mode, batch = points(description)
+    batch = points(description)
     cache = ngspice.Cache(tmp_path / "cache")
-    records = ngspice.run_points("output", description, mode, batch,
-                                 CASES / "stub_gpiov2.sp", 1, tmp_path / "runs", cache)
+    records = ngspice.run_points("output", description, batch, STUB, 1, tmp_path / "runs",
+                                 cache, WINDOW)
     assert records[0]["status"] == "ok", records[0].get("message")
     assert records[0]["measures"]["d_rise"] > 0
     assert records[1]["status"] == "failed"
@@ -35,7 +37,191 @@ def test_failed_operating_point_and_rejected_tran_fail(tmp_path):
     cached = list((tmp_path / "cache").rglob("*.json"))
     assert len(cached) == 1
 
-    again = ngspice.run_points("output", description, mode, batch,
-                               CASES / "stub_gpiov2.sp", 1, tmp_path / "runs", cache)
+    again = ngspice.run_points("output", description, batch, STUB, 1, tmp_path / "runs", cache,
+                               WINDOW)
     assert again[0].get("cached") is True
     assert again[1]["status"] == "failed" and not again[1].get("cached")
+
+
+def test_step_limit_fails_a_point_and_the_chunk_goes_on(tmp_path):
+    description = pads.load(PAD)
+    good = points(description)[0]
+    stalled = dict(good, cload=3e-12, steps=30)
+    records = ngspice.run_points("output", description, [stalled, good], STUB, 1,
+                                 tmp_path / "runs", ngspice.Cache(tmp_path / "cache"), WINDOW)
+    assert records[0]["status"] == "failed"
+    assert "step limit reached: 30 accepted time points" in records[0]["message"]
+    assert 0 < records[0]["measures"]["reached"] < good["tstop"]
+    assert records[1]["status"] == "ok", records[1].get("message")
+    assert records[0]["run"] == records[1]["run"]
+    assert len(list((tmp_path / "cache").rglob("*.json"))) == 1
+
+
+FAKE = """#!/bin/sh
+# Stands in for ngspice: the first call dies inside its second point, later calls run.
+count=$(cat "{counter}" 2>/dev/null || echo 0)
+echo $((count + 1)) > "{counter}"
+total=$(grep -c '^let p_id\\[' deck.sp)
+good() {{
+  echo "begin $1"
+  for name in d_rise d_fall s_rise s_fall; do echo "$1 $name = 2e-09"; done
+  echo "$1 settle_high = 0.999"; echo "$1 settle_low = 0.001"
+  echo "$1 status = ok"; echo "end $1"
+}}
+if [ "$count" = 0 ]; then
+  good 0
+  echo "begin 1"
+  printf ' Reference value :  3.25000e-09\\r'
+  exit 139
+fi
+i=0
+while [ $i -lt $total ]; do good $i; i=$((i + 1)); done
+"""
+
+
+def test_a_crashed_process_fails_its_point_and_the_rest_run_afresh(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(FAKE.format(counter=tmp_path / "calls"))
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    description = pads.load(PAD)
+    good = points(description)[0]
+    batch = [dict(good, cload=c * 1e-12) for c in (1, 2, 3, 4)]
+    records = ngspice.run_points("output", description, batch, STUB, 1, tmp_path / "runs",
+                                 None, WINDOW)
+    assert [r["status"] for r in records] == ["ok", "failed", "ok", "ok"]
+    assert "no end line (ngspice exit 139), last time reached 3.25000e-09" in \
+        records[1]["message"]
+    assert records[2]["run"] == records[3]["run"] != records[0]["run"]
+    assert (tmp_path / "calls").read_text().strip() == "2"
+
+
+# DECKS
+
+@pytest.mark.parametrize("deck", sorted(decks.DECKS))
+def test_decks_save_every_step_from_time_zero(deck):
+    # The step limit counts saved time points: a tran with a start time or interp would
+    # let a stalled transient run on uncounted.
+    text = decks.template_text(deck)
+    assert "interp" not in text.lower()
+    trans = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
+    assert trans and all(words[3] == "0" for words in trans)
+    assert "stop after $&ns" in text
+
+
+# KEYS
+
+def key(description, net, mode="dm=110,slow=0", options=None):
+    window = windows.output_identity(description["arc_class"][0])
+    return ngspice.table_key("output", description, pads.parse_mode(mode), net, window, options)
+
+
+@pytest.fixture
+def prepared(tmp_path):
+    net, _ = netlist.prepare(PAD, tmp_path / "first" / "netlist")
+    return net
+
+
+def test_key_stays_across_kit_roots_and_build_folders(tmp_path, monkeypatch, prepared):
+    description = pads.load(PAD)
+    first = key(description, prepared)
+    other, _ = netlist.prepare(PAD, tmp_path / "second" / "netlist")
+    link = tmp_path / "kits"
+    link.mkdir()
+    (link / "sky130A").symlink_to(kit.pdk_root())
+    monkeypatch.setenv("PDK_ROOT", str(link))
+    ngspice.models_hash.cache_clear()
+    assert key(description, other) == first
+    ngspice.models_hash.cache_clear()
+
+
+def test_key_moves_with_what_ngspice_reads(prepared):
+    description = pads.load(PAD)
+    first = key(description, prepared)
+    assert key(description, prepared, options=decks.OPTIONS + " gmin=1e-13") != first
+    assert key(description, prepared, mode="dm=111,slow=0") != first
+    changed = dict(description, static=dict(description["static"], HLD_OVR="vccd"))
+    assert key(changed, prepared) != first
+    defaults = dict(description, mode_pins=dict(description["mode_pins"], VTRIP_SEL=1))
+    assert key(defaults, prepared) != first
+    edited = prepared.read_text().replace("w=5.4", "w=5.5", 1)
+    prepared.write_text(edited)
+    assert key(description, prepared) != first
+
+
+def test_point_key_holds_the_window_and_ignores_the_limit():
+    point = {"vccd": 1.8, "vddio": 3.3, "temp": 25.0, "cload": 1e-12, "tramp": 1e-10,
+             "tstop": 1e-8, "tmax": 2e-11}
+    assert ngspice.point_key("t", point) == ngspice.point_key("t", dict(point, steps=9,
+                                                                       attempt=2))
+    assert ngspice.point_key("t", point) != ngspice.point_key("t", dict(point, temp=25.1))
+    assert ngspice.point_key("t", point) != ngspice.point_key("t", dict(point, tmax=1.9e-11))
+    assert ngspice.point_key("t", point) != ngspice.point_key("u", point)
+
+
+def test_key_moves_with_the_edge_estimate(prepared):
+    description = pads.load(PAD)
+    arc_class = description["arc_class"][0]
+    mode = pads.parse_mode(arc_class["modes"][0])
+    first = ngspice.table_key("output", description, mode, prepared,
+                              windows.output_identity(arc_class))
+    slower = dict(arc_class, estimate=dict(arc_class["estimate"], delay_ns=[2.5, 0.08]))
+    assert ngspice.table_key("output", description, mode, prepared,
+                             windows.output_identity(slower)) != first
+
+
+def test_key_moves_with_model_file_contents_not_their_place(tmp_path, monkeypatch, prepared):
+    # Copy the kit files that the key reads into a second, real kit root. The key must not
+    # move with the root, and must move when one model file's contents change.
+    description = pads.load(PAD)
+    first = key(description, prepared)
+    root = tmp_path / "kits" / "sky130A"
+    files = ngspice.included_files(str(kit.model_lib()))
+    copies = [root / kit.relative_name(path) for path in files]
+    for path in files + [kit.kit_spice(), kit.kit_cdl()]:
+        target = root / kit.relative_name(path)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes(Path(path).read_bytes())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
+    ngspice.models_hash.cache_clear()
+    try:
+        assert key(description, prepared) == first
+        last = copies[-1]
+        last.write_text(last.read_text() + "\n* edited\n")
+        ngspice.models_hash.cache_clear()
+        assert key(description, prepared) != first
+    finally:
+        ngspice.models_hash.cache_clear()
+
+
+# THE STALLED POINT
+
+def test_stalled_point_ends_or_fails_without_holding_up_its_chunk(tmp_path):
+    case = tomllib.loads((CASES / "stalled_point.toml").read_text())
+    description = pads.load(case["pad"])
+    arc_class = next(c for c in description["arc_class"] if c["name"] == case["arc"])
+    mode = pads.parse_mode(case["mode"])
+    pvt = (case["vccd"], case["vddio"], case["temp"])
+    requests = [(mode, (pvt, case["transition_ns"], case["load_pf"])),
+                (mode, ((1.8, 3.3, 25.0), case["transition_ns"], case["load_pf"]))]
+    net, _ = netlist.prepare(case["pad"], tmp_path / "netlist")
+    results, failed, counts = sample.run_tables(description, arc_class, requests, 1,
+                                                tmp_path / "runs", None, net)
+    assert counts["simulated"] == 2
+    nominal = (case["mode"], requests[1][1])
+    assert nominal in results, failed
+    for failure in failed:
+        assert "step limit reached" in failure["message"], failure["message"]
+
+
+# WORKERS
+
+@pytest.mark.parametrize("text, cpus", [("max 100000", None), ("200000 100000", 2),
+                                        ("150000 100000", 2), ("50000 100000", 1)])
+def test_cgroup_quota_bounds_the_workers(tmp_path, text, cpus):
+    path = tmp_path / "cpu.max"
+    path.write_text(text + "\n")
+    assert ngspice.cgroup_cpus(path) == cpus
+    assert ngspice.cgroup_cpus(tmp_path / "absent") is None

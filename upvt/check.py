@@ -1,4 +1,5 @@
 import json
+import math
 import statistics
 import sys
 from pathlib import Path
@@ -90,45 +91,63 @@ def median_verdict(errors):
 
 # HELD-OUT CORNERS
 
-def holdout_check(description, pad, corners, build, workers, cache, net):
-    """Direct runs at every held-out corner, on the index points and at the midpoint of every
-    table cell, against the Liberty that predict's path writes from the corner's text."""
+def entry_keys(corners, transitions, loads, entries):
+    """Table entries to simulate at each held-out corner: every index point and the centre
+    of every table cell, or CI's fixed subset of both ends of the load index at the first
+    transition, the last transition at the largest load, and the centre of the first cell."""
+    if entries == "all":
+        return (sample.table_keys(corners, transitions, loads) +
+                sample.table_keys(corners, midpoints(transitions), midpoints(loads)))
+    if entries == "fixed":
+        chosen = [(transitions[0], loads[0]), (transitions[0], loads[-1]),
+                  (transitions[-1], loads[-1]),
+                  (midpoints(transitions)[0], midpoints(loads)[0])]
+        return [(tuple(pvt), t, c) for pvt in corners for t, c in chosen]
+    raise CheckError(f"entries {entries!r} is not 'all' or 'fixed'")
+
+
+def holdout_check(description, pad, corners, build, workers, cache, net, entries="all",
+                  committed=False):
+    """Direct runs at every held-out corner against the Liberty that predict's path writes
+    from the corner's text."""
     written = {}
     for pvt in corners:
         _, lib_text, _ = predict.library_text(pad, corner_mod.text_of(pvt), build,
-                                              exclude_misses=False)
+                                              exclude_misses=False, committed=committed)
         written[pvt] = liberty.read_tables(lib_text)[0]
     results = []
+    counts = {"simulated": 0, "cached": 0}
     run_root = Path(build) / "runs" / pad / "check"
     for arc_class in description["arc_class"]:
-        for mode_text in arc_class["modes"]:
-            mode = pads.parse_mode(mode_text)
+        transitions = list(map(float, arc_class["transition_ns"]))
+        loads = list(map(float, arc_class["load_pf"]))
+        keys = entry_keys(corners, transitions, loads, entries)
+        modes = [pads.parse_mode(m) for m in arc_class["modes"]]
+        requests = [(mode, key) for mode in modes for key in keys]
+        direct, failed, ran = sample.run_tables(description, arc_class, requests, workers,
+                                                run_root, cache, net, label="holdout")
+        for name in counts:
+            counts[name] += ran[name]
+        if failed:
+            raise CheckError(f"direct runs failed: {failed[0]['message']} at "
+                             f"{failed[0]['point']} ({len(failed)} points, first in "
+                             f"{failed[0]['run']})")
+        for (mode_text, (pvt, transition, load)), measures in direct.items():
+            key = predict.arc_key(pad, arc_class["name"], mode_text)
             when = liberty.when_of(description, mode_text)
-            transitions = list(map(float, arc_class["transition_ns"]))
-            loads = list(map(float, arc_class["load_pf"]))
-            keys = (sample.table_keys(corners, transitions, loads) +
-                    sample.table_keys(corners, midpoints(transitions), midpoints(loads)))
-            direct, failed = sample.run_tables(description, arc_class, mode, keys, workers,
-                                               run_root, cache, net, label="holdout")
-            if failed:
-                raise CheckError(f"direct runs failed: {failed[0]['message']} at "
-                                 f"{failed[0]['point']} ({len(failed)} points, first in "
-                                 f"{failed[0]['run']})")
-            key = predict.arc_key(pad, arc_class["name"], pads.mode_name(mode))
-            for (pvt, transition, load), measures in direct.items():
-                tables = find_arc(written[pvt], arc_class["pin"], arc_class["related_pin"],
-                                  arc_class["timing_type"], when)
-                for quantity, measure in MEASURES.items():
-                    index_1, index_2, values = tables[quantity]
-                    predicted = interpolate(index_1, index_2, values, transition, load)
-                    relative, excess = error_of(predicted, measures[measure])
-                    results.append({"arc": key, "corner": corner_mod.text_of(pvt),
-                                    "quantity": quantity, "transition": transition,
-                                    "load": load,
-                                    "on_index": transition in transitions and load in loads,
-                                    "predicted": predicted, "direct": measures[measure],
-                                    "error_pct": 100.0 * relative, "excess": excess})
-    return results
+            tables = find_arc(written[pvt], arc_class["pin"], arc_class["related_pin"],
+                              arc_class["timing_type"], when)
+            for quantity, measure in MEASURES.items():
+                index_1, index_2, values = tables[quantity]
+                predicted = interpolate(index_1, index_2, values, transition, load)
+                relative, excess = error_of(predicted, measures[measure])
+                results.append({"arc": key, "corner": corner_mod.text_of(pvt),
+                                "quantity": quantity, "transition": transition,
+                                "load": load,
+                                "on_index": transition in transitions and load in loads,
+                                "predicted": predicted, "direct": measures[measure],
+                                "error_pct": 100.0 * relative, "excess": excess})
+    return results, counts
 
 
 def summarise(results, excluded):
@@ -137,7 +156,11 @@ def summarise(results, excluded):
         arc = arcs.setdefault(item["arc"], {"worst_pct": 0.0, "worst_excess": 0.0,
                                             "worst_at": None, "points": 0})
         arc["points"] += 1
-        if item["excess"] > arc["worst_excess"]:
+        if not math.isfinite(item["excess"]) or not math.isfinite(item["error_pct"]):
+            raise CheckError(f"{item['arc']} {item['quantity']} at {item['corner']}: the "
+                             f"error is not finite (table {item['predicted']}, ngspice "
+                             f"{item['direct']})")
+        if arc["worst_at"] is None or item["excess"] > arc["worst_excess"]:
             arc["worst_excess"] = item["excess"]
             arc["worst_at"] = {k: item[k] for k in ("corner", "quantity", "transition", "load",
                                                      "predicted", "direct")}
@@ -161,29 +184,42 @@ def excused(key, arc, excluded):
     return True, f"{key} misses with {arc['worst_pct']:.2f}% worst, excluded in signoff/pending"
 
 
-def main(pad, holdout, seed, report, workers=None, build="build"):
+def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
+         release=False):
     try:
         description = pads.load(pad)
-        model_mod.load(pad, "cnd", build)
+        model = model_mod.load(pad, "cnd", build, committed=release)
+        if release:
+            if entries != "all":
+                raise CheckError("--release needs the whole tables (--entries all)")
         net = Path(build) / "netlist" / f"{pad}.sp"
         cache = ngspice.Cache(Path(build) / "cache")
         workers = workers or sample.default_workers()
         nominal = corner_mod.text_of(tuple(description["nominal"][a] for a in corner_mod.AXES))
-        _, nominal_text, _ = predict.library_text(pad, nominal, build, exclude_misses=False)
+        _, nominal_text, _ = predict.library_text(pad, nominal, build, exclude_misses=False,
+                                                  committed=release)
         kit_path = kit.kit_liberty(pad, description["process"], description["kit_corner"])
         comparison = kit_comparison(description, nominal_text, kit_path)
         corners = sample.holdout_corners(description, holdout, seed)
         if not corners:
             raise CheckError("--holdout must name at least one corner")
-        results = holdout_check(description, pad, corners, build, workers, cache, net)
+        results, counts = holdout_check(description, pad, corners, build, workers, cache, net,
+                                        entries, release)
     except (CheckError, corner_mod.CornerError, model_mod.ModelError, liberty.LibertyError,
             kit.KitError, pads.PadError, ngspice.RunError) as error:
         print(f"upvt check: {error}", file=sys.stderr)
         return 2
 
     excluded = pending.arc_rows()
-    arcs = summarise(results, excluded)
+    try:
+        arcs = summarise(results, excluded)
+    except CheckError as error:
+        print(f"upvt check: {error}", file=sys.stderr)
+        return 2
     misses, notes = [], []
+    print(f"upvt check: model {model['path']}, value digest {model['digest'][:12]}")
+    print(f"upvt check: {counts['simulated']} transients simulated, {counts['cached']} read "
+          f"from the cache, {len(corners)} held-out corners, {entries} entries")
     for key, arc in sorted(arcs.items()):
         at = arc["worst_at"]
         print(f"upvt check: {key} worst {arc['worst_pct']:.2f}% over {arc['points']} "
@@ -204,8 +240,10 @@ def main(pad, holdout, seed, report, workers=None, build="build"):
         misses.append(f"kit median {comparison['median_pct']:.2f}% against "
                       f"{KIT_MEDIAN_PCT:g}%")
 
-    out = {"pad": pad, "seed": seed, "holdout": [corner_mod.text_of(c) for c in corners],
-           "arcs": arcs, "results": results, "kit": comparison,
+    out = {"pad": pad, "seed": seed, "entries": entries,
+           "holdout": [corner_mod.text_of(c) for c in corners],
+           "model": {"path": model["path"], "digest": model["digest"]},
+           "transients": counts, "arcs": arcs, "results": results, "kit": comparison,
            "misses": misses, "excused": notes}
     path = Path(build) / "check" / f"{pad}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -213,6 +251,8 @@ def main(pad, holdout, seed, report, workers=None, build="build"):
     if report:
         from . import report as report_mod
         report_mod.write(report, out)
+    if release:
+        write_summary(model_mod.summary_path(pad, description["process"]), out, holdout)
     for note in notes:
         print(f"upvt check: {note}")
     if misses:
@@ -221,3 +261,33 @@ def main(pad, holdout, seed, report, workers=None, build="build"):
         return 1
     print("upvt check: pass")
     return 0
+
+
+def write_summary(path, out, holdout):
+    """The committed record of a whole-table check on the committed model."""
+    summary = {
+        "generator": f"generated by 'upvt check --holdout {holdout} --seed {out['seed']} "
+                     f"--release' on the committed model",
+        "pad": out["pad"], "digest": out["model"]["digest"], "seed": out["seed"],
+        "entries": out["entries"], "holdout": out["holdout"],
+        "transients": out["transients"]["simulated"] + out["transients"]["cached"],
+        "arcs": {key: {"worst_pct": round(arc["worst_pct"], 3), "points": arc["points"],
+                       "verdict": arc["verdict"], "worst_at": arc["worst_at"]}
+                 for key, arc in sorted(out["arcs"].items())},
+        "kit_median_pct": round(out["kit"]["median_pct"], 3),
+        "kit_median_by_kind_pct": {k: round(v, 3)
+                                   for k, v in out["kit"]["median_by_kind_pct"].items()},
+        "misses": out["misses"], "excused": out["excused"],
+    }
+    summary["summary_digest"] = summary_digest(summary)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary, indent=1) + "\n")
+
+
+def summary_digest(summary):
+    """Hash of a check summary but its own digest, so that an edit to it shows."""
+    import hashlib
+    body = {k: v for k, v in summary.items() if k != "summary_digest"}
+    return hashlib.sha256(json.dumps(body, sort_keys=True,
+                                     separators=(",", ":")).encode()).hexdigest()

@@ -18,11 +18,18 @@ def build_parser():
                         help="values per mode pin, e.g. dm=110,slow=0 (default: the pad's)")
     sample.add_argument("--budget", type=int, default=None, help="PVT points at most")
     sample.add_argument("--workers", type=int, default=None,
-                        help="ngspice processes at once (default: the core count)")
+                        help="ngspice processes at once (default: the CPUs available)")
+    sample.add_argument("--resimulate", action="store_true",
+                        help="simulate every table, also those the committed model holds "
+                             "under the same key")
 
     fit = commands.add_parser("fit", help="fit the surrogate to the samples")
     fit.add_argument("--pad", default=DEFAULT_PAD)
     fit.add_argument("--model", default="cnd", choices=["cnd"])
+    fit.add_argument("--release", action="store_true",
+                     help="also write the committed model, models/PAD.PROCESS.MODEL.json")
+    fit.add_argument("--from-release", action="store_true",
+                     help="take the grid values from the committed model, not the samples")
 
     predict = commands.add_parser("predict", help="write Liberty at a corner")
     predict.add_argument("--pad", default=DEFAULT_PAD)
@@ -33,8 +40,34 @@ def build_parser():
     check.add_argument("--pad", default=DEFAULT_PAD)
     check.add_argument("--holdout", type=int, default=2, help="held-out corners (default 2)")
     check.add_argument("--seed", type=int, default=2000, help="held-out draw (default 2000)")
+    check.add_argument("--entries", default="all", choices=["all", "fixed"],
+                       help="whole tables, or CI's fixed subset of each table")
     check.add_argument("--report", default=None, help="markdown summary to write")
+    check.add_argument("--release", action="store_true",
+                       help="check the committed model and write its committed summary")
     check.add_argument("--workers", type=int, default=None)
+
+    proof = commands.add_parser("proof", help="prove the committed model against the "
+                                "checkout and fresh ngspice runs")
+    proof.add_argument("--pad", default=DEFAULT_PAD)
+    proof.add_argument("--workers", type=int, default=None)
+
+    options = commands.add_parser("options", help="the option study: the decks' options "
+                                  "against sign-off's")
+    options.add_argument("--pad", default=DEFAULT_PAD)
+    options.add_argument("--points", default="all", choices=["all", "ci"],
+                         help="the whole fixed list, or CI's one point")
+    options.add_argument("--candidates", default=None,
+                         help="option sets to compare, separated by ';' (default: the decks')")
+    options.add_argument("--workers", type=int, default=None)
+
+    sweep = commands.add_parser("sweep", help="dense sweeps for the PVT grid and the index")
+    sweep.add_argument("--pad", default=DEFAULT_PAD)
+    sweep.add_argument("kind", choices=["grid", "index"])
+    sweep.add_argument("--workers", type=int, default=None)
+
+    commands.add_parser("pending", help="print signoff/pending; fail on a missed accuracy "
+                        "check")
     return parser
 
 
@@ -44,19 +77,25 @@ def main(argv=None):
         if args.command == "sample":
             from . import sample
             path, out = sample.sample(args.pad, args.modes, args.budget, args.workers,
-                                      args.build)
+                                      args.build, args.resimulate)
             if args.budget is not None and args.budget > len(out["grid_points"]):
                 print(f"upvt sample: refinement is not built, so {len(out['grid_points'])} "
                       f"of the {args.budget} PVT points of the budget were used")
-            print(f"upvt sample: {out['transients']} transients, "
-                  f"{len(out['failures'])} failed, written to {path}")
+            counts = out["transients"]
+            print(f"upvt sample: {counts['simulated']} transients simulated, "
+                  f"{counts['cached']} read from the cache, {counts['release']} taken from "
+                  f"the committed model; {len(out['failures'])} failed, written to {path}")
             for failure in out["failures"]:
                 print(f"  failed {failure}")
             return 1 if out["failures"] else 0
         if args.command == "fit":
             from . import model
-            path = model.fit(args.pad, args.model, args.build)
+            path = model.fit(args.pad, args.model, args.build, args.release,
+                             args.from_release)
             print(f"upvt fit: {path}")
+            if args.release:
+                process = pads.load(args.pad)["process"]
+                print(f"upvt fit: {model.release_path(args.pad, process, args.model)}")
             return 0
         if args.command == "predict":
             from . import predict
@@ -64,10 +103,30 @@ def main(argv=None):
         if args.command == "check":
             from . import check
             return check.main(args.pad, args.holdout, args.seed, args.report, args.workers,
+                              args.build, args.entries, args.release)
+        if args.command == "proof":
+            from . import proof
+            return proof.main(args.pad, args.build, args.workers)
+        if args.command == "options":
+            from . import study
+            return study.main(args.pad, args.points, args.candidates, args.workers,
                               args.build)
+        if args.command == "sweep":
+            from . import sweep
+            return sweep.main(args.pad, args.kind, args.workers, args.build)
+        if args.command == "pending":
+            from . import pending
+            return pending.main()
     except (kit.KitError, pads.PadError) as error:
         print(f"upvt {args.command}: {error}", file=sys.stderr)
         return 2
+    except Exception as error:
+        from . import corner, model, ngspice, sample
+        if isinstance(error, (model.ModelError, sample.SampleError, ngspice.RunError,
+                              corner.CornerError)):
+            print(f"upvt {args.command}: {error}", file=sys.stderr)
+            return 2
+        raise
     return 2
 
 

@@ -4,28 +4,35 @@ from pathlib import Path
 
 from . import kit, pads, paths
 
-# Simulator options of sign-off's arcs decks, so that both measure the same circuit alike.
-OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3e-10"
+# Simulator options of sign-off's arcs decks, and the set our decks run. The decks may
+# differ from sign-off's set only where doc/option_study.rst shows every measure within
+# STUDY_LIMIT of it.
+SIGNOFF_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3e-10"
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=3.3e-10"
+STUDY_LIMIT = 1e-3
 
 # Slew thresholds are 20 and 80%, so a ramp's full swing lasts the transition over 0.6.
 SLEW_BAND = 0.6
 
-# Required measures, the settle checks of a complete edge, limits that fail a point outright,
-# and the per-point vectors. PAD held at either rail with the driver off may draw leakage
-# only; 10 uA is far below any driver's current and far above the pad's leakage.
+# Required measures, those that must be positive, the settle checks of a complete edge,
+# limits that fail a point outright, and the per-point vectors. PAD held at either rail with
+# the driver off may draw leakage only; 10 uA is far below any driver's current and far
+# above the pad's leakage.
 DECKS = {
     "output": {
         "measures": ["d_rise", "d_fall", "s_rise", "s_fall"],
+        "positive": ["d_rise", "d_fall", "s_rise", "s_fall"],
         "settle": {"settle_high": (">=", 0.98), "settle_low": ("<=", 0.02)},
         "limits": {},
         "vectors": ["id", "vccd", "vddio", "temp", "cload", "tramp", "tstart", "half",
-                    "tstop", "tmax"],
+                    "tstop", "tmax", "steps"],
     },
     "pincap": {
         "measures": ["c_rise", "c_fall"],
+        "positive": ["c_rise", "c_fall"],
         "settle": {},
         "limits": {"hiz_current": ("<=", 1e-5)},
-        "vectors": ["id", "vccd", "vddio", "temp", "tramp", "half", "tstop", "tmax"],
+        "vectors": ["id", "vccd", "vddio", "temp", "tramp", "half", "tstop", "tmax", "steps"],
     },
 }
 
@@ -54,14 +61,18 @@ def level_node(level):
     raise pads.PadError(f"level {level!r} is not 0, vccd or vddio")
 
 
-def port_nodes(description, mode):
+def mode_tag(port):
+    return re.sub(r"\W", "", port).lower()
+
+
+def port_nodes(description):
     nodes = {}
     for port, level in description["supplies"].items():
         nodes[port] = level_node(level)
     for port, level in description["static"].items():
         nodes[port] = level_node(level)
-    for port, value in pads.mode_pin_levels(description, mode).items():
-        nodes[port] = "vccd" if value else "0"
+    for port in description["mode_pins"]:
+        nodes[port] = "mode_" + mode_tag(port)
     for port in description["open"]:
         nodes[port] = "open_" + re.sub(r"\W", "_", port).lower()
     for port in description["signals"]:
@@ -69,9 +80,9 @@ def port_nodes(description, mode):
     return nodes
 
 
-def dut_line(description, netlist, mode, drive=()):
+def dut_line(description, netlist, drive=()):
     ports = subckt_ports(netlist, description["pad"])
-    nodes = port_nodes(description, mode)
+    nodes = port_nodes(description)
     for port in drive:
         nodes[port] = port.lower()
     missing = [p for p in ports if p not in nodes]
@@ -80,6 +91,33 @@ def dut_line(description, netlist, mode, drive=()):
     words = ["Xdut"] + [nodes[p] for p in ports] + [description["pad"]]
     return "\n".join(textwrap.wrap(" ".join(words), 90, subsequent_indent="+ ",
                                     break_long_words=False, break_on_hyphens=False))
+
+
+# MODE PINS
+# Every mode pin has its own source, set per point, so that one deck serves every mode of
+# an arc class and one ngspice process runs them all.
+
+def mode_sources(description):
+    return "\n".join(f"Vmode_{mode_tag(p)} mode_{mode_tag(p)} 0 0"
+                     for p in description["mode_pins"])
+
+
+def mode_alters(description):
+    lines = []
+    for port in description["mode_pins"]:
+        tag = mode_tag(port)
+        lines.append(f"  let m_{tag} = p_mode_{tag}[i] * vc")
+        lines.append(f"  alter @vmode_{tag}[dc] = $&m_{tag}")
+    return "\n".join(lines)
+
+
+def mode_vectors(description):
+    return [f"mode_{mode_tag(p)}" for p in description["mode_pins"]]
+
+
+def with_mode_levels(description, point):
+    levels = pads.mode_pin_levels(description, pads.parse_mode(point["mode"]))
+    return dict(point, **{f"mode_{mode_tag(p)}": levels[p] for p in description["mode_pins"]})
 
 
 def point_vectors(names, points):
@@ -93,19 +131,38 @@ def point_vectors(names, points):
     return "\n".join(lines)
 
 
-def render(deck, description, mode, points, netlist, drive=("OUT", "PAD")):
+# RENDERING
+# The key text stands in kit-relative names for the model library and the netlist and a
+# placeholder for the point vectors, so that it names what ngspice reads and not where.
+
+KEY_POINTS = "* point vectors"
+
+
+def render(deck, description, points, netlist, drive=("OUT", "PAD"), options=None,
+           for_key=False):
     nominal = description["nominal"]
+    if for_key:
+        model_lib = "$PDK_ROOT/$PDK/" + kit.relative_name(kit.model_lib())
+        netlist_name = f"netlist/{Path(netlist).name}"
+        vectors = KEY_POINTS
+    else:
+        model_lib = str(kit.model_lib())
+        netlist_name = str(Path(netlist).resolve())
+        names = DECKS[deck]["vectors"] + mode_vectors(description)
+        vectors = point_vectors(names, [with_mode_levels(description, p) for p in points])
     fields = {
-        "model_lib": str(kit.model_lib()),
+        "model_lib": model_lib,
         "process": description["process"],
-        "netlist": str(Path(netlist).resolve()),
-        "options": OPTIONS,
+        "netlist": netlist_name,
+        "options": options or OPTIONS,
         "supplies": "Vvccd vccd 0 {vccd}\nVvddio vddio 0 {vddio}".format(**nominal),
         "vccd": nominal["vccd"],
         "vddio": nominal["vddio"],
-        "dut": dut_line(description, netlist, mode, drive),
-        "points": point_vectors(DECKS[deck]["vectors"], points),
+        "mode_sources": mode_sources(description),
+        "dut": dut_line(description, netlist, drive),
+        "points": vectors,
         "alters": "  alter @vvccd[dc] = $&vc\n  alter @vvddio[dc] = $&vio",
+        "mode_alters": mode_alters(description),
     }
     return fill(template_text(deck), fields)
 

@@ -42,6 +42,15 @@ def kit_liberty(pad, process="tt", corner_name="tt_025C_1v80_3v30"):
     raise KitError(f"no shipped Liberty for {pad} at {corner_name} in {lib_dir}")
 
 
+def relative_name(path):
+    """A kit file's name below the kit root, so that keys do not move with PDK_ROOT."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(pdk_root().resolve()).as_posix()
+    except ValueError:
+        raise KitError(f"{path} lies outside the kit at {pdk_root()}")
+
+
 def require(path):
     path = Path(path)
     if not path.is_file():

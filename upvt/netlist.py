@@ -110,8 +110,16 @@ def prepare(pad, out_dir="build/netlist", source=None):
     return path, changes
 
 
-def file_hash(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+def body(text):
+    """The netlist without its leading comment lines, which name where it was made from."""
+    lines = text.splitlines()
+    while lines and (not lines[0].strip() or lines[0].lstrip().startswith("*")):
+        lines.pop(0)
+    return "\n".join(lines)
+
+
+def body_hash(path):
+    return hashlib.sha256(body(Path(path).read_text()).encode()).hexdigest()
 
 
 PININFO = {"I": "input", "O": "output", "B": "inout"}

@@ -1,32 +1,37 @@
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
+import time
 from functools import lru_cache
 from pathlib import Path
 
-from . import decks, kit, netlist as netlist_mod
+from . import decks, kit, netlist as netlist_mod, pads
 
-PARSER_VERSION = "2"
-WINDOW_RULE = "1"
+PARSER_VERSION = "3"
+WINDOW_RULE = "2"
 
 BEGIN = re.compile(r"^begin\s+(\d+)\s*$")
 END = re.compile(r"^end\s+(\d+)\s*$")
 VALUE = re.compile(r"^(\d+)\s+(\w+)\s*=\s*(.*?)\s*$")
+PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 # Messages that void a point. Warnings (the kit's metal resistors carry 'tref', which
 # ngspice ignores) and notes do not, unless they report a singular matrix.
 ERROR = re.compile(r"error|abort|timestep too small|singular|no convergence|fatal",
                    re.IGNORECASE)
 REMARK = re.compile(r"^(warning|note)\b(?!.*singular)", re.IGNORECASE)
+# Values a deck prints beside its measures, for the record only.
+RECORDED = ("steps", "reached")
 
 
 class RunError(Exception):
     pass
 
 
-# CACHE KEY PARTS
+# KEY PARTS
 
 @lru_cache(maxsize=None)
 def ngspice_version():
@@ -64,25 +69,43 @@ def included_files(top):
 
 @lru_cache(maxsize=None)
 def models_hash(top):
+    """Contents of every file the model library includes, under kit-relative names."""
     digest = hashlib.sha256()
     for path in included_files(top):
-        digest.update(str(path).encode())
+        digest.update(kit.relative_name(path).encode())
         digest.update(path.read_bytes())
     return digest.hexdigest()
 
 
-def point_key(deck, point, netlist_hash):
-    identity = {
-        "template": hashlib.sha256(decks.template_text(deck).encode()).hexdigest(),
-        "point": {k: point[k] for k in sorted(point) if k not in ("tstart", "half", "tstop",
-                                                                 "tmax", "attempt")},
+def table_identity(deck, description, mode, netlist, window, options=None):
+    """What ngspice reads for one table (arc class and mode), apart from the point values.
+    window holds what the windows of its points depend on beyond their own values."""
+    text = decks.render(deck, description, [], netlist, options=options, for_key=True)
+    return {
+        "deck": hashlib.sha256(text.encode()).hexdigest(),
+        "mode": pads.mode_name(mode),
+        "levels": pads.mode_pin_levels(description, mode),
         "window_rule": WINDOW_RULE,
+        "window": window,
         "parser": PARSER_VERSION,
-        "netlist": netlist_hash,
+        "netlist": netlist_mod.body_hash(netlist),
         "models": models_hash(str(kit.model_lib())),
-        "ngspice": ngspice_version(),
     }
+
+
+def table_key(deck, description, mode, netlist, window, options=None):
+    identity = table_identity(deck, description, mode, netlist, window, options)
     return hashlib.sha256(json.dumps(identity, sort_keys=True).encode()).hexdigest()
+
+
+# Point fields that only bound the run. The window itself is part of the key.
+DERIVED = ("steps", "attempt")
+
+
+def point_key(table, point):
+    own = {k: point[k] for k in sorted(point) if k not in DERIVED}
+    return hashlib.sha256(json.dumps({"table": table, "point": own},
+                                     sort_keys=True).encode()).hexdigest()
 
 
 class Cache:
@@ -93,10 +116,14 @@ class Cache:
         return self.root / key[:2] / f"{key}.json"
 
     def get(self, key):
+        """An ok record, or None. An unreadable entry is a miss and is simulated again."""
         path = self.path(key)
         if path.is_file():
-            record = json.loads(path.read_text())
-            if record.get("status") == "ok":
+            try:
+                record = json.loads(path.read_text())
+            except (json.JSONDecodeError, UnicodeDecodeError):
+                return None
+            if isinstance(record, dict) and record.get("status") == "ok":
                 return record
         return None
 
@@ -105,7 +132,10 @@ class Cache:
             return
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(record, sort_keys=True))
+        # Write beside the entry and rename, so that a killed run leaves no cut-off entry.
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(json.dumps(record, sort_keys=True))
+        temporary.replace(path)
 
 
 # OUTPUT PARSING
@@ -121,11 +151,11 @@ def passes(value, sense, limit):
 def parse_output(text, count, deck, returncode=0):
     """Records for points 0..count-1 from one ngspice run's merged output."""
     spec = decks.DECKS[deck]
-    raw = {k: {"values": {}, "errors": [], "begun": False, "ended": False}
+    raw = {k: {"values": {}, "errors": [], "begun": False, "ended": False, "progress": None}
            for k in range(count)}
     current = None
     chunk_errors = []
-    for line in text.splitlines():
+    for line in text.replace("\r", "\n").splitlines():
         line = line.strip()
         if not line:
             continue
@@ -145,6 +175,11 @@ def parse_output(text, count, deck, returncode=0):
         if match and int(match.group(1)) in raw:
             raw[int(match.group(1))]["values"][match.group(2)] = match.group(3)
             continue
+        match = PROGRESS.search(line)
+        if match:
+            if current is not None and current in raw:
+                raw[current]["progress"] = match.group(1)
+            continue
         if ERROR.search(line) and not REMARK.match(line):
             if current is not None and current in raw:
                 raw[current]["errors"].append(line)
@@ -159,9 +194,14 @@ def parse_output(text, count, deck, returncode=0):
         if not item["begun"]:
             problems.append("no begin line")
         if not item["ended"]:
-            problems.append("no end line" + (f" (ngspice exit {returncode})" if returncode else ""))
+            reached = f", last time reached {item['progress']} s" if item["progress"] else ""
+            problems.append("no end line" + (f" (ngspice exit {returncode})" if returncode
+                                             else "") + reached)
         status = item["values"].pop("status", None)
-        if status != "ok":
+        if status == "steps":
+            problems.append(f"step limit reached: {item['values'].get('steps', '?')} accepted "
+                            f"time points, stopped at {item['values'].get('reached', '?')} s")
+        elif status != "ok":
             problems.append(f"status {status or 'missing'}")
         if item["errors"]:
             problems.append("ngspice: " + " | ".join(item["errors"][:3]))
@@ -171,12 +211,17 @@ def parse_output(text, count, deck, returncode=0):
                 measures[name] = float(text_value)
             except ValueError:
                 problems.append(f"{name} unreadable: {text_value!r}")
+        for name, value in measures.items():
+            if not math.isfinite(value):
+                problems.append(f"{name} is not finite: {value}")
         for name in spec["measures"]:
             if name not in measures:
                 if not any(p.startswith(f"{name} unreadable") for p in problems):
                     problems.append(f"{name} missing")
             elif measures[name] == 0.0:
                 problems.append(f"{name} is zero")
+            elif name in spec["positive"] and measures[name] < 0.0:
+                problems.append(f"{name} is negative: {measures[name]:.4g}")
         for name, (sense, limit) in spec["limits"].items():
             if name not in measures:
                 problems.append(f"{name} missing")
@@ -188,7 +233,7 @@ def parse_output(text, count, deck, returncode=0):
                 problems.append(f"{name} missing")
             elif not passes(measures[name], sense, limit):
                 incomplete.append(f"{name} = {measures[name]:.4g}")
-        record = {"measures": measures}
+        record = {"measures": measures, "begun": item["begun"], "ended": item["ended"]}
         if problems:
             record.update(status="failed", message="; ".join(problems))
         elif incomplete:
@@ -201,20 +246,22 @@ def parse_output(text, count, deck, returncode=0):
 
 # RUNS
 
-def run_chunk(deck, description, mode, points, netlist, folder):
+def start_chunk(deck, description, points, netlist, folder, options=None):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    text = decks.render(deck, description, mode, points, netlist)
+    text = decks.render(deck, description, points, netlist, options=options)
     (folder / "deck.sp").write_text(text)
     command = ["ngspice", "-b", "deck.sp"]
     if shutil.which("stdbuf"):
         # Line-buffered stdout keeps ngspice's stderr messages beside the point they belong to.
         command = ["stdbuf", "-oL", "-eL"] + command
+    # HOME is the run folder, so that no user's .spiceinit changes what ngspice reads.
     with open(folder / "ngspice.out", "w") as out:
         proc = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                env=dict(os.environ, OMP_NUM_THREADS="1",
+                                         HOME=str(folder.resolve())))
     return proc
 
 
@@ -229,18 +276,71 @@ def split(items, parts):
     return [c for c in chunks if c]
 
 
-def run_points(deck, description, mode, points, netlist, workers, run_root, cache,
-               widen=None, label="grid"):
-    """Simulate points (dicts) of one deck and mode; returns a record per point, in order.
+def keys_of(deck, description, points, netlist, window, options=None):
+    tables = {}
+    keys = []
+    for point in points:
+        mode = point["mode"]
+        if mode not in tables:
+            tables[mode] = table_key(deck, description, pads.parse_mode(mode), netlist, window,
+                                     options)
+        keys.append(point_key(tables[mode], point))
+    return keys
+
+
+def run_chunks(deck, description, jobs, netlist, workers, run_root, label, options=None):
+    """Run chunks of (index, point) pairs, at most `workers` ngspice processes at once.
+
+    A process that ends inside a point (a crash, an abort) fails that point, and the points
+    it never began run on in a fresh process. Returns {index: record}."""
+    queue = [(f"{label}_{deck}_{n}", chunk) for n, chunk in enumerate(jobs)]
+    running, records = [], {}
+    while queue or running:
+        while queue and len(running) < max(1, workers):
+            name, chunk = queue.pop(0)
+            folder = Path(run_root) / name
+            proc = start_chunk(deck, description, [p for _, p in chunk], netlist, folder,
+                               options)
+            running.append((name, chunk, folder, proc))
+        finished = None
+        while finished is None:
+            for item in running:
+                if item[3].poll() is not None:
+                    finished = item
+                    break
+            else:
+                time.sleep(0.2)
+        running.remove(finished)
+        name, chunk, folder, proc = finished
+        text = (folder / "ngspice.out").read_text(errors="replace")
+        parsed = parse_output(text, len(chunk), deck, proc.returncode)
+        rest = []
+        for j, (k, point) in enumerate(chunk):
+            record = parsed[j]
+            if not record["begun"] and any(parsed[i]["begun"] for i in range(j)):
+                rest.append((k, point))
+                continue
+            record["point"] = point
+            record["run"] = str(folder)
+            records[k] = record
+        if rest:
+            queue.insert(0, (f"{name}r", rest))
+    return records
+
+
+def run_points(deck, description, points, netlist, workers, run_root, cache, window,
+               widen=None, label="grid", options=None):
+    """Simulate points (dicts with a "mode") of one deck, all modes in the same processes;
+    returns a record per point, in order.
 
     widen(point) gives the point with twice the window, for one rerun of an edge that did
     not complete in its window."""
-    netlist_hash = netlist_mod.file_hash(netlist)
+    points = list(points)
+    keys = keys_of(deck, description, points, netlist, window, options)
     records = [None] * len(points)
-    keys = [point_key(deck, p, netlist_hash) for p in points]
     todo = []
     for k, key in enumerate(keys):
-        hit = cache.get(key)
+        hit = cache.get(key) if cache is not None else None
         if hit is not None:
             records[k] = dict(hit, cached=True)
         else:
@@ -249,33 +349,45 @@ def run_points(deck, description, mode, points, netlist, workers, run_root, cach
     for attempt in (1, 2):
         if not todo:
             break
-        batch = [points[k] for k in todo]
-        chunks = split(list(zip(todo, batch)), workers)
-        procs = []
-        for n, chunk in enumerate(chunks):
-            folder = Path(run_root) / f"{label}_{deck}_{pads_mode_tag(mode)}_{attempt}_{n}"
-            procs.append((chunk, folder, run_chunk(deck, description, mode,
-                                                  [p for _, p in chunk], netlist, folder)))
+        jobs = split([(k, points[k]) for k in todo], workers)
+        done = run_chunks(deck, description, jobs, netlist, workers, run_root,
+                          f"{label}_{attempt}", options)
         retry = []
-        for chunk, folder, proc in procs:
-            proc.wait()
-            text = (folder / "ngspice.out").read_text(errors="replace")
-            parsed = parse_output(text, len(chunk), deck, proc.returncode)
-            for j, (k, point) in enumerate(chunk):
-                record = parsed[j]
-                record["point"] = point
-                record["run"] = str(folder)
-                if record["status"] == "window" and attempt == 1 and widen is not None:
-                    retry.append(k)
-                    points[k] = widen(point)
-                    continue
-                if record["status"] == "window":
-                    record["status"] = "failed"
-                records[k] = record
+        for k in todo:
+            record = done[k]
+            if record["status"] == "window" and attempt == 1 and widen is not None:
+                retry.append(k)
+                points[k] = widen(points[k])
+                continue
+            if record["status"] == "window":
+                record["status"] = "failed"
+            records[k] = record
+            if cache is not None:
                 cache.put(keys[k], record)
         todo = retry
     return records
 
 
-def pads_mode_tag(mode):
-    return "_".join(f"{k}{v}" for k, v in mode.items()) or "default"
+def default_workers():
+    """CPUs this process may run on, so that taskset narrows the runs too, and no more than
+    a cgroup CPU quota allows."""
+    try:
+        count = len(os.sched_getaffinity(0))
+    except AttributeError:
+        count = os.cpu_count() or 1
+    quota = cgroup_cpus()
+    if quota is not None:
+        count = min(count, quota)
+    return max(1, count)
+
+
+def cgroup_cpus(path="/sys/fs/cgroup/cpu.max"):
+    """Whole CPUs of a cgroup v2 quota ('max 100000' is none), rounded up."""
+    try:
+        words = Path(path).read_text().split()
+    except OSError:
+        return None
+    if len(words) != 2 or words[0] == "max":
+        return None
+    quota, period = int(words[0]), int(words[1])
+    return max(1, -(-quota // period))

@@ -1,3 +1,5 @@
+import re
+import sys
 from pathlib import Path
 
 from . import paths
@@ -19,3 +21,43 @@ def rows(path=None):
 def arc_rows(path=None):
     """Exclusion rows of arcs whose measured error misses: key 'arc:PAD:ARC:MODE'."""
     return {k: v for k, v in rows(path).items() if k.startswith("arc:")}
+
+
+# CI GATE
+# An accuracy gate never stands on the list: a row that names one fails CI. An arc left
+# out of the library stands under its own key with its measured error and does not.
+
+ACCURACY = ("upvt:accuracy:", )
+ARC = re.compile(r"^arc:[\w.]+:\w+:[\w=,]+$")
+STATED_ERROR = re.compile(r"\b\d+(\.\d+)?%")
+
+
+def gate(found):
+    """Rows that fail CI, with the reason for each."""
+    failing = []
+    for key, reason in found.items():
+        if key.startswith("arc:"):
+            if not ARC.match(key):
+                failing.append((key, "an exclusion key is arc:PAD:ARC:MODE"))
+            elif not reason.startswith("measured") or not STATED_ERROR.search(reason):
+                failing.append((key, "an exclusion row states its measured error"))
+        elif key.startswith(ACCURACY):
+            failing.append((key, "an accuracy check is missed"))
+        elif reason.startswith("measured"):
+            failing.append((key, "a measured miss stands outside an arc exclusion"))
+    return failing
+
+
+def main(path=None):
+    path = Path(path or paths.project_root() / "signoff" / "pending")
+    if not path.is_file():
+        print(f"upvt pending: {path} is missing", file=sys.stderr)
+        return 1
+    print(path.read_text(), end="")
+    failing = gate(rows(path))
+    for key, why in failing:
+        print(f"upvt pending: {key}: {why}")
+    if failing:
+        return 1
+    print(f"upvt pending: {len(rows(path))} rows, none names a missed accuracy check")
+    return 0

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import corner as corner_mod, decks, kit, liberty, model as model_mod, netlist, pads
-from . import pending
+from . import paths, pending
 
 
 def verdicts(pad, build="build"):
@@ -17,10 +17,19 @@ def arc_key(pad, arc, mode):
     return f"arc:{pad}:{arc}:{mode}"
 
 
-def library_text(pad, corner_text, build="build", exclude_misses=True):
+def source_name(model):
+    path = Path(model["path"]).resolve()
+    for root in (paths.project_root().resolve(), Path.cwd().resolve()):
+        if path.is_relative_to(root):
+            path = path.relative_to(root)
+            break
+    return f"{path} (value digest {model['digest'][:12]})"
+
+
+def library_text(pad, corner_text, build="build", exclude_misses=True, committed=False):
     """Liberty for a corner given as text; the path shared by predict and check."""
     description = pads.load(pad)
-    model = model_mod.load(pad, "cnd", build)
+    model = model_mod.load(pad, "cnd", build, committed)
     corner = corner_mod.parse(corner_text, model["box"])
     tables, cap = model_mod.lookup(model, corner)
     left_out = []
@@ -46,14 +55,15 @@ def library_text(pad, corner_text, build="build", exclude_misses=True):
     text = liberty.write(description, corner, tables, cap, header,
                          kit.lef_area(pad), decks.subckt_ports(net, pad),
                          netlist.pin_directions(net, pad),
-                         model_mod.model_path(pad, "cnd", build), left_out)
+                         source_name(model), left_out)
     return corner, text, left_out
 
 
 def main(pad, corner_text, out, build="build"):
     try:
         corner, text, left_out = library_text(pad, corner_text, build)
-    except (corner_mod.CornerError, model_mod.ModelError, liberty.LibertyError) as error:
+    except (corner_mod.CornerError, model_mod.ModelError, liberty.LibertyError,
+            kit.KitError, pads.PadError) as error:
         print(f"upvt predict: {error}", file=sys.stderr)
         return 2
     folder = Path(out)

@@ -4,6 +4,25 @@ from . import decks
 # supply and temperature with margin. An edge that misses its window is rerun at twice it.
 MARGIN = 1.5
 
+# A point may accept at most this many time points, a multiple of its window over its
+# largest step with a floor. A transient that stalls on a tiny step reaches the limit and
+# fails, and the process goes on with the next point.
+STEP_FACTOR = 40
+STEP_FLOOR = 20000
+
+
+def step_limit(tstop, tmax):
+    return int(max(STEP_FLOOR, STEP_FACTOR * tstop / tmax))
+
+
+def output_identity(arc_class):
+    """What an output point's window depends on beyond the point's own values."""
+    return {"deck": "output", "margin": MARGIN, "estimate": arc_class["estimate"]}
+
+
+def pincap_identity(spec):
+    return {"deck": "pincap", "ramp_ns": spec["ramp_ns"]}
+
 
 def edge_estimate(arc_class, point):
     delay_a, delay_b = arc_class["estimate"]["delay_ns"]
@@ -20,16 +39,18 @@ def output_window(arc_class, point, factor=1.0):
     ramp = point["tramp"]
     half = factor * (ramp + MARGIN * (delay + 3.0 * slew) + 0.5e-9)
     start = 0.5e-9
-    return dict(point, tstart=start, half=half,
-                tstop=start + 2.0 * ramp + 2.0 * half,
-                tmax=min(max(slew / 8.0, 20e-12), 200e-12))
+    tstop = start + 2.0 * ramp + 2.0 * half
+    tmax = min(max(slew / 8.0, 20e-12), 200e-12)
+    return dict(point, tstart=start, half=half, tstop=tstop, tmax=tmax,
+                steps=step_limit(tstop, tmax))
 
 
 def pincap_window(point, ramp_ns, factor=1.0):
     ramp = ramp_ns * 1e-9
     half = factor * 5e-9
-    return dict(point, tramp=ramp, half=half, tstop=1e-9 + 2.0 * ramp + 2.0 * half,
-                tmax=50e-12)
+    tstop = 1e-9 + 2.0 * ramp + 2.0 * half
+    return dict(point, tramp=ramp, half=half, tstop=tstop, tmax=50e-12,
+                steps=step_limit(tstop, 50e-12))
 
 
 def full_swing(transition_ns):

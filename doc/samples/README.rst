@@ -2,12 +2,11 @@ Liberty sample
 ==============
 
 sky130_fd_io__top_gpiov2__vccd_1.62_vddio_2.97_temp_-40.lib is the specification's example
-corner, written by
+corner, written from the committed model by
 
 ::
 
-   upvt sample && upvt fit && upvt check && \
    upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out doc/samples/
 
-on the CI sample (dm=110, slow=0, the 12-point starting grid). It is generated, and is kept
-here only so that a reader can see the written library without running ngspice.
+It is generated, and is kept here only so that a reader can see the written library without
+running anything. Its first line names the model and the model's value digest.

@@ -1,0 +1,70 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from upvt import corner as corner_mod, model as model_mod, netlist, ngspice, pads, windows
+
+PAD = "sky130_fd_io__top_gpiov2"
+QUANTITIES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+
+def surface(axes, transitions, loads, scale):
+    """Grid values whose corners all differ: each axis adds its own slope."""
+    v, io, t, tr, c = np.meshgrid(axes["vccd"], axes["vddio"], axes["temp"], transitions,
+                                  loads, indexing="ij")
+    return scale * (1.0 + 0.3 * (1.98 - v) + 0.5 * (3.63 - io) + 0.002 * (t + 40)
+                    + 0.1 * tr + 0.05 * c)
+
+
+def sample_data(build, scale=1.0):
+    """A sample of the pad description's grid, as upvt sample writes it, from a formula."""
+    description = pads.load(PAD)
+    net, _ = netlist.prepare(PAD, Path(build) / "netlist")
+    axes = {a: list(map(float, description["grid"][a])) for a in corner_mod.AXES}
+    tables = []
+    for arc_class in description["arc_class"]:
+        transitions = list(map(float, arc_class["transition_ns"]))
+        loads = list(map(float, arc_class["load_pf"]))
+        for mode_text in arc_class["modes"]:
+            mode = pads.parse_mode(mode_text)
+            values = {q: surface(axes, transitions, loads, scale * (k + 1))
+                      for k, q in enumerate(["d_rise", "d_fall", "s_rise", "s_fall"])}
+            runs = []
+            for index in np.ndindex(values["d_rise"].shape):
+                i, j, k, m, n = index
+                runs.append({"pvt": [axes["vccd"][i], axes["vddio"][j], axes["temp"][k]],
+                             "transition": transitions[m], "load": loads[n],
+                             "measures": {q: float(values[q][index]) for q in values}})
+            tables.append({"arc": arc_class["name"], "mode": pads.mode_name(mode),
+                           "key": ngspice.table_key(arc_class["deck"], description, mode, net,
+                                                    windows.output_identity(arc_class)),
+                           "transition_ns": transitions, "load_pf": loads, "runs": runs})
+    spec = description["pincap"]
+    runs = [{"pvt": [v, io, t], "measures": {"c_rise": 0.6 + 0.01 * t / 100, "c_fall": 0.59}}
+            for v in axes["vccd"] for io in axes["vddio"] for t in axes["temp"]]
+    pincap = {"pin": spec["pin"], "mode": pads.mode_name(pads.parse_mode(spec["mode"])),
+              "key": ngspice.table_key(spec["deck"], description,
+                                       pads.parse_mode(spec["mode"]), net,
+                                       windows.pincap_identity(spec)), "runs": runs}
+    provenance = model_mod.provenance_fields(description, net, version=False)
+    provenance["ngspice"] = "ngspice-45"
+    data = {"pad": PAD, "grid": axes, "tables": tables, "pincap": pincap,
+            "provenance": provenance, "failures": []}
+    path = Path(build) / "samples" / PAD / "points.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return data
+
+
+@pytest.fixture
+def fitted(tmp_path, monkeypatch):
+    """A build folder with a fitted model, and the committed model moved into tmp_path."""
+    release = tmp_path / "models"
+    monkeypatch.setattr(model_mod, "release_path",
+                        lambda pad, process, name="cnd": release / f"{pad}.{process}.{name}.json")
+    build = tmp_path / "build"
+    sample_data(build)
+    model_mod.fit(PAD, "cnd", build, release=True)
+    return build

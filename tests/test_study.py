@@ -1,0 +1,50 @@
+import pytest
+
+from upvt import decks, pads, study
+
+PAD = "sky130_fd_io__top_gpiov2"
+
+
+def test_overrides_replace_and_add():
+    base = "noinit klu method=gear reltol=1e-3 trtol=0.15"
+    assert study.with_overrides(base, "trtol=3") == "noinit klu method=gear reltol=1e-3 trtol=3"
+    assert study.with_overrides(base, "gmin=1e-13").endswith("trtol=0.15 gmin=1e-13")
+    with pytest.raises(study.StudyError):
+        study.with_overrides(base, "trtol")
+
+
+def test_study_points_cover_both_ends_of_every_axis():
+    description = pads.load(PAD)
+    output, pvts = study.study_points(description)
+    assert len(output) == 16 and len(pvts) == 4
+    seen = {(pvt, t, c) for _, _, (pvt, t, c) in output}
+    assert {p[0] for p, _, _ in seen} == {1.62, 1.98}
+    assert {p[1] for p, _, _ in seen} == {2.97, 3.63}
+    assert {p[2] for p, _, _ in seen} == {-40.0, 125.0}
+    assert {t for _, t, _ in seen} == {0.05, 1.5}
+    assert {c for _, _, c in seen} == {1.0, 50.0}
+    ci, none = study.study_points(description, "ci")
+    assert ci == output[:1] and none == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compare_takes_the_largest_difference_either_way(order):
+    reference = {("a", 1, "d_rise"): 1.0, ("b", 2, "d_rise"): 2.0, ("a", 1, "s_rise"): 1.0}
+    trial = {("a", 1, "d_rise"): 1.0004, ("b", 2, "d_rise"): 1.9970, ("a", 1, "s_rise"): 1.0}
+    if order:
+        reference = dict(reversed(list(reference.items())))
+    worst = study.compare(reference, trial)
+    assert worst["d_rise"][0] == pytest.approx(-0.0015)
+    assert worst["d_rise"][1] == ("b", 2, "d_rise")
+    assert worst["s_rise"][0] == 0.0
+
+
+def test_compare_refuses_unequal_points_and_a_zero():
+    with pytest.raises(study.StudyError, match="different points"):
+        study.compare({("a", "x"): 1.0}, {("b", "x"): 1.0})
+    with pytest.raises(study.StudyError, match="zero"):
+        study.compare({("a", "x"): 0.0}, {("a", "x"): 1.0})
+
+
+def test_study_limit_is_a_tenth_of_a_percent():
+    assert decks.STUDY_LIMIT == pytest.approx(1e-3)

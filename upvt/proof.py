@@ -1,0 +1,209 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import corner as corner_mod, kit, model as model_mod, netlist, ngspice, pads, sample
+
+# A fresh run must equal the committed value within this fraction.
+LIMIT = 1e-3
+
+
+class ProofError(Exception):
+    pass
+
+
+def difference(fresh, committed):
+    if committed == 0:
+        raise ProofError("a committed value is zero")
+    return fresh / committed - 1.0
+
+
+def proof_entries(model):
+    """Two grid entries per table: the last grid point on every axis at the first transition
+    and the smallest load, and the first grid point on every axis at the last transition
+    and the largest load."""
+    hot = tuple(model["axes"][a][-1] for a in corner_mod.AXES)
+    cold = tuple(model["axes"][a][0] for a in corner_mod.AXES)
+    entries, seen = [], set()
+    for table in model["tables"]:
+        name = (table["arc"], table["mode"])
+        if name in seen:
+            continue
+        seen.add(name)
+        entries.append((table["arc"], table["mode"], hot, table["transition_ns"][0],
+                        table["load_pf"][0]))
+        entries.append((table["arc"], table["mode"], cold, table["transition_ns"][-1],
+                        table["load_pf"][-1]))
+    return entries
+
+
+def committed_value(model, arc, mode, quantity, pvt, transition, load):
+    table = next(t for t in model["tables"] if (t["arc"], t["mode"], t["quantity"]) ==
+                 (arc, mode, quantity))
+    index = tuple(model["axes"][a].index(v) for a, v in zip(corner_mod.AXES, pvt))
+    index += (table["transition_ns"].index(transition), table["load_pf"].index(load))
+    return float(np.asarray(table["values"])[index])
+
+
+SUMMARY_FIELDS = ("digest", "holdout", "entries", "misses", "arcs", "kit_median_pct",
+                  "summary_digest")
+
+
+def check_summary(path, model):
+    """The committed whole-table check of the committed model: unedited, on this model, at
+    16 corners or more, with a verdict on every table and no miss that pending does not
+    exclude."""
+    from .check import excused, summary_digest
+    from .pending import arc_rows
+    if not path.is_file():
+        raise ProofError(f"no committed check summary at {path}; run "
+                         f"'upvt check --holdout 16 --release' and commit it")
+    try:
+        summary = json.loads(path.read_text())
+        missing = [k for k in SUMMARY_FIELDS if k not in summary]
+    except (json.JSONDecodeError, TypeError, UnicodeDecodeError) as error:
+        raise ProofError(f"check summary {path} is garbled: {error}")
+    if missing:
+        raise ProofError(f"check summary {path} is garbled: it lacks {', '.join(missing)}")
+    if summary_digest(summary) != summary["summary_digest"]:
+        raise ProofError(f"check summary {path} was edited after 'upvt check' wrote it")
+    if summary["digest"] != model["digest"]:
+        raise ProofError(f"check summary {path} was made on another model (digest "
+                         f"{str(summary['digest'])[:12]}, the committed model has "
+                         f"{model['digest'][:12]})")
+    corners, entries = summary["holdout"], summary["entries"]
+    if entries != "all" or len(corners) < 16:
+        raise ProofError(f"check summary {path} covers {len(corners)} corners and {entries} "
+                         f"entries, not the whole tables at 16 corners")
+    tables = {f"arc:{model['pad']}:{t['arc']}:{t['mode']}" for t in model["tables"]}
+    unchecked = sorted(tables - set(summary["arcs"]))
+    if unchecked:
+        raise ProofError(f"check summary {path} has no verdict on {', '.join(unchecked)}")
+    excluded = arc_rows()
+    misses = list(summary["misses"])
+    for key, arc in summary["arcs"].items():
+        if arc.get("verdict") != "pass" and not excused(key, arc, excluded)[0]:
+            misses.append(f"{key} {arc.get('verdict')} at {arc.get('worst_pct')}% worst")
+    if misses:
+        raise ProofError(f"check summary {path} records misses: {'; '.join(misses)}")
+    return summary
+
+
+def prove(pad, build="build", workers=None):
+    description = pads.load(pad)
+    path = model_mod.release_path(pad, description["process"])
+    model = model_mod.read(path)
+    print(f"upvt proof: {path.name} reads, value digest {model['digest'][:12]} recomputed")
+
+    net, _ = netlist.prepare(pad, Path(build) / "netlist")
+    current = model_mod.current_provenance(description, net)
+    committed = model["provenance"]
+    if current["key"] != committed.get("key"):
+        fields = model_mod.stale_fields(committed, current)
+        raise ProofError(f"{model_mod.STALE} (provenance differs in: "
+                         f"{', '.join(fields) or 'key'})")
+    print(f"upvt proof: provenance key {current['key'][:12]} equals the checkout's")
+    if current["ngspice"] != committed.get("ngspice"):
+        print(f"upvt proof: note: the model was made with {committed.get('ngspice')}, this "
+              f"machine has {current['ngspice']}; the re-simulation below decides")
+
+    summary = check_summary(model_mod.summary_path(pad, description["process"]), model)
+    print(f"upvt proof: check summary on this model: {len(summary['holdout'])} corners, "
+          f"kit median {summary['kit_median_pct']:.2f}%")
+
+    fresh, transients = simulate(description, model, net, build, workers)
+    worst, lines, failures = judge(model, fresh)
+    for line in lines:
+        print(f"upvt proof: {line}")
+    print(f"upvt proof: {transients} transients, largest difference {100 * worst:.4f}% "
+          f"(limit {100 * LIMIT:g}%)")
+    if failures:
+        raise ProofError("committed values differ from ngspice by more than "
+                         f"{100 * LIMIT:g}%: " + "; ".join(failures))
+
+
+def simulate(description, model, net, build, workers=None):
+    """Fresh measures at the proof entries: {(table, quantity, pvt, transition, load):
+    value}, with the pad capacitance under the table name 'pincap'."""
+    workers = workers or ngspice.default_workers()
+    run_root = Path(build) / "runs" / description["pad"] / "proof"
+    arc_classes = {c["name"]: c for c in description["arc_class"]}
+    fresh, transients = {}, 0
+    by_arc = {}
+    for arc, mode, pvt, transition, load in proof_entries(model):
+        by_arc.setdefault(arc, []).append((pads.parse_mode(mode), (pvt, transition, load)))
+    for arc, requests in by_arc.items():
+        # The cache is not read: the proof is a fresh run by definition.
+        results, failed, counts = sample.run_tables(description, arc_classes[arc], requests,
+                                                    workers, run_root, None, net,
+                                                    label="proof")
+        transients += counts["simulated"]
+        if failed:
+            raise ProofError(f"proof run failed: {failed[0]['message']}")
+        for (mode, (pvt, transition, load)), measures in results.items():
+            for quantity, measure in sample.QUANTITIES.items():
+                fresh[(f"{arc}:{mode}", quantity, pvt, transition, load)] = measures[measure]
+    pvts = pincap_entries(model)
+    caps, failed, counts = sample.run_pincap(description, pvts, workers, run_root, None, net,
+                                             label="proof")
+    transients += counts["simulated"]
+    if failed:
+        raise ProofError(f"proof run failed: {failed[0]['message']}")
+    for pvt in pvts:
+        for measure in ("c_rise", "c_fall"):
+            fresh[("pincap", measure, pvt, None, None)] = caps[pvt][measure]
+    return fresh, transients
+
+
+def pincap_entries(model):
+    return [tuple(model["axes"][a][k] for a in corner_mod.AXES) for k in (-1, 0)]
+
+
+def judge(model, fresh):
+    """Each fresh measure against its committed value: the largest difference, a line per
+    entry and the lines past the limit. Every proof entry must have a fresh value."""
+    wanted = [(f"{arc}:{mode}", quantity, pvt, t, c)
+              for arc, mode, pvt, t, c in proof_entries(model)
+              for quantity in sample.QUANTITIES]
+    wanted += [("pincap", m, pvt, None, None) for pvt in pincap_entries(model)
+               for m in ("c_rise", "c_fall")]
+    missing = [w for w in wanted if w not in fresh]
+    if missing:
+        raise ProofError(f"no fresh value for {len(missing)} proof entries, first {missing[0]}")
+    worst, lines, failures = 0.0, [], []
+    for key in wanted:
+        table, quantity, pvt, transition, load = key
+        index = tuple(model["axes"][a].index(v) for a, v in zip(corner_mod.AXES, pvt))
+        if table == "pincap":
+            value = float(np.asarray(model["pincap"][quantity])[index])
+            where, unit = f"pin capacitance {quantity} at {corner_mod.text_of(pvt)}", "pF"
+        else:
+            arc, _, mode = table.partition(":")
+            value = committed_value(model, arc, mode, quantity, pvt, transition, load)
+            where = (f"{arc} {mode} {quantity} at {corner_mod.text_of(pvt)}, "
+                     f"{transition:g} ns, {load:g} pF")
+            unit = "ns"
+        error = difference(fresh[key], value)
+        if not math.isfinite(error):
+            raise ProofError(f"{where}: ngspice gave {fresh[key]}")
+        worst = max(worst, abs(error))
+        line = (f"{where}: committed {value:.6g} {unit}, ngspice {fresh[key]:.6g} {unit} "
+                f"({100 * error:+.4f}%)")
+        lines.append(line)
+        if abs(error) > LIMIT:
+            failures.append(line)
+    return worst, lines, failures
+
+
+def main(pad, build="build", workers=None):
+    try:
+        prove(pad, build, workers)
+    except (ProofError, model_mod.ModelError, kit.KitError, pads.PadError,
+            ngspice.RunError) as error:
+        print(f"upvt proof: {error}", file=sys.stderr)
+        return 1
+    print("upvt proof: pass")
+    return 0

@@ -1,0 +1,156 @@
+import json
+import resource
+import sys
+from pathlib import Path
+
+from . import corner as corner_mod, decks, kit, netlist, ngspice, pads, sample
+
+# Measures of each deck that the study compares.
+MEASURES = {"output": list(sample.QUANTITIES.values()), "pincap": ["c_rise", "c_fall"]}
+
+
+class StudyError(Exception):
+    pass
+
+
+def with_overrides(base, overrides):
+    """An option line with key=value items replaced or added: 'trtol=3' on sign-off's set."""
+    words = base.split()
+    for item in filter(None, overrides.split()):
+        key, sep, _ = item.partition("=")
+        if not sep:
+            raise StudyError(f"option override {item!r} is not key=value")
+        matches = [k for k, w in enumerate(words) if w.partition("=")[0] == key]
+        if matches:
+            words[matches[0]] = item
+        else:
+            words.append(item)
+    return " ".join(words)
+
+
+def study_points(description, which="all"):
+    """The fixed list: smallest and largest load, both index transitions, both temperature
+    ends, and the VCCD and VDDIO box ends crossed, for every mode of every arc class; the
+    pad capacitance at the four PVT points. CI runs the first output point alone."""
+    box = description["box"]
+    supplies = [(box["vccd"][0], box["vddio"][1]), (box["vccd"][1], box["vddio"][0])]
+    pvts = [(v, io, t) for v, io in supplies for t in box["temp"]]
+    output = []
+    for arc_class in description["arc_class"]:
+        transitions = list(map(float, arc_class["transition_ns"]))
+        loads = list(map(float, arc_class["load_pf"]))
+        for mode in arc_class["modes"]:
+            for pvt in pvts:
+                for t in (transitions[0], transitions[-1]):
+                    for c in (loads[0], loads[-1]):
+                        output.append((arc_class, pads.parse_mode(mode), (pvt, t, c)))
+    if which == "ci":
+        return output[:1], []
+    return output, pvts
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_set(description, options, output, pvts, workers, run_root, cache, net, label):
+    """Measures at every study point with one option set, the transients simulated and
+    their CPU seconds."""
+    values, runs, start = {}, 0, children_cpu()
+    arc_classes = {}
+    for arc_class, mode, key in output:
+        arc_classes.setdefault(arc_class["name"], (arc_class, []))[1].append((mode, key))
+    for arc_class, requests in arc_classes.values():
+        results, failed, counts = sample.run_tables(description, arc_class, requests, workers,
+                                                    run_root, cache, net, label=label,
+                                                    options=options)
+        runs += counts["simulated"]
+        if failed:
+            raise StudyError(f"a study point failed with '{options}': {failed[0]['message']} "
+                             f"at {failed[0]['point']}")
+        for (mode, (pvt, t, c)), measures in results.items():
+            for name in MEASURES["output"]:
+                values[(arc_class["name"], mode, corner_mod.text_of(pvt), t, c, name)] = \
+                    measures[name] / 1e9
+    if pvts:
+        caps, failed, counts = sample.run_pincap(description, pvts, workers, run_root, cache,
+                                                 net, label=label, options=options)
+        runs += counts["simulated"]
+        if failed:
+            raise StudyError(f"a pad capacitance point failed with '{options}': "
+                             f"{failed[0]['message']}")
+        for pvt, measures in caps.items():
+            for name in MEASURES["pincap"]:
+                values[("pincap", "", corner_mod.text_of(pvt), 0, 0, name)] = measures[name]
+    return values, runs, children_cpu() - start
+
+
+def compare(reference, trial):
+    """Largest relative difference per measure, and where it falls."""
+    if set(reference) != set(trial):
+        raise StudyError("the two option sets measured different points")
+    worst = {}
+    for key, value in reference.items():
+        if value == 0:
+            raise StudyError(f"{key} is zero with sign-off's options")
+        difference = trial[key] / value - 1.0
+        name = key[-1]
+        if name not in worst or abs(difference) > abs(worst[name][0]):
+            worst[name] = (difference, key)
+    return worst
+
+
+def main(pad, which="all", candidates=None, workers=None, build="build"):
+    try:
+        description = pads.load(pad)
+        net, _ = netlist.prepare(pad, Path(build) / "netlist")
+        cache = ngspice.Cache(Path(build) / "cache")
+        workers = workers or ngspice.default_workers()
+        run_root = Path(build) / "runs" / pad / "options"
+        sets = [decks.OPTIONS] if candidates is None else \
+            [with_overrides(decks.SIGNOFF_OPTIONS, c) for c in candidates.split(";")]
+        output, pvts = study_points(description, which)
+        reference, runs, reference_cpu = run_set(description, decks.SIGNOFF_OPTIONS, output,
+                                                 pvts, workers, run_root, cache, net, "signoff")
+        results = []
+        for n, options in enumerate(sets):
+            trial, count, cpu = run_set(description, options, output, pvts, workers, run_root,
+                                        cache, net, f"set{n}")
+            runs += count
+            results.append((options, compare(reference, trial), cpu))
+    except (StudyError, kit.KitError, pads.PadError, ngspice.RunError) as error:
+        print(f"upvt options: {error}", file=sys.stderr)
+        return 2
+
+    print(f"upvt options: {len(output)} output points and {len(pvts)} pad capacitance "
+          f"points per set, {runs} transients simulated")
+    print(f"upvt options: reference, sign-off's set: {decks.SIGNOFF_OPTIONS}, "
+          f"{reference_cpu:.0f} CPU s")
+    record, agreeing = [], []
+    for options, worst, cpu in results:
+        largest = max(abs(d) for d, _ in worst.values())
+        verdict = "agrees" if largest <= decks.STUDY_LIMIT else "differs"
+        print(f"upvt options: set '{options}', {cpu:.0f} CPU s: largest difference "
+              f"{100 * largest:.4f}% (limit {100 * decks.STUDY_LIMIT:g}%): {verdict}")
+        for name, (difference, key) in sorted(worst.items()):
+            print(f"upvt options:   {name} {100 * difference:+.4f}% at {key[0]} {key[1]} "
+                  f"{key[2]} {key[3]:g} ns {key[4]:g} pF")
+        record.append({"options": options, "cpu_s": round(cpu, 1),
+                       "largest_pct": 100 * largest, "verdict": verdict,
+                       "worst": {name: {"pct": 100 * d, "at": list(key)}
+                                 for name, (d, key) in worst.items()}})
+        if verdict == "agrees":
+            agreeing.append(options)
+    out = Path(build) / "options" / f"study_{which}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"reference": decks.SIGNOFF_OPTIONS,
+                               "reference_cpu_s": round(reference_cpu, 1), "points": which,
+                               "transients": runs, "sets": record}, indent=1))
+    if decks.OPTIONS not in agreeing and decks.OPTIONS != decks.SIGNOFF_OPTIONS and \
+            any(r["options"] == decks.OPTIONS for r in record):
+        print(f"upvt options: the decks' set '{decks.OPTIONS}' differs from sign-off's by more "
+              f"than {100 * decks.STUDY_LIMIT:g}%", file=sys.stderr)
+        return 1
+    print("upvt options: pass" if candidates is None else f"upvt options: written to {out}")
+    return 0

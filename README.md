@@ -11,23 +11,34 @@ What is not built yet is listed in signoff/pending.
 
 ## Set-up and use
 
-On a fresh machine, these two commands do all the set-up. The first runs the main job on
-the default pad (gpiov2, its default modes and PVT box) and writes Liberty at the
-specification's example corner. The second runs the tests.
+On a fresh machine, these two commands do all the set-up. The first writes Liberty at the
+specification's example corner from the committed model, models/sky130_fd_io__top_gpiov2.tt.cnd.json,
+in seconds and without an ngspice run. The second runs the tests.
 
 ```
-python3 -m venv .venv && .venv/bin/pip install '.[test]' && . .venv/bin/activate && upvt sample && upvt fit && upvt check && upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/
+python3 -m venv .venv && .venv/bin/pip install '.[test]' && . .venv/bin/activate && upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/
 python3 -m venv .venv && .venv/bin/pip install '.[test]' && .venv/bin/python -m pytest -q
 ```
 
-The four steps take the options of the specification:
+The committed model is rebuilt by `upvt sample && upvt fit --release`, and its committed
+check summary by `upvt check --holdout 16 --release`. `sample` simulates only the tables
+whose key differs from the committed model's (`--resimulate` runs them all). A whole
+rebuild of gpiov2 at tt is 650 transients, which took 31 minutes on 8 CPUs, and the check
+at 16 corners is 272 more.
 
 | step | command | writes |
 |---|---|---|
 | sample | `upvt sample --pad PAD --modes dm=110,slow=0 --budget 12` | build/samples/PAD/points.json, build/cache/ |
-| fit | `upvt fit --pad PAD --model cnd` | build/model/PAD.cnd.json |
-| check | `upvt check --holdout 2 --report build/accuracy.md` | build/check/PAD.json, the report |
+| fit | `upvt fit --pad PAD --model cnd [--release]` | build/model/PAD.tt.cnd.json, with `--release` also models/ |
+| check | `upvt check --holdout 16 --report build/accuracy.md` | build/check/PAD.json, the report |
 | predict | `upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/` | build/lib/PAD__CORNER.lib |
+| proof | `upvt proof` | nothing; fails on a stale or edited committed model |
+| option study | `upvt options --candidates "trtol=1;trtol=3"` | build/options/study_all.json |
+| grid study | `upvt sweep grid`, `upvt sweep index` | build/sweep/grid.json, build/sweep/index.json |
+| open items | `upvt pending` | nothing; prints signoff/pending |
+
+`predict` and `check` use build/model when it holds a model and the committed model
+otherwise. Both refuse a model whose provenance key differs from the checkout's.
 
 PAD tables are indexed by the external capacitance on PAD, which is what sign-off's decks
 simulate. OpenSTA adds PAD's own capacitance (about 1.1 pF, written in the library) to the
@@ -48,6 +59,10 @@ off. SIGNOFF OPEN means that every failure stands in signoff/pending with its re
 
 ## CI
 
-`.ci/run` installs the package into a fresh virtual environment, runs the tests, the CI
-sample, `fit`, `check`, `predict` at the nominal and example corners, and sign-off, then
-prints signoff/pending. It fails when a pending row records a missed accuracy figure.
+`.ci/run` installs the package into a fresh virtual environment and runs the tests. It then
+proves the committed model (`upvt proof`), runs `upvt check` at the two fixed held-out
+corners on a fixed subset of each table with the kit median, `predict` at the nominal and
+example corners, one point of the option study and `signoff run signoff/gpiov2.toml`. It
+ends by printing signoff/pending through `upvt pending`, which fails when a row records a
+missed accuracy check. CI simulates by counts of points, not by time, and
+doc/run_record.rst gives its time per step.
