@@ -85,11 +85,11 @@ with 8 workers and are not part of CI.
      - result
    * - ``upvt options --candidates "trtol=1;trtol=2;trtol=3"``
      - 80
-     - about 6 minutes
+     - about 7 minutes
      - trtol 1 agrees within 0.082% (doc/option_study.rst)
    * - ``upvt sweep grid``, ``upvt sweep index``
      - 159 and 165
-     - about 12 minutes each
+     - about 12 and 6 minutes
      - the fitted grid (doc/grid_study.rst)
    * - ``upvt sample``
      - 650
