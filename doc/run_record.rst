@@ -50,7 +50,9 @@ signoff/pending. Its lock check was N/A, because the clone had no ../shared/lock
      - 16 of upvt's own
 
 On this 2-CPU run the wall time is itself the 2-core figure, 8.1 minutes against the 45
-minutes allowed. The first landed CI took about 110 minutes on 2 cores, nearly all of it
+minutes allowed. The same run on commit a430642, whose changes were to documents and a
+fault patch, took 10.6 minutes (check 151 s, sign-off 270 s) with the same figures, so we
+count on 8 to 11 minutes. The first landed CI took about 110 minutes on 2 cores, nearly all of it
 in the sample and the held-out check on whole tables, which CI no longer runs.
 
 Figures from this run:
