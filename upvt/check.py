@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import statistics
@@ -194,7 +195,7 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
                 raise CheckError("--release needs the whole tables (--entries all)")
         net = Path(build) / "netlist" / f"{pad}.sp"
         cache = ngspice.Cache(Path(build) / "cache")
-        workers = workers or sample.default_workers()
+        workers = workers or ngspice.default_workers()
         nominal = corner_mod.text_of(tuple(description["nominal"][a] for a in corner_mod.AXES))
         _, nominal_text, _ = predict.library_text(pad, nominal, build, exclude_misses=False,
                                                   committed=release)
@@ -287,7 +288,6 @@ def write_summary(path, out, holdout):
 
 def summary_digest(summary):
     """Hash of a check summary but its own digest, so that an edit to it shows."""
-    import hashlib
     body = {k: v for k, v in summary.items() if k != "summary_digest"}
     return hashlib.sha256(json.dumps(body, sort_keys=True,
                                      separators=(",", ":")).encode()).hexdigest()

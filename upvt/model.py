@@ -104,16 +104,26 @@ def digest(model):
 
 # SAMPLES TO GRID ARRAYS
 
+def json_object(path, what):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{what} {path} is not readable JSON: {error}")
+    if not isinstance(data, dict):
+        raise ModelError(f"{what} {path} is not a JSON object")
+    return data
+
+
+def grid_index(axes, pvt):
+    """Index of a grid point on the PVT axes, which must hold it."""
+    return tuple(list(axes[a]).index(v) for a, v in zip(corner_mod.AXES, pvt))
+
+
 def load_samples(pad, build="build"):
     path = Path(build) / "samples" / pad / "points.json"
     if not path.is_file():
         raise ModelError(f"no samples at {path}; run upvt sample first")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ModelError(f"samples at {path} are not readable JSON: {error}")
-    if not isinstance(data, dict):
-        raise ModelError(f"samples at {path} are not a JSON object")
+    data = json_object(path, "samples at")
     if data.get("failures"):
         raise ModelError(f"{len(data['failures'])} failed points in {path}; "
                          f"a sample with failed points is not fitted")
@@ -219,12 +229,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no model at {path}")
-    try:
-        model = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ModelError(f"model {path} is not readable JSON: {error}")
-    if not isinstance(model, dict):
-        raise ModelError(f"model {path} is not a JSON object")
+    model = json_object(path, "model")
     missing = [k for k in REQUIRED if k not in model]
     if missing:
         raise ModelError(f"model {path} lacks {', '.join(missing)}")

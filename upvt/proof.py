@@ -43,7 +43,7 @@ def proof_entries(model):
 def committed_value(model, arc, mode, quantity, pvt, transition, load):
     table = next(t for t in model["tables"] if (t["arc"], t["mode"], t["quantity"]) ==
                  (arc, mode, quantity))
-    index = tuple(model["axes"][a].index(v) for a, v in zip(corner_mod.AXES, pvt))
+    index = model_mod.grid_index(model["axes"], pvt)
     index += (table["transition_ns"].index(transition), table["load_pf"].index(load))
     return float(np.asarray(table["values"])[index])
 
@@ -176,7 +176,7 @@ def judge(model, fresh):
     worst, lines, failures = 0.0, [], []
     for key in wanted:
         table, quantity, pvt, transition, load = key
-        index = tuple(model["axes"][a].index(v) for a, v in zip(corner_mod.AXES, pvt))
+        index = model_mod.grid_index(model["axes"], pvt)
         if table == "pincap":
             value = float(np.asarray(model["pincap"][quantity])[index])
             where, unit = f"pin capacitance {quantity} at {corner_mod.text_of(pvt)}", "pF"

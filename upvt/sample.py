@@ -14,10 +14,6 @@ class SampleError(Exception):
     pass
 
 
-def default_workers():
-    return ngspice.default_workers()
-
-
 def grid_points(description):
     grid = description["grid"]
     return [tuple(p) for p in itertools.product(grid["vccd"], grid["vddio"], grid["temp"])]
@@ -129,7 +125,7 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
     if budget is not None and budget < len(grid):
         raise SampleError(f"--budget {budget} is below the starting grid's {len(grid)} "
                           f"PVT points")
-    workers = workers or default_workers()
+    workers = workers or ngspice.default_workers()
     net, substitutions = netlist.prepare(pad, Path(build) / "netlist")
     cache = ngspice.Cache(Path(build) / "cache")
     run_root = Path(build) / "runs" / pad
