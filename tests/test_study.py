@@ -48,3 +48,18 @@ def test_compare_refuses_unequal_points_and_a_zero():
 
 def test_study_limit_is_a_tenth_of_a_percent():
     assert decks.STUDY_LIMIT == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("differences, verdict", [
+    ((0.00099, -0.0002), "agrees"), ((-0.0002, 0.00099), "agrees"),
+    ((0.00101, 0.0), "differs"), ((0.0, -0.00101), "differs"),
+])
+def test_a_set_agrees_only_within_the_limit(differences, verdict):
+    worst = {name: (d, ("at",)) for name, d in zip(("d_rise", "s_fall"), differences)}
+    assert study.judge(worst)[1] == verdict
+    assert study.judge(worst)[0] == pytest.approx(max(abs(d) for d in differences))
+
+
+def test_a_study_with_nothing_compared_fails():
+    with pytest.raises(study.StudyError):
+        study.judge({})

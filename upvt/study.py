@@ -101,6 +101,15 @@ def compare(reference, trial):
     return worst
 
 
+def judge(worst, limit=None):
+    """The largest difference over every measure, and whether the set agrees."""
+    limit = decks.STUDY_LIMIT if limit is None else limit
+    if not worst:
+        raise StudyError("no measure was compared")
+    largest = max(abs(d) for d, _ in worst.values())
+    return largest, "agrees" if largest <= limit else "differs"
+
+
 def main(pad, which="all", candidates=None, workers=None, build="build"):
     try:
         description = pads.load(pad)
@@ -129,8 +138,7 @@ def main(pad, which="all", candidates=None, workers=None, build="build"):
           f"{reference_cpu:.0f} CPU s")
     record, agreeing = [], []
     for options, worst, cpu in results:
-        largest = max(abs(d) for d, _ in worst.values())
-        verdict = "agrees" if largest <= decks.STUDY_LIMIT else "differs"
+        largest, verdict = judge(worst)
         print(f"upvt options: set '{options}', {cpu:.0f} CPU s: largest difference "
               f"{100 * largest:.4f}% (limit {100 * decks.STUDY_LIMIT:g}%): {verdict}")
         for name, (difference, key) in sorted(worst.items()):
