@@ -8,7 +8,9 @@ the cases of the second review of the plan. Codes C1 to C4 and D1 to D5 are the 
 measured on the first landed build and the review of the committed model in the plan. Codes
 P1 to P8 are the findings of the one reviewer who read the requirements and our plan for
 "Characterise once, prove in CI" and nothing else. Codes Q1 to Q6 were found by a read of
-the code before it landed, each confirmed by a run on a copy.
+the code before it landed, each confirmed by a run on a copy. Codes S1 to S8 are the
+findings of the one reviewer who read the requirements and our plan for the drive modes and
+the OE_N arcs and nothing else.
 
 .. list-table::
    :header-rows: 1
@@ -342,4 +344,68 @@ the code before it landed, each confirmed by a run on a copy.
      - The test copies the 194 model files and the kit netlists into a second real kit
        root, and edits one copy.
      - tests/test_runner.py.
+   * - S1
+     - The enable edges follow a disable by two quiet phases of the ramp and 5 ns. If
+       internal nodes settle over tens of nanoseconds, the enable depends on that history,
+       while sign-off starts it from a steady state.
+     - high
+     - Measured at 1.62 V, 2.97 V and -40 C in dm=110: quiet phases of 100 ns against 5 ns
+       moved the enable delays and slews by at most 0.23% at 1 pF and 0.11% at 50 pF, below
+       the 0.5% measurement share. The deck is kept.
+     - doc/method.rst, enable edges. The sign-off arcs check simulates the enables from
+       OE_N high with PAD at the far rail.
+   * - S2
+     - A merged-DM fault that pools modes as bb does only reaches tables with a shared index,
+       the disables, and may miss on dm=110 first or not at all.
+     - high
+     - The fault keeps each mode's values at the middle grid point and takes every mode's
+       voltage and temperature terms from dm=110, on every table whatever its index. bb
+       and lin pool the modes on the union of their index points.
+     - tests/faults/merged_dm.patch as a ``[[fault]]`` of signoff/gpiov2.toml; the run
+       record gives its miss. tests/test_model.py reads pooled modes through their own
+       index.
+   * - S3
+     - The kit median is taken at our index points, so refining the index moves the gate.
+     - high
+     - None yet, as K4. Taking it at the kit's index points gave 26.20% on the plain
+       netlist. The median stays at our index points and the refinement stays open under
+       ``upvt:index``, waiting for the extracted route (K1).
+     - signoff/pending ``upvt:index``.
+   * - S4
+     - A pulled edge into 50 pF settles in microseconds, so its window and step decide the
+       cost, and no dm=111 point was timed.
+     - medium
+     - Pulled edges have their own estimate and a largest step of up to 2 ns. One dm=111
+       point at 50 pF was timed, and its index keeps the two load ends, which the load
+       sweep shows are enough.
+     - doc/run_record.rst; doc/grid_study.rst.
+   * - S5
+     - Modes 010, 011, 100 and 101 and SLOW=1 are not built, and released edges would fail
+       the settle rule of the output deck.
+     - medium
+     - They stay open in signoff/pending ``upvt:modes``. Released edges need the
+       three_state arcs on OUT and mixed modes their own transients before they are
+       sampled.
+     - signoff/pending.
+   * - S6
+     - OpenSTA takes the worst of the ``when`` arcs unless DM and SLOW are constant, so a
+       path through PAD would take the dm=111 pulled edge.
+     - medium
+     - The README tells users to set DM and SLOW by ``set_case_analysis``. Sign-off's
+       ``legal`` covers the characterised codes.
+     - README.
+   * - S7
+     - The switch that returns PAD to its rail could hide a driver that stayed on.
+     - low
+     - PAD's level is read before the switch closes and must lie within 10% of VDDIO of
+       its rail. The coupled charge moves PAD by 0.16 V at 1 pF, half the band at 2.97 V.
+     - tests/test_parse.py, just past both limits.
+   * - S8
+     - In dm=111 the held current is 0.1 VDDIO over about 5 kOhm, so leakage at 125 C
+       could keep the 90% fall from being met, and the halfway level depends on the window.
+     - low
+     - The sample at 125 C ends without failed points (run record). The current at the
+       window's end is the driver's own leakage plus the pad's, and the point runs again at
+       twice the window if the current has not fallen by 90%.
+     - tests/test_parse.py; the sample.
 

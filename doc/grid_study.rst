@@ -113,3 +113,16 @@ index points inside our range (6 transitions by 2 loads, 48 entries) the median 
 The figure moves with the index because our error against the kit falls as the load
 grows, so the share of small loads among the entries sets the median. Design review
 finding K4 records this.
+
+Pulled edges
+------------
+
+In dm=111 both PAD edges are pulled through about 5 kOhm, so delay and slew grow in a
+straight line with the load. We ran the output deck at the nominal corner at loads of 1,
+3.5, 7.5, 15, 30 and 50 pF at both index transitions, 12 transients. A straight line from
+1 pF to 50 pF then lies within 0.2% of every run in between, for every delay and slew of
+OUT to PAD. The rise delay at 0.05 ns, for one, runs 6.78, 15.08, 28.35, 53.22, 102.99 and
+169.34 ns. dm=111 therefore keeps loads of 1 and 50 pF at transitions of 0.05 and 1.5 ns,
+four entries a table, and the pad description gives that index for the mode. These runs
+were made before the output deck returned PAD to its rail ahead of each enable, which the
+OUT to PAD edges do not see.

@@ -34,8 +34,9 @@ study's fixed list of points, and a transient costs about a quarter less CPU.
 
 Every mode pin (DM[2:0], SLOW, OE_N, INP_DIS and VTRIP_SEL) has its own DC source, which the
 loop sets from the point's mode. One rendered deck therefore serves every mode of an arc
-class, and one ngspice process runs the points of all modes. The static pins are tied to
-their supply nodes as the pad description gives them.
+class, and one ngspice process runs the points of all modes. A deck that drives a mode pin
+itself (OE_N in the output deck) leaves that pin's source unconnected. The static pins are
+tied to their supply nodes as the pad description gives them.
 
 .. list-table::
    :header-rows: 1
@@ -44,25 +45,75 @@ their supply nodes as the pad description gives them.
      - edges in one transient
      - measures
    * - decks/output.sp
-     - OUT rise, then OUT fall
-     - delay OUT 50% to PAD 50%, PAD slew 20 to 80%, PAD level before the next edge
+     - OUT rise, OUT fall, disable from low, OUT rise while disabled, enable rising,
+       disable from high, OUT fall while disabled, enable falling
+     - OUT to PAD and OE_N to PAD (enable) delays and PAD slews, PAD's level at the end of
+       each edge and while disabled
+   * - decks/disable.sp
+     - OE_N rise with PAD held high, then OE_N rise with PAD held low, each from its own
+       operating point
+     - OE_N to PAD disable delay by the driver current rule
    * - decks/pincap.sp
      - PAD ramped up and down by a source, driver off (OE_N high, OUT low)
      - charge drawn from the source over each swing, divided by VDDIO
+   * - decks/inputcap.sp
+     - OUT, OE_N, DM[2:0], SLOW, INP_DIS and VTRIP_SEL, each ramped away from its mode level
+       and back in two slots of its own
+     - charge drawn from each pin's source over each swing, divided by VCCD
 
 Thresholds are the kit Liberty's: delays at 50% of each pin's own swing, slews between 20
 and 80%. The input ramp is straight, and its full swing lasts the table's transition divided
 by 0.6. PAD is loaded by the table's index value as an external capacitor, as sign-off's
-decks load it. PAD's capacitance is the mean of the rising and falling charge over the swing.
+decks load it, and carries no resistor. Each capacitance is the mean of the rising and
+falling charge over the swing.
+
+Enable edges
+~~~~~~~~~~~~
+
+An enable edge is timed from OE_N at 50% of VCCD to PAD at 50% of VDDIO, with OUT already at
+the level PAD moves to. While PAD floats, OUT switching couples charge onto it, which moved
+PAD by 0.16 V at 1 pF and by 0.01 V at 50 pF in dm=110 at the nominal corner. Sign-off starts
+an enable with PAD at the far rail, so an ideal switch (1 Ohm on, 1e12 Ohm off) returns PAD
+to the rail it left in the second half of the quiet phase before each enable and opens
+0.1 ns before OE_N moves. PAD's level is read before the switch closes and must lie within
+10% of VDDIO of its rail, which shows that the driver was off.
+
+The quiet phases last the ramp and 5 ns. At 1.62 V, 2.97 V and -40 C, quiet phases of
+100 ns moved the enable delays and slews of dm=110 by at most 0.23% at 1 pF and 0.11% at
+50 pF (two runs of decks/output.sp at that point that differ only in the quiet phase), so
+the internal nodes have settled when an enable starts.
+
+Disable rule
+~~~~~~~~~~~~
+
+A disable leaves PAD where it was, so it is timed on the current of the driver that is on.
+The disable deck holds PAD with a voltage source at 10% of VDDIO from the rail the driver
+drives, so that driver carries a DC current into the source. The disable delay is the time
+from OE_N at 50% of VCCD to the source current crossing halfway between its value just
+before the OE_N edge and its value at the end of the window. The current must have fallen
+by 90% by then, else the point runs again with twice the window. Each side starts from its
+own operating point, because after an enable the strong legs take tens of nanoseconds to
+reach their full current. Liberty's disable rise is PAD leaving low for Z (``cell_rise``),
+its fall PAD leaving high. PAD is held, so the load does not enter, and the disable tables
+are indexed by the input transition alone.
 
 Windows
 -------
 
-The window of a point comes from the pad description's rough edge estimate (a delay and a
-slew, each an intercept plus a slope per pF), scaled up for low VDDIO and high temperature,
-with a margin of 1.5. An edge is complete when PAD has reached 98% of VDDIO before OUT falls
-and is below 2% of VDDIO at the end. A point whose edge is incomplete is run once more with
-twice the window, and fails if it is still incomplete.
+The window of a point comes from the pad description's rough edge estimate for each edge
+kind (driven or pulled), a delay and a slew, each an intercept plus a slope per pF, scaled
+up for low VDDIO and high temperature, with a margin of 1.5. Every edge phase of the output
+deck lasts the window of the mode's slowest edge, and the largest step follows its fastest
+edge, an eighth of its slew and at most 0.2 ns for driven and 2 ns for pulled edges. An
+edge is complete when PAD has reached 98% of VDDIO, or fallen below 2% of it, at the end of
+its phase. A point whose edge is incomplete is run once more with twice the window, and
+fails if it is still incomplete.
+
+A transient that ngspice stops with "Timestep too small" is run once more with twice the
+window in the same way, and fails if it stops again. In the sample of the committed model
+two output points stopped so, at VDDIO 3.135 V, 42.5 C, 3.5 pF and 1.5 ns, both at
+61.04 ns, the instant the rail reset switch closes before the enable falling. The wider
+window moves that instant and changes nothing else that the point measures.
 
 Step limit
 ----------
@@ -127,6 +178,14 @@ key. The step limit only bounds a run and is not part of the key. The
 ngspice version is not in any key. It is recorded in the model, and a change of version
 is judged by the proof's fresh runs (below), which never read the cache.
 
+Index points
+------------
+
+Each arc class gives its transition and load index, and a mode may give its own. The
+pulled edges of dm=111 are straight lines in load. At the nominal corner a line from 1 pF
+to 50 pF lies within 0.2% of direct runs at 3.5, 7.5, 15 and 30 pF for every delay and slew
+of OUT to PAD and of the enables (doc/grid_study.rst), so dm=111 keeps the two load ends.
+
 Load index
 ----------
 
@@ -147,9 +206,31 @@ values, and the mixed differences keep the surface continuous across faces. Outs
 the edge cell's form is used, so the lookup extrapolates on every axis. The box is tested
 once, where the corner text is parsed.
 
+The model family decides how a mode enters, after "Power Models for Semi-autonomous RTL
+Macros" (section 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - how a mode enters
+   * - cnd
+     - each mode keeps its own grid values, so its own voltage and temperature terms
+   * - bb
+     - not at all, the grid values are the mean over modes at every node
+   * - lin
+     - a constant per mode on one shared surface, least squares with lmfit, the first
+       mode's constant held at zero
+
+bb and lin pool the modes of a table on the union of their index points, each mode's
+table read at those points through its own index, and each mode keeps its own index in
+the result. ``upvt fit --model`` picks the family, and ``predict`` and ``check`` use the
+family of the last fit. Only cnd is committed.
+
 Each table is fitted either in plain values or as its natural logarithm. We predict the
 middle VDDIO grid line from the outer ones in both domains and keep the domain with the
-smaller worst error. A table with any non-positive value is fitted in plain values.
+smaller worst error. A table with any non-positive value is fitted in plain values. The
+modes of a table share its domain, the logarithm only where every mode's own choice is.
 
 Checks
 ------

@@ -4,6 +4,13 @@ Option study
 Our decks may run cheaper simulator options than sign-off's arcs decks only where the two
 sets measure the same. This note gives the study that decides it and the set the decks use.
 
+The study below was run on the two-edge output deck of the first release. The output deck
+now runs eight edges, and the disable and input capacitance decks are new. The study over
+the fixed list has not been rerun on them, which signoff/pending holds as
+``upvt:options``. ``upvt options --points all`` now takes every mode of every arc class and
+the input capacitance points as well. CI still compares its one output point, dm=110 at
+1 pF, with both option sets on the present deck (doc/run_record.rst).
+
 Method
 ------
 

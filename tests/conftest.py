@@ -11,7 +11,13 @@ QUANTITIES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
 
 def surface(axes, transitions, loads, scale):
-    """Grid values whose corners all differ: each axis adds its own slope."""
+    """Grid values whose corners all differ: each axis adds its own slope. A table without
+    a load index has no load axis."""
+    if not loads:
+        v, io, t, tr = np.meshgrid(axes["vccd"], axes["vddio"], axes["temp"], transitions,
+                                   indexing="ij")
+        return scale * (1.0 + 0.3 * (1.98 - v) + 0.5 * (3.63 - io) + 0.002 * (t + 40)
+                        + 0.1 * tr)
     v, io, t, tr, c = np.meshgrid(axes["vccd"], axes["vddio"], axes["temp"], transitions,
                                   loads, indexing="ij")
     return scale * (1.0 + 0.3 * (1.98 - v) + 0.5 * (3.63 - io) + 0.002 * (t + 40)
@@ -19,27 +25,31 @@ def surface(axes, transitions, loads, scale):
 
 
 def sample_data(build, scale=1.0):
-    """A sample of the pad description's grid, as upvt sample writes it, from a formula."""
+    """A sample of the pad description's grid, as upvt sample writes it, from a formula.
+    Each mode has its own scale, so that pooling modes changes the values."""
     description = pads.load(PAD)
     net, _ = netlist.prepare(PAD, Path(build) / "netlist")
     axes = {a: list(map(float, description["grid"][a])) for a in corner_mod.AXES}
     tables = []
     for arc_class in description["arc_class"]:
-        transitions = list(map(float, arc_class["transition_ns"]))
-        loads = list(map(float, arc_class["load_pf"]))
-        for mode_text in arc_class["modes"]:
+        measures = list(arc_class["measures"].values())
+        for number, mode_text in enumerate(arc_class["modes"]):
             mode = pads.parse_mode(mode_text)
-            values = {q: surface(axes, transitions, loads, scale * (k + 1))
-                      for k, q in enumerate(["d_rise", "d_fall", "s_rise", "s_fall"])}
+            index = pads.index_of(arc_class, mode)
+            transitions, loads = index["transition_ns"], index["load_pf"]
+            values = {q: surface(axes, transitions, loads, scale * (k + 1) * (1 + 2 * number))
+                      for k, q in enumerate(measures)}
             runs = []
-            for index in np.ndindex(values["d_rise"].shape):
-                i, j, k, m, n = index
-                runs.append({"pvt": [axes["vccd"][i], axes["vddio"][j], axes["temp"][k]],
-                             "transition": transitions[m], "load": loads[n],
-                             "measures": {q: float(values[q][index]) for q in values}})
+            for at in np.ndindex(values[measures[0]].shape):
+                runs.append({"pvt": [axes["vccd"][at[0]], axes["vddio"][at[1]],
+                                     axes["temp"][at[2]]],
+                             "transition": transitions[at[3]],
+                             "load": loads[at[4]] if loads else None,
+                             "measures": {q: float(values[q][at]) for q in values}})
+            window = windows.identity(description, arc_class["deck"])(mode)
             tables.append({"arc": arc_class["name"], "mode": pads.mode_name(mode),
                            "key": ngspice.table_key(arc_class["deck"], description, mode, net,
-                                                    windows.output_identity(arc_class)),
+                                                    window),
                            "transition_ns": transitions, "load_pf": loads, "runs": runs})
     spec = description["pincap"]
     runs = [{"pvt": [v, io, t], "measures": {"c_rise": 0.6 + 0.01 * t / 100, "c_fall": 0.59}}
@@ -48,10 +58,19 @@ def sample_data(build, scale=1.0):
               "key": ngspice.table_key(spec["deck"], description,
                                        pads.parse_mode(spec["mode"]), net,
                                        windows.pincap_identity(spec)), "runs": runs}
+    inputs = description["inputcap"]
+    runs = [{"pvt": [v, io, t],
+             "measures": {pin: {"c_rise": 0.011 + 0.001 * n + 1e-5 * t, "c_fall": 0.011}
+                          for n, pin in enumerate(inputs["pins"])}}
+            for v in axes["vccd"] for io in axes["vddio"] for t in axes["temp"]]
+    inputcap = {"pins": inputs["pins"], "mode": pads.mode_name(pads.parse_mode(inputs["mode"])),
+                "key": ngspice.table_key(inputs["deck"], description,
+                                         pads.parse_mode(inputs["mode"]), net,
+                                         windows.inputcap_identity(inputs)), "runs": runs}
     provenance = model_mod.provenance_fields(description, net, version=False)
     provenance["ngspice"] = "ngspice-45"
     data = {"pad": PAD, "grid": axes, "tables": tables, "pincap": pincap,
-            "provenance": provenance, "failures": []}
+            "inputcap": inputcap, "provenance": provenance, "failures": []}
     path = Path(build) / "samples" / PAD / "points.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from upvt import check, pads, sample
+from upvt import check, corner as corner_mod, pads, sample
 from upvt.check import error_of, excused, interpolate, median_verdict, summarise
 
 PAD = "sky130_fd_io__top_gpiov2"
@@ -187,3 +187,54 @@ def test_fixed_entries_per_table_and_corner():
     assert len(check.entry_keys(corners, transitions, loads, "all")) == 2 * (12 + 5)
     with pytest.raises(check.CheckError):
         check.entry_keys(corners, transitions, loads, "some")
+
+
+def test_fixed_entries_of_a_table_without_a_load_index():
+    keys = check.entry_keys([(1.8, 3.135, 42.5)], [0.05, 1.5], [], "fixed")
+    assert keys == [((1.8, 3.135, 42.5), 0.05, None), ((1.8, 3.135, 42.5), 0.775, None)]
+    assert len(check.entry_keys([(1.8, 3.135, 42.5)], [0.05, 1.5], [], "all")) == 3
+
+
+def test_linear_off_grid_and_in_last_interval_without_a_load_index():
+    index_1 = [0.05, 0.5, 1.5]
+    values = np.array([1.2, 1.5, 2.1])
+    # last interval: 1.25 lies three quarters into [0.5, 1.5]
+    assert interpolate(index_1, [], values, 1.25, None) == pytest.approx(1.5 + 0.75 * 0.6)
+    assert interpolate(index_1, [], values, 0.2, 7.0) == pytest.approx(1.2 + 0.15 / 0.45 * 0.3)
+
+
+# MODEL FAMILIES
+
+def test_family_errors_vanish_for_the_checked_family_only(fitted):
+    from upvt import model as model_mod
+    from conftest import PAD as pad
+    model = model_mod.load(pad, None, fitted)
+    text = "vccd=1.7,vddio=3.0,temp=0"
+    tables, _, _ = model_mod.lookup(model, corner_mod.parse(text, model["box"]))
+    results = []
+    for mode in ("dm=110,slow=0", "dm=111,slow=0"):
+        table = next(t for t in tables if (t["arc"], t["mode"], t["quantity"]) ==
+                     ("out_pad", mode, "cell_rise"))
+        for load in (1.0, 50.0):
+            direct = interpolate(table["transition_ns"], table["load_pf"], table["values"],
+                                 0.05, load)
+            results.append({"arc": f"arc:{pad}:out_pad:{mode}", "corner": text,
+                            "quantity": "cell_rise", "transition": 0.05, "load": load,
+                            "direct": direct})
+    errors = check.family_errors(pad, results, model, fitted)
+    assert max(abs(e) for e in errors[("dm=111,slow=0", "cnd")]) < 1e-5
+    # The test sample's dm=111 is three times dm=110, so the pooled mean reads it low.
+    assert all(e < -0.2 for e in errors[("dm=111,slow=0", "bb")])
+    assert all(e > 0.2 for e in errors[("dm=110,slow=0", "bb")])
+    rows = check.family_table(errors)
+    assert [(r["stream"], r["family"]) for r in rows][:3] == [
+        ("dm=110,slow=0", "cnd"), ("dm=110,slow=0", "bb"), ("dm=110,slow=0", "lin")]
+    assert all(r["n"] == 2 for r in rows)
+
+
+def test_families_need_a_cnd_model(fitted):
+    from upvt import model as model_mod
+    from conftest import PAD as pad
+    model = dict(model_mod.load(pad, None, fitted), model="bb")
+    with pytest.raises(model_mod.ModelError, match="cnd model"):
+        check.family_errors(pad, [], model, fitted)

@@ -127,8 +127,11 @@ def test_checkout_provenance_equals_the_fitted_one(fitted):
 
 def fresh_values(model, factor=1.0, only=None):
     fresh = {}
+    quantities = {}
+    for table in model["tables"]:
+        quantities.setdefault((table["arc"], table["mode"]), []).append(table["quantity"])
     for arc, mode, pvt, t, c in proof.proof_entries(model):
-        for quantity in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]:
+        for quantity in quantities[(arc, mode)]:
             value = proof.committed_value(model, arc, mode, quantity, pvt, t, c)
             scale = factor if only in (None, (quantity, pvt)) else 1.0
             fresh[(f"{arc}:{mode}", quantity, pvt, t, c)] = value * scale
@@ -136,6 +139,9 @@ def fresh_values(model, factor=1.0, only=None):
         index = tuple(model["axes"][a].index(v) for a, v in zip(("vccd", "vddio", "temp"), pvt))
         for m in ("c_rise", "c_fall"):
             fresh[("pincap", m, pvt, None, None)] = float(np.asarray(model["pincap"][m])[index])
+            for pin, values in model["inputcap"]["pins"].items():
+                fresh[(f"inputcap:{pin}", m, pvt, None, None)] = \
+                    float(np.asarray(values[m])[index])
     return fresh
 
 
@@ -173,11 +179,13 @@ def write_summary(path, model, redigest=True, **change):
     """A summary as 'upvt check --release' writes it, then changed; with redigest the change
     carries a fresh summary digest, as if check had written it."""
     from upvt import check
-    key = f"arc:{PAD}:{model['tables'][0]['arc']}:{model['tables'][0]['mode']}"
-    arc = {"worst_pct": 4.16, "points": 1088, "verdict": "pass", "worst_at": None}
+    keys = sorted({f"arc:{PAD}:{t['arc']}:{t['mode']}" for t in model["tables"]})
+    key = keys[0]
+    arcs = {k: {"worst_pct": 4.16, "points": 1088, "verdict": "pass", "worst_at": None}
+            for k in keys}
     out = {"pad": PAD, "seed": 2000, "entries": "all", "holdout": ["c"] * 16,
            "model": {"path": "m", "digest": model["digest"]},
-           "transients": {"simulated": 200, "cached": 72}, "arcs": {key: arc},
+           "transients": {"simulated": 200, "cached": 72}, "arcs": arcs,
            "kit": {"median_pct": 23.98, "median_by_kind_pct": {"delays": 26.4}},
            "misses": [], "excused": []}
     check.write_summary(path, out, 16)
@@ -241,15 +249,65 @@ def test_summary_written_by_check_is_read_by_the_proof(fitted, tmp_path):
 
 def test_committed_tables_are_reused_only_under_the_same_key_grid_and_index(fitted):
     model = model_mod.read(release(fitted))
+    description = pads.load(PAD)
     name, key = next(iter(model["provenance"]["tables"].items()))
     arc, _, mode = name.partition(":")
-    index = model["provenance"]["index"][arc]
+    arc_class = next(c for c in description["arc_class"] if c["name"] == arc)
+    index = model["provenance"]["index"][name]
     group = {"arc": arc, "mode": mode, "key": key, **index}
-    grid = pads.load(PAD)["grid"]
-    runs = model_mod.release_runs(model, group, grid)
+    grid = description["grid"]
+    runs = model_mod.release_runs(model, group, grid, arc_class)
     assert len(runs) == np.prod([len(grid[a]) for a in grid]) * \
         len(index["transition_ns"]) * len(index["load_pf"])
-    assert model_mod.release_runs(model, dict(group, key="0" * 64), grid) is None
-    assert model_mod.release_runs(model, dict(group, load_pf=index["load_pf"][:-1]), grid) is None
-    assert model_mod.release_runs(model, group, dict(grid, temp=[-40.0, 125.0])) is None
-    assert model_mod.release_runs(None, group, grid) is None
+    assert model_mod.release_runs(model, dict(group, key="0" * 64), grid, arc_class) is None
+    assert model_mod.release_runs(model, dict(group, load_pf=index["load_pf"][:-1]), grid,
+                                  arc_class) is None
+    assert model_mod.release_runs(model, group, dict(grid, temp=[-40.0, 125.0]),
+                                  arc_class) is None
+    assert model_mod.release_runs(None, group, grid, arc_class) is None
+
+
+# MODEL FAMILIES
+
+def family_tables(build, name):
+    model = model_mod.fit(PAD, name, build, write_files=False)
+    return {(t["arc"], t["mode"], t["quantity"]): t for t in model["tables"]}
+
+
+@pytest.mark.parametrize("name", ["bb", "lin"])
+def test_pooled_families_read_every_mode_through_its_own_index(fitted, name):
+    cnd, pooled = family_tables(fitted, "cnd"), family_tables(fitted, name)
+    strong = pooled[("out_pad", "dm=110,slow=0", "cell_rise")]
+    weak = pooled[("out_pad", "dm=111,slow=0", "cell_rise")]
+    assert weak["load_pf"] == [1.0, 50.0] and len(strong["load_pf"]) == 6
+    assert weak["transition_ns"] == strong["transition_ns"]
+    columns = [strong["load_pf"].index(c) for c in weak["load_pf"]]
+    own = {m: np.asarray(cnd[("out_pad", m, "cell_rise")]["values"])
+           for m in ("dm=110,slow=0", "dm=111,slow=0")}
+    shared = np.asarray(strong["values"])[..., columns]
+    if name == "bb":
+        assert np.allclose(np.asarray(weak["values"]), shared, rtol=1e-5)
+        mean = np.exp(0.5 * (np.log(own["dm=110,slow=0"][..., columns]) +
+                             np.log(own["dm=111,slow=0"])))
+        plain = 0.5 * (own["dm=110,slow=0"][..., columns] + own["dm=111,slow=0"])
+        assert np.allclose(shared, mean if strong["domain"] == "log" else plain, rtol=1e-5)
+    else:
+        assert not np.allclose(np.asarray(weak["values"]), shared, rtol=1e-3)
+
+
+def test_cnd_keeps_each_mode_as_sampled(fitted):
+    cnd = family_tables(fitted, "cnd")
+    data = json.loads((fitted / "samples" / PAD / "points.json").read_text())
+    group = next(g for g in data["tables"] if g["mode"] == "dm=111,slow=0" and
+                 g["arc"] == "out_pad")
+    run = group["runs"][-1]
+    axes = model_mod.read(release(fitted))["axes"]
+    at = model_mod.grid_index(axes, run["pvt"]) + (group["transition_ns"].index(run["transition"]),
+                                                   group["load_pf"].index(run["load"]))
+    value = np.asarray(cnd[("out_pad", "dm=111,slow=0", "cell_rise")]["values"])[at]
+    assert value == pytest.approx(run["measures"]["d_rise"], rel=1e-6)
+
+
+def test_an_unknown_family_is_refused(fitted):
+    with pytest.raises(model_mod.ModelError, match="not one of"):
+        model_mod.fit(PAD, "nokit", fitted, write_files=False)

@@ -45,8 +45,11 @@ def test_modes_expand_per_pin():
     assert len(modes) == 4
     description = pads.load(PAD)
     arc_class = description["arc_class"][0]
-    kept = pads.arc_modes(description, arc_class, modes)
-    assert [m["dm"] for m in kept] == ["110", "110"]
+    # dm=001 has no driver, so out_pad drops it; slow=1 is not characterised yet.
+    with pytest.raises(pads.PadError, match="dm=110,slow=1 is not among the modes"):
+        pads.arc_modes(description, arc_class, modes)
+    kept = pads.arc_modes(description, arc_class, pads.expand_modes("dm=110,dm=001,slow=0"))
+    assert [pads.mode_name(m) for m in kept] == ["dm=110,slow=0"]
 
 
 # THREE STATE AND WHEN
@@ -72,6 +75,8 @@ def test_when_names_the_mode_pins():
     description = pads.load(PAD)
     assert liberty.when_of(description, "dm=110,slow=0") == \
         "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"
+    assert liberty.when_of(description, "dm=111,slow=0", "OE_N") == \
+        "DM[2] & DM[1] & DM[0] & !SLOW"
     assert liberty.literals("(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )") == \
         liberty.literals("!SLOW & !DM[0] & DM[1] & DM[2] & !OE_N")
     with pytest.raises(liberty.LibertyError):
@@ -86,3 +91,41 @@ def test_sample_with_failed_points_is_not_fitted(tmp_path):
         model.load_samples(PAD, tmp_path)
     with pytest.raises(model.ModelError, match="no samples"):
         model.load_samples("other", tmp_path)
+
+
+# WINDOWS AND INDEX PER MODE
+
+@pytest.mark.parametrize("dm", ["010", "011"])
+def test_a_mixed_mode_takes_the_slower_window_and_the_finer_step(dm):
+    from upvt import windows
+    description = pads.load(PAD)
+    point = {"mode": f"dm={dm},slow=0", "vccd": 1.8, "vddio": 3.3, "temp": 25.0,
+             "cload": 10e-12, "tramp": windows.full_swing(0.05)}
+    mixed = windows.output_window(description, point)
+    driven = windows.output_window(description, dict(point, mode="dm=110,slow=0"))
+    pulled = windows.output_window(description, dict(point, mode="dm=111,slow=0"))
+    assert mixed["half"] == pulled["half"] > driven["half"]
+    assert mixed["tmax"] == driven["tmax"] < pulled["tmax"]
+
+
+def test_index_per_mode_and_a_garbled_one():
+    description = pads.load(PAD)
+    arc_class = description["arc_class"][0]
+    assert pads.index_of(arc_class, "dm=111,slow=0")["load_pf"] == [1.0, 50.0]
+    assert pads.index_of(arc_class, "dm=110,slow=0")["load_pf"] == \
+        list(map(float, arc_class["load_pf"]))
+    garbled = dict(arc_class, index={"dm=111,slow=0": {"loads": [1.0]}})
+    with pytest.raises(pads.PadError, match="loads"):
+        pads.index_of(garbled, "dm=111,slow=0")
+
+
+def test_an_index_for_a_mode_the_class_lacks_or_out_of_order_fails():
+    description = pads.load(PAD)
+    arc_class = description["arc_class"][0]
+    stray = dict(arc_class, index={"dm=010,slow=0": {"load_pf": [1.0, 50.0]}})
+    with pytest.raises(pads.PadError, match="not one of its modes"):
+        pads.index_of(stray, "dm=110,slow=0")
+    for loads in ([50.0, 1.0], [1.0], []):
+        bad = dict(arc_class, index={"dm=111,slow=0": {"load_pf": loads}})
+        with pytest.raises(pads.PadError, match="increasing"):
+            pads.index_of(bad, "dm=111,slow=0")

@@ -4,12 +4,25 @@ from upvt.ngspice import parse_output
 
 
 def output_point(pid, d_rise="2.1e-09", settle_high="0.999", settle_low="0.001",
-                 status="ok", extra=""):
+                 status="ok", extra="", float_low="-0.04", float_high="1.05",
+                 enabled_high="0.999", enabled_low="0.001"):
     return (f"begin {pid}\n{extra}"
             f"{pid} d_rise = {d_rise}\n{pid} d_fall = 2.2e-09\n"
             f"{pid} s_rise = 7.1e-10\n{pid} s_fall = 6.9e-10\n"
+            f"{pid} e_rise = 2.3e-09\n{pid} e_fall = 2.5e-09\n"
+            f"{pid} es_rise = 7.0e-10\n{pid} es_fall = 6.8e-10\n"
             f"{pid} settle_high = {settle_high}\n{pid} settle_low = {settle_low}\n"
+            f"{pid} settle_enabled_high = {enabled_high}\n"
+            f"{pid} settle_enabled_low = {enabled_low}\n"
+            f"{pid} float_low = {float_low}\n{pid} float_high = {float_high}\n"
             f"{pid} status = {status}\nend {pid}\n")
+
+
+def disable_point(pid, drop_high="1.0", drop_low="1.0", x_low="1.3e-09"):
+    return (f"begin {pid}\n{pid} steps = 337\n{pid} x_high = 1.1e-09\n"
+            f"{pid} drop_high = {drop_high}\n{pid} steps_low = 375\n"
+            f"{pid} x_low = {x_low}\n{pid} drop_low = {drop_low}\n"
+            f"{pid} status = ok\nend {pid}\n")
 
 
 def pincap_point(pid, hiz="1e-09"):
@@ -81,3 +94,48 @@ def test_high_impedance_limit(hiz, status):
 
 def test_empty_output_fails():
     assert one("")["status"] == "failed"
+
+
+@pytest.mark.parametrize("high, low, status", [
+    ("0.98", "0.001", "ok"), ("0.9799", "0.001", "window"),
+    ("0.999", "0.02", "ok"), ("0.999", "0.0201", "window"),
+])
+def test_enable_settle_limits(high, low, status):
+    assert one(output_point(0, enabled_high=high, enabled_low=low))["status"] == status
+
+
+@pytest.mark.parametrize("low, high, status", [
+    ("0.1", "0.9", "ok"), ("0.1001", "0.9", "failed"), ("0.1", "0.8999", "failed"),
+])
+def test_pad_must_float_at_its_level_while_disabled(low, high, status):
+    record = one(output_point(0, float_low=low, float_high=high))
+    assert record["status"] == status
+    if status == "failed":
+        assert "float_" in record["message"]
+
+
+@pytest.mark.parametrize("high, low, status", [
+    ("0.9", "0.9", "ok"), ("0.8999", "1.0", "window"), ("1.0", "0.8999", "window"),
+])
+def test_disable_current_must_have_fallen(high, low, status):
+    assert one(disable_point(0, high, low), "disable")["status"] == status
+
+
+def test_disable_without_its_low_side_fails():
+    record = one(disable_point(0).replace("0 x_low = 1.3e-09\n", ""), "disable")
+    assert record["status"] == "failed" and "x_low missing" in record["message"]
+
+
+def test_an_incomplete_edge_is_widened_before_a_float_limit_fails_it():
+    record = one(output_point(0, settle_low="0.3", float_low="0.31"))
+    assert record["status"] == "window"
+    assert "settle_low" in record["message"] and "float_low" in record["message"]
+
+
+def test_a_transient_stopped_on_a_tiny_timestep_is_stalled_not_failed():
+    text = output_point(0, status="short", extra="doAnalyses: TRAN:  Timestep too small; "
+                        "time = 6.10356e-08, timestep = 1.6e-22\n")
+    record = one(text)
+    assert record["status"] == "stalled" and "Timestep too small" in record["message"]
+    assert one(output_point(0, status="short"))["status"] == "failed"
+    assert one("Error: RHS invalid\n" + text)["status"] == "failed"

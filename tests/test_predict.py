@@ -26,12 +26,13 @@ def test_an_arc_whose_last_check_missed_is_left_out(build):
     (build / "check").mkdir()
     (build / "check" / f"{PAD}.json").write_text(json.dumps(
         {"arcs": {KEY: {"verdict": "miss", "worst_pct": 7.5}}}))
+    when = 'when : "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"'
     _, text, left_out = predict.library_text(PAD, "vccd=1.7,vddio=3.0,temp=0", build)
-    assert "timing ()" not in text
-    assert left_out and KEY in left_out[0]
+    assert when not in text and "timing ()" in text
+    assert left_out == [f"{KEY} (last check: 7.50% worst)"]
     _, text, left_out = predict.library_text(PAD, "vccd=1.7,vddio=3.0,temp=0", build,
                                              exclude_misses=False)
-    assert "timing ()" in text
+    assert when in text
 
 
 def test_corner_outside_the_box_is_refused(build, capsys):
@@ -63,3 +64,31 @@ def test_predict_needs_no_ngspice(build, monkeypatch, tmp_path):
     written = tmp_path / "lib" / f"{PAD}__vccd_1.62_vddio_2.97_temp_-40.lib"
     assert "value digest" in written.read_text().splitlines()[0]
     assert model.release_path(PAD, "tt").name in written.read_text().splitlines()[0]
+
+
+def test_enable_and_disable_arcs_are_written_per_mode(build):
+    from upvt import liberty
+    _, text, _ = predict.library_text(PAD, "vccd=1.7,vddio=3.0,temp=0", build)
+    arcs, caps = liberty.read_tables(text)
+    for dm in ("!DM[0]", "DM[0]"):
+        when = liberty.literals(f"DM[2] & DM[1] & {dm} & !SLOW")
+        enable = arcs[("PAD", "OE_N", "three_state_enable", when)]
+        disable = arcs[("PAD", "OE_N", "three_state_disable", when)]
+        assert set(enable) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+        assert set(disable) == {"cell_rise", "cell_fall"}
+        index_1, index_2, values = disable["cell_rise"]
+        assert index_1 == [0.05, 1.5] and index_2 == [] and values.shape == (2,)
+    assert text.count("rise_transition (scalar)") == 2
+    weak = arcs[("PAD", "OUT", "combinational",
+                 liberty.literals("!OE_N & DM[2] & DM[1] & DM[0] & !SLOW"))]
+    assert weak["cell_rise"][1] == [1.0, 50.0]
+
+
+def test_input_pins_carry_their_capacitance(build):
+    from upvt import liberty
+    _, text, _ = predict.library_text(PAD, "vccd=1.7,vddio=3.0,temp=0", build)
+    _, caps = liberty.read_tables(text)
+    # The test sample gives pin n 0.011 + 0.001 n + 1e-5 * temp rising and 0.011 falling.
+    assert caps["OUT"] == pytest.approx(0.011)
+    assert caps["VTRIP_SEL"] == pytest.approx(0.011 + 0.0035)
+    assert caps["DM[2]"] == pytest.approx(0.011 + 0.001)

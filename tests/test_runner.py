@@ -1,3 +1,4 @@
+import math
 import os
 import stat
 import tomllib
@@ -16,7 +17,7 @@ WINDOW = {"deck": "output", "stub": True}
 def points(description):
     arc_class = description["arc_class"][0]
     mode = pads.parse_mode(arc_class["modes"][0])
-    good = sample.table_point(arc_class, mode, (1.8, 3.3, 25.0), 0.05, 1.0)
+    good = sample.table_point(description, arc_class, mode, (1.8, 3.3, 25.0), 0.05, 1.0)
     failed_op = dict(good, vddio=-1e4)
     rejected_tran = dict(good, cload=2e-12, tstop=-1e-9)
     return [good, failed_op, rejected_tran]
@@ -64,8 +65,12 @@ echo $((count + 1)) > "{counter}"
 total=$(grep -c '^let p_id\\[' deck.sp)
 good() {{
   echo "begin $1"
-  for name in d_rise d_fall s_rise s_fall; do echo "$1 $name = 2e-09"; done
+  for name in d_rise d_fall s_rise s_fall e_rise e_fall es_rise es_fall; do
+    echo "$1 $name = 2e-09"
+  done
   echo "$1 settle_high = 0.999"; echo "$1 settle_low = 0.001"
+  echo "$1 settle_enabled_high = 0.999"; echo "$1 settle_enabled_low = 0.001"
+  echo "$1 float_low = 0.01"; echo "$1 float_high = 0.99"
   echo "$1 status = ok"; echo "end $1"
 }}
 if [ "$count" = 0 ]; then
@@ -98,6 +103,26 @@ def test_a_crashed_process_fails_its_point_and_the_rest_run_afresh(tmp_path, mon
     assert (tmp_path / "calls").read_text().strip() == "2"
 
 
+# DISABLE RULE
+
+def test_disable_delay_on_the_stub_is_its_rc_times_ln2(tmp_path):
+    # The stub's driver current is halfway when its delayed OE_N crosses half of VCCD.
+    # For an input edge much faster than the 1 kOhm, 1 pF delay that is RC ln 2 after
+    # OE_N's own midpoint, 0.693 ns, on either side.
+    description = pads.load(PAD)
+    arc_class = next(c for c in description["arc_class"] if c["deck"] == "disable")
+    mode = pads.parse_mode(arc_class["modes"][0])
+    point = sample.table_point(description, arc_class, mode, (1.8, 3.3, 25.0), 0.05, None)
+    records = ngspice.run_points("disable", description, [point], STUB, 1, tmp_path / "runs",
+                                 None, WINDOW)
+    assert records[0]["status"] == "ok", records[0].get("message")
+    measures = records[0]["measures"]
+    assert measures["x_high"] == pytest.approx(1e-9 * math.log(2), rel=0.03)
+    assert measures["x_low"] == pytest.approx(1e-9 * math.log(2), rel=0.03)
+    assert measures["i_on_high"] == pytest.approx(0.1 * 3.3 / 200, rel=0.01)
+    assert measures["i_on_low"] == pytest.approx(-0.1 * 3.3 / 200, rel=0.01)
+
+
 # DECKS
 
 @pytest.mark.parametrize("deck", sorted(decks.DECKS))
@@ -114,7 +139,7 @@ def test_decks_save_every_step_from_time_zero(deck):
 # KEYS
 
 def key(description, net, mode="dm=110,slow=0", options=None):
-    window = windows.output_identity(description["arc_class"][0])
+    window = windows.output_identity(description, mode)
     return ngspice.table_key("output", description, pads.parse_mode(mode), net, window, options)
 
 
@@ -161,15 +186,15 @@ def test_point_key_holds_the_window_and_ignores_the_limit():
     assert ngspice.point_key("t", point) != ngspice.point_key("u", point)
 
 
-def test_key_moves_with_the_edge_estimate(prepared):
+def test_key_moves_with_the_edge_estimate_of_its_own_edge_kinds(prepared):
     description = pads.load(PAD)
-    arc_class = description["arc_class"][0]
-    mode = pads.parse_mode(arc_class["modes"][0])
-    first = ngspice.table_key("output", description, mode, prepared,
-                              windows.output_identity(arc_class))
-    slower = dict(arc_class, estimate=dict(arc_class["estimate"], delay_ns=[2.5, 0.08]))
-    assert ngspice.table_key("output", description, mode, prepared,
-                             windows.output_identity(slower)) != first
+    first = key(description, prepared)
+    pulled_first = key(description, prepared, mode="dm=111,slow=0")
+    estimate = dict(description["estimate"])
+    estimate["driven"] = dict(estimate["driven"], delay_ns=[2.5, 0.08])
+    slower = dict(description, estimate=estimate)
+    assert key(slower, prepared) != first
+    assert key(slower, prepared, mode="dm=111,slow=0") == pulled_first
 
 
 def test_key_moves_with_model_file_contents_not_their_place(tmp_path, monkeypatch, prepared):
@@ -225,3 +250,79 @@ def test_cgroup_quota_bounds_the_workers(tmp_path, text, cpus):
     path.write_text(text + "\n")
     assert ngspice.cgroup_cpus(path) == cpus
     assert ngspice.cgroup_cpus(tmp_path / "absent") is None
+
+
+# DISABLE AGAINST A PULL RESISTOR
+
+PULL_DECK = {"measures": ["p_high", "p_low"], "positive": ["p_high", "p_low"], "settle": {},
+             "limits": {}, "drive": ["OUT", "OE_N", "PAD"],
+             "vectors": ["id", "vccd", "vddio", "temp", "cload", "tramp", "tstart", "tstop",
+                         "tmax", "steps"]}
+
+
+def test_disable_rule_agrees_with_a_pull_resistor_run(tmp_path, monkeypatch):
+    # A second simulation of the same disables: 300 Ohm to the far rail and 1 pF on PAD,
+    # beside PAD's own 0.6 pF,
+    # timed to PAD moving 10% of VDDIO. Less the resistor's own RC share, each side must
+    # meet the driver current rule within 10%, and nearer than the other side's figure.
+    template = decks.template_path
+    monkeypatch.setattr(decks, "template_path", lambda deck: CASES / "disable_pull.sp"
+                        if deck == "disable_pull" else template(deck))
+    monkeypatch.setitem(decks.DECKS, "disable_pull", PULL_DECK)
+    description = pads.load(PAD)
+    arc_class = next(c for c in description["arc_class"] if c["deck"] == "disable")
+    mode = pads.parse_mode("dm=110,slow=0")
+    net, _ = netlist.prepare(PAD, tmp_path / "netlist")
+    point = sample.table_point(description, arc_class, mode, (1.8, 3.3, 25.0), 0.05, None)
+    rule = ngspice.run_points("disable", description, [point], net, 1, tmp_path / "runs",
+                              None, {"deck": "disable"})[0]
+    pulled = ngspice.run_points("disable_pull", description,
+                                [dict(point, deck="disable_pull", cload=1e-12)], net, 1,
+                                tmp_path / "runs", None, {"deck": "disable_pull"})[0]
+    assert rule["status"] == "ok" and pulled["status"] == "ok", pulled.get("message")
+    x, p = rule["measures"], pulled["measures"]
+    tau = 300.0 * (1e-12 + 0.6e-12)
+    vio = 3.3
+    high = p["p_high"] - tau * math.log(p["v_start_high"] / (p["v_start_high"] - 0.1 * vio))
+    low = p["p_low"] - tau * math.log((vio - p["v_start_low"]) /
+                                      (vio - p["v_start_low"] - 0.1 * vio))
+    assert high == pytest.approx(x["x_high"], rel=0.1)
+    assert low == pytest.approx(x["x_low"], rel=0.1)
+    assert abs(high - x["x_high"]) + abs(low - x["x_low"]) < \
+        abs(high - x["x_low"]) + abs(low - x["x_high"])
+
+
+STALLING = """#!/bin/sh
+# Stands in for ngspice: the first call stops its point on a tiny timestep, later calls run.
+count=$(cat "{counter}" 2>/dev/null || echo 0)
+echo $((count + 1)) > "{counter}"
+echo "begin 0"
+if [ "$count" = 0 ]; then
+  echo "doAnalyses: TRAN:  Timestep too small; time = 6.1e-08, timestep = 1.6e-22"
+  echo "0 steps = 5046"; echo "0 reached = 6.1e-08"; echo "0 status = short"; echo "end 0"
+  exit 0
+fi
+for name in d_rise d_fall s_rise s_fall e_rise e_fall es_rise es_fall; do
+  echo "0 $name = 2e-09"
+done
+echo "0 settle_high = 0.999"; echo "0 settle_low = 0.001"
+echo "0 settle_enabled_high = 0.999"; echo "0 settle_enabled_low = 0.001"
+echo "0 float_low = 0.01"; echo "0 float_high = 0.99"
+echo "0 status = ok"; echo "end 0"
+"""
+
+
+def test_a_stalled_transient_runs_once_more_at_twice_the_window(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(STALLING.format(counter=tmp_path / "calls"))
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    description = pads.load(PAD)
+    good = points(description)[0]
+    wider = []
+    record = ngspice.run_points("output", description, [good], STUB, 1, tmp_path / "runs", None,
+                                WINDOW, widen=lambda p: wider.append(p) or dict(p, half=2.0))[0]
+    assert record["status"] == "ok" and len(wider) == 1
+    assert (tmp_path / "calls").read_text().strip() == "2"

@@ -15,7 +15,6 @@ BOUND_PS = 2.0
 # The bound on the median error against the kit's tables for plain netlists.
 KIT_MEDIAN_PCT = 25.0
 
-MEASURES = sample.QUANTITIES
 SAYS = "accuracy miss"
 
 
@@ -24,6 +23,9 @@ class CheckError(Exception):
 
 
 def interpolate(index_1, index_2, values, x, y):
+    """A table at (transition, load); a table without a load index ignores the load."""
+    if not index_2:
+        return float(Multilinear([index_1], values)((x,)))
     return float(Multilinear([index_1, index_2], values)((x, y)))
 
 
@@ -65,13 +67,16 @@ def kit_comparison(description, ours_text, kit_path):
                 unmatched.append(f"{related}->{pin} {quantity}")
                 continue
             k1, k2, kv = kit_tables[quantity]
+            # A table without a load index holds PAD, so it meets the kit at no external load.
             for i, transition in enumerate(index_1):
-                for j, load in enumerate(index_2):
+                for j, load in enumerate(index_2 or [0.0]):
+                    ours_value = float(values[i, j] if index_2 else values[i])
                     reference = interpolate(k1, k2, kv, transition, load + shift)
-                    entries.append({"arc": f"{related}->{pin}", "quantity": quantity,
-                                    "transition": transition, "load": load,
-                                    "ours": float(values[i, j]), "kit": reference,
-                                    "error": float(values[i, j]) / reference - 1.0})
+                    entries.append({"arc": f"{related}->{pin} {timing_type} "
+                                           f"{' & '.join(sorted(when))}",
+                                    "quantity": quantity, "transition": transition,
+                                    "load": load, "ours": ours_value, "kit": reference,
+                                    "error": ours_value / reference - 1.0})
     median, verdict = median_verdict([e["error"] for e in entries])
     split = {}
     for kind, names in (("delays", ("cell_rise", "cell_fall")),
@@ -100,9 +105,12 @@ def entry_keys(corners, transitions, loads, entries):
         return (sample.table_keys(corners, transitions, loads) +
                 sample.table_keys(corners, midpoints(transitions), midpoints(loads)))
     if entries == "fixed":
-        chosen = [(transitions[0], loads[0]), (transitions[0], loads[-1]),
-                  (transitions[-1], loads[-1]),
-                  (midpoints(transitions)[0], midpoints(loads)[0])]
+        if not loads:
+            chosen = [(transitions[0], None), (midpoints(transitions)[0], None)]
+        else:
+            chosen = [(transitions[0], loads[0]), (transitions[0], loads[-1]),
+                      (transitions[-1], loads[-1]),
+                      (midpoints(transitions)[0], midpoints(loads)[0])]
         return [(tuple(pvt), t, c) for pvt in corners for t, c in chosen]
     raise CheckError(f"entries {entries!r} is not 'all' or 'fixed'")
 
@@ -120,11 +128,12 @@ def holdout_check(description, pad, corners, build, workers, cache, net, entries
     counts = {"simulated": 0, "cached": 0}
     run_root = Path(build) / "runs" / pad / "check"
     for arc_class in description["arc_class"]:
-        transitions = list(map(float, arc_class["transition_ns"]))
-        loads = list(map(float, arc_class["load_pf"]))
-        keys = entry_keys(corners, transitions, loads, entries)
-        modes = [pads.parse_mode(m) for m in arc_class["modes"]]
-        requests = [(mode, key) for mode in modes for key in keys]
+        requests, indices = [], {}
+        for mode in map(pads.parse_mode, arc_class["modes"]):
+            index = pads.index_of(arc_class, mode)
+            indices[pads.mode_name(mode)] = index
+            requests += [(mode, key) for key in entry_keys(corners, index["transition_ns"],
+                                                           index["load_pf"], entries)]
         direct, failed, ran = sample.run_tables(description, arc_class, requests, workers,
                                                 run_root, cache, net, label="holdout")
         for name in counts:
@@ -134,21 +143,59 @@ def holdout_check(description, pad, corners, build, workers, cache, net, entries
                              f"{failed[0]['point']} ({len(failed)} points, first in "
                              f"{failed[0]['run']})")
         for (mode_text, (pvt, transition, load)), measures in direct.items():
+            transitions = indices[mode_text]["transition_ns"]
+            loads = indices[mode_text]["load_pf"]
             key = predict.arc_key(pad, arc_class["name"], mode_text)
-            when = liberty.when_of(description, mode_text)
+            when = liberty.when_of(description, mode_text, arc_class["related_pin"])
             tables = find_arc(written[pvt], arc_class["pin"], arc_class["related_pin"],
                               arc_class["timing_type"], when)
-            for quantity, measure in MEASURES.items():
+            for quantity, measure in sample.measures_of(arc_class).items():
                 index_1, index_2, values = tables[quantity]
                 predicted = interpolate(index_1, index_2, values, transition, load)
                 relative, excess = error_of(predicted, measures[measure])
                 results.append({"arc": key, "corner": corner_mod.text_of(pvt),
                                 "quantity": quantity, "transition": transition,
                                 "load": load,
-                                "on_index": transition in transitions and load in loads,
+                                "on_index": transition in transitions and
+                                (load in loads if loads else load is None),
                                 "predicted": predicted, "direct": measures[measure],
                                 "error_pct": 100.0 * relative, "excess": excess})
     return results, counts
+
+
+# MODEL FAMILIES
+
+def family_errors(pad, results, checked, build="build"):
+    """Relative errors of every held-out entry under each model family fitted to the grid
+    values of the checked model, per mode: the streams of Table 1 of "Power Models for
+    Semi-autonomous RTL Macros"."""
+    from .families import FAMILIES
+    if checked["model"] != "cnd":
+        raise model_mod.ModelError(f"the families are fitted to a cnd model's grid values, "
+                                   f"and the checked model is {checked['model']}")
+    data = model_mod.samples_from_model(checked, pads.load(pad))
+    errors = {}
+    for family in FAMILIES:
+        model = model_mod.fit(pad, family, build, write_files=False, data=data)
+        looked_up = {}
+        for item in results:
+            corner = corner_mod.parse(item["corner"], model["box"])
+            if item["corner"] not in looked_up:
+                looked_up[item["corner"]] = model_mod.lookup(model, corner)[0]
+            _, _, arc, mode = item["arc"].split(":", 3)
+            table = next(t for t in looked_up[item["corner"]] if (t["arc"], t["mode"],
+                         t["quantity"]) == (arc, mode, item["quantity"]))
+            predicted = interpolate(table["transition_ns"], table["load_pf"], table["values"],
+                                    item["transition"], item["load"])
+            errors.setdefault((mode, family), []).append(predicted / item["direct"] - 1.0)
+    return errors
+
+
+def family_table(errors):
+    from .families import FAMILIES, table_one
+    modes = sorted({mode for mode, _ in errors})
+    return table_one([(mode, family, errors[(mode, family)]) for mode in modes
+                      for family in FAMILIES])
 
 
 def summarise(results, excluded):
@@ -186,10 +233,10 @@ def excused(key, arc, excluded):
 
 
 def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
-         release=False):
+         release=False, families=False):
     try:
         description = pads.load(pad)
-        model = model_mod.load(pad, "cnd", build, committed=release)
+        model = model_mod.load(pad, None, build, committed=release)
         if release:
             if entries != "all":
                 raise CheckError("--release needs the whole tables (--entries all)")
@@ -223,9 +270,10 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
           f"from the cache, {len(corners)} held-out corners, {entries} entries")
     for key, arc in sorted(arcs.items()):
         at = arc["worst_at"]
+        load = "PAD held" if at["load"] is None else f"{at['load']:g} pF"
         print(f"upvt check: {key} worst {arc['worst_pct']:.2f}% over {arc['points']} "
               f"entries; largest against the bound: {at['quantity']} at {at['corner']}, "
-              f"{at['transition']:g} ns, {at['load']:g} pF, table {at['predicted']:.4f} ns, "
+              f"{at['transition']:g} ns, {load}, table {at['predicted']:.4f} ns, "
               f"ngspice {at['direct']:.4f} ns: {arc['verdict']}")
         if arc["verdict"] == "miss":
             ok, message = excused(key, arc, excluded)
@@ -241,11 +289,24 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
         misses.append(f"kit median {comparison['median_pct']:.2f}% against "
                       f"{KIT_MEDIAN_PCT:g}%")
 
+    table = None
+    if families:
+        try:
+            table = family_table(family_errors(pad, results, model, build))
+        except (model_mod.ModelError, ValueError) as error:
+            print(f"upvt check: model families: {error}", file=sys.stderr)
+            return 2
+        print("upvt check: model families on the held-out entries (reported, not a gate)")
+        for row in table:
+            print(f"upvt check:   {row['stream']:<16} {row['family']:<4} AvgErr "
+                  f"{row['avg_err_pct']:6.2f}%  StdDev {row['std_dev_pct']:6.2f}%  "
+                  f"N {row['n']}")
+
     out = {"pad": pad, "seed": seed, "entries": entries,
            "holdout": [corner_mod.text_of(c) for c in corners],
            "model": {"path": model["path"], "digest": model["digest"]},
            "transients": counts, "arcs": arcs, "results": results, "kit": comparison,
-           "misses": misses, "excused": notes}
+           "misses": misses, "excused": notes, "families": table}
     path = Path(build) / "check" / f"{pad}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(out, indent=1))

@@ -25,7 +25,8 @@ def build_parser():
 
     fit = commands.add_parser("fit", help="fit the surrogate to the samples")
     fit.add_argument("--pad", default=DEFAULT_PAD)
-    fit.add_argument("--model", default="cnd", choices=["cnd"])
+    fit.add_argument("--model", default="cnd", choices=["cnd", "bb", "lin"],
+                     help="cnd: a surface per mode; bb: modes pooled; lin: a constant per mode")
     fit.add_argument("--release", action="store_true",
                      help="also write the committed model, models/PAD.PROCESS.MODEL.json")
     fit.add_argument("--from-release", action="store_true",
@@ -46,6 +47,8 @@ def build_parser():
     check.add_argument("--release", action="store_true",
                        help="check the committed model and write its committed summary")
     check.add_argument("--workers", type=int, default=None)
+    check.add_argument("--families", action="store_true",
+                       help="also print AvgErr and StdDev of bb, lin and cnd per mode")
 
     proof = commands.add_parser("proof", help="prove the committed model against the "
                                 "checkout and fresh ngspice runs")
@@ -103,7 +106,7 @@ def main(argv=None):
         if args.command == "check":
             from . import check
             return check.main(args.pad, args.holdout, args.seed, args.report, args.workers,
-                              args.build, args.entries, args.release)
+                              args.build, args.entries, args.release, args.families)
         if args.command == "proof":
             from . import proof
             return proof.main(args.pad, args.build, args.workers)

@@ -18,14 +18,39 @@ SLEW_BAND = 0.6
 # limits that fail a point outright, and the per-point vectors. PAD held at either rail with
 # the driver off may draw leakage only; 10 uA is far below any driver's current and far
 # above the pad's leakage.
+# Pins of the input capacitance deck, in the deck's slot order, by their tags.
+INPUT_TAGS = ["out", "oe_n", "dm2", "dm1", "dm0", "slow", "inp_dis", "vtrip_sel"]
+
 DECKS = {
     "output": {
-        "measures": ["d_rise", "d_fall", "s_rise", "s_fall"],
-        "positive": ["d_rise", "d_fall", "s_rise", "s_fall"],
-        "settle": {"settle_high": (">=", 0.98), "settle_low": ("<=", 0.02)},
-        "limits": {},
+        "measures": ["d_rise", "d_fall", "s_rise", "s_fall",
+                     "e_rise", "e_fall", "es_rise", "es_fall"],
+        "positive": ["d_rise", "d_fall", "s_rise", "s_fall",
+                     "e_rise", "e_fall", "es_rise", "es_fall"],
+        "settle": {"settle_high": (">=", 0.98), "settle_low": ("<=", 0.02),
+                   "settle_enabled_high": (">=", 0.98), "settle_enabled_low": ("<=", 0.02)},
+        "limits": {"float_low": ("<=", 0.1), "float_high": (">=", 0.9)},
         "vectors": ["id", "vccd", "vddio", "temp", "cload", "tramp", "tstart", "half",
-                    "tstop", "tmax", "steps"],
+                    "quiet", "tstop", "tmax", "steps"],
+        "drive": ["OUT", "OE_N", "PAD"],
+    },
+    "disable": {
+        "measures": ["x_high", "x_low"],
+        "positive": ["x_high", "x_low"],
+        "settle": {"drop_high": (">=", 0.9), "drop_low": (">=", 0.9)},
+        "limits": {},
+        "vectors": ["id", "vccd", "vddio", "temp", "tramp", "tstart", "tstop", "tmax",
+                    "steps", "held"],
+        "drive": ["OUT", "OE_N", "PAD"],
+    },
+    "inputcap": {
+        "measures": [f"c_{tag}_{edge}" for tag in INPUT_TAGS for edge in ("rise", "fall")],
+        "positive": [f"c_{tag}_{edge}" for tag in INPUT_TAGS for edge in ("rise", "fall")],
+        "settle": {},
+        "limits": {},
+        "vectors": ["id", "vccd", "vddio", "temp", "tramp", "slot", "tstop", "tmax", "steps"],
+        "drive": ["OUT", "OE_N", "DM[2]", "DM[1]", "DM[0]", "SLOW", "INP_DIS", "VTRIP_SEL",
+                  "PAD"],
     },
     "pincap": {
         "measures": ["c_rise", "c_fall"],
@@ -33,6 +58,7 @@ DECKS = {
         "settle": {},
         "limits": {"hiz_current": ("<=", 1e-5)},
         "vectors": ["id", "vccd", "vddio", "temp", "tramp", "half", "tstop", "tmax", "steps"],
+        "drive": ["OUT", "PAD"],
     },
 }
 
@@ -138,8 +164,7 @@ def point_vectors(names, points):
 KEY_POINTS = "* point vectors"
 
 
-def render(deck, description, points, netlist, drive=("OUT", "PAD"), options=None,
-           for_key=False):
+def render(deck, description, points, netlist, options=None, for_key=False):
     nominal = description["nominal"]
     if for_key:
         model_lib = "$PDK_ROOT/$PDK/" + kit.relative_name(kit.model_lib())
@@ -159,7 +184,7 @@ def render(deck, description, points, netlist, drive=("OUT", "PAD"), options=Non
         "vccd": nominal["vccd"],
         "vddio": nominal["vddio"],
         "mode_sources": mode_sources(description),
-        "dut": dut_line(description, netlist, drive),
+        "dut": dut_line(description, netlist, DECKS[deck]["drive"]),
         "points": vectors,
         "alters": "  alter @vvccd[dc] = $&vc\n  alter @vvddio[dc] = $&vio",
         "mode_alters": mode_alters(description),

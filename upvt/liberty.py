@@ -47,11 +47,12 @@ def format_attribute(name, value):
 
 # WHEN CONDITIONS
 
-def when_of(description, mode_text):
-    """The mode pins that select a mode, OE_N first, as the kit writes them."""
+def when_of(description, mode_text, related_pin="OUT"):
+    """The mode pins that select a mode, OE_N first, as the kit writes them. An arc from
+    OE_N does not name OE_N."""
     mode = pads.parse_mode(mode_text)
     levels = pads.mode_pin_levels(description, mode)
-    names = ["OE_N", "DM[2]", "DM[1]", "DM[0]", "SLOW"]
+    names = [n for n in ["OE_N", "DM[2]", "DM[1]", "DM[0]", "SLOW"] if n != related_pin]
     return " & ".join(n if levels[n] else f"!{n}" for n in names)
 
 
@@ -87,12 +88,39 @@ def numbers(values, fmt="{:.6f}"):
 
 def table_group(quantity, template, transitions, loads, values, indent):
     pad = "\t" * indent
-    rows = ", \\\n".join(f"{pad}\t\t\"{numbers(row)}\"" for row in values)
+    if loads:
+        rows = ", \\\n".join(f"{pad}\t\t\"{numbers(row)}\"" for row in values)
+        index_2 = f"{pad}\tindex_2 (\"{numbers(loads, '{:g}')}\");\n"
+    else:
+        rows = f"{pad}\t\t\"{numbers(values)}\""
+        index_2 = ""
     return (f"{pad}{quantity} (\"{template}\") {{\n"
             f"{pad}\tindex_1 (\"{numbers(transitions, '{:g}')}\");\n"
-            f"{pad}\tindex_2 (\"{numbers(loads, '{:g}')}\");\n"
+            f"{index_2}"
             f"{pad}\tvalues ( \\\n{rows});\n"
             f"{pad}}}\n")
+
+
+def template_name(table):
+    loads = table["load_pf"]
+    size = f"{len(table['transition_ns'])}x{len(loads)}" if loads else \
+        f"{len(table['transition_ns'])}"
+    return f"upvt_{table['arc']}_{size}"
+
+
+def template_group(name, transitions, loads):
+    lines = [f"\tlu_table_template (\"{name}\") {{\n",
+             "\t\tvariable_1 : input_net_transition;\n"]
+    if loads:
+        lines.append("\t\tvariable_2 : total_output_net_capacitance;\n")
+    lines.append(f"\t\tindex_1 (\"{numbers(transitions, '{:g}')}\");\n")
+    if loads:
+        lines.append(f"\t\tindex_2 (\"{numbers(loads, '{:g}')}\");\n")
+    lines.append("\t}\n")
+    return "".join(lines)
+
+
+QUANTITY_ORDER = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 
 
 def corner_name(process, corner):
@@ -110,7 +138,7 @@ def voltage_of(level, corner):
 
 
 def write(description, corner, tables, pad_cap, header, area, ports, directions, source,
-          left_out=()):
+          left_out=(), input_caps=None):
     pad = description["pad"]
     supplies = description["supplies"]
     name = corner_name(description["process"], corner)
@@ -135,14 +163,14 @@ def write(description, corner, tables, pad_cap, header, area, ports, directions,
 
     templates = {}
     for table in tables:
-        key = (tuple(table["transition_ns"]), tuple(table["load_pf"]))
+        key = (table["arc"], tuple(table["transition_ns"]), tuple(table["load_pf"]))
         if key not in templates:
-            templates[key] = f"upvt_{table['arc']}_{len(key[0])}x{len(key[1])}"
-            out.append(f"\tlu_table_template (\"{templates[key]}\") {{\n"
-                       f"\t\tvariable_1 : input_net_transition;\n"
-                       f"\t\tvariable_2 : total_output_net_capacitance;\n"
-                       f"\t\tindex_1 (\"{numbers(key[0], '{:g}')}\");\n"
-                       f"\t\tindex_2 (\"{numbers(key[1], '{:g}')}\");\n\t}}\n")
+            name, count = template_name(table), 1
+            while name in templates.values():
+                count += 1
+                name = f"{template_name(table)}_{count}"
+            templates[key] = name
+            out.append(template_group(name, table["transition_ns"], table["load_pf"]))
     out.append(f"\ttype (\"{pad}_dm_bus\") {{\n\t\tbase_type : array;\n\t\tdata_type : bit;\n"
                f"\t\tbit_width : 3;\n\t\tbit_from : 2;\n\t\tbit_to : 0;\n\t\tdownto : true;\n\t}}\n")
 
@@ -174,24 +202,30 @@ def write(description, corner, tables, pad_cap, header, area, ports, directions,
             lines.append(f"{tab}\tfunction : \"OUT\";\n")
             lines.append(f"{tab}\tthree_state : \"{three_state(description)}\";\n")
             lines.append(f"{tab}\tcapacitance : {pad_cap:.6f};\n")
+        elif input_caps and port in input_caps:
+            lines.append(f"{tab}\tcapacitance : {input_caps[port]:.6f};\n")
         for (arc, mode), group in arcs.items():
             arc_class = arc_classes[arc]
             if arc_class["pin"] != port:
                 continue
-            when = when_of(description, mode)
+            when = when_of(description, mode, arc_class["related_pin"])
             lines.append(f"{tab}\ttiming () {{\n"
                          f"{tab}\t\trelated_pin : \"{arc_class['related_pin']}\";\n"
                          f"{tab}\t\ttiming_type : {arc_class['timing_type']};\n"
                          f"{tab}\t\ttiming_sense : {arc_class['timing_sense']};\n"
                          f"{tab}\t\twhen : \"{when}\";\n"
                          f"{tab}\t\tsdf_cond : \"{sdf_cond_of(when)}\";\n")
-            for table in sorted(group, key=lambda t: ["cell_rise", "rise_transition",
-                                                      "cell_fall", "fall_transition"]
-                                .index(t["quantity"])):
-                key = (tuple(table["transition_ns"]), tuple(table["load_pf"]))
+            for table in sorted(group, key=lambda t: QUANTITY_ORDER.index(t["quantity"])):
+                key = (table["arc"], tuple(table["transition_ns"]), tuple(table["load_pf"]))
                 lines.append(table_group(table["quantity"], templates[key],
                                          table["transition_ns"], table["load_pf"],
                                          table["values"], indent + 2))
+            if arc_class["timing_type"] == "three_state_disable":
+                # PAD goes to Z and has no transition. OpenSTA warns on a disable arc
+                # without one, so each is written as the kit writes it, a scalar zero.
+                for quantity in ("rise_transition", "fall_transition"):
+                    lines.append(f"{tab}\t\t{quantity} (scalar) {{\n"
+                                 f"{tab}\t\t\tvalues (\"0\");\n{tab}\t\t}}\n")
             lines.append(f"{tab}\t}}\n")
         lines.append(f"{tab}}}\n")
         return lines
@@ -241,8 +275,17 @@ def read_tables(text):
                     if str(group.args[0]).strip('"') == "scalar":
                         continue
                     index_1 = [float(v) for v in str(group["index_1"][0]).strip('"').split(",")]
-                    index_2 = [float(v) for v in str(group["index_2"][0]).strip('"').split(",")]
                     values = np.asarray(group.get_array("values"), dtype=float)
+                    if group["index_2"] is None:
+                        index_2 = []
+                        if values.shape == (1, len(index_1)):
+                            values = values[0]
+                        if values.shape != (len(index_1),):
+                            raise LibertyError(f"{name} {group.group_name}: values are "
+                                               f"{values.shape}, index is {len(index_1)}")
+                        entry[group.group_name] = (index_1, index_2, values)
+                        continue
+                    index_2 = [float(v) for v in str(group["index_2"][0]).strip('"').split(",")]
                     if values.shape != (len(index_1), len(index_2)):
                         raise LibertyError(f"{name} {group.group_name}: values are "
                                            f"{values.shape}, index is "

@@ -1,15 +1,17 @@
 import hashlib
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import corner as corner_mod, decks, kit, netlist, ngspice, pads, paths, windows
-from .sample import QUANTITIES
+from .families import FAMILIES, combine
+from .sample import measures_of
 from .surrogate import Multilinear, choose_domain, from_domain, to_domain
 
 DIGITS = 6
-FORMAT = 2
+FORMAT = 3
 
 
 class ModelError(Exception):
@@ -40,7 +42,7 @@ def rounded(values):
 def provenance_fields(description, net, version=True):
     """What every table of a pad shares: deck templates, options, netlist, model files."""
     deck_names = sorted({c["deck"] for c in description["arc_class"]} |
-                        {description["pincap"]["deck"]})
+                        {description["pincap"]["deck"], description["inputcap"]["deck"]})
     return {
         "decks": {d: hashlib.sha256(decks.template_text(d).encode()).hexdigest()
                   for d in deck_names},
@@ -66,18 +68,23 @@ def current_provenance(description, net, version=True):
     fields = provenance_fields(description, net, version)
     tables, index = {}, {}
     for arc_class in description["arc_class"]:
-        window = windows.output_identity(arc_class)
+        window = windows.identity(description, arc_class["deck"])
         for mode in arc_class["modes"]:
             mode = pads.parse_mode(mode)
-            tables[f"{arc_class['name']}:{pads.mode_name(mode)}"] = ngspice.table_key(
-                arc_class["deck"], description, mode, net, window)
-        index[arc_class["name"]] = {"transition_ns": list(map(float, arc_class["transition_ns"])),
-                                    "load_pf": list(map(float, arc_class["load_pf"]))}
+            name = f"{arc_class['name']}:{pads.mode_name(mode)}"
+            tables[name] = ngspice.table_key(arc_class["deck"], description, mode, net,
+                                             window(mode))
+            index[name] = dict(pads.index_of(arc_class, mode), measures=measures_of(arc_class))
     spec = description["pincap"]
     fields["tables"] = tables
     fields["pincap"] = ngspice.table_key(spec["deck"], description,
                                          pads.parse_mode(spec["mode"]), net,
                                          windows.pincap_identity(spec))
+    inputs = description["inputcap"]
+    fields["inputcap"] = ngspice.table_key(inputs["deck"], description,
+                                           pads.parse_mode(inputs["mode"]), net,
+                                           windows.inputcap_identity(inputs))
+    fields["inputcap_pins"] = list(inputs["pins"])
     fields["grid"] = {a: list(map(float, description["grid"][a])) for a in corner_mod.AXES}
     fields["index"] = index
     fields["box"] = {a: list(map(float, description["box"][a])) for a in corner_mod.AXES}
@@ -127,7 +134,7 @@ def load_samples(pad, build="build"):
     if data.get("failures"):
         raise ModelError(f"{len(data['failures'])} failed points in {path}; "
                          f"a sample with failed points is not fitted")
-    missing = [k for k in ("grid", "tables", "pincap", "provenance", "failures")
+    missing = [k for k in ("grid", "tables", "pincap", "inputcap", "provenance", "failures")
                if k not in data]
     if missing:
         raise ModelError(f"samples at {path} lack {', '.join(missing)}; run upvt sample again")
@@ -135,11 +142,15 @@ def load_samples(pad, build="build"):
 
 
 def grid_array(runs, axes, transitions, loads, measure):
-    shape = tuple(len(a) for a in axes) + (len(transitions), len(loads))
+    """Grid values of one measure, shaped PVT by transition by load, or PVT by transition
+    for a table without a load index."""
+    shape = tuple(len(a) for a in axes) + (len(transitions),) + ((len(loads),) if loads else ())
     values = np.full(shape, np.nan)
     for run in runs:
         index = tuple(list(a).index(v) for a, v in zip(axes, run["pvt"]))
-        index += (transitions.index(run["transition"]), loads.index(run["load"]))
+        index += (transitions.index(run["transition"]),)
+        if loads:
+            index += (loads.index(run["load"]),)
         values[index] = run["measures"][measure]
     if np.isnan(values).any():
         raise ModelError(f"{int(np.isnan(values).sum())} grid entries of {measure} were "
@@ -147,23 +158,34 @@ def grid_array(runs, axes, transitions, loads, measure):
     return values
 
 
-def pvt_array(runs, axes, measure):
+def pvt_array(runs, axes, measure, pin=None):
     values = np.full(tuple(len(a) for a in axes), np.nan)
     for run in runs:
         index = tuple(list(a).index(v) for a, v in zip(axes, run["pvt"]))
-        values[index] = run["measures"][measure]
+        values[index] = run["measures"][pin][measure] if pin else run["measures"][measure]
     if np.isnan(values).any():
-        raise ModelError(f"pin capacitance {measure} is missing at some grid points")
+        raise ModelError(f"pin capacitance {measure} of {pin or 'PAD'} is missing at some "
+                         f"grid points")
     return values
 
 
 # FIT
 
-def fit(pad, name="cnd", build="build", release=False, from_release=False):
+def fit(pad, name="cnd", build="build", release=False, from_release=False, write_files=True,
+        data=None):
+    """Fit a model family and write it; without write_files, return the model instead.
+    The grid values come from the samples, the committed model, or data as given."""
+    if name not in FAMILIES:
+        raise ModelError(f"model {name!r} is not one of {', '.join(FAMILIES)}")
+    if release and name != "cnd":
+        raise ModelError("only the cnd model is released")
     description = pads.load(pad)
+    arc_classes = {c["name"]: c for c in description["arc_class"]}
     net, _ = netlist.prepare(pad, Path(build) / "netlist")
-    if from_release:
-        data = samples_from_model(load_release(pad, description, net))
+    if data is not None:
+        pass
+    elif from_release:
+        data = samples_from_model(load_release(pad, description, net), description)
     else:
         data = load_samples(pad, build)
     axes = [list(map(float, data["grid"][a])) for a in corner_mod.AXES]
@@ -171,20 +193,49 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False):
     if provenance["netlist"] != netlist.body_hash(net):
         raise ModelError("the prepared netlist changed since the sample; sample again")
 
-    tables, keys, index = [], {}, {}
+    # GRID VALUES PER MODE
+    keys, index, own = {}, {}, {}
     for group in data["tables"]:
+        if group["arc"] not in arc_classes:
+            raise ModelError(f"sample table {group['arc']} is no arc class of {pad}")
         transitions = list(map(float, group["transition_ns"]))
         loads = list(map(float, group["load_pf"]))
         keys[f"{group['arc']}:{group['mode']}"] = group["key"]
-        index[group["arc"]] = {"transition_ns": transitions, "load_pf": loads}
-        for quantity, measure in QUANTITIES.items():
+        index[f"{group['arc']}:{group['mode']}"] = {
+            "transition_ns": transitions, "load_pf": loads,
+            "measures": measures_of(arc_classes[group["arc"]])}
+        for quantity, measure in measures_of(arc_classes[group["arc"]]).items():
             values = rounded(grid_array(group["runs"], axes, transitions, loads, measure))
-            domain, _ = choose_domain(axes, values)
-            tables.append({"arc": group["arc"], "mode": group["mode"], "quantity": quantity,
-                           "transition_ns": transitions, "load_pf": loads,
-                           "domain": domain, "values": values.tolist()})
+            own.setdefault((group["arc"], quantity), {})[group["mode"]] = \
+                (transitions, loads, values)
+
+    # MODEL FAMILY
+    # bb and lin pool the modes of a table on the union of their index points, each mode's
+    # table read through its own index, and every mode takes one domain: the logarithm only
+    # where every mode's own choice is the logarithm.
+    tables = []
+    for (arc, quantity), by_mode in own.items():
+        domains = [choose_domain(axes, v)[0] for _, _, v in by_mode.values()]
+        domain = "log" if all(d == "log" for d in domains) else "plain"
+        if name == "cnd":
+            fitted = {mode: v for mode, (_, _, v) in by_mode.items()}
+        else:
+            union_t = sorted({x for t, _, _ in by_mode.values() for x in t})
+            union_l = sorted({x for _, c, _ in by_mode.values() for x in c})
+            pooled = combine(name, {mode: resample(v, t, l, union_t, union_l, domain)
+                                    for mode, (t, l, v) in by_mode.items()}, domain)
+            fitted = {mode: restrict(pooled[mode], union_t, union_l, *by_mode[mode][:2])
+                      for mode in by_mode}
+        for mode, values in fitted.items():
+            transitions, loads, _ = by_mode[mode]
+            tables.append({"arc": arc, "mode": mode, "quantity": quantity,
+                           "transition_ns": list(transitions), "load_pf": list(loads),
+                           "domain": domain, "values": rounded(values).tolist()})
+
     pincap = data["pincap"]
-    provenance.update(tables=keys, pincap=pincap["key"],
+    inputcap = data["inputcap"]
+    provenance.update(tables=keys, pincap=pincap["key"], inputcap=inputcap["key"],
+                      inputcap_pins=list(inputcap["pins"]),
                       grid=dict(zip(corner_mod.AXES, axes)), index=index,
                       box={a: list(map(float, description["box"][a])) for a in corner_mod.AXES})
     provenance["key"] = provenance_key(provenance)
@@ -201,13 +252,60 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False):
         "pincap": {"pin": pincap["pin"], "mode": pincap["mode"],
                    "c_rise": rounded(pvt_array(pincap["runs"], axes, "c_rise")).tolist(),
                    "c_fall": rounded(pvt_array(pincap["runs"], axes, "c_fall")).tolist()},
+        "inputcap": {"mode": inputcap["mode"],
+                     "pins": {pin: {m: rounded(pvt_array(inputcap["runs"], axes, m,
+                                                         pin)).tolist()
+                                    for m in ("c_rise", "c_fall")}
+                              for pin in inputcap["pins"]}},
     }
     model["digest"] = digest(model)
+    if not write_files:
+        return model
     path = model_path(pad, description["process"], name, build)
     write(path, model)
+    selected_path(pad, description["process"], build).write_text(name + "\n")
     if release:
         write(release_path(pad, description["process"], name), model)
     return path
+
+
+def resample(values, transitions, loads, new_transitions, new_loads, domain):
+    """A table's grid values read at other index points, by the table lookup's own
+    interpolation in the table's domain."""
+    values = to_domain(values, domain)
+    pvt_shape = values.shape[:3]
+    index_axes = [transitions] + ([loads] if loads else [])
+    new_points = [(t, c) for t in new_transitions for c in new_loads] if loads else \
+        [(t,) for t in new_transitions]
+    out = np.empty(pvt_shape + (len(new_transitions),) + ((len(new_loads),) if loads else ()))
+    for at in np.ndindex(pvt_shape):
+        surface = Multilinear(index_axes, values[at])
+        flat = [surface(point) for point in new_points]
+        out[at] = np.reshape(flat, out.shape[3:])
+    return from_domain(out, domain)
+
+
+def restrict(values, union_transitions, union_loads, transitions, loads):
+    rows = [union_transitions.index(t) for t in transitions]
+    values = np.take(values, rows, axis=3)
+    if loads:
+        values = np.take(values, [union_loads.index(c) for c in loads], axis=4)
+    return values
+
+
+def selected_path(pad, process, build="build"):
+    return Path(build) / "model" / f"{pad}.{process}.selected"
+
+
+def selected(pad, process, build="build"):
+    """The model family the last fit wrote, cnd where none has run."""
+    path = selected_path(pad, process, build)
+    if not path.is_file():
+        return "cnd"
+    name = path.read_text().strip()
+    if name not in FAMILIES:
+        raise ModelError(f"{path} names {name!r}, not one of {', '.join(FAMILIES)}")
+    return name
 
 
 def write(path, model):
@@ -221,7 +319,7 @@ def write(path, model):
 # LOADING
 
 REQUIRED = ("generator", "format", "pad", "process", "model", "axes", "box", "provenance",
-            "digest", "tables", "pincap")
+            "digest", "tables", "pincap", "inputcap")
 
 
 def read(path):
@@ -253,9 +351,17 @@ def load_release(pad, description, net=None):
 
 
 def release_or_none(pad, description):
-    if not release_path(pad, description["process"], "cnd").is_file():
+    """The committed model for reuse by sample, or None where there is none or it cannot be
+    read, in which case every table is simulated."""
+    path = release_path(pad, description["process"], "cnd")
+    if not path.is_file():
         return None
-    return read(release_path(pad, description["process"], "cnd"))
+    try:
+        return read(path)
+    except ModelError as error:
+        print(f"upvt sample: nothing is reused from the committed model: {error}",
+              file=sys.stderr)
+        return None
 
 
 def check_netlist(model, net, path):
@@ -263,10 +369,12 @@ def check_netlist(model, net, path):
         raise ModelError(f"model {path} was fitted on another prepared netlist than {net}")
 
 
-def load(pad, name="cnd", build="build", committed=False):
+def load(pad, name=None, build="build", committed=False):
     """The build's model when there is one, else the committed release model. A model
-    whose provenance key differs from the checkout's is refused."""
+    whose provenance key differs from the checkout's is refused. Without a name, the family
+    of the last fit."""
     description = pads.load(pad)
+    name = "cnd" if committed else (name or selected(pad, description["process"], build))
     path = model_path(pad, description["process"], name, build)
     if committed or not path.is_file():
         built, path = path, release_path(pad, description["process"], name)
@@ -287,32 +395,35 @@ def load(pad, name="cnd", build="build", committed=False):
 
 # COMMITTED VALUES AS SAMPLES
 
-def release_runs(release, group, grid):
+def release_runs(release, group, grid, arc_class):
     """The committed grid values of a table whose key, grid and index equal the sample's."""
     if release is None:
         return None
     provenance = release["provenance"]
     name = f"{group['arc']}:{group['mode']}"
     axes = {a: list(map(float, grid[a])) for a in corner_mod.AXES}
-    index = provenance.get("index", {}).get(group["arc"])
+    index = provenance.get("index", {}).get(name)
+    measures = measures_of(arc_class)
     if (provenance.get("tables", {}).get(name) != group["key"] or release["axes"] != axes
             or index != {"transition_ns": group["transition_ns"],
-                         "load_pf": group["load_pf"]}):
+                         "load_pf": group["load_pf"], "measures": measures}):
         return None
     tables = {t["quantity"]: np.asarray(t["values"]) for t in release["tables"]
               if t["arc"] == group["arc"] and t["mode"] == group["mode"]}
-    if set(tables) != set(QUANTITIES):
+    if set(tables) != set(measures):
         return None
     runs = []
+    loads = group["load_pf"] or [None]
     for i, vccd in enumerate(axes["vccd"]):
         for j, vddio in enumerate(axes["vddio"]):
             for k, temp in enumerate(axes["temp"]):
                 for m, transition in enumerate(group["transition_ns"]):
-                    for n, load in enumerate(group["load_pf"]):
+                    for n, load in enumerate(loads):
+                        at = (i, j, k, m) + ((n,) if load is not None else ())
                         runs.append({"pvt": [vccd, vddio, temp], "transition": transition,
                                      "load": load,
-                                     "measures": {measure: float(tables[q][i, j, k, m, n])
-                                                  for q, measure in QUANTITIES.items()}})
+                                     "measures": {measure: float(tables[q][at])
+                                                  for q, measure in measures.items()}})
     return runs
 
 
@@ -334,26 +445,52 @@ def release_pincap_runs(release, pincap, grid):
     return runs
 
 
-def samples_from_model(model):
+def release_inputcap_runs(release, inputcap, grid):
+    if release is None or "inputcap" not in release:
+        return None
+    axes = {a: list(map(float, grid[a])) for a in corner_mod.AXES}
+    committed = release["inputcap"]
+    if (release["provenance"].get("inputcap") != inputcap["key"] or release["axes"] != axes
+            or list(committed["pins"]) != list(inputcap["pins"])):
+        return None
+    arrays = {pin: {m: np.asarray(v[m]) for m in ("c_rise", "c_fall")}
+              for pin, v in committed["pins"].items()}
+    runs = []
+    for index in np.ndindex(*(len(axes[a]) for a in corner_mod.AXES)):
+        pvt = [axes[a][k] for a, k in zip(corner_mod.AXES, index)]
+        runs.append({"pvt": pvt, "measures": {pin: {m: float(a[m][index]) for m in a}
+                                              for pin, a in arrays.items()}})
+    return runs
+
+
+def samples_from_model(model, description):
     """A sample rebuilt from a model's grid values, so that fit can run without ngspice."""
+    arc_classes = {c["name"]: c for c in description["arc_class"]}
     provenance = model["provenance"]
     grid = model["axes"]
     tables = []
     for name, key in provenance["tables"].items():
         arc, _, mode = name.partition(":")
-        index = provenance["index"][arc]
-        group = {"arc": arc, "mode": mode, "key": key, **index}
-        group["runs"] = release_runs(model, group, grid)
+        if arc not in arc_classes:
+            raise ModelError(f"model table {name} is no arc class of {model['pad']}")
+        index = provenance["index"][name]
+        group = {"arc": arc, "mode": mode, "key": key,
+                 "transition_ns": index["transition_ns"], "load_pf": index["load_pf"]}
+        group["runs"] = release_runs(model, group, grid, arc_classes[arc])
         if group["runs"] is None:
             raise ModelError(f"model table {name} is incomplete")
         tables.append(group)
     pincap = {"pin": model["pincap"]["pin"], "mode": model["pincap"]["mode"],
               "key": provenance["pincap"]}
     pincap["runs"] = release_pincap_runs(model, pincap, grid)
+    inputcap = {"pins": list(model["inputcap"]["pins"]), "mode": model["inputcap"]["mode"],
+                "key": provenance["inputcap"]}
+    inputcap["runs"] = release_inputcap_runs(model, inputcap, grid)
     fields = {k: v for k, v in provenance.items()
-              if k not in ("tables", "pincap", "grid", "index", "box", "key")}
-    return {"grid": grid, "tables": tables, "pincap": pincap, "provenance": fields,
-            "failures": []}
+              if k not in ("tables", "pincap", "inputcap", "inputcap_pins", "grid", "index",
+                           "box", "key")}
+    return {"grid": grid, "tables": tables, "pincap": pincap, "inputcap": inputcap,
+            "provenance": fields, "failures": []}
 
 
 # LOOKUP
@@ -369,4 +506,7 @@ def lookup(model, corner):
         tables.append(dict(table, values=np.asarray(values)))
     caps = 0.5 * (np.asarray(model["pincap"]["c_rise"]) + np.asarray(model["pincap"]["c_fall"]))
     cap = float(Multilinear(axes, caps)(point))
-    return tables, cap
+    inputs = {pin: float(Multilinear(axes, 0.5 * (np.asarray(v["c_rise"]) +
+                                                  np.asarray(v["c_fall"])))(point))
+              for pin, v in model["inputcap"]["pins"].items()}
+    return tables, cap, inputs

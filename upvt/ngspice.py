@@ -12,7 +12,7 @@ from pathlib import Path
 from . import decks, kit, netlist as netlist_mod, pads
 
 PARSER_VERSION = "3"
-WINDOW_RULE = "2"
+WINDOW_RULE = "3"
 
 BEGIN = re.compile(r"^begin\s+(\d+)\s*$")
 END = re.compile(r"^end\s+(\d+)\s*$")
@@ -23,6 +23,9 @@ PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 ERROR = re.compile(r"error|abort|timestep too small|singular|no convergence|fatal",
                    re.IGNORECASE)
 REMARK = re.compile(r"^(warning|note)\b(?!.*singular)", re.IGNORECASE)
+# Statuses that earn one rerun at twice the window.
+RETRIED = ("window", "stalled")
+
 # Values a deck prints beside its measures, for the record only.
 RECORDED = ("steps", "reached")
 
@@ -199,8 +202,13 @@ def parse_output(text, count, deck, returncode=0):
                                              else "") + reached)
         status = item["values"].pop("status", None)
         if status == "steps":
-            problems.append(f"step limit reached: {item['values'].get('steps', '?')} accepted "
-                            f"time points, stopped at {item['values'].get('reached', '?')} s")
+            # A deck with a second transient prints its own count, which is the one that
+            # stopped.
+            values = item["values"]
+            steps = values.get("steps_low", values.get("steps", "?"))
+            reached = values.get("reached_low", values.get("reached", "?"))
+            problems.append(f"step limit reached: {steps} accepted time points, stopped at "
+                            f"{reached} s")
         elif status != "ok":
             problems.append(f"status {status or 'missing'}")
         if item["errors"]:
@@ -222,22 +230,32 @@ def parse_output(text, count, deck, returncode=0):
                 problems.append(f"{name} is zero")
             elif name in spec["positive"] and measures[name] < 0.0:
                 problems.append(f"{name} is negative: {measures[name]:.4g}")
+        beyond = []
         for name, (sense, limit) in spec["limits"].items():
             if name not in measures:
                 problems.append(f"{name} missing")
             elif not passes(measures[name], sense, limit):
-                problems.append(f"{name} = {measures[name]:.4g}, limit {sense} {limit:g}")
+                beyond.append(f"{name} = {measures[name]:.4g}, limit {sense} {limit:g}")
         incomplete = []
         for name, (sense, limit) in spec["settle"].items():
             if name not in measures:
                 problems.append(f"{name} missing")
             elif not passes(measures[name], sense, limit):
                 incomplete.append(f"{name} = {measures[name]:.4g}")
+        # An edge left incomplete also moves the levels read after it, so a wider window
+        # is tried before a limit fails the point.
         record = {"measures": measures, "begun": item["begun"], "ended": item["ended"]}
-        if problems:
+        stalled = status == "short" and any("timestep too small" in e.lower()
+                                            for e in item["errors"])
+        if problems and stalled and not chunk_errors:
+            record.update(status="stalled", message="; ".join(problems))
+        elif problems:
             record.update(status="failed", message="; ".join(problems))
         elif incomplete:
-            record.update(status="window", message="edge incomplete: " + ", ".join(incomplete))
+            record.update(status="window", message="edge incomplete: " +
+                          ", ".join(incomplete + beyond))
+        elif beyond:
+            record.update(status="failed", message="; ".join(beyond))
         else:
             record.update(status="ok")
         records[k] = record
@@ -282,8 +300,9 @@ def keys_of(deck, description, points, netlist, window, options=None):
     for point in points:
         mode = point["mode"]
         if mode not in tables:
-            tables[mode] = table_key(deck, description, pads.parse_mode(mode), netlist, window,
-                                     options)
+            identity = window(mode) if callable(window) else window
+            tables[mode] = table_key(deck, description, pads.parse_mode(mode), netlist,
+                                     identity, options)
         keys.append(point_key(tables[mode], point))
     return keys
 
@@ -293,7 +312,9 @@ def run_chunks(deck, description, jobs, netlist, workers, run_root, label, optio
 
     A process that ends inside a point (a crash, an abort) fails that point, and the points
     it never began run on in a fresh process. Returns {index: record}."""
-    queue = [(f"{label}_{deck}_{n}", chunk) for n, chunk in enumerate(jobs)]
+    # Run folders carry the process id, so that two upvt runs sharing a build never empty
+    # each other's folders.
+    queue = [(f"{label}_{deck}_{n}_{os.getpid()}", chunk) for n, chunk in enumerate(jobs)]
     running, records = [], {}
     while queue or running:
         while queue and len(running) < max(1, workers):
@@ -334,7 +355,9 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
     returns a record per point, in order.
 
     widen(point) gives the point with twice the window, for one rerun of an edge that did
-    not complete in its window."""
+    not complete in its window, or of a transient that ngspice stopped with "Timestep too
+    small". The wider window moves every edge after the first, so the rerun does not meet
+    the same instant again."""
     points = list(points)
     keys = keys_of(deck, description, points, netlist, window, options)
     records = [None] * len(points)
@@ -355,11 +378,11 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
         retry = []
         for k in todo:
             record = done[k]
-            if record["status"] == "window" and attempt == 1 and widen is not None:
+            if record["status"] in RETRIED and attempt == 1 and widen is not None:
                 retry.append(k)
                 points[k] = widen(points[k])
                 continue
-            if record["status"] == "window":
+            if record["status"] in RETRIED:
                 record["status"] = "failed"
             records[k] = record
             if cache is not None:

@@ -83,10 +83,42 @@ def edge_kinds(description, mode):
 
 def arc_modes(description, arc_class, modes):
     """Modes in which an arc class exists, among those asked for."""
+    listed = {mode_name(parse_mode(m)) for m in arc_class["modes"]}
     kept = []
     for mode in modes:
         full = dict(parse_mode(arc_class["modes"][0]), **mode)
         kinds = edge_kinds(description, full)
         if kinds["rise"] in arc_class["edges"] and kinds["fall"] in arc_class["edges"]:
+            if mode_name(full) not in listed:
+                raise PadError(f"mode {mode_name(full)} is not among the modes of "
+                               f"{arc_class['name']} in the pad description")
             kept.append(full)
     return kept
+
+
+def index_of(arc_class, mode):
+    """Transition and load index of an arc class in a mode: the class's own, or the mode's
+    entry under index where the class gives one."""
+    name = mode_name(parse_mode(mode) if isinstance(mode, str) else mode)
+    listed = {mode_name(parse_mode(m)) for m in arc_class["modes"]}
+    given = {}
+    for key, value in arc_class.get("index", {}).items():
+        key_name = mode_name(parse_mode(key))
+        if key_name not in listed:
+            raise PadError(f"{arc_class['name']} gives an index for {key}, which is not one "
+                           f"of its modes")
+        given[key_name] = value
+    own = dict(given.get(name, {}))
+    unknown = set(own) - {"transition_ns", "load_pf"}
+    if unknown:
+        raise PadError(f"{arc_class['name']} index for {name} names {sorted(unknown)}")
+    index = {"transition_ns": list(map(float, own.get("transition_ns",
+                                                      arc_class["transition_ns"]))),
+             "load_pf": list(map(float, own.get("load_pf", arc_class["load_pf"])))}
+    for axis, values in index.items():
+        if axis == "load_pf" and not values and arc_class["deck"] == "disable":
+            continue
+        if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
+            raise PadError(f"{arc_class['name']} {axis} for {name} is not two or more "
+                           f"increasing values: {values}")
+    return index

@@ -6,11 +6,15 @@ from . import corner as corner_mod, decks, kit, liberty, model as model_mod, net
 from . import paths, pending
 
 
-def verdicts(pad, build="build"):
+def verdicts(pad, model, build="build"):
+    """The last check's verdicts, where that check was made on this model."""
     path = Path(build) / "check" / f"{pad}.json"
     if not path.is_file():
         return {}
-    return json.loads(path.read_text()).get("arcs", {})
+    data = json.loads(path.read_text())
+    if data.get("model", {}).get("digest", model["digest"]) != model["digest"]:
+        return {}
+    return data.get("arcs", {})
 
 
 def arc_key(pad, arc, mode):
@@ -29,13 +33,13 @@ def source_name(model):
 def library_text(pad, corner_text, build="build", exclude_misses=True, committed=False):
     """Liberty for a corner given as text; the path shared by predict and check."""
     description = pads.load(pad)
-    model = model_mod.load(pad, "cnd", build, committed)
+    model = model_mod.load(pad, None, build, committed)
     corner = corner_mod.parse(corner_text, model["box"])
-    tables, cap = model_mod.lookup(model, corner)
+    tables, cap, input_caps = model_mod.lookup(model, corner)
     left_out = []
     if exclude_misses:
         excluded = pending.arc_rows()
-        latest = verdicts(pad, build)
+        latest = verdicts(pad, model, build)
         kept = []
         for table in tables:
             key = arc_key(pad, table["arc"], table["mode"])
@@ -55,7 +59,7 @@ def library_text(pad, corner_text, build="build", exclude_misses=True, committed
     text = liberty.write(description, corner, tables, cap, header,
                          kit.lef_area(pad), decks.subckt_ports(net, pad),
                          netlist.pin_directions(net, pad),
-                         source_name(model), left_out)
+                         source_name(model), left_out, input_caps)
     return corner, text, left_out
 
 

@@ -1,5 +1,6 @@
 import json
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -33,10 +34,11 @@ def proof_entries(model):
         if name in seen:
             continue
         seen.add(name)
+        loads = table["load_pf"] or [None]
         entries.append((table["arc"], table["mode"], hot, table["transition_ns"][0],
-                        table["load_pf"][0]))
+                        loads[0]))
         entries.append((table["arc"], table["mode"], cold, table["transition_ns"][-1],
-                        table["load_pf"][-1]))
+                        loads[-1]))
     return entries
 
 
@@ -44,7 +46,9 @@ def committed_value(model, arc, mode, quantity, pvt, transition, load):
     table = next(t for t in model["tables"] if (t["arc"], t["mode"], t["quantity"]) ==
                  (arc, mode, quantity))
     index = model_mod.grid_index(model["axes"], pvt)
-    index += (table["transition_ns"].index(transition), table["load_pf"].index(load))
+    index += (table["transition_ns"].index(transition),)
+    if table["load_pf"]:
+        index += (table["load_pf"].index(load),)
     return float(np.asarray(table["values"])[index])
 
 
@@ -135,16 +139,21 @@ def simulate(description, model, net, build, workers=None):
     by_arc = {}
     for arc, mode, pvt, transition, load in proof_entries(model):
         by_arc.setdefault(arc, []).append((pads.parse_mode(mode), (pvt, transition, load)))
+    # The build's cache is not read, since the proof is a fresh run by definition. Arc
+    # classes of one deck share a cache of this run only, so a transient runs once.
+    fresh_cache = run_root / "fresh"
+    if fresh_cache.exists():
+        shutil.rmtree(fresh_cache)
+    cache = ngspice.Cache(fresh_cache)
     for arc, requests in by_arc.items():
-        # The cache is not read: the proof is a fresh run by definition.
         results, failed, counts = sample.run_tables(description, arc_classes[arc], requests,
-                                                    workers, run_root, None, net,
+                                                    workers, run_root, cache, net,
                                                     label="proof")
         transients += counts["simulated"]
         if failed:
             raise ProofError(f"proof run failed: {failed[0]['message']}")
         for (mode, (pvt, transition, load)), measures in results.items():
-            for quantity, measure in sample.QUANTITIES.items():
+            for quantity, measure in sample.measures_of(arc_classes[arc]).items():
                 fresh[(f"{arc}:{mode}", quantity, pvt, transition, load)] = measures[measure]
     pvts = pincap_entries(model)
     caps, failed, counts = sample.run_pincap(description, pvts, workers, run_root, None, net,
@@ -155,6 +164,15 @@ def simulate(description, model, net, build, workers=None):
     for pvt in pvts:
         for measure in ("c_rise", "c_fall"):
             fresh[("pincap", measure, pvt, None, None)] = caps[pvt][measure]
+    inputs, failed, counts = sample.run_inputcap(description, pvts, workers, run_root, None,
+                                                 net, label="proof")
+    transients += counts["simulated"]
+    if failed:
+        raise ProofError(f"proof run failed: {failed[0]['message']}")
+    for pvt in pvts:
+        for pin, measures in inputs[pvt].items():
+            for measure, value in measures.items():
+                fresh[(f"inputcap:{pin}", measure, pvt, None, None)] = value
     return fresh, transients
 
 
@@ -165,11 +183,16 @@ def pincap_entries(model):
 def judge(model, fresh):
     """Each fresh measure against its committed value: the largest difference, a line per
     entry and the lines past the limit. Every proof entry must have a fresh value."""
+    quantities = {}
+    for table in model["tables"]:
+        quantities.setdefault((table["arc"], table["mode"]), []).append(table["quantity"])
     wanted = [(f"{arc}:{mode}", quantity, pvt, t, c)
               for arc, mode, pvt, t, c in proof_entries(model)
-              for quantity in sample.QUANTITIES]
+              for quantity in quantities[(arc, mode)]]
     wanted += [("pincap", m, pvt, None, None) for pvt in pincap_entries(model)
                for m in ("c_rise", "c_fall")]
+    wanted += [(f"inputcap:{pin}", m, pvt, None, None) for pvt in pincap_entries(model)
+               for pin in model["inputcap"]["pins"] for m in ("c_rise", "c_fall")]
     missing = [w for w in wanted if w not in fresh]
     if missing:
         raise ProofError(f"no fresh value for {len(missing)} proof entries, first {missing[0]}")
@@ -180,11 +203,16 @@ def judge(model, fresh):
         if table == "pincap":
             value = float(np.asarray(model["pincap"][quantity])[index])
             where, unit = f"pin capacitance {quantity} at {corner_mod.text_of(pvt)}", "pF"
+        elif table.startswith("inputcap:"):
+            pin = table.partition(":")[2]
+            value = float(np.asarray(model["inputcap"]["pins"][pin][quantity])[index])
+            where, unit = f"{pin} capacitance {quantity} at {corner_mod.text_of(pvt)}", "pF"
         else:
             arc, _, mode = table.partition(":")
             value = committed_value(model, arc, mode, quantity, pvt, transition, load)
+            held = "PAD held" if load is None else f"{load:g} pF"
             where = (f"{arc} {mode} {quantity} at {corner_mod.text_of(pvt)}, "
-                     f"{transition:g} ns, {load:g} pF")
+                     f"{transition:g} ns, {held}")
             unit = "ns"
         error = difference(fresh[key], value)
         if not math.isfinite(error):

@@ -11,6 +11,13 @@ def write(path, out):
     lines += ["", f"Median error against the kit's tables at the nominal corner: "
               f"{kit['median_pct']:.2f}% over {len(kit['entries'])} entries "
               f"(bound {kit['bound_pct']:g}%): {kit['verdict']}.", ""]
+    if out.get("families"):
+        lines += ["Model families on the held-out entries, in the form of Table 1 of \"Power "
+                  "Models for Semi-autonomous RTL Macros\" (StdDev with 1/(N-1)):", "",
+                  "| mode | model | AvgErr | StdDev | N |", "|---|---|---|---|---|"]
+        lines += [f"| {r['stream']} | {r['family']} | {r['avg_err_pct']:.2f}% | "
+                  f"{r['std_dev_pct']:.2f}% | {r['n']} |" for r in out["families"]]
+        lines.append("")
     if out["misses"]:
         lines += ["Misses:", ""] + [f"- {m}" for m in out["misses"]] + [""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -6,8 +6,12 @@ import numpy as np
 
 from . import corner as corner_mod, netlist, ngspice, pads, windows
 
-QUANTITIES = {"cell_rise": "d_rise", "cell_fall": "d_fall",
-              "rise_transition": "s_rise", "fall_transition": "s_fall"}
+QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def measures_of(arc_class):
+    """Deck measure per Liberty quantity for an arc class, in table order."""
+    return {q: arc_class["measures"][q] for q in QUANTITIES if q in arc_class["measures"]}
 
 
 class SampleError(Exception):
@@ -45,12 +49,20 @@ def holdout_corners(description, count, seed):
 
 # POINTS
 
-def table_point(arc_class, mode, pvt, transition_ns, load_pf):
+def table_point(description, arc_class, mode, pvt, transition_ns, load_pf):
     vccd, vddio, temp = pvt
     point = {"deck": arc_class["deck"], "mode": pads.mode_name(mode), "vccd": vccd,
-             "vddio": vddio, "temp": temp, "cload": load_pf * 1e-12,
-             "tramp": windows.full_swing(transition_ns)}
-    return windows.output_window(arc_class, point)
+             "vddio": vddio, "temp": temp, "tramp": windows.full_swing(transition_ns)}
+    if arc_class["deck"] == "disable":
+        return windows.disable_window(point)
+    point["cload"] = load_pf * 1e-12
+    return windows.output_window(description, point)
+
+
+def widen(description, point):
+    if point["deck"] == "disable":
+        return windows.disable_window(point, 2.0)
+    return windows.output_window(description, point, 2.0)
 
 
 def pincap_point(description, pvt):
@@ -62,18 +74,21 @@ def pincap_point(description, pvt):
 
 
 def table_keys(pvts, transitions, loads):
-    return [(tuple(pvt), t, c) for pvt in pvts for t in transitions for c in loads]
+    """Table entries as (pvt, transition, load); a table without a load index has None."""
+    return [(tuple(pvt), t, c) for pvt in pvts for t in transitions for c in (loads or [None])]
 
 
 def run_tables(description, arc_class, requests, workers, run_root, cache, net,
                label="grid", options=None):
     """Direct runs of one arc class at (mode, (pvt, transition, load)) requests, every mode
     in the same ngspice processes: {request: measures in ns}, and the failures."""
-    points = [table_point(arc_class, mode, *key) for mode, key in requests]
-    records = ngspice.run_points(arc_class["deck"], description, points, net, workers,
-                                 run_root, cache, windows.output_identity(arc_class),
-                                 widen=lambda p: windows.output_window(arc_class, p, 2.0),
+    points = [table_point(description, arc_class, mode, *key) for mode, key in requests]
+    deck = arc_class["deck"]
+    records = ngspice.run_points(deck, description, points, net, workers, run_root, cache,
+                                 windows.identity(description, deck),
+                                 widen=lambda p: widen(description, p),
                                  label=f"{label}_{arc_class['name']}", options=options)
+    measures = measures_of(arc_class)
     results, failures = {}, []
     for (mode, key), record in zip(requests, records):
         name = pads.mode_name(mode)
@@ -81,26 +96,60 @@ def run_tables(description, arc_class, requests, workers, run_root, cache, net,
             failures.append({"point": key, "mode": name, "message": record.get("message", ""),
                              "run": record.get("run")})
             continue
-        results[(name, key)] = {q: record["measures"][q] * 1e9 for q in QUANTITIES.values()}
+        results[(name, key)] = {m: record["measures"][m] * 1e9 for m in measures.values()}
     return results, failures, count_runs(records)
 
 
-def run_pincap(description, pvts, workers, run_root, cache, net, label="grid", options=None):
-    spec = description["pincap"]
-    points = [pincap_point(description, pvt) for pvt in pvts]
-    records = ngspice.run_points(spec["deck"], description, points, net, workers,
-                                 run_root, cache, windows.pincap_identity(spec),
-                                 widen=lambda p: windows.pincap_window(p, spec["ramp_ns"], 2.0),
-                                 label=f"{label}_pincap", options=options)
+def run_capacitances(description, name, pvts, workers, run_root, cache, net, label, options,
+                     point, identity, widen, values):
+    """A capacitance deck at PVT points: {pvt: values(measures)}, and the failures."""
+    spec = description[name]
+    records = ngspice.run_points(spec["deck"], description,
+                                 [point(description, pvt) for pvt in pvts], net, workers,
+                                 run_root, cache, identity, widen=widen,
+                                 label=f"{label}_{name}", options=options)
     results, failures = {}, []
     for pvt, record in zip(pvts, records):
         if record["status"] != "ok":
             failures.append({"point": pvt, "message": record.get("message", ""),
                              "run": record.get("run")})
             continue
-        m = record["measures"]
-        results[tuple(pvt)] = {"c_rise": m["c_rise"] * 1e12, "c_fall": m["c_fall"] * 1e12}
+        results[tuple(pvt)] = values(record["measures"])
     return results, failures, count_runs(records)
+
+
+def run_pincap(description, pvts, workers, run_root, cache, net, label="grid", options=None):
+    """PAD capacitance at PVT points: {pvt: {"c_rise", "c_fall"} in pF}."""
+    spec = description["pincap"]
+    return run_capacitances(
+        description, "pincap", pvts, workers, run_root, cache, net, label, options,
+        pincap_point, windows.pincap_identity(spec),
+        lambda p: windows.pincap_window(p, spec["ramp_ns"], 2.0),
+        lambda m: {"c_rise": m["c_rise"] * 1e12, "c_fall": m["c_fall"] * 1e12})
+
+
+def inputcap_point(description, pvt):
+    from .decks import INPUT_TAGS, mode_tag
+    spec = description["inputcap"]
+    unknown = [pin for pin in spec["pins"] if mode_tag(pin) not in INPUT_TAGS]
+    if unknown:
+        raise pads.PadError(f"the input capacitance deck does not ramp {', '.join(unknown)}")
+    vccd, vddio, temp = pvt
+    point = {"deck": spec["deck"], "mode": pads.mode_name(pads.parse_mode(spec["mode"])),
+             "vccd": vccd, "vddio": vddio, "temp": temp}
+    return windows.inputcap_window(point, spec["ramp_ns"])
+
+
+def run_inputcap(description, pvts, workers, run_root, cache, net, label="grid", options=None):
+    """Input pin capacitances at PVT points: {pvt: {pin: {"c_rise", "c_fall"} in pF}}."""
+    from .decks import mode_tag
+    spec = description["inputcap"]
+    return run_capacitances(
+        description, "inputcap", pvts, workers, run_root, cache, net, label, options,
+        inputcap_point, windows.inputcap_identity(spec),
+        lambda p: windows.inputcap_window(p, spec["ramp_ns"], 2.0),
+        lambda m: {pin: {edge: m[f"c_{mode_tag(pin)}_{edge[2:]}"] * 1e12
+                         for edge in ("c_rise", "c_fall")} for pin in spec["pins"]})
 
 
 def count_runs(records):
@@ -114,7 +163,12 @@ def count_runs(records):
 def requested_modes(description, modes_text):
     if modes_text:
         return pads.expand_modes(modes_text)
-    return [pads.parse_mode(m) for c in description["arc_class"] for m in c["modes"]]
+    modes = {}
+    for arc_class in description["arc_class"]:
+        for text in arc_class["modes"]:
+            mode = pads.parse_mode(text)
+            modes.setdefault(pads.mode_name(mode), mode)
+    return list(modes.values())
 
 
 def sample(pad, modes_text, budget, workers=None, build="build", resimulate=False):
@@ -140,16 +194,16 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
     failures = []
 
     for arc_class in description["arc_class"]:
-        transitions = list(map(float, arc_class["transition_ns"]))
-        loads = list(map(float, arc_class["load_pf"]))
         requests, groups = [], []
         for mode in pads.arc_modes(description, arc_class, modes):
+            index = pads.index_of(arc_class, mode)
+            transitions, loads = index["transition_ns"], index["load_pf"]
             key = ngspice.table_key(arc_class["deck"], description, mode, net,
-                                    windows.output_identity(arc_class))
+                                    windows.identity(description, arc_class["deck"])(mode))
             group = {"arc": arc_class["name"], "mode": pads.mode_name(mode), "key": key,
                      "transition_ns": transitions, "load_pf": loads, "runs": []}
             groups.append(group)
-            reused = model_mod.release_runs(release, group, description["grid"])
+            reused = model_mod.release_runs(release, group, description["grid"], arc_class)
             if reused is not None:
                 group.update(source="release", runs=reused)
                 out["transients"]["release"] += len(reused)
@@ -168,24 +222,36 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
                                       "measures": measures})
         out["tables"] += groups
 
-    spec = description["pincap"]
-    mode = pads.parse_mode(spec["mode"])
-    key = ngspice.table_key(spec["deck"], description, mode, net, windows.pincap_identity(spec))
-    pincap = {"pin": spec["pin"], "mode": pads.mode_name(mode), "key": key, "runs": []}
-    reused = model_mod.release_pincap_runs(release, pincap, description["grid"])
-    if reused is not None:
-        pincap.update(source="release", runs=reused)
-        out["transients"]["release"] += len(reused)
-    else:
-        caps, failed, counts = run_pincap(description, grid, workers, run_root, cache, net)
-        failures += [dict(f, arc="pincap") for f in failed]
-        for name in counts:
-            out["transients"][name] += counts[name]
-        pincap.update(source="ngspice",
-                      runs=[{"pvt": list(k), "measures": v} for k, v in caps.items()])
+    # CAPACITANCES
+    def capacitance(name, identity, group, reuse, run):
+        spec = description[name]
+        mode = pads.parse_mode(spec["mode"])
+        group.update(mode=pads.mode_name(mode), runs=[],
+                     key=ngspice.table_key(spec["deck"], description, mode, net, identity))
+        reused = reuse(release, group, description["grid"])
+        if reused is not None:
+            group.update(source="release", runs=reused)
+            out["transients"]["release"] += len(reused)
+            return group
+        caps, failed, counts = run(description, grid, workers, run_root, cache, net)
+        failures.extend(dict(f, arc=name) for f in failed)
+        for count in counts:
+            out["transients"][count] += counts[count]
+        group.update(source="ngspice",
+                     runs=[{"pvt": list(k), "measures": v} for k, v in caps.items()])
+        return group
+
+    pincap = capacitance("pincap", windows.pincap_identity(description["pincap"]),
+                         {"pin": description["pincap"]["pin"]},
+                         model_mod.release_pincap_runs, run_pincap)
+    inputcap = capacitance("inputcap", windows.inputcap_identity(description["inputcap"]),
+                           {"pins": description["inputcap"]["pins"]},
+                           model_mod.release_inputcap_runs, run_inputcap)
     out["pincap"] = pincap
+    out["inputcap"] = inputcap
     out["failures"] = failures
-    if release is not None and all(g["source"] == "release" for g in out["tables"] + [pincap]):
+    groups = out["tables"] + [pincap, inputcap]
+    if release is not None and all(g["source"] == "release" for g in groups):
         # Nothing was simulated, so the values are still those of the committed ngspice.
         out["provenance"]["ngspice"] = release["provenance"].get("ngspice")
     path = Path(build) / "samples" / pad / "points.json"

@@ -5,8 +5,7 @@ from pathlib import Path
 
 from . import corner as corner_mod, decks, kit, netlist, ngspice, pads, sample
 
-# Measures of each deck that the study compares.
-MEASURES = {"output": list(sample.QUANTITIES.values()), "pincap": ["c_rise", "c_fall"]}
+PINCAP_MEASURES = ["c_rise", "c_fall"]
 
 
 class StudyError(Exception):
@@ -37,12 +36,12 @@ def study_points(description, which="all"):
     pvts = [(v, io, t) for v, io in supplies for t in box["temp"]]
     output = []
     for arc_class in description["arc_class"]:
-        transitions = list(map(float, arc_class["transition_ns"]))
-        loads = list(map(float, arc_class["load_pf"]))
         for mode in arc_class["modes"]:
+            index = pads.index_of(arc_class, mode)
+            transitions, loads = index["transition_ns"], index["load_pf"] or [None]
             for pvt in pvts:
                 for t in (transitions[0], transitions[-1]):
-                    for c in (loads[0], loads[-1]):
+                    for c in sorted({loads[0], loads[-1]}, key=lambda x: x or 0.0):
                         output.append((arc_class, pads.parse_mode(mode), (pvt, t, c)))
     if which == "ci":
         return output[:1], []
@@ -70,7 +69,7 @@ def run_set(description, options, output, pvts, workers, run_root, cache, net, l
             raise StudyError(f"a study point failed with '{options}': {failed[0]['message']} "
                              f"at {failed[0]['point']}")
         for (mode, (pvt, t, c)), measures in results.items():
-            for name in MEASURES["output"]:
+            for name in sample.measures_of(arc_class).values():
                 values[(arc_class["name"], mode, corner_mod.text_of(pvt), t, c, name)] = \
                     measures[name] / 1e9
     if pvts:
@@ -81,8 +80,18 @@ def run_set(description, options, output, pvts, workers, run_root, cache, net, l
             raise StudyError(f"a pad capacitance point failed with '{options}': "
                              f"{failed[0]['message']}")
         for pvt, measures in caps.items():
-            for name in MEASURES["pincap"]:
+            for name in PINCAP_MEASURES:
                 values[("pincap", "", corner_mod.text_of(pvt), 0, 0, name)] = measures[name]
+        inputs, failed, counts = sample.run_inputcap(description, pvts, workers, run_root,
+                                                     cache, net, label=label, options=options)
+        runs += counts["simulated"]
+        if failed:
+            raise StudyError(f"an input capacitance point failed with '{options}': "
+                             f"{failed[0]['message']}")
+        for pvt, pins in inputs.items():
+            for pin, measures in pins.items():
+                for name, value in measures.items():
+                    values[(pin, "", corner_mod.text_of(pvt), 0, 0, name)] = value
     return values, runs, children_cpu() - start
 
 
@@ -142,8 +151,9 @@ def main(pad, which="all", candidates=None, workers=None, build="build"):
         print(f"upvt options: set '{options}', {cpu:.0f} CPU s: largest difference "
               f"{100 * largest:.4f}% (limit {100 * decks.STUDY_LIMIT:g}%): {verdict}")
         for name, (difference, key) in sorted(worst.items()):
+            load = "PAD held" if key[4] is None else f"{key[4]:g} pF"
             print(f"upvt options:   {name} {100 * difference:+.4f}% at {key[0]} {key[1]} "
-                  f"{key[2]} {key[3]:g} ns {key[4]:g} pF")
+                  f"{key[2]} {key[3]:g} ns {load}")
         record.append({"options": options, "cpu_s": round(cpu, 1),
                        "largest_pct": 100 * largest, "verdict": verdict,
                        "worst": {name: {"pct": 100 * d, "at": list(key)}

@@ -125,7 +125,7 @@ def report_kit(description, records, transitions, loads, refined, out=print):
     nominal = tuple(description["nominal"][a] for a in ("vccd", "vddio", "temp"))
     table = {(r["transition"], r["load"]): r["measures"] for r in records
              if tuple(r["pvt"]) == nominal}
-    quantities = sample.QUANTITIES
+    quantities = sample.measures_of(arc_class)
 
     def ours(quantity, transition, load):
         values = np.array([[table[(t, c)][quantities[quantity]] for c in INDEX_LOADS]
@@ -170,7 +170,7 @@ def run(pad, which, workers=None, build="build"):
 
 
 def report_grid(records, out=print):
-    quantities = list(sample.QUANTITIES.values())
+    quantities = sorted(records[0]["measures"])
     candidates = {
         "VDDIO 3 lines, temperature 2 lines": ([2.97, 3.3, 3.63], [-40.0, 125.0]),
         "VDDIO 3 lines, temperature 3 lines": ([2.97, 3.3, 3.63], [-40.0, 42.5, 125.0]),
@@ -203,7 +203,7 @@ def report_grid(records, out=print):
 
 
 def report_index(records, transitions, loads, out=print):
-    quantities = list(sample.QUANTITIES.values())
+    quantities = sorted(records[0]["measures"])
     worst = {}
     for pvt in INDEX_PVTS:
         for q in quantities:

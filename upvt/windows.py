@@ -1,8 +1,14 @@
-from . import decks
+from . import decks, pads
 
 # The first window comes from the pad description's rough edge estimate, scaled for
 # supply and temperature with margin. An edge that misses its window is rerun at twice it.
 MARGIN = 1.5
+
+# Quiet phases (a disable, or OUT switching while disabled) last the ramp and this long.
+QUIET_NS = 5.0
+
+# The disable deck holds PAD this share of VDDIO away from the rail the driver drives.
+HELD = 0.1
 
 # A point may accept at most this many time points, a multiple of its window over its
 # largest step with a floor. A transient that stalls on a tiny step reaches the limit and
@@ -15,18 +21,56 @@ def step_limit(tstop, tmax):
     return int(max(STEP_FLOOR, STEP_FACTOR * tstop / tmax))
 
 
-def output_identity(arc_class):
+def mode_kinds(description, mode):
+    kinds = pads.edge_kinds(description, pads.parse_mode(mode) if isinstance(mode, str)
+                            else mode)
+    return sorted({kinds["rise"], kinds["fall"]})
+
+
+def output_identity(description, mode):
     """What an output point's window depends on beyond the point's own values."""
-    return {"deck": "output", "margin": MARGIN, "estimate": arc_class["estimate"]}
+    return {"deck": "output", "margin": MARGIN, "quiet_ns": QUIET_NS,
+            "estimate": {k: description["estimate"][k]
+                         for k in mode_kinds(description, mode)}}
+
+
+def disable_identity(description, mode):
+    return {"deck": "disable", "quiet_ns": QUIET_NS, "held": HELD}
+
+
+# Each input pin's slot holds the ramp and this long for the pad to settle.
+SLOT_SETTLE_NS = 4.0
+
+
+def inputcap_identity(spec):
+    return {"deck": "inputcap", "ramp_ns": spec["ramp_ns"], "settle_ns": SLOT_SETTLE_NS}
+
+
+def inputcap_window(point, ramp_ns, factor=1.0):
+    """The deck gives each pin two slots after a 1 ns start and a 0.5 ns lead."""
+    ramp = ramp_ns * 1e-9
+    slot = factor * (0.5e-9 + ramp + SLOT_SETTLE_NS * 1e-9)
+    tstop = 1e-9 + 2 * len(decks.INPUT_TAGS) * slot + 0.5e-9
+    return dict(point, tramp=ramp, slot=slot, tstop=tstop, tmax=50e-12,
+                steps=step_limit(tstop, 50e-12))
 
 
 def pincap_identity(spec):
     return {"deck": "pincap", "ramp_ns": spec["ramp_ns"]}
 
 
-def edge_estimate(arc_class, point):
-    delay_a, delay_b = arc_class["estimate"]["delay_ns"]
-    slew_a, slew_b = arc_class["estimate"]["slew_ns"]
+def identity(description, deck):
+    """Window identity of a deck's tables, per mode."""
+    if deck == "output":
+        return lambda mode: output_identity(description, mode)
+    if deck == "disable":
+        return lambda mode: disable_identity(description, mode)
+    raise ValueError(f"deck {deck!r} has no window rule")
+
+
+def edge_estimate(estimate, point):
+    delay_a, delay_b = estimate["delay_ns"]
+    slew_a, slew_b = estimate["slew_ns"]
     load = point["cload"] * 1e12
     scale = (3.3 / point["vddio"]) ** 1.5 * (1.0 + 0.002 * max(0.0, point["temp"] - 25.0))
     delay = (delay_a + delay_b * load) * scale * 1e-9
@@ -34,15 +78,32 @@ def edge_estimate(arc_class, point):
     return delay, slew
 
 
-def output_window(arc_class, point, factor=1.0):
-    delay, slew = edge_estimate(arc_class, point)
+def output_window(description, point, factor=1.0):
+    """Every edge phase lasts as long as the mode's slowest edge needs, and the largest
+    step follows its fastest edge."""
+    halves, steps = [], []
     ramp = point["tramp"]
-    half = factor * (ramp + MARGIN * (delay + 3.0 * slew) + 0.5e-9)
+    for kind in mode_kinds(description, point["mode"]):
+        estimate = description["estimate"][kind]
+        delay, slew = edge_estimate(estimate, point)
+        halves.append(ramp + MARGIN * (delay + 3.0 * slew) + 0.5e-9)
+        steps.append(min(max(slew / 8.0, 20e-12), estimate["tmax_ns"] * 1e-9))
+    half = factor * max(halves)
+    quiet = factor * (ramp + QUIET_NS * 1e-9)
     start = 0.5e-9
-    tstop = start + 2.0 * ramp + 2.0 * half
-    tmax = min(max(slew / 8.0, 20e-12), 200e-12)
-    return dict(point, tstart=start, half=half, tstop=tstop, tmax=tmax,
+    tstop = start + 4.0 * half + 4.0 * quiet
+    tmax = min(steps)
+    return dict(point, tstart=start, half=half, quiet=quiet, tstop=tstop, tmax=tmax,
                 steps=step_limit(tstop, tmax))
+
+
+def disable_window(point, factor=1.0):
+    ramp = point["tramp"]
+    quiet = factor * (ramp + QUIET_NS * 1e-9)
+    start = 1e-9
+    tstop = start + quiet
+    return dict(point, tstart=start, quiet=quiet, tstop=tstop, tmax=50e-12, held=HELD,
+                steps=step_limit(tstop, 50e-12))
 
 
 def pincap_window(point, ramp_ns, factor=1.0):

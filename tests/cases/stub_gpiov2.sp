@@ -1,12 +1,15 @@
 * Stand-in for sky130_fd_io__top_gpiov2 with the kit's ports: a smooth driver behind 200 Ohm
-* and a clamp diode from PAD to VDDIO. It runs in a second, so deck failures can be tested.
+* that OE_N turns off through a 1 ns RC, and a clamp diode from PAD to VDDIO. It runs in a
+* second, so deck failures can be tested.
 .SUBCKT sky130_fd_io__top_gpiov2 AMUXBUS_A AMUXBUS_B ANALOG_EN ANALOG_POL
 + ANALOG_SEL DM[2] DM[1] DM[0] ENABLE_H ENABLE_INP_H ENABLE_VDDA_H ENABLE_VDDIO
 + ENABLE_VSWITCH_H HLD_H_N HLD_OVR IB_MODE_SEL IN IN_H INP_DIS OE_N OUT PAD
 + PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H SLOW TIE_HI_ESD TIE_LO_ESD VCCD VCCHIB
 + VDDA VDDIO VDDIO_Q VSSA VSSD VSSIO VSSIO_Q VSWITCH VTRIP_SEL
 Bdrv drv 0 V = v(VDDIO) * 0.5 * (1 + tanh(20 * (v(OUT) / v(VCCD) - 0.5)))
-Rdrv drv PAD 200
+Roe OE_N oe_late 1k
+Coe oe_late 0 1p
+Bpad 0 PAD I = (v(drv) - v(PAD)) / 200 * 0.5 * (1 - tanh(20 * (v(oe_late) / v(VCCD) - 0.5)))
 Dclamp PAD VDDIO stub_clamp
 .model stub_clamp d is=1e-14
 .ENDS sky130_fd_io__top_gpiov2

@@ -5,9 +5,11 @@ kit does not ship. It runs a few ngspice simulations of the kit's pad netlist on
 VCCD, VDDIO and temperature, fits a surrogate over that box, and writes pad Liberty for any
 corner inside it. Every table comes from our own ngspice runs.
 
-The first release covers sky130_fd_io__top_gpiov2 at the tt model corner, with the OUT to
-PAD arcs of drive mode dm=110, slow=0, and the capacitance of PAD with the driver off.
-What is not built yet is listed in signoff/pending.
+The first release covers sky130_fd_io__top_gpiov2 at the tt model corner in drive modes
+dm=110 (driven both ways) and dm=111 (pulled both ways), both with SLOW=0. It writes the OUT
+to PAD arcs, the OE_N to PAD enable and disable arcs, the capacitance of PAD with the driver
+off and that of OUT, OE_N and the mode pins. What is not built yet is listed in
+signoff/pending.
 
 ## Set-up and use
 
@@ -23,14 +25,15 @@ python3 -m venv .venv && .venv/bin/pip install '.[test]' && .venv/bin/python -m 
 The committed model is rebuilt by `upvt sample && upvt fit --release`, and its committed
 check summary by `upvt check --holdout 16 --release`. `sample` simulates only the tables
 whose key differs from the committed model's (`--resimulate` runs them all). A whole
-rebuild of gpiov2 at tt is 650 transients, which took 31 minutes on 8 CPUs, and the check
-at 16 corners is 272 more.
+rebuild of gpiov2 at tt is 1,100 transients (800 of the eight-edge output deck, 200 of the
+disable deck and 50 each of the two capacitance decks). It took about two hours on 8 CPUs,
+and the check at 16 corners is 448 more (doc/run_record.rst).
 
 | step | command | writes |
 |---|---|---|
 | sample | `upvt sample --pad PAD --modes dm=110,slow=0 --budget 12` | build/samples/PAD/points.json, build/cache/ |
-| fit | `upvt fit --pad PAD --model cnd [--release]` | build/model/PAD.tt.cnd.json, with `--release` also models/ |
-| check | `upvt check --holdout 16 --report build/accuracy.md` | build/check/PAD.json, the report |
+| fit | `upvt fit --pad PAD --model cnd\|bb\|lin [--release]` | build/model/PAD.tt.MODEL.json, with `--release` also models/ (cnd only) |
+| check | `upvt check --holdout 16 --report build/accuracy.md [--families]` | build/check/PAD.json, the report; `--families` prints AvgErr and StdDev of bb, lin and cnd per mode |
 | predict | `upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/` | build/lib/PAD__CORNER.lib |
 | proof | `upvt proof` | nothing; fails on a stale or edited committed model |
 | option study | `upvt options --candidates "trtol=1;trtol=3"` | build/options/study_all.json |
@@ -39,6 +42,11 @@ at 16 corners is 272 more.
 
 `predict` and `check` use build/model when it holds a model and the committed model
 otherwise. Both refuse a model whose provenance key differs from the checkout's.
+
+Every arc carries a `when` on DM and SLOW. A timing tool takes the worst arc whose
+condition can hold, so set the pad's mode in STA, for example
+`set_case_analysis 1 [get_pins pad/DM[2]]`, on DM[2:0] and SLOW, or a path through PAD
+takes the pulled edges of dm=111.
 
 PAD tables are indexed by the external capacitance on PAD, which is what sign-off's decks
 simulate. OpenSTA adds PAD's own capacitance (about 1.1 pF, written in the library) to the
