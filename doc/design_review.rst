@@ -10,7 +10,7 @@ P1 to P8 are the findings of the one reviewer who read the requirements and our 
 "Characterise once, prove in CI" and nothing else. Codes Q1 to Q6 were found by a read of
 the code before it landed, each confirmed by a run on a copy. Codes S1 to S8 are the
 findings of the one reviewer who read the requirements and our plan for the drive modes and
-the OE_N arcs and nothing else.
+the OE_N arcs and nothing else. Code T1 was found by the clean-clone CI run of that work.
 
 .. list-table::
    :header-rows: 1
@@ -408,4 +408,15 @@ the OE_N arcs and nothing else.
        window's end is the driver's own leakage plus the pad's, and the point runs again at
        twice the window if the current has not fallen by 90%.
      - tests/test_parse.py; the sample.
+   * - T1
+     - The ideal switch that returns PAD to its rail before each enable stalls ngspice at
+       the instant it closes at some points. At the decks' options 3 of about 1,550 output
+       points stopped there on "Timestep too small". At sign-off's options the option
+       study's CI point sat there for 13 minutes, so CI did not pass.
+     - high
+     - A stopped transient runs once more at twice the window. A reset that closes smoothly
+       changes the output deck and needs a new sample, so it is open in signoff/pending
+       as ``upvt:decks:reset``.
+     - tests/test_runner.py and tests/test_parse.py for the rerun; the CI run in
+       doc/run_record.rst.
 

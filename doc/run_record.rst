@@ -7,10 +7,11 @@ model. It is rewritten whenever a step changes.
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit 39e1c96, started with an empty HOME
-under ``taskset -c 0,1``, so it had 2 CPUs and upvt ran 2 workers. It passed in 8.1
-minutes. Sign-off ended SIGNOFF OPEN, with its logic check on the ``tool:`` row of
-signoff/pending. Its lock check was N/A, because the clone had no ../shared/lock beside it.
+The run was ``.ci/run`` in a clean clone of commit fac262b, started with an empty HOME on
+all 8 CPUs. It did not pass. The option study's CI point sat at 20.09 ns under sign-off's
+options, the instant at which the rail reset switch of decks/output.sp closes, for 13
+minutes, and we stopped it. Sign-off therefore did not run in CI, and the run below of
+``signoff run signoff/gpiov2.toml`` in the working tree stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -18,65 +19,62 @@ signoff/pending. Its lock check was N/A, because the clone had no ../shared/lock
    * - step
      - wall s
      - CPU s
+     - 2-core estimate s
      - transients
    * - tests
-     - 64.6
-     - 64.0
-     - 2 on the pad netlist (the stalled point and a nominal point), and short runs on the
-       stub netlist
+     - 221.9
+     - 221.7
+     - 222
+     - 3 on the pad netlist (the stalled point, a nominal point, the pull resistor run)
+       and the disable deck once, with short runs on the stub netlist
    * - proof
-     - 59.1
-     - 109.1
-     - 4 (2 OUT to PAD, 2 pad capacitance)
+     - 266.1
+     - 697.6
+     - 349
+     - 12 (4 output, 4 disable, 2 PAD capacitance, 2 input capacitance)
    * - check
-     - 96.0
-     - 178.3
-     - 8 (4 fixed entries at each of 2 held-out corners)
+     - 388.8
+     - 1,792.3
+     - 896
+     - 24 (16 output at 2 corners, of which one ran again at twice the window, and 8
+       disable)
    * - predict, nominal and example corner
-     - 1.9
-     - 2.1
+     - 4.8
+     - 7.8
+     - 5
      - none
    * - options
-     - 81.2
-     - 81.1
-     - 2 (one study point with each option set)
+     - stopped after about 800
+     - 
+     - 
+     - 1 of 2, stalled at the reset switch with sign-off's options
    * - signoff
-     - 185.6
-     - 358.1
-     - sign-off's own (28 arcs items and 2 logic items); its 2 faults read the cache
-   * - total
-     - 489
-     - 793
-     - 16 of upvt's own
+     - not reached
+     - 
+     - 
+     - 
 
-On this 2-CPU run the wall time is itself the 2-core figure, 8.1 minutes against the 45
-minutes allowed. The same run on commit a430642, whose changes were to documents and a
-fault patch, took 10.6 minutes (check 151 s, sign-off 270 s) with the same figures, so we
-count on 8 to 11 minutes. The first landed CI took about 110 minutes on 2 cores, nearly all of it
-in the sample and the held-out check on whole tables, which CI no longer runs.
+The finished steps come to 1,472 s, about 25 minutes, on 2 cores. A sign-off run of the
+same build in the working tree, on 8 CPUs that it shared with the held-out runs, took 477 s
+for its arcs check (94 items) and 164 s for its logic check. CI's time on 2 cores is therefore not shown within 60 minutes by this
+run.
 
-Figures from this run:
+Figures from the CI run:
 
-- The held-out worst error on CI's fixed subset was 3.83%, on the rise delay at the centre
-  of the first table cell (0.775 ns, 2.25 pF) at VCCD 1.8 V, VDDIO 3.0525 V and 63.1 C.
-- The kit median was 23.98% over 48 entries (delays 26.38%, slews 19.80%).
-- The proof matched all 12 of its measures exactly, and the option study point agreed
-  within 0.038%.
-- The stalled point of tests/cases/stalled_point.toml ran to an end in 1,377 accepted time
-  points, with a rise delay of 2.2546 ns and a fall delay of 2.3372 ns, and the nominal
-  point after it in the same process was ok.
-
-The first landed build gave a kit median of 24.0% (delays 26.65%) and a held-out worst of
-4.57% at 2 corners on whole tables. The median moved with the options (trtol 1 for 0.15)
-and the fitted grid, which now interpolates the nominal corner from lines at 1.25 and 42.5
-C. The held-out figure moved because the fitted grid changes both the surrogate and the
-seeded corners, and because CI now checks a fixed subset of each table.
+- The proof matched all of its measures exactly, the largest difference 0.0000%.
+- The held-out worst on CI's fixed subset was 3.83% (dm=110 OUT to PAD), 3.66% (dm=110
+  enable), 3.27% (dm=110 disable), 0.25%, 0.19% and 4.50% (dm=111 OUT to PAD, enable and
+  disable). The kit median was 24.82%.
+- Table 1 on the fixed subset, 72 entries per mode: dm=110 cnd 1.05% (StdDev 1.19%), lin
+  60.53% (49.67%), bb 348.78% (287.16%); dm=111 cnd 0.29% (0.89%), lin 40.80% (17.60%),
+  bb 70.67% (24.12%).
 
 Release runs
 ------------
 
 These runs made the committed model and its check summary. They ran on the same machine
-with 8 workers and are not part of CI.
+with 8 workers and are not part of CI. The sample and the held-out runs shared the CPUs
+for part of the time, so their wall times are upper bounds.
 
 .. list-table::
    :header-rows: 1
@@ -85,28 +83,128 @@ with 8 workers and are not part of CI.
      - transients
      - wall time
      - result
-   * - ``upvt options --candidates "trtol=1;trtol=2;trtol=3"``
-     - 80
-     - about 7 minutes
-     - trtol 1 agrees within 0.082% (doc/option_study.rst)
-   * - ``upvt sweep grid``, ``upvt sweep index``
-     - 159 and 165
-     - about 12 and 6 minutes
-     - the fitted grid (doc/grid_study.rst)
    * - ``upvt sample``
-     - 650
-     - 31 minutes
-     - no failed point
+     - 1,100 (800 output, 200 disable, 50 PAD capacitance, 50 input capacitance), and 2
+       output points run again at twice the window
+     - about 2 hours
+     - no failed point after the reruns
    * - ``upvt fit --release``
      - none
      - seconds
-     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, 24 kB, digest 2f8c6b0406ae
-   * - ``upvt check --holdout 16 --release``
-     - 272
-     - about 13 minutes
-     - worst 4.16% over 1,088 entries, kit median 23.98%, pass
+     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, 77 kB, digest 7bbc3bbbfe36
+   * - ``upvt check --holdout 16 --release --families``
+     - 448 (352 output, 96 disable), and 7 output points run again
+     - about 1 hour
+     - every table passes, kit median 24.82%
 
-The worst entry of the whole-table check was the rise delay at 0.775 ns and 2.25 pF, the
-centre of the first table cell, at VCCD 1.9228 V, VDDIO 3.6026 V and 112.5 C (table 2.8131
-ns, ngspice 2.9353 ns). Most of that error is the table's interpolation between its index
-points, which doc/grid_study.rst measures and signoff/pending keeps open as ``upvt:index``.
+Two output points of the sample, at VDDIO 3.135 V, 42.5 C, 3.5 pF and 1.5 ns for both
+VCCD lines, and one held-out point stopped on "Timestep too small" at the instant the rail
+reset switch closes. Each ran again at twice the window and ended ok (doc/method.rst,
+windows). Five held-out points were lost when the machine ran out of memory while a
+sign-off run shared it, and ran again from the start.
+
+The held-out check on whole tables at 16 corners gave these worst errors, each against
+the bound of 5% or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc class
+     - mode
+     - entries
+     - worst error
+     - where
+   * - OUT to PAD
+     - dm=110, slow=0
+     - 1,088
+     - 4.16%
+     - rise delay, 0.775 ns, 2.25 pF, 1.9228 V, 3.6026 V, 112.5 C
+   * - OUT to PAD
+     - dm=111, slow=0
+     - 320
+     - 0.44%
+     - rise delay, 1.5 ns, 1 pF, 1.8 V, 3.0525 V, 63.1 C
+   * - OE_N to PAD enable
+     - dm=110, slow=0
+     - 1,088
+     - 4.03%
+     - rise slew, 0.775 ns, 5.5 pF, 1.7826 V, 3.5676 V, 28.5 C
+   * - OE_N to PAD enable
+     - dm=111, slow=0
+     - 320
+     - 0.41%
+     - rise delay, 1.5 ns, 1 pF, 1.8 V, 3.0525 V, 63.1 C
+   * - OE_N to PAD disable
+     - dm=110, slow=0
+     - 96
+     - 3.33%
+     - disable from high, 0.775 ns, 1.7106 V, 3.4052 V, -13.3 C
+   * - OE_N to PAD disable
+     - dm=111, slow=0
+     - 96
+     - 4.61%
+     - disable from high, 0.775 ns, 1.8455 V, 3.1891 V, -33.3 C
+
+The kit median was 24.82% over 136 entries (delays 27.61%, slews 20.17%). By arc it was
+24.0% for OUT to PAD and 24.1% for the enable in dm=110, 29.9% and 29.6% in dm=111, and
+44.0% and 73.5% for the disables of dm=110 and dm=111, whose kit tables are not measured
+by our driver current rule. The median passes by 0.18 points, and finding K4 stands.
+
+Model families
+--------------
+
+The same check printed the families on its held-out entries, in the form of Table 1 of
+"Power Models for Semi-autonomous RTL Macros". StdDev is the sample standard deviation of
+the absolute relative errors, with 1/(N-1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - entries
+     - cnd AvgErr
+     - cnd StdDev
+     - lin AvgErr
+     - lin StdDev
+     - bb AvgErr
+     - bb StdDev
+   * - dm=110, slow=0
+     - 2,272
+     - 0.75%
+     - 0.92%
+     - 31.39%
+     - 31.88%
+     - 251.07%
+     - 190.31%
+   * - dm=111, slow=0
+     - 736
+     - 0.30%
+     - 0.82%
+     - 37.11%
+     - 17.86%
+     - 65.53%
+     - 25.29%
+
+The pulled edges are 30 to 60 times slower than the driven ones at the same load, so one
+surface for both modes (bb) is far off for either, and a constant per mode (lin) cannot
+follow their different growth with load, VDDIO and temperature. CI prints the same table
+on its fixed subset.
+
+Single runs
+-----------
+
+- One dm=111 point at the slowest corner (1.62 V, 2.97 V, -40 C, 50 pF, 1.5 ns) took 85.6
+  CPU seconds with the model load, in 7,516 accepted time points of a window of 8.75 us
+  and a largest step of 2 ns. Its rise delay was 160.4 ns and its rise slew 317.1 ns.
+- tests/test_runner.py times the disable of the stub netlist against a hand calculation,
+  RC ln 2 = 0.693 ns, within 3%, and the disable of the pad against a run with 300 Ohm to
+  the far rail. At the nominal corner, dm=110, 0.05 ns, that run less its own RC share
+  gave 1.133 ns for the disable from high and 1.392 ns from low, against 1.138 ns and
+  1.319 ns by the driver current rule.
+- The merged-DM fault, applied to a copy and refitted with ``upvt fit --from-release``,
+  failed CI's held-out check with 25.10% on the dm=111 rise slew of OUT to PAD (1.5 ns,
+  50 pF, 1.7676 V, 3.3233 V, -29.8 C), 25.06% on the dm=111 enable and 9.98% on the dm=111
+  disable. Every dm=110 table still passed.
+- The input capacitance at 1.62 V, 2.97 V and -40 C was 10.52 fF for OUT, 8.31 fF for OE_N
+  and 3.41 fF for each mode pin. At the nominal corner a trial sign-off run measured 11.2
+  and 8.9 fF for OUT and OE_N, and our deck 11.20 and 8.86 fF.
