@@ -54,10 +54,18 @@ minutes, and we stopped it. Sign-off therefore did not run in CI, and the run be
      - 
      - 
 
-The finished steps come to 1,472 s, about 25 minutes, on 2 cores. A sign-off run of the
-same build in the working tree, on 8 CPUs that it shared with the held-out runs, took 477 s
-for its arcs check (94 items) and 164 s for its logic check. CI's time on 2 cores is therefore not shown within 60 minutes by this
-run.
+The finished steps come to 1,472 s, about 25 minutes, on 2 cores. CI's time on 2 cores
+is therefore not shown within 60 minutes by this run.
+
+Sign-off of the same build ran in the working tree after the CI run was stopped, on 8
+CPUs. Its arcs check passed 94 of 94 items in 598 s, liberty passed 14 of 14, and logic
+stood on its ``tool:`` row after 249 s. Its faults failed to run there, with "No module
+named 'lmfit'", because the shell had not activated the environment that has the
+project's dependencies. A second run of the faults alone, with that environment active as
+CI has it, passed all 3 in 16 s. A whole run in CI would therefore end SIGNOFF OPEN, on
+the logic row, but no single run has shown that yet.
+
+
 
 Figures from the CI run:
 
