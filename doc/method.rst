@@ -72,7 +72,9 @@ Enable edges
 
 An enable edge is timed from OE_N at 50% of VCCD to PAD at 50% of VDDIO, with OUT already at
 the level PAD moves to. While PAD floats, OUT switching couples charge onto it, which moved
-PAD by 0.16 V at 1 pF and by 0.01 V at 50 pF in dm=110 at the nominal corner. Sign-off starts
+PAD by 0.16 V at 1 pF and by 0.01 V at 50 pF in dm=110 at the nominal corner (the deck's
+PAD level before the enable, in runs of decks/output.sp at those two points before the
+switch below was added). Sign-off starts
 an enable with PAD at the far rail, so an ideal switch (1 Ohm on, 1e12 Ohm off) returns PAD
 to the rail it left in the second half of the quiet phase before each enable and opens
 0.1 ns before OE_N moves. PAD's level is read before the switch closes and must lie within

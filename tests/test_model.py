@@ -311,3 +311,10 @@ def test_cnd_keeps_each_mode_as_sampled(fitted):
 def test_an_unknown_family_is_refused(fitted):
     with pytest.raises(model_mod.ModelError, match="not one of"):
         model_mod.fit(PAD, "nokit", fitted, write_files=False)
+
+
+def test_an_unreadable_committed_model_is_not_reused(fitted, capsys):
+    path = release(fitted)
+    path.write_text(path.read_text().replace('"format":3', '"format":2'))
+    assert model_mod.release_or_none(PAD, pads.load(PAD)) is None
+    assert "nothing is reused" in capsys.readouterr().err

@@ -129,3 +129,12 @@ def test_an_index_for_a_mode_the_class_lacks_or_out_of_order_fails():
         bad = dict(arc_class, index={"dm=111,slow=0": {"load_pf": loads}})
         with pytest.raises(pads.PadError, match="increasing"):
             pads.index_of(bad, "dm=111,slow=0")
+
+
+def test_an_input_pin_the_deck_does_not_ramp_fails():
+    from upvt import sample
+    description = pads.load(PAD)
+    garbled = dict(description, inputcap=dict(description["inputcap"],
+                                              pins=["OUT", "HLD_OVR"]))
+    with pytest.raises(pads.PadError, match="HLD_OVR"):
+        sample.inputcap_point(garbled, (1.8, 3.3, 25.0))

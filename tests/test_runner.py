@@ -84,13 +84,17 @@ while [ $i -lt $total ]; do good $i; i=$((i + 1)); done
 """
 
 
-def test_a_crashed_process_fails_its_point_and_the_rest_run_afresh(tmp_path, monkeypatch):
+def fake_ngspice(script, tmp_path, monkeypatch):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
-    fake.write_text(FAKE.format(counter=tmp_path / "calls"))
+    fake.write_text(script.format(counter=tmp_path / "calls"))
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_a_crashed_process_fails_its_point_and_the_rest_run_afresh(tmp_path, monkeypatch):
+    fake_ngspice(FAKE, tmp_path, monkeypatch)
     description = pads.load(PAD)
     good = points(description)[0]
     batch = [dict(good, cload=c * 1e-12) for c in (1, 2, 3, 4)]
@@ -313,12 +317,7 @@ echo "0 status = ok"; echo "end 0"
 
 
 def test_a_stalled_transient_runs_once_more_at_twice_the_window(tmp_path, monkeypatch):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text(STALLING.format(counter=tmp_path / "calls"))
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    fake_ngspice(STALLING, tmp_path, monkeypatch)
     description = pads.load(PAD)
     good = points(description)[0]
     wider = []

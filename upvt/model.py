@@ -182,11 +182,9 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
     description = pads.load(pad)
     arc_classes = {c["name"]: c for c in description["arc_class"]}
     net, _ = netlist.prepare(pad, Path(build) / "netlist")
-    if data is not None:
-        pass
-    elif from_release:
+    if data is None and from_release:
         data = samples_from_model(load_release(pad, description, net), description)
-    else:
+    elif data is None:
         data = load_samples(pad, build)
     axes = [list(map(float, data["grid"][a])) for a in corner_mod.AXES]
     provenance = dict(data["provenance"])
