@@ -10,8 +10,7 @@ Voe oe_n 0 PWL(0 0 1n 0)
 Cload_pad pad 0 1p
 Vrail rail 0 PWL(0 0 1n 0)
 Vreset reset 0 PWL(0 0 1n 0)
-Sreset pad rail reset 0 reset_switch
-.model reset_switch sw vt=0.5 vh=0 ron=1 roff=1e12
+Breset pad rail I = v(reset) * (v(pad) - v(rail)) / 10
 {{mode_sources}}
 
 {{dut}}
@@ -61,17 +60,19 @@ while i < p_count
   alter @voe[pwl] = [ 0 0 $&t3 0 $&a3 $&vc $&t5 $&vc $&a5 0 $&t6 0 $&a6 $&vc $&t8 $&vc $&a8 0 ]
 
   * RAIL RESET
-  * OUT switching while disabled couples charge onto the floating PAD. An ideal switch
-  * returns PAD to the rail it left in the second half of that quiet phase and opens
-  * before OE_N moves, so each enable starts from the rail as sign-off's does.
+  * OUT switching while disabled couples charge onto the floating PAD. A 10 Ohm
+  * conductance returns PAD to the rail it left in the second half of that quiet phase and
+  * lets go 0.1 ns before OE_N moves, so each enable starts from the rail as sign-off's
+  * does. It turns on and off over 0.2 ns, because an ideal switch closing there stalled
+  * ngspice at some points.
   let f5 = t5 - hq / 2
   let f8 = t8 - hq / 2
-  let r5 = f5 + 0.01n
-  let o5 = t5 - 0.1n
-  let q5 = o5 + 0.01n
-  let r8 = f8 + 0.01n
-  let o8 = t8 - 0.1n
-  let q8 = o8 + 0.01n
+  let r5 = f5 + 0.2n
+  let o5 = t5 - 0.3n
+  let q5 = o5 + 0.2n
+  let r8 = f8 + 0.2n
+  let o8 = t8 - 0.3n
+  let q8 = o8 + 0.2n
   alter @vrail[pwl] = [ 0 0 $&t6 0 $&a6 $&vio ]
   alter @vreset[pwl] = [ 0 0 $&f5 0 $&r5 1 $&o5 1 $&q5 0 $&f8 0 $&r8 1 $&o8 1 $&q8 0 ]
 

@@ -395,9 +395,9 @@ the OE_N arcs and nothing else. Code T1 was found by the clean-clone CI run of t
        ``legal`` covers the characterised codes.
      - README.
    * - S7
-     - The switch that returns PAD to its rail could hide a driver that stayed on.
+     - The reset that returns PAD to its rail could hide a driver that stayed on.
      - low
-     - PAD's level is read before the switch closes and must lie within 10% of VDDIO of
+     - PAD's level is read before the reset starts and must lie within 10% of VDDIO of
        its rail. The coupled charge moves PAD by 0.16 V at 1 pF, half the band at 2.97 V.
      - tests/test_parse.py, just past both limits.
    * - S8
@@ -414,9 +414,11 @@ the OE_N arcs and nothing else. Code T1 was found by the clean-clone CI run of t
        points stopped there on "Timestep too small". At sign-off's options the option
        study's CI point sat there for 13 minutes, so CI did not pass.
      - high
-     - A stopped transient runs once more at twice the window. A reset that closes smoothly
-       changes the output deck and needs a new sample, so it is open in signoff/pending
-       as ``upvt:decks:reset``.
-     - tests/test_runner.py and tests/test_parse.py for the rerun; the CI run in
-       doc/run_record.rst.
+     - The switch is now a behavioural conductance of 10 Ohm whose control ramps over
+       0.2 ns, and it lets go 0.1 ns before OE_N moves. At the three points where the
+       switch stalled it ran to the end, at sign-off's options too. The committed model
+       was sampled again with it. A stopped transient still runs once more at twice the
+       window.
+     - tests/test_runner.py and tests/test_parse.py for the rerun; the sample and the CI
+       run in doc/run_record.rst.
 

@@ -74,15 +74,24 @@ An enable edge is timed from OE_N at 50% of VCCD to PAD at 50% of VDDIO, with OU
 the level PAD moves to. While PAD floats, OUT switching couples charge onto it, which moved
 PAD by 0.16 V at 1 pF and by 0.01 V at 50 pF in dm=110 at the nominal corner (the deck's
 PAD level before the enable, in runs of decks/output.sp at those two points before the
-switch below was added). Sign-off starts
-an enable with PAD at the far rail, so an ideal switch (1 Ohm on, 1e12 Ohm off) returns PAD
-to the rail it left in the second half of the quiet phase before each enable and opens
-0.1 ns before OE_N moves. PAD's level is read before the switch closes and must lie within
-10% of VDDIO of its rail, which shows that the driver was off.
+reset below was added). Sign-off starts an enable with PAD at the far rail, so a
+behavioural conductance of 10 Ohm returns PAD to the rail it left in the second half of the
+quiet phase before each enable and lets go 0.1 ns before OE_N moves. Its control ramps over
+0.2 ns each way. At 50 pF the 0.5 ns time constant leaves more than four time constants
+before the enable. PAD's level is read before the reset starts and must lie within 10% of
+VDDIO of its rail, which shows that the driver was off.
+
+An ideal switch (1 Ohm on, 1e12 Ohm off, 10 ps control ramp) came first. It stalled ngspice
+at the instant it closed at some points, at sign-off's options for more than 13 minutes
+(finding T1 in doc/design_review.rst). The 10 Ohm reset ran to the end at the three
+points where the switch had stalled. Against the sample taken with the switch, the sample
+taken with it moved the tables of OUT to PAD and of the enables by a median of at most
+0.003% per table and by at most 0.19% at any grid point (doc/run_record.rst).
 
 The quiet phases last the ramp and 5 ns. At 1.62 V, 2.97 V and -40 C, quiet phases of
 100 ns moved the enable delays and slews of dm=110 by at most 0.23% at 1 pF and 0.11% at
-50 pF (two runs of decks/output.sp at that point that differ only in the quiet phase), so
+50 pF (two runs of decks/output.sp with the switch, at that point, that differ only in
+the quiet phase), so
 the internal nodes have settled when an enable starts.
 
 Disable rule
@@ -112,10 +121,9 @@ its phase. A point whose edge is incomplete is run once more with twice the wind
 fails if it is still incomplete.
 
 A transient that ngspice stops with "Timestep too small" is run once more with twice the
-window in the same way, and fails if it stops again. In the sample of the committed model
-two output points stopped so, at VDDIO 3.135 V, 42.5 C, 3.5 pF and 1.5 ns, both at
-61.04 ns, the instant the rail reset switch closes before the enable falling. The wider
-window moves that instant and changes nothing else that the point measures.
+window in the same way, and fails if it stops again. With the ideal reset switch, two output
+points of a sample stopped so, at VDDIO 3.135 V, 42.5 C, 3.5 pF and 1.5 ns, both at
+61.04 ns, the instant the switch closed before the enable falling.
 
 Step limit
 ----------

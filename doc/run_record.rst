@@ -80,9 +80,10 @@ Figures from the CI run:
 Release runs
 ------------
 
-These runs made the committed model and its check summary. They ran on the same machine
-with 8 workers and are not part of CI. The sample and the held-out runs shared the CPUs
-for part of the time, so their wall times are upper bounds.
+These runs made the committed model and its check summary, after the rail reset of
+decks/output.sp changed (finding T1). They ran on the same machine with 8 workers and are
+not part of CI. The sample shared the CPUs with the held-out runs, the option study and a
+sign-off trial for part of the time, so its wall time is an upper bound.
 
 .. list-table::
    :header-rows: 1
@@ -92,24 +93,33 @@ for part of the time, so their wall times are upper bounds.
      - wall time
      - result
    * - ``upvt sample``
-     - 1,100 (800 output, 200 disable, 50 PAD capacitance, 50 input capacitance), and 2
-       output points run again at twice the window
-     - about 2 hours
-     - no failed point after the reruns
+     - 800 output simulated. The 300 disable, PAD capacitance and input capacitance
+       points were taken from the committed model, whose keys for those decks had not
+       changed.
+     - 9,989 s (46,779 CPU s)
+     - no failed point and no rerun
+   * - direct runs of the held-out check
+     - 352 output simulated, 96 disable read from the cache
+     - 6,496 s (19,446 CPU s)
+     - no failed point and no rerun
    * - ``upvt fit --release``
      - none
      - seconds
-     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, 77 kB, digest 7bbc3bbbfe36
+     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, 77 kB, digest bb34a54ff4d5
    * - ``upvt check --holdout 16 --release --families``
-     - 448 (352 output, 96 disable), and 7 output points run again
-     - about 1 hour
+     - 800 read from the cache
+     - 10 s
      - every table passes, kit median 24.82%
 
-Two output points of the sample, at VDDIO 3.135 V, 42.5 C, 3.5 pF and 1.5 ns for both
-VCCD lines, and one held-out point stopped on "Timestep too small" at the instant the rail
-reset switch closes. Each ran again at twice the window and ended ok (doc/method.rst,
-windows). Five held-out points were lost when the machine ran out of memory while a
-sign-off run shared it, and ran again from the start.
+The held-out direct runs were made while the sample ran, by a script that calls the check's
+own ``sample.run_tables`` on the check's requests at the same 16 corners (seed 2000). The
+check then read every one of them from the cache.
+
+Against the sample taken with the ideal switch, the new output tables moved by a median of
+0.0000% to 0.0030% per table and by at most 0.19% at any grid point (dm=111 rise slew of
+OUT to PAD at 1.98 V, 3.63 V, 1.25 C, 1.5 ns, 1 pF). The disable tables did not change. With the
+switch, two output points of the sample and one held-out point had stopped on "Timestep too
+small" when it closed, and this sample had none.
 
 The held-out check on whole tables at 16 corners gave these worst errors, each against
 the bound of 5% or 2 ps.
@@ -140,8 +150,8 @@ the bound of 5% or 2 ps.
    * - OE_N to PAD enable
      - dm=111, slow=0
      - 320
-     - 0.41%
-     - rise delay, 1.5 ns, 1 pF, 1.8 V, 3.0525 V, 63.1 C
+     - 0.42%
+     - rise delay, 1.5 ns, 1 pF, 1.7976 V, 3.0698 V, 54.2 C
    * - OE_N to PAD disable
      - dm=110, slow=0
      - 96

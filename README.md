@@ -26,8 +26,9 @@ The committed model is rebuilt by `upvt sample && upvt fit --release`, and its c
 check summary by `upvt check --holdout 16 --release`. `sample` simulates only the tables
 whose key differs from the committed model's (`--resimulate` runs them all). A whole
 rebuild of gpiov2 at tt is 1,100 transients (800 of the eight-edge output deck, 200 of the
-disable deck and 50 each of the two capacitance decks). It took about two hours on 8 CPUs,
-and the check at 16 corners is 448 more (doc/run_record.rst).
+disable deck and 50 each of the two capacitance decks), and the check at 16 corners is 448
+more. The last sample ran its 800 output transients in 2.8 hours on 8 CPUs that it shared
+with other runs (doc/run_record.rst).
 
 | step | command | writes |
 |---|---|---|
