@@ -414,11 +414,12 @@ the OE_N arcs and nothing else. Code T1 was found by the clean-clone CI run of t
        points stopped there on "Timestep too small". At sign-off's options the option
        study's CI point sat there for 13 minutes, so CI did not pass.
      - high
-     - The switch is now a behavioural conductance of 10 Ohm whose control ramps over
-       0.2 ns, and it lets go 0.1 ns before OE_N moves. At the three points where the
-       switch stalled it ran to the end, at sign-off's options too. The committed model
+     - The reset is now a behavioural conductance of 10 Ohm whose control ramps over
+       0.2 ns, and it lets go 0.1 ns before OE_N moves. It ran to the end at the three
+       points where the switch stalled, at sign-off's options too. The committed model
        was sampled again with it. A stopped transient still runs once more at twice the
        window.
-     - tests/test_runner.py and tests/test_parse.py for the rerun; the sample and the CI
-       run in doc/run_record.rst.
+     - CI's options step, which runs the point that stalled CI with both option sets;
+       tests/test_runner.py and tests/test_parse.py for the rerun; the sample in
+       doc/run_record.rst.
 

@@ -7,11 +7,9 @@ model. It is rewritten whenever a step changes.
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit fac262b, started with an empty HOME on
-all 8 CPUs. It did not pass. The option study's CI point sat at 20.09 ns under sign-off's
-options, the instant at which the rail reset switch of decks/output.sp closes, for 13
-minutes, and we stopped it. Sign-off therefore did not run in CI, and the run below of
-``signoff run signoff/gpiov2.toml`` in the working tree stands for it.
+The run was ``.ci/run`` in a clean clone of commit 0bdd330, started with an empty HOME on
+all 8 CPUs, with nothing else running. It passed, and sign-off ended SIGNOFF OPEN on the
+logic check's ``tool:`` row. The commit after it changed only documents.
 
 .. list-table::
    :header-rows: 1
@@ -22,60 +20,53 @@ minutes, and we stopped it. Sign-off therefore did not run in CI, and the run be
      - 2-core estimate s
      - transients
    * - tests
-     - 221.9
-     - 221.7
-     - 222
+     - 197.2
+     - 197.4
+     - 197
      - 3 on the pad netlist (the stalled point, a nominal point, the pull resistor run)
        and the disable deck once, with short runs on the stub netlist
    * - proof
-     - 266.1
-     - 697.6
-     - 349
+     - 234.6
+     - 627.9
+     - 314
      - 12 (4 output, 4 disable, 2 PAD capacitance, 2 input capacitance)
    * - check
-     - 388.8
-     - 1,792.3
-     - 896
-     - 24 (16 output at 2 corners, of which one ran again at twice the window, and 8
-       disable)
+     - 173.4
+     - 1,181.2
+     - 591
+     - 24 (16 output and 8 disable at 2 corners), none run again
    * - predict, nominal and example corner
-     - 4.8
-     - 7.8
-     - 5
+     - 3.4
+     - 6.0
+     - 3
      - none
    * - options
-     - stopped after about 800
-     - 
-     - 
-     - 1 of 2, stalled at the reset switch with sign-off's options
+     - 130.2
+     - 130.8
+     - 130
+     - 2, the point that stalled under the switch, with each option set
    * - signoff
-     - not reached
-     - 
-     - 
-     - 
+     - 434.5
+     - 1,208.5
+     - 604
+     - sign-off's own
 
-The finished steps come to 1,472 s, about 25 minutes, on 2 cores. CI's time on 2 cores
-is therefore not shown within 60 minutes by this run.
-
-Sign-off of the same build ran in the working tree after the CI run was stopped, on 8
-CPUs. Its arcs check passed 94 of 94 items in 598 s, liberty passed 14 of 14, and logic
-stood on its ``tool:`` row after 249 s. Its faults failed to run there, with "No module
-named 'lmfit'", because the shell had not activated the environment that has the
-project's dependencies. A second run of the faults alone, with that environment active as
-CI has it, passed all 3 in 16 s. A whole run in CI would therefore end SIGNOFF OPEN, on
-the logic row, but no single run has shown that yet.
-
-
+The steps come to 30.7 minutes on 2 cores, within CI's 60 minutes.
 
 Figures from the CI run:
 
 - The proof matched all of its measures exactly, the largest difference 0.0000%.
 - The held-out worst on CI's fixed subset was 3.83% (dm=110 OUT to PAD), 3.66% (dm=110
-  enable), 3.27% (dm=110 disable), 0.25%, 0.19% and 4.50% (dm=111 OUT to PAD, enable and
+  enable), 3.27% (dm=110 disable), 0.24%, 0.20% and 4.50% (dm=111 OUT to PAD, enable and
   disable). The kit median was 24.82%.
-- Table 1 on the fixed subset, 72 entries per mode: dm=110 cnd 1.05% (StdDev 1.19%), lin
-  60.53% (49.67%), bb 348.78% (287.16%); dm=111 cnd 0.29% (0.89%), lin 40.80% (17.60%),
-  bb 70.67% (24.12%).
+- Table 1 on the fixed subset, 72 entries per mode: dm=110 cnd 1.02% (StdDev 1.17%), lin
+  60.49% (49.70%), bb 348.94% (287.10%); dm=111 cnd 0.29% (0.89%), lin 40.80% (17.60%),
+  bb 70.68% (24.12%).
+- The option study's CI point agreed within 0.031%. Sign-off's set took 82 CPU s and the
+  decks' set 48 CPU s.
+- Sign-off: lock N/A (no lock beside a clone in /tmp), liberty 14 of 14, arcs 94 of 94 in
+  426 s, faults 3 of 3 in 8 s, logic open on its ``tool:`` row after 176 s, and reference,
+  spec, rebuilt and goals N/A.
 
 Release runs
 ------------
