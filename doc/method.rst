@@ -84,7 +84,8 @@ VDDIO of its rail, which shows that the driver was off.
 An ideal switch (1 Ohm on, 1e12 Ohm off, 10 ps control ramp) came first. It stalled ngspice
 at the instant it closed at some points, at sign-off's options for more than 13 minutes
 (finding T1 in doc/design_review.rst). The 10 Ohm reset ran to the end at the three
-points where the switch had stalled. Against the sample taken with the switch, the sample
+points where the switch had stalled, in single runs of decks/output.sp at each of them, and
+CI's options step runs one of them under sign-off's options on every run. Against the sample taken with the switch, the sample
 taken with it moved the tables of OUT to PAD and of the enables by a median of at most
 0.003% per table and by at most 0.19% at any grid point (doc/run_record.rst).
 

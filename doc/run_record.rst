@@ -9,7 +9,7 @@ CI
 
 The run was ``.ci/run`` in a clean clone of commit 0bdd330, started with an empty HOME on
 all 8 CPUs, with nothing else running. It passed, and sign-off ended SIGNOFF OPEN on the
-logic check's ``tool:`` row. The commit after it changed only documents.
+logic check's ``tool:`` row. The commits after it changed only documents and comments.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,9 @@ The held-out direct runs were made while the sample ran, by a script that calls 
 own ``sample.run_tables`` on the check's requests at the same 16 corners (seed 2000). The
 check then read every one of them from the cache.
 
-Against the sample taken with the ideal switch, the new output tables moved by a median of
+We compared the grid values of the committed model before the change (68d55ee) with those
+of the new one, table by table. Against the sample taken with the ideal switch, the new
+output tables moved by a median of
 0.0000% to 0.0030% per table and by at most 0.19% at any grid point (dm=111 rise slew of
 OUT to PAD at 1.98 V, 3.63 V, 1.25 C, 1.5 ns, 1 pF). The disable tables did not change. With the
 switch, two output points of the sample and one held-out point had stopped on "Timestep too
