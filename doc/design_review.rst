@@ -11,6 +11,9 @@ P1 to P8 are the findings of the one reviewer who read the requirements and our 
 the code before it landed, each confirmed by a run on a copy. Codes S1 to S8 are the
 findings of the one reviewer who read the requirements and our plan for the drive modes and
 the OE_N arcs and nothing else. Code T1 was found by the clean-clone CI run of that work.
+Codes V1 to V11 are the findings of the one reviewer who read the requirements and our plan
+for the remaining output modes (dm=010, 011, 100, 101 and SLOW=1) and nothing else, and
+code K6 was measured on the probe runs of those modes.
 
 .. list-table::
    :header-rows: 1
@@ -422,4 +425,99 @@ the OE_N arcs and nothing else. Code T1 was found by the clean-clone CI run of t
      - CI's options step, which runs the point that stalled CI with both option sets;
        tests/test_runner.py and tests/test_parse.py for the rerun; the sample in
        doc/run_record.rst.
-
+   * - V1
+     - CI's proof and fixed-subset check run one entry per arc class and mode, so twelve
+       modes would take about six times their present CI time.
+     - high
+     - Not built yet. When the committed model holds the new modes, CI proves and checks
+       a fixed list of modes, one per template and edge kind, and the release run covers
+       every mode.
+     - signoff/pending ``upvt:modes``.
+   * - V2
+     - New deck templates would change the committed model's provenance and make it stale
+       before any new mode is sampled.
+     - high
+     - The provenance hashes only the templates that the described modes use, so
+       output_pulled.sp and disable_one.sp enter it with the first mode that needs them.
+       The table keys of dm=110 and dm=111 stayed as they were with both templates in the
+       checkout.
+     - tests/test_modes.py.
+   * - V3
+     - The two transients of one mixed entry, or the two disables of a released mode,
+       might share a cache entry.
+     - medium
+     - A point's key hashes every point value but its step limit, so the edge kind, the
+       side flags, the phase lengths and the trigger keep them apart.
+     - tests/test_modes.py.
+   * - V4
+     - dm=101 releases the fall, so PAD has no DC path at the operating point with OUT low.
+     - medium
+     - decks/output_pulled.sp holds PAD at 0 V through the reset conductance from the start
+       until 0.1 ns before the first edge.
+     - tests/test_modes.py on the mode stub; the dm=101 probe point.
+   * - V5
+     - A residual reset conductance would slow a 5 kOhm pulled edge.
+     - medium
+     - The reset's control is exactly zero between resets, so the behavioural source
+       carries no current while an edge is timed.
+     - tests/test_modes.py, where a pulled rise on the mode stub meets its RC time.
+   * - V6
+     - A pulled transient would give all eight edges the pulled phase length, and both
+       SLOW levels would be sampled for pulled edges, which are the costliest.
+     - medium
+     - A split transient gives the timed side its own kind's phase and the other side the
+       fastest kind's phase. At 1.8 V, 3.3 V and 25 C the dm=111 pulled edges moved by at
+       most 0.03% between SLOW 0 and 1, so ``slow_free = ["pulled"]`` runs a SLOW=1
+       transient that times only pulled edges at SLOW=0. The held-out check runs every
+       edge at its own SLOW level and so measures that choice.
+     - tests/test_modes.py; the held-out check.
+   * - V7
+     - Sign-off might read a three_state expression that names OUT as binate and fail the
+       senses of the arcs.
+     - medium
+     - A liberty-only sign-off of the committed model written with the new expression
+       passed 14 of 14, senses included. The OUT three-state arcs of dm=100 and dm=101 are
+       not written yet, and the trial is run again when they are.
+     - signoff/pending ``upvt:modes``.
+   * - V8
+     - ``legal`` cannot differ between a CI configuration and a release configuration if
+       it sits in a shared include.
+     - medium
+     - Not built yet. Each configuration sets its own ``legal`` when CI signs off a
+       subset of modes.
+     - signoff/pending ``upvt:modes``.
+   * - V9
+     - A window taken from a point of another kind, or from SLOW=0, could miss a new
+       mode's edge by more than one doubling.
+     - low
+     - Windows come from each kind's own estimate in the pad description. SLOW=1 driven
+       edges take ``driven_slow``, set from a probe whose dm=110 point at 50 pF gave a
+       20.5 ns rise delay and a 27.2 ns fall slew. The first window at SLOW=0 had failed
+       there.
+     - tests/test_modes.py.
+   * - V10
+     - The reset draws supply current, and rise and fall come from different transients,
+       which energy per edge must allow for.
+     - low
+     - Left to the energy work, which excludes the reset intervals.
+     - signoff/pending ``upvt:energy``.
+   * - V11
+     - The kit comparison must match the kit's _rise and _fall timing types.
+     - low
+     - The writer takes the kit's type names for one-sided arcs, so the comparison keys
+       meet the kit's exactly.
+     - tests/test_modes.py.
+   * - K6
+     - The new modes miss the kit's tables by more than the 25% median on the plain
+       netlist, so adding them would push the library's kit median past its bound.
+     - high
+     - Not fixed. Probe points at 1.8 V, 3.3 V and 25 C, at the two load ends and the
+       0.05 ns ramp, gave these medians of the delay and slew errors against the kit:
+       19.1% (dm=010), 29.5% (dm=011), 21.4% (dm=100), 29.6% (dm=101), 30.0% (dm=111 at
+       either SLOW level) and 49.4% (dm=110 at SLOW=1, at 1 pF only). The misses sit at
+       small loads. A pulled edge's delay against load gives a pull resistance of
+       4.79 kOhm and a PAD capacitance of 1.04 pF in our runs, against 5.38 kOhm and
+       2.4 pF in the kit's dm=111 table, which points at the layout parasitics of finding
+       K1. Modes that miss are left out of the written library and listed with their
+       measured error, unless the extracted route lands first.
+     - signoff/pending ``upvt:modes`` and ``upvt:index``.

@@ -28,9 +28,11 @@ the temperature, alters the VCCD and VDDIO sources, the load and the input ramp,
 ``tran`` and measures.
 
 The decks run ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=3.3e-10``.
-That is sign-off's set with trtol relaxed from 0.15 to 1, which the option study
-(doc/option_study.rst) cleared. Every measure agreed with sign-off's set within 0.1% on the
-study's fixed list of points, and a transient costs about a quarter less CPU.
+That is sign-off's set with trtol relaxed from 0.15 to 1. The option study
+(doc/option_study.rst) cleared it on the first release's two-edge deck, but on the present
+decks it differs from sign-off's set by up to 0.115%, past the study's 0.1%. trtol 0.5
+agrees within 0.097%, and the decks move to it with the next sample, which changes every
+table key (signoff/pending ``upvt:options``).
 
 Every mode pin (DM[2:0], SLOW, OE_N, INP_DIS and VTRIP_SEL) has its own DC source, which the
 loop sets from the point's mode. One rendered deck therefore serves every mode of an arc
@@ -49,10 +51,17 @@ tied to their supply nodes as the pad description gives them.
        disable from high, OUT fall while disabled, enable falling
      - OUT to PAD and OE_N to PAD (enable) delays and PAD slews, PAD's level at the end of
        each edge and while disabled
+   * - decks/output_pulled.sp
+     - the same eight edges, for a mode whose PAD edges differ in kind, one transient per
+       kind that times only that kind's edges
+     - the delays and slews of the timed side, PAD's level at the end of each timed edge
    * - decks/disable.sp
      - OE_N rise with PAD held high, then OE_N rise with PAD held low, each from its own
        operating point
      - OE_N to PAD disable delay by the driver current rule
+   * - decks/disable_one.sp
+     - OE_N rise, or the OUT edge that releases PAD, with PAD held at the one driven side
+     - OE_N to PAD or OUT to PAD disable delay by the driver current rule
    * - decks/pincap.sp
      - PAD ramped up and down by a source, driver off (OE_N high, OUT low)
      - charge drawn from the source over each swing, divided by VDDIO
@@ -109,12 +118,51 @@ reach their full current. Liberty's disable rise is PAD leaving low for Z (``cel
 its fall PAD leaving high. PAD is held, so the load does not enter, and the disable tables
 are indexed by the input transition alone.
 
+Modes with two edge kinds
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mode's PAD edges are driven, pulled through about 5 kOhm, or released, as the pad
+description's ``[edges]`` table gives them per DM code. dm=110 and dm=111 have one kind on
+both edges and run decks/output.sp. The other codes with a driver run
+decks/output_pulled.sp, once per kind that they time. dm=010 and dm=011 have a pulled and a
+driven edge, so each table entry takes two transients. dm=100 and dm=101 release one edge,
+so each entry takes one transient, for the driven edge.
+
+- The phases after the timed edges last as that kind needs, with its largest step. The
+  other side's phases last as the mode's fastest kind needs. A pulled rise at 10 pF
+  settles in about 250 ns while a driven fall has a 0.9 ns slew, so neither waits on the
+  other.
+- The rail reset acts before every edge that the transient times, not only before the
+  enables. It holds PAD at 0 V from the start until 0.1 ns before OUT first rises, since a
+  released fall leaves PAD without a DC path. Where the transient does not time the rise,
+  it sets PAD to VDDIO before OUT falls. Its control is exactly zero in between, so it
+  draws no current while an edge is timed.
+- Every measure is taken after the edge's own start time, so the crossings of edges
+  before it do not count.
+
+A released edge is written as the kit writes it. In dm=100, OUT falling turns the pull-down
+on with PAD at VDDIO (``three_state_enable_fall`` on OUT, negative_unate), and OUT rising
+releases PAD from low (``three_state_disable_rise`` on OUT, positive_unate). dm=101 is the
+mirror, ``three_state_enable_rise`` (positive_unate) and ``three_state_disable_fall``
+(negative_unate). The OE_N arcs of these codes keep their one side and take the same
+suffix. An arc related to OUT names ``!OE_N`` in its ``when``. decks/disable_one.sp times
+the disable by OUT with the same driver current rule as the OE_N disable, with OE_N low
+and OUT moving away from the driven level. PAD's ``three_state`` covers OE_N, DM 000 and
+001, OUT high in dm=100 and OUT low in dm=101.
+
+SLOW only acts on the strong legs. At 1.8 V, 3.3 V and 25 C the pulled edges of dm=111
+moved by at most 0.03% between SLOW 0 and 1, at both load ends and both ramps. A SLOW=1
+transient that times only pulled edges therefore runs at SLOW=0, and is the same cached
+transient. The held-out check runs every edge at its own SLOW level, so its figures hold
+that choice to the 5% bound.
+
 Windows
 -------
 
 The window of a point comes from the pad description's rough edge estimate for each edge
 kind (driven or pulled), a delay and a slew, each an intercept plus a slope per pF, scaled
-up for low VDDIO and high temperature, with a margin of 1.5. Every edge phase of the output
+up for low VDDIO and high temperature, with a margin of 1.5. SLOW=1 driven edges take
+their own estimate, since at 50 pF they are about four times slower. Every edge phase of the output
 deck lasts the window of the mode's slowest edge, and the largest step follows its fastest
 edge, an eighth of its slew and at most 0.2 ns for driven and 2 ns for pulled edges. An
 edge is complete when PAD has reached 98% of VDDIO, or fallen below 2% of it, at the end of

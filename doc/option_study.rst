@@ -104,6 +104,10 @@ The study does not clear that set, though. The decks move to trtol 0.5 with the 
 sample, since a new option set changes every table key. Until then ``upvt:options`` in
 signoff/pending holds these figures.
 
+The split decks, decks/output_pulled.sp and decks/disable_one.sp, serve modes that the
+committed model does not hold yet. Their points join the study with the first of those
+modes.
+
 First study, two-edge deck
 --------------------------
 

@@ -46,10 +46,10 @@ def sample_data(build, scale=1.0):
                              "transition": transitions[at[3]],
                              "load": loads[at[4]] if loads else None,
                              "measures": {q: float(values[q][at]) for q in values}})
-            window = windows.identity(description, arc_class["deck"])(mode)
+            template = pads.template_for(description, arc_class, mode)
+            window = windows.identity(description, template)(mode)
             tables.append({"arc": arc_class["name"], "mode": pads.mode_name(mode),
-                           "key": ngspice.table_key(arc_class["deck"], description, mode, net,
-                                                    window),
+                           "key": ngspice.table_key(template, description, mode, net, window),
                            "transition_ns": transitions, "load_pf": loads, "runs": runs})
     spec = description["pincap"]
     runs = [{"pvt": [v, io, t], "measures": {"c_rise": 0.6 + 0.01 * t / 100, "c_fall": 0.59}}

@@ -256,15 +256,16 @@ def test_committed_tables_are_reused_only_under_the_same_key_grid_and_index(fitt
     index = model["provenance"]["index"][name]
     group = {"arc": arc, "mode": mode, "key": key, **index}
     grid = description["grid"]
-    runs = model_mod.release_runs(model, group, grid, arc_class)
+    runs = model_mod.release_runs(model, group, grid, arc_class, description)
     assert len(runs) == np.prod([len(grid[a]) for a in grid]) * \
         len(index["transition_ns"]) * len(index["load_pf"])
-    assert model_mod.release_runs(model, dict(group, key="0" * 64), grid, arc_class) is None
+    assert model_mod.release_runs(model, dict(group, key="0" * 64), grid, arc_class,
+                                  description) is None
     assert model_mod.release_runs(model, dict(group, load_pf=index["load_pf"][:-1]), grid,
-                                  arc_class) is None
+                                  arc_class, description) is None
     assert model_mod.release_runs(model, group, dict(grid, temp=[-40.0, 125.0]),
-                                  arc_class) is None
-    assert model_mod.release_runs(None, group, grid, arc_class) is None
+                                  arc_class, description) is None
+    assert model_mod.release_runs(None, group, grid, arc_class, description) is None
 
 
 # MODEL FAMILIES

@@ -61,14 +61,15 @@ def logic_value(expression, levels):
     return bool(eval(text.replace("!", " not ").replace("&", " and ").replace("|", " or ")))
 
 
-@pytest.mark.parametrize("dm, driven", [("000", False), ("001", False), ("010", True),
-                                        ("011", True), ("100", True), ("101", True),
-                                        ("110", True), ("111", True)])
-def test_three_state_covers_modes_without_a_driver(dm, driven):
-    expression = liberty.three_state(pads.load(PAD))
+@pytest.mark.parametrize("dm", ["000", "001", "010", "011", "100", "101", "110", "111"])
+@pytest.mark.parametrize("out", [0, 1])
+def test_three_state_covers_the_levels_a_mode_does_not_drive(dm, out):
+    description = pads.load(PAD)
+    expression = liberty.three_state(description)
+    undriven = description["edges"][dm]["rise" if out else "fall"] == "released"
     levels = {f"DM[{b}]": int(c) for b, c in zip((2, 1, 0), dm)}
-    assert logic_value(expression, dict(levels, OE_N=0)) is (not driven)
-    assert logic_value(expression, dict(levels, OE_N=1)) is True
+    assert logic_value(expression, dict(levels, OE_N=0, OUT=out)) is undriven
+    assert logic_value(expression, dict(levels, OE_N=1, OUT=out)) is True
 
 
 def test_when_names_the_mode_pins():

@@ -325,3 +325,40 @@ def test_a_stalled_transient_runs_once_more_at_twice_the_window(tmp_path, monkey
                                 WINDOW, widen=lambda p: wider.append(p) or dict(p, half=2.0))[0]
     assert record["status"] == "ok" and len(wider) == 1
     assert (tmp_path / "calls").read_text().strip() == "2"
+
+
+ONE_POINT = """#!/bin/sh
+# Stands in for ngspice: every call runs one good point and counts itself.
+count=$(cat "{counter}" 2>/dev/null || echo 0)
+echo $((count + 1)) > "{counter}"
+echo "begin 0"
+for name in d_rise d_fall s_rise s_fall e_rise e_fall es_rise es_fall; do
+  echo "0 $name = 2e-09"
+done
+echo "0 settle_high = 0.999"; echo "0 settle_low = 0.001"
+echo "0 settle_enabled_high = 0.999"; echo "0 settle_enabled_low = 0.001"
+echo "0 float_low = 0.01"; echo "0 float_high = 0.99"
+echo "0 status = ok"; echo "end 0"
+"""
+
+
+def test_points_are_cached_as_each_chunk_ends(tmp_path, monkeypatch):
+    # One point a chunk and one worker: the first point must be in the cache before the
+    # second chunk's process starts, so an interrupted sample keeps it.
+    fake_ngspice(ONE_POINT, tmp_path, monkeypatch)
+    monkeypatch.setattr(ngspice, "CHUNK_POINTS", 1)
+    description = pads.load(PAD)
+    good = points(description)[0]
+    batch = [dict(good, cload=c * 1e-12) for c in (1, 2, 3)]
+    cache = ngspice.Cache(tmp_path / "cache")
+    seen = []
+    put = cache.put
+    monkeypatch.setattr(cache, "put", lambda key, record: seen.append(
+        (tmp_path / "calls").read_text().strip()) or put(key, record))
+    records = ngspice.run_points("output", description, batch, STUB, 1, tmp_path / "runs",
+                                 cache, WINDOW)
+    assert [r["status"] for r in records] == ["ok", "ok", "ok"]
+    assert seen == ["1", "2", "3"]
+    again = ngspice.run_points("output", description, batch, STUB, 1, tmp_path / "runs",
+                               cache, WINDOW)
+    assert all(r["cached"] for r in again)

@@ -134,8 +134,11 @@ def holdout_check(description, pad, corners, build, workers, cache, net, entries
             indices[pads.mode_name(mode)] = index
             requests += [(mode, key) for key in entry_keys(corners, index["transition_ns"],
                                                            index["load_pf"], entries)]
+        # Held-out runs keep SLOW=1 on every edge, so they measure the tables that the
+        # sample took at SLOW=0 for the kinds SLOW does not act on.
         direct, failed, ran = sample.run_tables(description, arc_class, requests, workers,
-                                                run_root, cache, net, label="holdout")
+                                                run_root, cache, net, label="holdout",
+                                                collapse=False)
         for name in counts:
             counts[name] += ran[name]
         if failed:
@@ -147,9 +150,11 @@ def holdout_check(description, pad, corners, build, workers, cache, net, entries
             loads = indices[mode_text]["load_pf"]
             key = predict.arc_key(pad, arc_class["name"], mode_text)
             when = liberty.when_of(description, mode_text, arc_class["related_pin"])
+            timing_type, _ = pads.timing_of(description, arc_class, mode_text)
             tables = find_arc(written[pvt], arc_class["pin"], arc_class["related_pin"],
-                              arc_class["timing_type"], when)
-            for quantity, measure in sample.measures_of(arc_class).items():
+                              timing_type, when)
+            for quantity, measure in pads.mode_measures(description, arc_class,
+                                                        mode_text).items():
                 index_1, index_2, values = tables[quantity]
                 predicted = interpolate(index_1, index_2, values, transition, load)
                 relative, excess = error_of(predicted, measures[measure])

@@ -43,6 +43,38 @@ DECKS = {
                     "steps", "held"],
         "drive": ["OUT", "OE_N", "PAD"],
     },
+    # A split deck measures, at each point, only the sides that the point's flags name.
+    "output_pulled": {
+        "measures": [],
+        "positive": ["d_rise", "d_fall", "s_rise", "s_fall",
+                     "e_rise", "e_fall", "es_rise", "es_fall"],
+        "settle": {},
+        "limits": {},
+        "flags": {
+            "rise": {"measures": ["d_rise", "s_rise", "e_rise", "es_rise"],
+                     "settle": {"settle_high": (">=", 0.98),
+                                "settle_enabled_high": (">=", 0.98)}},
+            "fall": {"measures": ["d_fall", "s_fall", "e_fall", "es_fall"],
+                     "settle": {"settle_low": ("<=", 0.02),
+                                "settle_enabled_low": ("<=", 0.02)}},
+        },
+        "vectors": ["id", "vccd", "vddio", "temp", "cload", "tramp", "tstart", "half_rise",
+                    "half_fall", "quiet", "tstop", "tmax", "steps", "rise", "fall"],
+        "drive": ["OUT", "OE_N", "PAD"],
+    },
+    "disable_one": {
+        "measures": [],
+        "positive": ["x_high", "x_low"],
+        "settle": {},
+        "limits": {},
+        "flags": {
+            "high": {"measures": ["x_high"], "settle": {"drop_high": (">=", 0.9)}},
+            "low": {"measures": ["x_low"], "settle": {"drop_low": (">=", 0.9)}},
+        },
+        "vectors": ["id", "vccd", "vddio", "temp", "tramp", "tstart", "tstop", "tmax",
+                    "steps", "held", "high", "by_out"],
+        "drive": ["OUT", "OE_N", "PAD"],
+    },
     "inputcap": {
         "measures": [f"c_{tag}_{edge}" for tag in INPUT_TAGS for edge in ("rise", "fall")],
         "positive": [f"c_{tag}_{edge}" for tag in INPUT_TAGS for edge in ("rise", "fall")],
@@ -61,6 +93,22 @@ DECKS = {
         "drive": ["OUT", "PAD"],
     },
 }
+
+
+def point_spec(deck, point=None):
+    """Required measures and settle checks of a deck at one point: a split deck's are
+    those of the sides the point's flags name."""
+    spec = DECKS[deck]
+    if "flags" not in spec:
+        return spec
+    measures, settle = [], {}
+    for flag, part in spec["flags"].items():
+        if point is not None and point.get(flag):
+            measures += part["measures"]
+            settle.update(part["settle"])
+    if not measures:
+        raise ValueError(f"a point of the {deck} deck names none of its sides")
+    return dict(spec, measures=measures, settle=settle)
 
 
 def template_path(deck):

@@ -71,12 +71,17 @@ def literals(expression):
 
 
 def three_state(description):
-    """OE_N, and the DM codes that have no driver in either direction."""
+    """OE_N, the DM codes that have no driver in either direction, and the OUT level that
+    a code with one released edge leaves undriven."""
     terms = ["OE_N"]
     for code, kinds in sorted(description["edges"].items()):
+        pins = [f"{'' if c == '1' else '!'}DM[{b}]" for b, c in zip((2, 1, 0), code)]
         if kinds["rise"] == "released" and kinds["fall"] == "released":
-            terms.append("(" + " & ".join(f"{'' if c == '1' else '!'}DM[{b}]"
-                                          for b, c in zip((2, 1, 0), code)) + ")")
+            terms.append("(" + " & ".join(pins) + ")")
+        elif kinds["rise"] == "released":
+            terms.append("(" + " & ".join(pins + ["OUT"]) + ")")
+        elif kinds["fall"] == "released":
+            terms.append("(" + " & ".join(pins + ["!OUT"]) + ")")
     return " | ".join(terms)
 
 
@@ -209,10 +214,11 @@ def write(description, corner, tables, pad_cap, header, area, ports, directions,
             if arc_class["pin"] != port:
                 continue
             when = when_of(description, mode, arc_class["related_pin"])
+            timing_type, timing_sense = pads.timing_of(description, arc_class, mode)
             lines.append(f"{tab}\ttiming () {{\n"
                          f"{tab}\t\trelated_pin : \"{arc_class['related_pin']}\";\n"
-                         f"{tab}\t\ttiming_type : {arc_class['timing_type']};\n"
-                         f"{tab}\t\ttiming_sense : {arc_class['timing_sense']};\n"
+                         f"{tab}\t\ttiming_type : {timing_type};\n"
+                         f"{tab}\t\ttiming_sense : {timing_sense};\n"
                          f"{tab}\t\twhen : \"{when}\";\n"
                          f"{tab}\t\tsdf_cond : \"{sdf_cond_of(when)}\";\n")
             for table in sorted(group, key=lambda t: QUANTITY_ORDER.index(t["quantity"])):
@@ -220,10 +226,13 @@ def write(description, corner, tables, pad_cap, header, area, ports, directions,
                 lines.append(table_group(table["quantity"], templates[key],
                                          table["transition_ns"], table["load_pf"],
                                          table["values"], indent + 2))
-            if arc_class["timing_type"] == "three_state_disable":
+            if timing_type.startswith("three_state_disable"):
                 # PAD goes to Z and has no transition. OpenSTA warns on a disable arc
                 # without one, so each is written as the kit writes it, a scalar zero.
-                for quantity in ("rise_transition", "fall_transition"):
+                sides = {"three_state_disable_rise": ("rise_transition",),
+                         "three_state_disable_fall": ("fall_transition",)}
+                both = ("rise_transition", "fall_transition")
+                for quantity in sides.get(timing_type, both):
                     lines.append(f"{tab}\t\t{quantity} (scalar) {{\n"
                                  f"{tab}\t\t\tvalues (\"0\");\n{tab}\t\t}}\n")
             lines.append(f"{tab}\t}}\n")

@@ -7,7 +7,6 @@ import numpy as np
 
 from . import corner as corner_mod, decks, kit, netlist, ngspice, pads, paths, windows
 from .families import FAMILIES, combine
-from .sample import measures_of
 from .surrogate import Multilinear, choose_domain, from_domain, to_domain
 
 DIGITS = 6
@@ -41,8 +40,10 @@ def rounded(values):
 
 def provenance_fields(description, net, version=True):
     """What every table of a pad shares: deck templates, options, netlist, model files."""
-    deck_names = sorted({c["deck"] for c in description["arc_class"]} |
-                        {description["pincap"]["deck"], description["inputcap"]["deck"]})
+    templates = {pads.template_for(description, c, m) for c in description["arc_class"]
+                 for m in c["modes"]}
+    deck_names = sorted(templates | {description["pincap"]["deck"],
+                                     description["inputcap"]["deck"]})
     return {
         "decks": {d: hashlib.sha256(decks.template_text(d).encode()).hexdigest()
                   for d in deck_names},
@@ -68,13 +69,14 @@ def current_provenance(description, net, version=True):
     fields = provenance_fields(description, net, version)
     tables, index = {}, {}
     for arc_class in description["arc_class"]:
-        window = windows.identity(description, arc_class["deck"])
         for mode in arc_class["modes"]:
             mode = pads.parse_mode(mode)
             name = f"{arc_class['name']}:{pads.mode_name(mode)}"
-            tables[name] = ngspice.table_key(arc_class["deck"], description, mode, net,
-                                             window(mode))
-            index[name] = dict(pads.index_of(arc_class, mode), measures=measures_of(arc_class))
+            template = pads.template_for(description, arc_class, mode)
+            tables[name] = ngspice.table_key(template, description, mode, net,
+                                             windows.identity(description, template)(mode))
+            index[name] = dict(pads.index_of(arc_class, mode),
+                               measures=pads.mode_measures(description, arc_class, mode))
     spec = description["pincap"]
     fields["tables"] = tables
     fields["pincap"] = ngspice.table_key(spec["deck"], description,
@@ -199,10 +201,10 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
         transitions = list(map(float, group["transition_ns"]))
         loads = list(map(float, group["load_pf"]))
         keys[f"{group['arc']}:{group['mode']}"] = group["key"]
+        measures = pads.mode_measures(description, arc_classes[group["arc"]], group["mode"])
         index[f"{group['arc']}:{group['mode']}"] = {
-            "transition_ns": transitions, "load_pf": loads,
-            "measures": measures_of(arc_classes[group["arc"]])}
-        for quantity, measure in measures_of(arc_classes[group["arc"]]).items():
+            "transition_ns": transitions, "load_pf": loads, "measures": measures}
+        for quantity, measure in measures.items():
             values = rounded(grid_array(group["runs"], axes, transitions, loads, measure))
             own.setdefault((group["arc"], quantity), {})[group["mode"]] = \
                 (transitions, loads, values)
@@ -393,7 +395,7 @@ def load(pad, name=None, build="build", committed=False):
 
 # COMMITTED VALUES AS SAMPLES
 
-def release_runs(release, group, grid, arc_class):
+def release_runs(release, group, grid, arc_class, description):
     """The committed grid values of a table whose key, grid and index equal the sample's."""
     if release is None:
         return None
@@ -401,7 +403,7 @@ def release_runs(release, group, grid, arc_class):
     name = f"{group['arc']}:{group['mode']}"
     axes = {a: list(map(float, grid[a])) for a in corner_mod.AXES}
     index = provenance.get("index", {}).get(name)
-    measures = measures_of(arc_class)
+    measures = pads.mode_measures(description, arc_class, group["mode"])
     if (provenance.get("tables", {}).get(name) != group["key"] or release["axes"] != axes
             or index != {"transition_ns": group["transition_ns"],
                          "load_pf": group["load_pf"], "measures": measures}):
@@ -474,7 +476,7 @@ def samples_from_model(model, description):
         index = provenance["index"][name]
         group = {"arc": arc, "mode": mode, "key": key,
                  "transition_ns": index["transition_ns"], "load_pf": index["load_pf"]}
-        group["runs"] = release_runs(model, group, grid, arc_classes[arc])
+        group["runs"] = release_runs(model, group, grid, arc_classes[arc], description)
         if group["runs"] is None:
             raise ModelError(f"model table {name} is incomplete")
         tables.append(group)

@@ -151,9 +151,11 @@ def passes(value, sense, limit):
     raise ValueError(f"unknown sense {sense!r}")
 
 
-def parse_output(text, count, deck, returncode=0):
-    """Records for points 0..count-1 from one ngspice run's merged output."""
-    spec = decks.DECKS[deck]
+def parse_output(text, count, deck, returncode=0, points=None):
+    """Records for points 0..count-1 from one ngspice run's merged output. A split deck's
+    required measures follow each point's flags, so it needs the points."""
+    if "flags" in decks.DECKS[deck] and (points is None or len(points) != count):
+        raise RunError(f"the {deck} deck's output cannot be read without its points")
     raw = {k: {"values": {}, "errors": [], "begun": False, "ended": False, "progress": None}
            for k in range(count)}
     current = None
@@ -191,6 +193,7 @@ def parse_output(text, count, deck, returncode=0):
 
     records = {}
     for k, item in raw.items():
+        spec = decks.point_spec(deck, points[k] if points is not None else None)
         problems = []
         if chunk_errors:
             problems.append("ngspice error outside any point: " + " | ".join(chunk_errors[:3]))
@@ -283,6 +286,11 @@ def start_chunk(deck, description, points, netlist, folder, options=None):
     return proc
 
 
+# A chunk holds at most this many points, so that an interrupted sample keeps the chunks
+# that ended, at the cost of one model load (15 to 35 s) per chunk.
+CHUNK_POINTS = 16
+
+
 def split(items, parts):
     parts = max(1, min(parts, len(items)))
     size, extra = divmod(len(items), parts)
@@ -307,11 +315,13 @@ def keys_of(deck, description, points, netlist, window, options=None):
     return keys
 
 
-def run_chunks(deck, description, jobs, netlist, workers, run_root, label, options=None):
+def run_chunks(deck, description, jobs, netlist, workers, run_root, label, options=None,
+               on_record=None):
     """Run chunks of (index, point) pairs, at most `workers` ngspice processes at once.
 
     A process that ends inside a point (a crash, an abort) fails that point, and the points
-    it never began run on in a fresh process. Returns {index: record}."""
+    it never began run on in a fresh process. on_record(index, record) is called as each
+    chunk ends. Returns {index: record}."""
     # Run folders carry the process id, so that two upvt runs sharing a build never empty
     # each other's folders.
     queue = [(f"{label}_{deck}_{n}_{os.getpid()}", chunk) for n, chunk in enumerate(jobs)]
@@ -334,7 +344,8 @@ def run_chunks(deck, description, jobs, netlist, workers, run_root, label, optio
         running.remove(finished)
         name, chunk, folder, proc = finished
         text = (folder / "ngspice.out").read_text(errors="replace")
-        parsed = parse_output(text, len(chunk), deck, proc.returncode)
+        parsed = parse_output(text, len(chunk), deck, proc.returncode,
+                              [p for _, p in chunk])
         rest = []
         for j, (k, point) in enumerate(chunk):
             record = parsed[j]
@@ -344,6 +355,8 @@ def run_chunks(deck, description, jobs, netlist, workers, run_root, label, optio
             record["point"] = point
             record["run"] = str(folder)
             records[k] = record
+            if on_record is not None:
+                on_record(k, record)
         if rest:
             queue.insert(0, (f"{name}r", rest))
     return records
@@ -372,9 +385,14 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
     for attempt in (1, 2):
         if not todo:
             break
-        jobs = split([(k, points[k]) for k in todo], workers)
+        parts = max(workers, math.ceil(len(todo) / CHUNK_POINTS))
+        jobs = split([(k, points[k]) for k in todo], parts)
+        # Each ok record is cached as its chunk ends, under the key of its first window.
+        def keep(k, record):
+            if cache is not None:
+                cache.put(keys[k], record)
         done = run_chunks(deck, description, jobs, netlist, workers, run_root,
-                          f"{label}_{attempt}", options)
+                          f"{label}_{attempt}", options, on_record=keep)
         retry = []
         for k in todo:
             record = done[k]
@@ -385,8 +403,6 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
             if record["status"] in RETRIED:
                 record["status"] = "failed"
             records[k] = record
-            if cache is not None:
-                cache.put(keys[k], record)
         todo = retry
     return records
 

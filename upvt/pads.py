@@ -122,3 +122,75 @@ def index_of(arc_class, mode):
             raise PadError(f"{arc_class['name']} {axis} for {name} is not two or more "
                            f"increasing values: {values}")
     return index
+
+
+# QUANTITIES AND TEMPLATES PER MODE
+
+QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+# The side of a Liberty table, and by default the PAD edge whose driver it times. A
+# disable's rise is PAD leaving low, so an arc class of disables maps cell_rise to the fall
+# side's driver in its edge_of.
+QUANTITY_SIDE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall",
+                 "fall_transition": "fall"}
+
+
+def as_mode(mode):
+    return parse_mode(mode) if isinstance(mode, str) else mode
+
+
+def quantity_edge(arc_class, quantity):
+    edge = dict(QUANTITY_SIDE, **arc_class.get("edge_of", {}))[quantity]
+    if edge not in ("rise", "fall"):
+        raise PadError(f"{arc_class['name']} maps {quantity} to {edge!r}, not rise or fall")
+    return edge
+
+
+def mode_measures(description, arc_class, mode):
+    """Deck measure per Liberty quantity of an arc class in one mode, in table order. A
+    quantity whose PAD edge the mode releases has no measure."""
+    kinds = edge_kinds(description, as_mode(mode))
+    return {q: arc_class["measures"][q] for q in QUANTITIES
+            if q in arc_class["measures"] and kinds[quantity_edge(arc_class, q)] != "released"}
+
+
+def measured_edges(description, arc_class, mode):
+    """PAD edges whose drivers the arc class times in a mode, rise before fall."""
+    edges = {quantity_edge(arc_class, q) for q in mode_measures(description, arc_class, mode)}
+    return [e for e in ("rise", "fall") if e in edges]
+
+
+def template_for(description, arc_class, mode):
+    """The deck template of an arc class in a mode. A mode whose two PAD edges are of one
+    kind keeps the family's deck. A mode with two kinds or a released edge, and a disable
+    triggered by OUT, take the family's split deck."""
+    kinds = edge_kinds(description, as_mode(mode))
+    family = arc_class["deck"]
+    if family == "output":
+        return "output" if kinds["rise"] == kinds["fall"] else "output_pulled"
+    if family == "disable":
+        if "released" in (kinds["rise"], kinds["fall"]) or \
+                arc_class.get("trigger", "OE_N") != "OE_N":
+            return "disable_one"
+        return "disable"
+    return family
+
+
+def timing_of(description, arc_class, mode):
+    """Liberty timing_type and timing_sense of an arc class in a mode. A three-state arc
+    with one side takes the kit's _rise or _fall type, and an arc class may give its sense
+    per side."""
+    sides = {QUANTITY_SIDE[q] for q in mode_measures(description, arc_class, mode)}
+    if not sides:
+        raise PadError(f"{arc_class['name']} has no quantity in {mode_name(as_mode(mode))}")
+    timing_type = arc_class["timing_type"]
+    if timing_type.startswith("three_state") and len(sides) == 1:
+        timing_type = f"{timing_type}_{next(iter(sides))}"
+    sense = arc_class["timing_sense"]
+    if isinstance(sense, dict):
+        senses = {sense[s] for s in sides}
+        if len(senses) != 1:
+            raise PadError(f"{arc_class['name']} has two senses in "
+                           f"{mode_name(as_mode(mode))}")
+        sense = senses.pop()
+    return timing_type, sense

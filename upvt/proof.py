@@ -153,7 +153,8 @@ def simulate(description, model, net, build, workers=None):
         if failed:
             raise ProofError(f"proof run failed: {failed[0]['message']}")
         for (mode, (pvt, transition, load)), measures in results.items():
-            for quantity, measure in sample.measures_of(arc_classes[arc]).items():
+            for quantity, measure in pads.mode_measures(description, arc_classes[arc],
+                                                        mode).items():
                 fresh[(f"{arc}:{mode}", quantity, pvt, transition, load)] = measures[measure]
     pvts = pincap_entries(model)
     caps, failed, counts = sample.run_pincap(description, pvts, workers, run_root, None, net,

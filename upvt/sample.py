@@ -60,9 +60,41 @@ def table_point(description, arc_class, mode, pvt, transition_ns, load_pf):
 
 
 def widen(description, point):
-    if point["deck"] == "disable":
+    if point["deck"] in ("disable", "disable_one"):
         return windows.disable_window(point, 2.0)
+    if point["deck"] == "output_pulled":
+        return windows.split_window(description, point, 2.0)
     return windows.output_window(description, point, 2.0)
+
+
+def entry_points(description, arc_class, mode, key, collapse=True):
+    """The transients of one table entry as (template, point). A split template runs one
+    transient per edge kind of the output deck, or per side of a disable. With collapse, a
+    transient that times only edges of a kind SLOW does not act on runs at SLOW=0."""
+    template = pads.template_for(description, arc_class, mode)
+    point = table_point(description, arc_class, mode, *key)
+    kinds = pads.edge_kinds(description, mode)
+    edges = pads.measured_edges(description, arc_class, mode)
+    if template == arc_class["deck"]:
+        points = [(template, point, {kinds[e] for e in edges})]
+    elif template == "output_pulled":
+        points = []
+        for kind in sorted({kinds[e] for e in edges}):
+            flags = {e: int(e in edges and kinds[e] == kind) for e in ("rise", "fall")}
+            own = {k: v for k, v in point.items() if k != "half"}
+            points.append((template, windows.split_window(
+                description, dict(own, deck=template, kind=kind, **flags)), {kind}))
+    else:
+        by_out = int(arc_class.get("trigger", "OE_N") == "OUT")
+        points = [(template, dict(point, deck=template, high=int(e == "rise"),
+                                  low=int(e == "fall"), by_out=by_out), {kinds[e]})
+                  for e in edges]
+    free = set(description.get("slow_free", []))
+    if not collapse or mode.get("slow") != "1":
+        return [(t, p) for t, p, _ in points]
+    # The SLOW=0 entry has the same transients in the same order, windows included.
+    fast = entry_points(description, arc_class, dict(mode, slow="0"), key)
+    return [fast[n] if timed <= free else (t, p) for n, (t, p, timed) in enumerate(points)]
 
 
 def pincap_point(description, pvt):
@@ -79,25 +111,43 @@ def table_keys(pvts, transitions, loads):
 
 
 def run_tables(description, arc_class, requests, workers, run_root, cache, net,
-               label="grid", options=None):
+               label="grid", options=None, collapse=True):
     """Direct runs of one arc class at (mode, (pvt, transition, load)) requests, every mode
-    in the same ngspice processes: {request: measures in ns}, and the failures."""
-    points = [table_point(description, arc_class, mode, *key) for mode, key in requests]
-    deck = arc_class["deck"]
-    records = ngspice.run_points(deck, description, points, net, workers, run_root, cache,
-                                 windows.identity(description, deck),
-                                 widen=lambda p: widen(description, p),
-                                 label=f"{label}_{arc_class['name']}", options=options)
-    measures = measures_of(arc_class)
+    of a template in the same ngspice processes: {request: measures in ns}, and the
+    failures. Without collapse every transient runs at its own SLOW level."""
+    by_template, owners = {}, []
+    for mode, key in requests:
+        parts = entry_points(description, arc_class, mode, key, collapse)
+        owners.append(parts)
+        for template, point in parts:
+            by_template.setdefault(template, []).append(point)
+    records, counts = {}, {"simulated": 0, "cached": 0}
+    for template, points in by_template.items():
+        done = ngspice.run_points(template, description, points, net, workers, run_root,
+                                  cache, windows.identity(description, template),
+                                  widen=lambda p: widen(description, p),
+                                  label=f"{label}_{arc_class['name']}", options=options)
+        for point, record in zip(points, done):
+            records[id(point)] = record
+        for name, value in count_runs(done).items():
+            counts[name] += value
     results, failures = {}, []
-    for (mode, key), record in zip(requests, records):
+    for (mode, key), parts in zip(requests, owners):
         name = pads.mode_name(mode)
-        if record["status"] != "ok":
-            failures.append({"point": key, "mode": name, "message": record.get("message", ""),
-                             "run": record.get("run")})
+        found, failed = {}, None
+        for _, point in parts:
+            record = records[id(point)]
+            if record["status"] != "ok":
+                failed = record
+                break
+            found.update(record["measures"])
+        if failed is not None:
+            failures.append({"point": key, "mode": name, "message": failed.get("message", ""),
+                             "run": failed.get("run")})
             continue
-        results[(name, key)] = {m: record["measures"][m] * 1e9 for m in measures.values()}
-    return results, failures, count_runs(records)
+        measures = pads.mode_measures(description, arc_class, mode)
+        results[(name, key)] = {m: found[m] * 1e9 for m in measures.values()}
+    return results, failures, counts
 
 
 def run_capacitances(description, name, pvts, workers, run_root, cache, net, label, options,
@@ -198,12 +248,14 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
         for mode in pads.arc_modes(description, arc_class, modes):
             index = pads.index_of(arc_class, mode)
             transitions, loads = index["transition_ns"], index["load_pf"]
-            key = ngspice.table_key(arc_class["deck"], description, mode, net,
-                                    windows.identity(description, arc_class["deck"])(mode))
+            template = pads.template_for(description, arc_class, mode)
+            key = ngspice.table_key(template, description, mode, net,
+                                    windows.identity(description, template)(mode))
             group = {"arc": arc_class["name"], "mode": pads.mode_name(mode), "key": key,
                      "transition_ns": transitions, "load_pf": loads, "runs": []}
             groups.append(group)
-            reused = model_mod.release_runs(release, group, description["grid"], arc_class)
+            reused = model_mod.release_runs(release, group, description["grid"], arc_class,
+                                            description)
             if reused is not None:
                 group.update(source="release", runs=reused)
                 out["transients"]["release"] += len(reused)

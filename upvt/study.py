@@ -69,7 +69,7 @@ def run_set(description, options, output, pvts, workers, run_root, cache, net, l
             raise StudyError(f"a study point failed with '{options}': {failed[0]['message']} "
                              f"at {failed[0]['point']}")
         for (mode, (pvt, t, c)), measures in results.items():
-            for name in sample.measures_of(arc_class).values():
+            for name in measures.keys():
                 values[(arc_class["name"], mode, corner_mod.text_of(pvt), t, c, name)] = \
                     measures[name] / 1e9
     if pvts:

@@ -22,15 +22,24 @@ def step_limit(tstop, tmax):
 
 
 def mode_kinds(description, mode):
-    kinds = pads.edge_kinds(description, pads.parse_mode(mode) if isinstance(mode, str)
-                            else mode)
-    return sorted({kinds["rise"], kinds["fall"]})
+    """Edge kinds of a mode that a transient times; a released edge has no window."""
+    kinds = pads.edge_kinds(description, pads.as_mode(mode))
+    return sorted({kinds["rise"], kinds["fall"]} - {"released"})
+
+
+def estimate_of(description, mode, kind):
+    """The rough edge estimate of a kind in a mode. SLOW=1 takes the kind's own slow entry
+    where the pad description gives one."""
+    estimates = description["estimate"]
+    slow = pads.as_mode(mode).get("slow") == "1"
+    return estimates[f"{kind}_slow"] if slow and f"{kind}_slow" in estimates else \
+        estimates[kind]
 
 
 def output_identity(description, mode):
     """What an output point's window depends on beyond the point's own values."""
     return {"deck": "output", "margin": MARGIN, "quiet_ns": QUIET_NS,
-            "estimate": {k: description["estimate"][k]
+            "estimate": {k: estimate_of(description, mode, k)
                          for k in mode_kinds(description, mode)}}
 
 
@@ -60,11 +69,16 @@ def pincap_identity(spec):
 
 
 def identity(description, deck):
-    """Window identity of a deck's tables, per mode."""
-    if deck == "output":
-        return lambda mode: output_identity(description, mode)
-    if deck == "disable":
-        return lambda mode: disable_identity(description, mode)
+    """Window identity of a deck's tables, per mode. A SLOW=1 table also holds the kinds
+    whose transients run at SLOW=0."""
+    def slow(mode, fields):
+        if pads.as_mode(mode).get("slow") == "1":
+            return dict(fields, slow_free=sorted(description.get("slow_free", [])))
+        return fields
+    if deck in ("output", "output_pulled"):
+        return lambda mode: slow(mode, dict(output_identity(description, mode), deck=deck))
+    if deck in ("disable", "disable_one"):
+        return lambda mode: slow(mode, dict(disable_identity(description, mode), deck=deck))
     raise ValueError(f"deck {deck!r} has no window rule")
 
 
@@ -78,16 +92,20 @@ def edge_estimate(estimate, point):
     return delay, slew
 
 
+def kind_window(description, point, kind):
+    """Phase length and largest step that an edge of one kind needs at a point."""
+    estimate = estimate_of(description, point["mode"], kind)
+    delay, slew = edge_estimate(estimate, point)
+    half = point["tramp"] + MARGIN * (delay + 3.0 * slew) + 0.5e-9
+    return half, min(max(slew / 8.0, 20e-12), estimate["tmax_ns"] * 1e-9)
+
+
 def output_window(description, point, factor=1.0):
     """Every edge phase lasts as long as the mode's slowest edge needs, and the largest
     step follows its fastest edge."""
-    halves, steps = [], []
     ramp = point["tramp"]
-    for kind in mode_kinds(description, point["mode"]):
-        estimate = description["estimate"][kind]
-        delay, slew = edge_estimate(estimate, point)
-        halves.append(ramp + MARGIN * (delay + 3.0 * slew) + 0.5e-9)
-        steps.append(min(max(slew / 8.0, 20e-12), estimate["tmax_ns"] * 1e-9))
+    halves, steps = zip(*(kind_window(description, point, kind)
+                          for kind in mode_kinds(description, point["mode"])))
     half = factor * max(halves)
     quiet = factor * (ramp + QUIET_NS * 1e-9)
     start = 0.5e-9
@@ -95,6 +113,22 @@ def output_window(description, point, factor=1.0):
     tmax = min(steps)
     return dict(point, tstart=start, half=half, quiet=quiet, tstop=tstop, tmax=tmax,
                 steps=step_limit(tstop, tmax))
+
+
+def split_window(description, point, factor=1.0):
+    """A split output transient times the edges of one kind. Their phases last as that kind
+    needs, with its largest step. The other side's phases last as the mode's fastest kind
+    needs, since the rail reset sets PAD before every timed edge."""
+    ramp = point["tramp"]
+    own_half, step = kind_window(description, point, point["kind"])
+    fastest = min(kind_window(description, point, k)[0]
+                  for k in mode_kinds(description, point["mode"]))
+    sides = {side: factor * (own_half if point[side] else fastest) for side in ("rise", "fall")}
+    quiet = factor * (ramp + QUIET_NS * 1e-9)
+    start = 0.5e-9
+    tstop = start + 2.0 * sides["rise"] + 2.0 * sides["fall"] + 4.0 * quiet
+    return dict(point, tstart=start, half_rise=sides["rise"], half_fall=sides["fall"],
+                quiet=quiet, tstop=tstop, tmax=step, steps=step_limit(tstop, step))
 
 
 def disable_window(point, factor=1.0):

@@ -1,0 +1,161 @@
+* OUT and OE_N to PAD in a mode whose edges differ in kind: one transient per kind
+.lib {{model_lib}} {{process}}
+.include {{netlist}}
+.option {{options}}
+
+{{supplies}}
+
+Vout out 0 PWL(0 0 1n 0)
+Voe oe_n 0 PWL(0 0 1n 0)
+Cload_pad pad 0 1p
+Vrail rail 0 PWL(0 0 1n 0)
+Vreset reset 0 PWL(0 0 1n 0)
+Breset pad rail I = v(reset) * (v(pad) - v(rail)) / 10
+{{mode_sources}}
+
+{{dut}}
+
+.control
+set num_threads=1
+{{points}}
+let i = 0
+while i < p_count
+  let pid = p_id[i]
+  echo "begin $&pid"
+  let vc = p_vccd[i]
+  let vio = p_vddio[i]
+  let tc = p_temp[i]
+  let cl = p_cload[i]
+  let tr = p_tramp[i]
+  let t1 = p_tstart[i]
+  let hr = p_half_rise[i]
+  let hf = p_half_fall[i]
+  let hq = p_quiet[i]
+  let ts = p_tstop[i]
+  let tm = p_tmax[i]
+  let ns = p_steps[i]
+  let mr = p_rise[i]
+  let mf = p_fall[i]
+  option temp = $&tc
+{{alters}}
+{{mode_alters}}
+  alter cload_pad = $&cl
+
+  * EDGE TIMES
+  * OUT rise, OUT fall, disable from low, OUT rise while disabled, enable rising,
+  * disable from high, OUT fall while disabled, enable falling. A phase after a rising
+  * PAD edge lasts hr, after a falling one hf.
+  let t2 = t1 + hr
+  let t3 = t2 + hf
+  let t4 = t3 + hq
+  let t5 = t4 + hq
+  let t6 = t5 + hr
+  let t7 = t6 + hq
+  let t8 = t7 + hq
+  let a1 = t1 + tr
+  let a2 = t2 + tr
+  let a3 = t3 + tr
+  let a4 = t4 + tr
+  let a5 = t5 + tr
+  let a6 = t6 + tr
+  let a7 = t7 + tr
+  let a8 = t8 + tr
+  alter @vout[pwl] = [ 0 0 $&t1 0 $&a1 $&vc $&t2 $&vc $&a2 0 $&t4 0 $&a4 $&vc $&t7 $&vc $&a7 0 ]
+  alter @voe[pwl] = [ 0 0 $&t3 0 $&a3 $&vc $&t5 $&vc $&a5 0 $&t6 0 $&a6 $&vc $&t8 $&vc $&a8 0 ]
+
+  * RAIL RESET
+  * Each measured edge starts from its rail. The 10 Ohm conductance holds PAD low from the
+  * start, since a released fall leaves PAD with no DC path. Where this transient does not
+  * time the rise, the rise before OUT falls is slow or released, so PAD goes to VDDIO in
+  * the second half of that phase. Before each enable PAD returns to the rail it left. The
+  * conductance lets go 0.1 ns before the edge and moves over 0.2 ns. Its control is
+  * exactly zero between resets, so it draws no current while an edge is timed.
+  let o1 = t1 - 0.3n
+  let q1 = o1 + 0.2n
+  let f2 = t2 - hr / 2
+  let r2 = f2 + 0.2n
+  let o2 = t2 - 0.3n
+  let q2 = o2 + 0.2n
+  let f5 = t5 - hq / 2
+  let r5 = f5 + 0.2n
+  let o5 = t5 - 0.3n
+  let q5 = o5 + 0.2n
+  let f8 = t8 - hq / 2
+  let r8 = f8 + 0.2n
+  let o8 = t8 - 0.3n
+  let q8 = o8 + 0.2n
+  let e2 = 1 - mr
+  alter @vrail[pwl] = [ 0 0 $&f2 0 $&r2 $&vio $&t3 $&vio $&a3 0 $&t6 0 $&a6 $&vio ]
+  alter @vreset[pwl] = [ 0 1 $&o1 1 $&q1 0 $&f2 0 $&r2 $&e2 $&o2 $&e2 $&q2 0 $&f5 0 $&r5 1 $&o5 1 $&q5 0 $&f8 0 $&r8 1 $&o8 1 $&q8 0 ]
+
+  delete all
+  stop after $&ns
+  tran 20p $&ts 0 $&tm
+  strcmp noplot $curplot const
+  if $noplot = 0
+    echo "$&pid status = notran"
+  else
+    let npts = length(time)
+    let tend = time[npts - 1]
+    let short = ts - tend
+    echo "$&pid steps = $&npts"
+    echo "$&pid reached = $&tend"
+    if short > 1e-12
+      if npts >= ns
+        echo "$&pid status = steps"
+      else
+        echo "$&pid status = short"
+      end
+    else
+      let in50 = vc / 2
+      let pad50 = vio / 2
+      let pad20 = vio * 0.2
+      let pad80 = vio * 0.8
+      let tlast = ts * 0.999
+
+      * RISING PAD
+      if mr > 0.5
+        meas tran d_rise TRIG v(out) VAL=$&in50 RISE=1 TD=$&t1 TARG v(pad) VAL=$&pad50 RISE=1 TD=$&t1
+        meas tran s_rise TRIG v(pad) VAL=$&pad20 RISE=1 TD=$&t1 TARG v(pad) VAL=$&pad80 RISE=1 TD=$&t1
+        meas tran e_rise TRIG v(oe_n) VAL=$&in50 FALL=1 TD=$&t5 TARG v(pad) VAL=$&pad50 RISE=1 TD=$&t5
+        meas tran es_rise TRIG v(pad) VAL=$&pad20 RISE=1 TD=$&t5 TARG v(pad) VAL=$&pad80 RISE=1 TD=$&t5
+        meas tran v_high FIND v(pad) AT=$&t2
+        meas tran v_enabled_high FIND v(pad) AT=$&t6
+        let settle_high = v_high / vio
+        let settle_enabled_high = v_enabled_high / vio
+        echo "$&pid d_rise = $&d_rise"
+        echo "$&pid s_rise = $&s_rise"
+        echo "$&pid e_rise = $&e_rise"
+        echo "$&pid es_rise = $&es_rise"
+        echo "$&pid settle_high = $&settle_high"
+        echo "$&pid settle_enabled_high = $&settle_enabled_high"
+      end
+
+      * FALLING PAD
+      if mf > 0.5
+        meas tran d_fall TRIG v(out) VAL=$&in50 FALL=1 TD=$&t2 TARG v(pad) VAL=$&pad50 FALL=1 TD=$&t2
+        meas tran s_fall TRIG v(pad) VAL=$&pad80 FALL=1 TD=$&t2 TARG v(pad) VAL=$&pad20 FALL=1 TD=$&t2
+        meas tran e_fall TRIG v(oe_n) VAL=$&in50 FALL=1 TD=$&t8 TARG v(pad) VAL=$&pad50 FALL=1 TD=$&t8
+        meas tran es_fall TRIG v(pad) VAL=$&pad80 FALL=1 TD=$&t8 TARG v(pad) VAL=$&pad20 FALL=1 TD=$&t8
+        meas tran v_low FIND v(pad) AT=$&t3
+        meas tran v_enabled_low FIND v(pad) AT=$&tlast
+        let settle_low = v_low / vio
+        let settle_enabled_low = v_enabled_low / vio
+        echo "$&pid d_fall = $&d_fall"
+        echo "$&pid s_fall = $&s_fall"
+        echo "$&pid e_fall = $&e_fall"
+        echo "$&pid es_fall = $&es_fall"
+        echo "$&pid settle_low = $&settle_low"
+        echo "$&pid settle_enabled_low = $&settle_enabled_low"
+      end
+      echo "$&pid status = ok"
+    end
+  end
+  echo "end $&pid"
+  setplot const
+  destroy all
+  let i = i + 1
+end
+quit
+.endc
+.end

@@ -8,8 +8,9 @@ corner inside it. Every table comes from our own ngspice runs.
 The first release covers sky130_fd_io__top_gpiov2 at the tt model corner in drive modes
 dm=110 (driven both ways) and dm=111 (pulled both ways), both with SLOW=0. It writes the OUT
 to PAD arcs, the OE_N to PAD enable and disable arcs, the capacitance of PAD with the driver
-off and that of OUT, OE_N and the mode pins. What is not built yet is listed in
-signoff/pending.
+off and that of OUT, OE_N and the mode pins. The decks and arcs of the other output modes
+(dm=010, 011, 100 and 101, and SLOW=1) are built and run, but the committed model does not
+hold them yet. What is not built yet is listed in signoff/pending.
 
 ## Set-up and use
 
@@ -59,7 +60,7 @@ capacitance. doc/method.rst has the details.
 | tool | used for |
 |---|---|
 | ngspice | every simulation |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty, inside sign-off |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, inside sign-off and, for OpenSTA, in a test |
 | `signoff` | the project's sign-off, configured in signoff/gpiov2.toml |
 | the sky130A kit in $PDK_ROOT | pad netlists, device models, the shipped pad Liberty and LEF |
 
