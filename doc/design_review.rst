@@ -476,8 +476,10 @@ code K6 was measured on the probe runs of those modes.
        senses of the arcs.
      - medium
      - A liberty-only sign-off of the committed model written with the new expression
-       passed 14 of 14, senses included. The OUT three-state arcs of dm=100 and dm=101 are
-       not written yet, and the trial is run again when they are.
+       passed 14 of 14, senses included. So did one of a library with every mode, written
+       from the formula values of the test fixture with ``legal`` widened to
+       ``DM[2] | DM[1]``, which holds the OUT three-state arcs of dm=100 and dm=101. The
+       arcs check on those modes waits for their sample.
      - signoff/pending ``upvt:modes``.
    * - V8
      - ``legal`` cannot differ between a CI configuration and a release configuration if
@@ -493,8 +495,9 @@ code K6 was measured on the probe runs of those modes.
      - Windows come from each kind's own estimate in the pad description. SLOW=1 driven
        edges take ``driven_slow``, set from a probe whose dm=110 point at 50 pF gave a
        20.5 ns rise delay and a 27.2 ns fall slew. The first window at SLOW=0 had failed
-       there.
-     - tests/test_modes.py.
+       there. With ``driven_slow`` the box-corner probe of doc/run_record.rst ran dm=110
+       and dm=010 at SLOW=1 with no failed point and no rerun.
+     - tests/test_modes.py; doc/run_record.rst.
    * - V10
      - The reset draws supply current, and rise and fall come from different transients,
        which energy per edge must allow for.
@@ -508,16 +511,17 @@ code K6 was measured on the probe runs of those modes.
        meet the kit's exactly.
      - tests/test_modes.py.
    * - K6
-     - The new modes miss the kit's tables by more than the 25% median on the plain
+     - Some new modes miss the kit's tables by more than the 25% median on the plain
        netlist, so adding them would push the library's kit median past its bound.
      - high
-     - Not fixed. Probe points at 1.8 V, 3.3 V and 25 C, at the two load ends and the
-       0.05 ns ramp, gave these medians of the delay and slew errors against the kit:
-       19.1% (dm=010), 29.5% (dm=011), 21.4% (dm=100), 29.6% (dm=101), 30.0% (dm=111 at
-       either SLOW level) and 49.4% (dm=110 at SLOW=1, at 1 pF only). The misses sit at
-       small loads. A pulled edge's delay against load gives a pull resistance of
-       4.79 kOhm and a PAD capacitance of 1.04 pF in our runs, against 5.38 kOhm and
-       2.4 pF in the kit's dm=111 table, which points at the layout parasitics of finding
-       K1. Modes that miss are left out of the written library and listed with their
-       measured error, unless the extracted route lands first.
+     - Not fixed. Direct runs at 1.8 V, 3.3 V and 25 C on the whole index of every arc
+       class gave these medians of the delay and slew errors against the kit, disables
+       included: 24.60% for dm=110 at SLOW=0 (the control, against 24.82% for the
+       committed library with dm=111), 22.28% (dm=010), 24.64% (dm=011), 23.32% (dm=100),
+       28.51% (dm=101) and 30.86% (dm=110 at SLOW=1). The misses sit at small loads. A
+       pulled edge's delay against load gives a pull resistance of 4.79 kOhm and a PAD
+       capacitance of 1.04 pF in our runs, against 5.38 kOhm and 2.4 pF in the kit's
+       dm=111 table, which points at the layout parasitics of finding K1. dm=101 and
+       SLOW=1 are left out of the written library and listed with their measured error,
+       unless the extracted route lands first.
      - signoff/pending ``upvt:modes`` and ``upvt:index``.

@@ -68,6 +68,48 @@ Figures from the CI run:
   426 s, faults 3 of 3 in 8 s, logic open on its ``tool:`` row after 176 s, and reference,
   spec, rebuilt and goals N/A.
 
+The split decks, the new arcs and per-chunk caching came with commit a754f15. A clean
+clone of it passed ``.ci/run`` with an empty HOME while the same 8 CPUs also ran 7 to 10
+ngspice processes of a sample and of probe runs, so its wall and CPU times are upper
+bounds. Its figures equal those above: the proof matched all 12 transients exactly, the
+fixed-subset worst was 4.50% (dm=111 disable), the kit median 24.82%, the option point
+agreed within 0.031%, and sign-off passed liberty 14/14, arcs 94/94 and faults 3/3 with
+logic open on its ``tool:`` row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall s
+     - CPU s
+     - 2-core estimate s
+   * - tests
+     - 317.7
+     - 314.1
+     - 318
+   * - proof
+     - 450.9
+     - 856.7
+     - 451
+   * - check
+     - 827.6
+     - 1,764.9
+     - 883
+   * - predict, nominal and example corner
+     - 5.0
+     - 4.7
+     - 5
+   * - options
+     - 187.6
+     - 187.2
+     - 188
+   * - signoff
+     - 831.7
+     - 1,606.8
+     - 832
+
+That comes to 44.6 minutes on 2 cores on the shared machine, within CI's 60 minutes.
+
 Release runs
 ------------
 
@@ -219,3 +261,45 @@ Single runs
 - The input capacitance at 1.62 V, 2.97 V and -40 C was 10.52 fF for OUT, 8.31 fF for OE_N
   and 3.41 fF for each mode pin. At the nominal corner a trial sign-off run measured 11.2
   and 8.9 fF for OUT and OE_N, and our deck 11.20 and 8.86 fF.
+
+Probe runs of the remaining modes
+---------------------------------
+
+These runs tried the split decks and the new arcs on the pad netlist before any of the new
+modes is sampled. Each was a scratch script that calls ``sample.run_tables`` on a copy of
+the pad description that lists every mode, on an 8-CPU machine shared with other runs, so
+their wall times are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - points
+     - transients
+     - result
+   * - SLOW probe
+     - dm=111 at SLOW 0 and 1 and dm=110 at SLOW=1, 1.8 V, 3.3 V, 25 C, 0.05 and 1.5 ns,
+       1 and 50 pF, OUT to PAD
+     - 12 in 389 s on 2 workers
+     - The dm=111 delays and slews differ by at most 0.03% between SLOW 0 and 1. dm=110
+       at SLOW=1 and 50 pF failed on its first window, and a run at four times it gave a
+       20.5 ns rise delay and a 27.2 ns fall slew, from which ``driven_slow`` was set.
+   * - nominal probe
+     - dm=010, 011, 100 and 101 at SLOW=0, 1.8 V, 3.3 V, 25 C, 0.05 ns, 1 and 50 pF, every
+       arc class
+     - 18
+     - No failed point. The OE_N disable of dm=101 by decks/disable_one.sp equals that of
+       dm=011 by decks/disable.sp, 1.138 ns, since both time the same driven high side.
+   * - box corners
+     - dm=010, 011, 100 and 101 at SLOW=0 and dm=110 and dm=010 at SLOW=1, at 1.62 V,
+       2.97 V, 125 C and at 1.98 V, 3.63 V, -40 C, with 0.05 ns at 1 pF and 1.5 ns at
+       50 pF, every arc class
+     - 68, and 36 read from the cache
+     - No failed point and no rerun.
+   * - kit probe
+     - dm=110 at SLOW 0 and 1 and dm=010, 011, 100 and 101 at SLOW=0, 1.8 V, 3.3 V, 25 C,
+       every index point of every arc class
+     - 112, and 96 read from the cache, in 2,089 s on 3 workers
+     - No failed point. The kit medians per mode are those of finding K6 in
+       doc/design_review.rst.
+
