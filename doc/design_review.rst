@@ -440,7 +440,8 @@ code K6 was measured on the probe runs of those modes.
      - The provenance hashes only the templates that the described modes use, so
        output_pulled.sp and disable_one.sp enter it with the first mode that needs them.
        The table keys of dm=110 and dm=111 stayed as they were with both templates in the
-       checkout.
+       checkout, and the proof of the CI run of a754f15 in doc/run_record.rst found the
+       committed model's provenance key unchanged.
      - tests/test_modes.py.
    * - V3
      - The two transients of one mixed entry, or the two disables of a released mode,
@@ -467,7 +468,7 @@ code K6 was measured on the probe runs of those modes.
      - medium
      - A split transient gives the timed side its own kind's phase and the other side the
        fastest kind's phase. At 1.8 V, 3.3 V and 25 C the dm=111 pulled edges moved by at
-       most 0.03% between SLOW 0 and 1, so ``slow_free = ["pulled"]`` runs a SLOW=1
+       most 0.03% between SLOW 0 and 1 (the SLOW probe in doc/run_record.rst), so ``slow_free = ["pulled"]`` runs a SLOW=1
        transient that times only pulled edges at SLOW=0. The held-out check runs every
        edge at its own SLOW level and so measures that choice.
      - tests/test_modes.py; the held-out check.
@@ -515,13 +516,14 @@ code K6 was measured on the probe runs of those modes.
        netlist, so adding them would push the library's kit median past its bound.
      - high
      - Not fixed. Direct runs at 1.8 V, 3.3 V and 25 C on the whole index of every arc
-       class gave these medians of the delay and slew errors against the kit, disables
-       included: 24.60% for dm=110 at SLOW=0 (the control, against 24.82% for the
-       committed library with dm=111), 22.28% (dm=010), 24.64% (dm=011), 23.32% (dm=100),
-       28.51% (dm=101) and 30.86% (dm=110 at SLOW=1). The misses sit at small loads. A
-       pulled edge's delay against load gives a pull resistance of 4.79 kOhm and a PAD
-       capacitance of 1.04 pF in our runs, against 5.38 kOhm and 2.4 pF in the kit's
-       dm=111 table, which points at the layout parasitics of finding K1. dm=101 and
-       SLOW=1 are left out of the written library and listed with their measured error,
-       unless the extracted route lands first.
+       class (the kit probe in doc/run_record.rst) gave these medians of the delay and slew
+       errors against the kit, disables included: 24.60% for dm=110 at SLOW=0 (the control,
+       against 24.82% in the committed check summary, which holds dm=111 too), 22.28%
+       (dm=010), 24.64% (dm=011), 23.32% (dm=100), 28.51% (dm=101) and 30.86% (dm=110 at
+       SLOW=1). The misses sit at small loads. The dm=111 rise delay of the SLOW probe,
+       6.78 ns at 1 pF and 169.34 ns at 50 pF, gives a pull resistance of 4.79 kOhm and
+       1.04 pF beyond the external load in our runs, against 5.38 kOhm and 2.4 pF in the
+       kit's dm=111 table, which points at the layout parasitics of finding K1. Once
+       sampled, dm=101 and SLOW=1 stand out of the written library with their measured
+       error, unless the extracted route lands first.
      - signoff/pending ``upvt:modes`` and ``upvt:index``.

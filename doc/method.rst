@@ -130,8 +130,8 @@ so each entry takes one transient, for the driven edge.
 
 - The phases after the timed edges last as that kind needs, with its largest step. The
   other side's phases last as the mode's fastest kind needs. A pulled rise at 10 pF
-  settles in about 250 ns while a driven fall has a 0.9 ns slew, so neither waits on the
-  other.
+  settles in about 250 ns while a driven fall has a 0.9 ns slew (finding B5 in
+  doc/design_review.rst), so neither waits on the other.
 - The rail reset acts before every edge that the transient times, not only before the
   enables. It holds PAD at 0 V from the start until 0.1 ns before OUT first rises, since a
   released fall leaves PAD without a DC path. Where the transient does not time the rise,
@@ -151,7 +151,8 @@ and OUT moving away from the driven level. PAD's ``three_state`` covers OE_N, DM
 001, OUT high in dm=100 and OUT low in dm=101.
 
 SLOW only acts on the strong legs. At 1.8 V, 3.3 V and 25 C the pulled edges of dm=111
-moved by at most 0.03% between SLOW 0 and 1, at both load ends and both ramps. A SLOW=1
+moved by at most 0.03% between SLOW 0 and 1, at both load ends and both ramps (the SLOW
+probe in doc/run_record.rst). A SLOW=1
 transient that times only pulled edges therefore runs at SLOW=0, and is the same cached
 transient. The held-out check runs every edge at its own SLOW level, so its figures hold
 that choice to the 5% bound.
@@ -162,7 +163,8 @@ Windows
 The window of a point comes from the pad description's rough edge estimate for each edge
 kind (driven or pulled), a delay and a slew, each an intercept plus a slope per pF, scaled
 up for low VDDIO and high temperature, with a margin of 1.5. SLOW=1 driven edges take
-their own estimate, since at 50 pF they are about four times slower. Every edge phase of the output
+their own estimate, since at 50 pF they are about four times slower (the SLOW probe in
+doc/run_record.rst). Every edge phase of the output
 deck lasts the window of the mode's slowest edge, and the largest step follows its fastest
 edge, an eighth of its slew and at most 0.2 ns for driven and 2 ns for pulled edges. An
 edge is complete when PAD has reached 98% of VDDIO, or fallen below 2% of it, at the end of

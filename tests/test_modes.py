@@ -169,6 +169,13 @@ def test_a_split_edge_just_short_of_its_rail_is_rerun():
         == "ok"
 
 
+@pytest.mark.parametrize("drop, status", [(0.8999, "window"), (0.9001, "ok")])
+def test_a_one_sided_disable_needs_its_current_to_fall_by_90_percent(drop, status):
+    text = lines({"x_high": 1e-9, "i_on_high": 1e-3, "drop_high": drop})
+    point = {"deck": "disable_one", "high": 1, "low": 0}
+    assert ngspice.parse_output(text, 1, "disable_one", 0, [point])[0]["status"] == status
+
+
 def test_split_output_without_its_points_or_flags_fails():
     with pytest.raises(ngspice.RunError, match="without its points"):
         ngspice.parse_output(lines(FALL), 1, "output_pulled")
@@ -302,22 +309,20 @@ def test_the_transients_of_one_entry_have_their_own_keys():
 # WRITTEN LIBRARY
 
 @pytest.fixture
-def every_mode(tmp_path, monkeypatch):
-    """A build with a model of every mode fitted to formula values, and its library text
-    at one corner."""
-    from upvt import model, predict
-    from conftest import sample_data
+def every_mode_description(monkeypatch):
+    """pads.load gives the pad description with every mode."""
     description = all_modes()
     load = pads.load
     monkeypatch.setattr(pads, "load", lambda pad, pad_dir=None: copy.deepcopy(description)
                         if pad == PAD else load(pad, pad_dir))
-    release = tmp_path / "models"
-    monkeypatch.setattr(model, "release_path",
-                        lambda pad, process, name="cnd": release / f"{pad}.{process}.{name}.json")
-    build = tmp_path / "build"
-    sample_data(build)
-    model.fit(PAD, "cnd", build, release=True)
-    _, text, left_out = predict.library_text(PAD, "vccd=1.8,vddio=3.3,temp=25", build)
+
+
+@pytest.fixture
+def every_mode(every_mode_description, fitted):
+    """The library text at one corner of a model of every mode, fitted to formula
+    values."""
+    from upvt import predict
+    _, text, left_out = predict.library_text(PAD, "vccd=1.8,vddio=3.3,temp=25", fitted)
     assert left_out == []
     return text
 

@@ -296,6 +296,17 @@ def test_disable_rule_agrees_with_a_pull_resistor_run(tmp_path, monkeypatch):
         abs(high - x["x_low"]) + abs(low - x["x_high"])
 
 
+# Output of a good point after its begin line, for the stand-ins below.
+GOOD_POINT = """for name in d_rise d_fall s_rise s_fall e_rise e_fall es_rise es_fall; do
+  echo "0 $name = 2e-09"
+done
+echo "0 settle_high = 0.999"; echo "0 settle_low = 0.001"
+echo "0 settle_enabled_high = 0.999"; echo "0 settle_enabled_low = 0.001"
+echo "0 float_low = 0.01"; echo "0 float_high = 0.99"
+echo "0 status = ok"; echo "end 0"
+"""
+
+
 STALLING = """#!/bin/sh
 # Stands in for ngspice: the first call stops its point on a tiny timestep, later calls run.
 count=$(cat "{counter}" 2>/dev/null || echo 0)
@@ -306,14 +317,7 @@ if [ "$count" = 0 ]; then
   echo "0 steps = 5046"; echo "0 reached = 6.1e-08"; echo "0 status = short"; echo "end 0"
   exit 0
 fi
-for name in d_rise d_fall s_rise s_fall e_rise e_fall es_rise es_fall; do
-  echo "0 $name = 2e-09"
-done
-echo "0 settle_high = 0.999"; echo "0 settle_low = 0.001"
-echo "0 settle_enabled_high = 0.999"; echo "0 settle_enabled_low = 0.001"
-echo "0 float_low = 0.01"; echo "0 float_high = 0.99"
-echo "0 status = ok"; echo "end 0"
-"""
+""" + GOOD_POINT
 
 
 def test_a_stalled_transient_runs_once_more_at_twice_the_window(tmp_path, monkeypatch):
@@ -332,14 +336,7 @@ ONE_POINT = """#!/bin/sh
 count=$(cat "{counter}" 2>/dev/null || echo 0)
 echo $((count + 1)) > "{counter}"
 echo "begin 0"
-for name in d_rise d_fall s_rise s_fall e_rise e_fall es_rise es_fall; do
-  echo "0 $name = 2e-09"
-done
-echo "0 settle_high = 0.999"; echo "0 settle_low = 0.001"
-echo "0 settle_enabled_high = 0.999"; echo "0 settle_enabled_low = 0.001"
-echo "0 float_low = 0.01"; echo "0 float_high = 0.99"
-echo "0 status = ok"; echo "end 0"
-"""
+""" + GOOD_POINT
 
 
 def test_points_are_cached_as_each_chunk_ends(tmp_path, monkeypatch):

@@ -382,15 +382,16 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
         else:
             todo.append(k)
 
+    # Each ok record is cached as its chunk ends, under the key of its first window.
+    def keep(k, record):
+        if cache is not None:
+            cache.put(keys[k], record)
+
     for attempt in (1, 2):
         if not todo:
             break
         parts = max(workers, math.ceil(len(todo) / CHUNK_POINTS))
         jobs = split([(k, points[k]) for k in todo], parts)
-        # Each ok record is cached as its chunk ends, under the key of its first window.
-        def keep(k, record):
-            if cache is not None:
-                cache.put(keys[k], record)
         done = run_chunks(deck, description, jobs, netlist, workers, run_root,
                           f"{label}_{attempt}", options, on_record=keep)
         retry = []
