@@ -14,6 +14,7 @@ Vhold pad 0 PWL(0 0 1n 0)
 
 .control
 set num_threads=1
+{{operating_point}}
 {{points}}
 let i = 0
 while i < p_count
@@ -34,7 +35,7 @@ while i < p_count
   let a1 = t1 + tr
   let c1 = t1 - 0.01n
   let tlast = ts * 0.999
-  let in50 = vc / 2
+  let in_rise = vc * {{input_rise}}
   let vh = vio * (1 - held)
   let vl = vio * held
   alter @voe[pwl] = [ 0 0 $&t1 0 $&a1 $&vc ]
@@ -69,7 +70,7 @@ while i < p_count
       meas tran i_on_high FIND i(vhold) AT=$&c1
       meas tran i_off_high FIND i(vhold) AT=$&tlast
       let half_high = (i_on_high + i_off_high) / 2
-      meas tran x_high TRIG v(oe_n) VAL=$&in50 RISE=1 TARG i(vhold) VAL=$&half_high TD=$&t1 CROSS=1
+      meas tran x_high TRIG v(oe_n) VAL=$&in_rise RISE=1 TARG i(vhold) VAL=$&half_high TD=$&t1 CROSS=1
       let drop_high = (i_on_high - i_off_high) / i_on_high
       echo "$&pid x_high = $&x_high"
       echo "$&pid i_on_high = $&i_on_high"
@@ -106,7 +107,7 @@ while i < p_count
         meas tran i_on_low FIND i(vhold) AT=$&c1
         meas tran i_off_low FIND i(vhold) AT=$&tlast
         let half_low = (i_on_low + i_off_low) / 2
-        meas tran x_low TRIG v(oe_n) VAL=$&in50 RISE=1 TARG i(vhold) VAL=$&half_low TD=$&t1 CROSS=1
+        meas tran x_low TRIG v(oe_n) VAL=$&in_rise RISE=1 TARG i(vhold) VAL=$&half_low TD=$&t1 CROSS=1
         let drop_low = (i_on_low - i_off_low) / i_on_low
         echo "$&pid x_low = $&x_low"
         echo "$&pid i_on_low = $&i_on_low"

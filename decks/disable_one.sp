@@ -14,6 +14,7 @@ Vhold pad 0 PWL(0 0 1n 0)
 
 .control
 set num_threads=1
+{{operating_point}}
 {{points}}
 let i = 0
 while i < p_count
@@ -36,7 +37,8 @@ while i < p_count
   let a1 = t1 + tr
   let c1 = t1 - 0.01n
   let tlast = ts * 0.999
-  let in50 = vc / 2
+  let in_rise = vc * {{input_rise}}
+  let in_fall = vc * {{input_fall}}
 
   * STIMULUS
   * The driven side sets OUT's level and the hold level. OE_N rising disables either side.
@@ -44,6 +46,7 @@ while i < p_count
   let vq = vc * mh
   let vn = vc - vq
   let vp = vio * (1 - held) * mh + vio * held * (1 - mh)
+  let in_out = in_fall * mh + in_rise * (1 - mh)
   alter @vhold[pwl] = [ 0 $&vp 1 $&vp ]
   if mo > 0.5
     alter @voe[pwl] = [ 0 0 1 0 ]
@@ -71,15 +74,15 @@ while i < p_count
         echo "$&pid status = short"
       end
     else
-      * The disable is timed from the trigger's 50% to the hold current's crossing halfway
-      * between its value before the edge and at the end of the window.
+      * The disable is timed from the trigger's input threshold to the hold current's
+      * crossing halfway between its value before the edge and at the end of the window.
       meas tran i_on FIND i(vhold) AT=$&c1
       meas tran i_off FIND i(vhold) AT=$&tlast
       let half = (i_on + i_off) / 2
       if mo > 0.5
-        meas tran x_one TRIG v(out) VAL=$&in50 CROSS=1 TD=$&c1 TARG i(vhold) VAL=$&half TD=$&t1 CROSS=1
+        meas tran x_one TRIG v(out) VAL=$&in_out CROSS=1 TD=$&c1 TARG i(vhold) VAL=$&half TD=$&t1 CROSS=1
       else
-        meas tran x_one TRIG v(oe_n) VAL=$&in50 RISE=1 TD=$&c1 TARG i(vhold) VAL=$&half TD=$&t1 CROSS=1
+        meas tran x_one TRIG v(oe_n) VAL=$&in_rise RISE=1 TD=$&c1 TARG i(vhold) VAL=$&half TD=$&t1 CROSS=1
       end
       let drop = (i_on - i_off) / i_on
       if mh > 0.5

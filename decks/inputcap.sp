@@ -21,6 +21,7 @@ Cload_pad pad 0 1p
 
 .control
 set num_threads=1
+{{operating_point}}
 {{points}}
 * OUT is no mode pin and idles low at every point
 let p_mode_out = 0 * p_id

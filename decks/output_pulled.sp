@@ -17,6 +17,7 @@ Breset pad rail I = v(reset) * (v(pad) - v(rail)) / 10
 
 .control
 set num_threads=1
+{{operating_point}}
 {{points}}
 let i = 0
 while i < p_count
@@ -107,18 +108,26 @@ while i < p_count
         echo "$&pid status = short"
       end
     else
-      let in50 = vc / 2
-      let pad50 = vio / 2
-      let pad20 = vio * 0.2
-      let pad80 = vio * 0.8
+      * THRESHOLDS
+      * Each slew is echoed over the kit's slew derate, so that it is the Liberty transition.
+      let in_rise = vc * {{input_rise}}
+      let in_fall = vc * {{input_fall}}
+      let pad_rise = vio * {{output_rise}}
+      let pad_fall = vio * {{output_fall}}
+      let lower_rise = vio * {{slew_lower_rise}}
+      let upper_rise = vio * {{slew_upper_rise}}
+      let lower_fall = vio * {{slew_lower_fall}}
+      let upper_fall = vio * {{slew_upper_fall}}
       let tlast = ts * 0.999
 
       * RISING PAD
       if mr > 0.5
-        meas tran d_rise TRIG v(out) VAL=$&in50 RISE=1 TD=$&t1 TARG v(pad) VAL=$&pad50 RISE=1 TD=$&t1
-        meas tran s_rise TRIG v(pad) VAL=$&pad20 RISE=1 TD=$&t1 TARG v(pad) VAL=$&pad80 RISE=1 TD=$&t1
-        meas tran e_rise TRIG v(oe_n) VAL=$&in50 FALL=1 TD=$&t5 TARG v(pad) VAL=$&pad50 RISE=1 TD=$&t5
-        meas tran es_rise TRIG v(pad) VAL=$&pad20 RISE=1 TD=$&t5 TARG v(pad) VAL=$&pad80 RISE=1 TD=$&t5
+        meas tran d_rise TRIG v(out) VAL=$&in_rise RISE=1 TD=$&t1 TARG v(pad) VAL=$&pad_rise RISE=1 TD=$&t1
+        meas tran s_rise TRIG v(pad) VAL=$&lower_rise RISE=1 TD=$&t1 TARG v(pad) VAL=$&upper_rise RISE=1 TD=$&t1
+        meas tran e_rise TRIG v(oe_n) VAL=$&in_fall FALL=1 TD=$&t5 TARG v(pad) VAL=$&pad_rise RISE=1 TD=$&t5
+        meas tran es_rise TRIG v(pad) VAL=$&lower_rise RISE=1 TD=$&t5 TARG v(pad) VAL=$&upper_rise RISE=1 TD=$&t5
+        let s_rise = s_rise / {{slew_derate}}
+        let es_rise = es_rise / {{slew_derate}}
         meas tran v_high FIND v(pad) AT=$&t2
         meas tran v_enabled_high FIND v(pad) AT=$&t6
         let settle_high = v_high / vio
@@ -133,10 +142,12 @@ while i < p_count
 
       * FALLING PAD
       if mf > 0.5
-        meas tran d_fall TRIG v(out) VAL=$&in50 FALL=1 TD=$&t2 TARG v(pad) VAL=$&pad50 FALL=1 TD=$&t2
-        meas tran s_fall TRIG v(pad) VAL=$&pad80 FALL=1 TD=$&t2 TARG v(pad) VAL=$&pad20 FALL=1 TD=$&t2
-        meas tran e_fall TRIG v(oe_n) VAL=$&in50 FALL=1 TD=$&t8 TARG v(pad) VAL=$&pad50 FALL=1 TD=$&t8
-        meas tran es_fall TRIG v(pad) VAL=$&pad80 FALL=1 TD=$&t8 TARG v(pad) VAL=$&pad20 FALL=1 TD=$&t8
+        meas tran d_fall TRIG v(out) VAL=$&in_fall FALL=1 TD=$&t2 TARG v(pad) VAL=$&pad_fall FALL=1 TD=$&t2
+        meas tran s_fall TRIG v(pad) VAL=$&upper_fall FALL=1 TD=$&t2 TARG v(pad) VAL=$&lower_fall FALL=1 TD=$&t2
+        meas tran e_fall TRIG v(oe_n) VAL=$&in_fall FALL=1 TD=$&t8 TARG v(pad) VAL=$&pad_fall FALL=1 TD=$&t8
+        meas tran es_fall TRIG v(pad) VAL=$&upper_fall FALL=1 TD=$&t8 TARG v(pad) VAL=$&lower_fall FALL=1 TD=$&t8
+        let s_fall = s_fall / {{slew_derate}}
+        let es_fall = es_fall / {{slew_derate}}
         meas tran v_low FIND v(pad) AT=$&t3
         meas tran v_enabled_low FIND v(pad) AT=$&tlast
         let settle_low = v_low / vio

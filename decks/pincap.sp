@@ -13,6 +13,7 @@ Vpad pad 0 PULSE(0 {{vddio}} 1n 1n 1n 10n 40n)
 
 .control
 set num_threads=1
+{{operating_point}}
 {{points}}
 let i = 0
 while i < p_count

@@ -13,7 +13,10 @@ findings of the one reviewer who read the requirements and our plan for the driv
 the OE_N arcs and nothing else. Code T1 was found by the clean-clone CI run of that work.
 Codes V1 to V11 are the findings of the one reviewer who read the requirements and our plan
 for the remaining output modes (dm=010, 011, 100, 101 and SLOW=1) and nothing else, and
-code K6 was measured on the probe runs of those modes.
+code K6 was measured on the probe runs of those modes. Codes E1 to E5 are one reviewer's
+findings on the extracted netlist of record, given with the issue that built it. Codes E6 to
+E15 are the findings of the one reviewer who read the requirements and our plan for that
+work and nothing else. Code E16 was found by our first runs of ``signoff extract``.
 
 .. list-table::
    :header-rows: 1
@@ -527,3 +530,135 @@ code K6 was measured on the probe runs of those modes.
        sampled, dm=101 and SLOW=1 stand out of the written library with their measured
        error, unless the extracted route lands first.
      - signoff/pending ``upvt:modes`` and ``upvt:index``.
+   * - E1
+     - upvt and sign-off would start the extraction differently: about 150 nodes touch only
+       capacitors, a deck option would cure them on our side alone, and stepping failures
+       passed as warnings.
+     - high
+     - The cure is in the netlist. ``signoff extract`` ties each such node to ground
+       through 1e15 Ohm, and the reducer drops the tie and removes the node by star-mesh
+       elimination. A stepping failure or a transient operating point fails the point, the
+       decks leave the transient operating point out (``optran 1 1 1 0 0 0``), and a
+       completed stepping passes, since every point of the pad takes dynamic gmin stepping
+       on both netlists and plain Newton needs 1,000 iterations. The option study ran again
+       on the extracted netlist.
+     - tests/test_extract.py (elimination, the 150 ties of sign-off's output in
+       tests/fixtures/extracted_floating.spice, the operating point check on the stub),
+       tests/test_parse.py (each stepping line), tests/test_runner.py (a node held only by
+       capacitors fails every point it reaches). ``upvt extract`` runs the operating point
+       in every mode under sign-off's options in CI.
+   * - E2
+     - The planned match could not pass: the matching schematic would carry the model swap,
+       the clamp's W differs by 3.1%, and a failed match still leaves a netlist.
+     - high
+     - The matching schematic takes only match corrections (the RI8 split, the clamp at
+       W 5.57 um as esd_nfet, and the strap sizes of E16). The swap applies to the
+       simulation netlists. ``upvt extract`` removes the old output, needs exit 0 and the
+       line naming the file written, and checks the ports against the schematic's.
+     - ``signoff extract`` passes its match in every CI run (``upvt extract``).
+       tests/test_extract.py checks where each correction goes, an unknown instance,
+       subcircuit, port or path, and a failed, silent or misnamed extraction.
+   * - E3
+     - The netlist of record would break ``predict`` on a machine without sign-off, and a
+       new Magic would stale CI.
+     - high
+     - The table keys and the provenance key hold a key of inputs (layout and tech files
+       under kit-relative names, the corrections without their words, the reducer's version,
+       the extraction settings). The reduced text is compared by sample, fit and the cache,
+       and the proof notes a change of text and lets its re-simulation decide. Ports and
+       directions come from the schematic.
+     - tests/test_extract.py (the inputs key), tests/test_model.py (the netlist text alone
+       leaves the key, a model of another text is not reused), tests/test_runner.py (the
+       cache key follows the text and the table key does not), the README's first command
+       in tests/test_predict.py with no ngspice on PATH.
+   * - E4
+     - CI would pass 60 minutes on two cores, and the cost multiplier was measured on one
+       deck.
+     - high
+     - The decision run measured the multiplier per deck kind (doc/netlist_decision.rst).
+       CI takes one proof entry a table and one held-out corner, and the release run does
+       the rest.
+     - doc/run_record.rst, the pinned CI run.
+   * - E5
+     - The 10% bound was a constant and not shown to be reachable.
+     - high
+     - The model records its netlist kind, the bound follows it, the check summary stores
+       it and the proof judges the summary's median against it again. The decision run put
+       the written library at 9.00% on the extracted netlist and 23.25% on the plain one.
+     - tests/test_check.py (both bounds just either side), tests/test_model.py (a summary
+       judged against another bound, or past it, fails the proof),
+       doc/netlist_decision.rst.
+   * - E6
+     - With ``layout`` and ``parasitics`` in signoff/gpiov2.toml, sign-off simulates its
+       own unreduced extraction unless ``netlist`` is given.
+     - high
+     - signoff/gpiov2.toml always names ``netlist``, now the reduced extraction, and
+       ``upvt extract`` refuses a configuration with a layout and no netlist.
+     - tests/test_extract.py.
+   * - E7
+     - After the switch sign-off judges every value in the Liberty, so the pin
+       capacitances and the disables must be resampled too.
+     - high
+     - Every table key holds the netlist's inputs, so the sample ran every deck again,
+       capacitances and disables included.
+     - doc/run_record.rst (the sample simulated every table), the proof's capacitance and
+       disable entries.
+   * - E8
+     - CI would take 98 to 128 minutes at the probe's multipliers.
+     - high
+     - One proof entry a table, one held-out corner and the option study's single point in
+       CI. Sign-off runs whole on the library of the released modes.
+     - doc/run_record.rst, the pinned CI run.
+   * - E9
+     - After a point whose operating point failed, later points of the same ngspice
+       session start from what the stepping left and pass.
+     - high
+     - The points after such a point run again in a fresh process.
+     - tests/test_runner.py (three points on a netlist with a node held only by
+       capacitors fail in three processes).
+   * - E10
+     - Sign-off's extraction ties floating metal to ground through 1e15 Ohm, which the
+       elimination rule did not expect.
+     - medium
+     - A tie of 1e12 Ohm or more to ground marks a capacitor-only node. The node goes by
+       elimination and its tie with it.
+     - tests/test_extract.py on the fixture: 150 ties, 150 nodes eliminated.
+   * - E11
+     - The extraction numbers its devices, so a model swap cannot name an instance path.
+     - medium
+     - The swap selects by model and by W below the bin, before the merge. The extraction
+       has two such devices, both swapped.
+     - tests/test_extract.py (only devices below the bin), the record of ``upvt extract``.
+   * - E12
+     - Sign-off's reference median and ours could differ.
+     - medium
+     - Not changed. Sign-off's reference check has compared none of the pad's tables (K2),
+       so ours is the gate. Its figure stands beside ours where sign-off gives one.
+     - doc/run_record.rst.
+   * - E13
+     - Under taskset, Python's cpu_count sees every CPU.
+     - medium
+     - The worker count already follows the CPU affinity, ngspice runs with
+       OMP_NUM_THREADS=1, and chunks are now balanced by estimated cost, longest first.
+     - tests/test_runner.py (balanced chunks in both orders and five seeded cases).
+   * - E14
+     - A change of Magic or sign-off would fail CI hard instead of being judged.
+     - medium
+     - The proof notes a different netlist text under the same inputs and re-simulates.
+     - tests/test_model.py (the netlist text alone leaves the key).
+   * - E15
+     - Star-mesh pairs can be tiny and could print as zero.
+     - low
+     - Values are written with six significant digits in exponent form. The 150 nodes of
+       the extraction have at most four neighbours, so the mesh adds little.
+     - tests/test_extract.py (a 4e-22 F pair keeps its digits).
+   * - E16
+     - After the RI8 split the match failed on sizes: the layout draws 187 metal strap
+       resistors of the kit's tk_em option shorts at other widths or lengths than the kit
+       SPICE, and sign-off compares them within 1% where the kit's netgen setup allows a
+       factor of 10.
+     - medium
+     - The sizes are match corrections, one flat instance path each, taken from the
+       match's report over repeated runs. The matching schematic copies each subcircuit on
+       a path under its own name.
+     - tests/test_extract.py (a size reaches its own path alone), ``signoff extract`` in CI.

@@ -9,14 +9,65 @@ does and the rules that its figures follow.
 Netlist
 -------
 
-The prepared netlist, build/netlist/PAD.sp, is the closure of subcircuits reachable from the
-pad in the kit SPICE. One substitution is made. The input clamp
-``sky130_fd_pr__esd_nfet_g5v0d10v5`` at W = 5.4 um lies below the model's only bin, which
-starts at W = 17.495 um, and ngspice stops with "could not find a valid modelname". We
-replace that instance by ``sky130_fd_pr__nfet_g5v0d10v5`` of the same W and L. The device is
-held off and only adds junction capacitance and leakage on IN_H. The substitution list is
-data in upvt/netlist.py and is written at the top of the prepared netlist. Sign-off
-simulates the same file.
+The netlist of record is the kit's gpiov2 layout, extracted and reduced. The library is
+written from it and sign-off simulates it (``netlist`` in signoff/gpiov2.toml). The pad
+description names it, ``netlist = "extracted"``, and doc/netlist_decision.rst gives the run
+that chose it over the plain kit SPICE, whose kit median missed the tighter bound by far.
+
+- ``upvt extract`` writes the matching schematic, build/netlist/PAD.match.sp, runs
+  ``signoff extract`` on it (Magic's flat C-only extraction of the kit layout and the
+  match), and reduces the result into build/netlist/PAD.extracted.sp, with a record beside
+  it. It removes sign-off's old output first, needs exit 0 and the line naming the file
+  written, checks that the ports equal the schematic's in order, and runs the operating
+  point (doc/netlist_decision.rst).
+- The plain schematic, build/netlist/PAD.sp, is the closure of subcircuits reachable from
+  the pad in the kit SPICE. It gives the ports and, from the kit's PININFO, the pin
+  directions, since Magic's output has neither directions nor a fixed order of its own.
+
+Every correction to the kit SPICE is data in the pad description, with its evidence, and
+says which netlist takes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - correction
+     - takes
+     - what
+   * - ``ri8_stub``
+     - match
+     - RI8 of the two local ESD cells in sky130_fd_io__gpio_ovtv2_buf_localesd gets its
+       net16 end on a net of its own, the metal1 stub that the layout draws
+   * - ``clamp_width``
+     - match
+     - the input clamp at its drawn W of 5.57 um, kept as esd_nfet, which Magic extracts
+   * - ``strap_sizes``
+     - match
+     - 187 metal strap resistors of the kit's tk_em option shorts at the sizes the layout
+       draws, as the match reported them
+   * - ``clamp_model``
+     - simulation
+     - an esd_nfet below its model's only bin (W 17.495 um) becomes nfet_g5v0d10v5 of the
+       same W and L, in the plain netlist and in the extraction
+
+The match compares metal resistor sizes within 1%, where the kit's own netgen setup gives
+them a tolerance of 10. Each strap size was taken from the match's report over repeated runs
+of ``signoff extract``, and each is one flat instance path. The matching schematic copies
+every subcircuit on such a path under a name of its own, so a size reaches that one
+instance. A strap of 0.01 um is a few milliohms whatever its width, so the simulation
+netlists do not take these sizes.
+
+Keys
+~~~~
+
+``predict`` checks a key of inputs only, so the README's first command writes Liberty on a
+machine with no sign-off or Magic. For the extraction the key holds the layout's .mag
+closure and Magic's tech files under kit-relative names, the corrections without their
+words, the reducer's version and the extraction settings (``parasitics`` and ``joined``).
+The text of the reduced netlist is compared by ``sample`` (committed tables are reused only
+on the same text), by ``fit`` and by the cache, and the proof notes a different text and
+lets its re-simulation decide, as a new Magic may move a capacitor digit. The model
+records the netlist's kind, and the kit median bound follows it: 10% for an extracted
+netlist and 25% for a plain one.
 
 Decks
 -----
@@ -27,12 +78,10 @@ netlist and loops over a list of points in its ``.control`` block. For each poin
 the temperature, alters the VCCD and VDDIO sources, the load and the input ramp, runs
 ``tran`` and measures.
 
-The decks run ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=3.3e-10``.
-That is sign-off's set with trtol relaxed from 0.15 to 1. The option study
-(doc/option_study.rst) cleared it on the first release's two-edge deck, but on the present
-decks it differs from sign-off's set by up to 0.115%, past the study's 0.1%. trtol 0.5
-agrees within 0.097%, and the decks move to it with the next sample, which changes every
-table key (signoff/pending ``upvt:options``).
+The decks run ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.7 abstol=3.3e-10``.
+That is sign-off's set with trtol relaxed from 0.15 to 0.7, which the option study cleared
+on the extracted netlist (doc/option_study.rst). Each deck also leaves the transient
+operating point out, as doc/netlist_decision.rst explains.
 
 Every mode pin (DM[2:0], SLOW, OE_N, INP_DIS and VTRIP_SEL) has its own DC source, which the
 loop sets from the point's mode. One rendered deck therefore serves every mode of an arc
@@ -70,16 +119,19 @@ tied to their supply nodes as the pad description gives them.
        and back in two slots of its own
      - charge drawn from each pin's source over each swing, divided by VCCD
 
-Thresholds are the kit Liberty's: delays at 50% of each pin's own swing, slews between 20
-and 80%. The input ramp is straight, and its full swing lasts the table's transition divided
-by 0.6. PAD is loaded by the table's index value as an external capacitor, as sign-off's
+Thresholds come from the kit Liberty's header, as liberty.py reads it, and are rendered
+into each deck's measures. With the kit's header delays are at 50% of each pin's own swing
+and slews between 20 and 80%. A slew is divided by the header's slew derate before it is
+written. The input ramp is straight, and its full swing lasts the table's transition times
+the derate over the slew band, which is 0.6 with the kit's header. PAD is loaded by the table's index value as an external capacitor, as sign-off's
 decks load it, and carries no resistor. Each capacitance is the mean of the rising and
 falling charge over the swing.
 
 Enable edges
 ~~~~~~~~~~~~
 
-An enable edge is timed from OE_N at 50% of VCCD to PAD at 50% of VDDIO, with OUT already at
+An enable edge is timed from OE_N at its input threshold to PAD at its output threshold (50%
+of VCCD and of VDDIO with the kit's header), with OUT already at
 the level PAD moves to. While PAD floats, OUT switching couples charge onto it, which moved
 PAD by 0.16 V at 1 pF and by 0.01 V at 50 pF in dm=110 at the nominal corner (the deck's
 PAD level before the enable, in runs of decks/output.sp at those two points before the
@@ -110,7 +162,7 @@ Disable rule
 A disable leaves PAD where it was, so it is timed on the current of the driver that is on.
 The disable deck holds PAD with a voltage source at 10% of VDDIO from the rail the driver
 drives, so that driver carries a DC current into the source. The disable delay is the time
-from OE_N at 50% of VCCD to the source current crossing halfway between its value just
+from OE_N at its input threshold to the source current crossing halfway between its value just
 before the OE_N edge and its value at the end of the window. The current must have fallen
 by 90% by then, else the point runs again with twice the window. Each side starts from its
 own operating point, because after an enable the strong legs take tens of nanoseconds to

@@ -4,11 +4,12 @@ Option study
 Our decks may run cheaper simulator options than sign-off's arcs decks only where the two
 sets measure the same. This note gives the study that decides it and the set the decks use.
 
-We ran the study again on the present decks, the eight-edge output deck, the disable deck
-and the input capacitance deck, after the rail reset of the output deck changed (finding T1
-in doc/design_review.rst). The decks' set no longer clears the bound on them, as the
-results below show, so ``upvt:options`` stays open in signoff/pending. CI compares its one
-output point, dm=110 at 1 pF, with both sets on every run.
+We ran the study again on the extracted netlist of record, after the switch from the plain
+netlist (doc/netlist_decision.rst). The decks now run trtol 0.7, which clears the bound on
+every measure. The proof refuses a committed study made on another netlist or for another
+set (models/sky130_fd_io__top_gpiov2.tt.options.json), so the study is rerun whenever the
+netlist of record changes. CI compares its one output point, dm=110 at 1 pF, with both sets
+on every run.
 
 Method
 ------
@@ -32,81 +33,86 @@ changes or a new edge kind is built, and CI runs its first point with both sets.
 Sign-off's set is ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
 abstol=3.3e-10``. Each candidate changes trtol alone.
 
-Results on the present decks
-----------------------------
+Results on the extracted netlist
+--------------------------------
 
-The run was ``upvt options --points all --workers 4`` on the decks of this release, on an
-8-CPU machine shared with the sample. It simulated 88 transients. Sign-off's set took
-5,213 CPU s for 56 of them. The decks' set took 2,293 CPU s for its 32 output transients,
-and read its disable and capacitance points from the sample's cache, so the two CPU figures
-do not compare.
+The run was ``upvt options --points all --candidates "trtol=0.5;trtol=0.7" --workers 8`` on
+the extracted netlist, with the deck thresholds read from the kit header and the window
+estimates refitted to the extracted delays. The 8-CPU machine was shared with our other
+runs. It simulated 168 transients, 56 per set. A second invocation, ``upvt options --points
+all --candidates "trtol=0.7" --release``, read every point from the cache and wrote the
+committed record.
 
-.. list-table:: Largest difference of the decks' set (trtol 1) from sign-off's
+.. list-table:: Largest difference from sign-off's set
    :header-rows: 1
 
    * - measure
-     - difference
-     - where
+     - trtol 0.5
+     - trtol 0.7
    * - d_rise
-     - +0.068%
-     - OUT to PAD, dm=110, 1.62 V, 3.63 V, 125 C, 1.5 ns, 50 pF
+     - +0.011%
+     - +0.016%
    * - d_fall
-     - -0.052%
-     - OUT to PAD, dm=110, 1.98 V, 2.97 V, 125 C, 0.05 ns, 1 pF
+     - +0.036%
+     - +0.036%
    * - s_rise
-     - +0.110%
-     - OUT to PAD, dm=110, 1.62 V, 3.63 V, 125 C, 1.5 ns, 50 pF
+     - -0.054%
+     - +0.047%
    * - s_fall
-     - -0.045%
-     - OUT to PAD, dm=111, 1.98 V, 2.97 V, 125 C, 1.5 ns, 1 pF
+     - +0.046%
+     - +0.051%
    * - e_rise
-     - +0.067%
-     - enable, dm=110, 1.62 V, 3.63 V, 125 C, 1.5 ns, 50 pF
+     - +0.013%
+     - +0.018%
    * - e_fall
-     - -0.058%
-     - enable, dm=110, 1.62 V, 3.63 V, -40 C, 1.5 ns, 1 pF
+     - +0.017%
+     - +0.030%
    * - es_rise
-     - +0.102%
-     - enable, dm=111, 1.62 V, 3.63 V, 125 C, 0.05 ns, 1 pF
+     - -0.056%
+     - -0.061%
    * - es_fall
-     - -0.046%
-     - enable, dm=111, 1.98 V, 2.97 V, 125 C, 0.05 ns, 1 pF
+     - +0.048%
+     - +0.050%
    * - x_high
-     - +0.056%
-     - disable, dm=111, 1.98 V, 2.97 V, 125 C, 0.05 ns
+     - +0.052%
+     - +0.074%
    * - x_low
-     - +0.095%
-     - disable, dm=111, 1.98 V, 2.97 V, 125 C, 0.05 ns
+     - +0.030%
+     - +0.056%
    * - c_rise
-     - -0.115%
-     - SLOW, 1.62 V, 3.63 V, -40 C
+     - -0.038%
+     - -0.052%
    * - c_fall
      - -0.096%
-     - OUT, 1.62 V, 3.63 V, -40 C
+     - -0.059%
+   * - CPU s for 56 transients
+     - 4,320
+     - 3,783
+   * - verdict
+     - agrees
+     - agrees
 
-Three measures exceed the bound, the rise slews of OUT to PAD and of the enable and the rising
-charge of the SLOW pin, by up to 0.015 points. The decks' set therefore differs on the
-present decks. CI's point agrees within 0.031%.
-
-A second run, ``upvt options --points all --candidates "trtol=0.5" --workers 5``, read
-sign-off's points from the cache and simulated the candidate's 56 transients. trtol 0.5
-agrees within 0.097%, the largest difference the falling charge of DM[1] at 1.62 V,
-3.63 V and 125 C. Its largest timing difference is 0.051% (dm=111 enable rise slew). The
-CPU seconds of the two runs do not compare, because the first shared the machine with the
-whole sample and the second only with its last two workers.
+Sign-off's set took 6,127 CPU s for its 56 transients. The largest timing difference of
+trtol 0.7 is the disable from high in dm=111 at 1.98 V, 2.97 V and 125 C. Its capacitances
+differ by 0.06% at most, where trtol 0.5 reads the falling charge of OUT 0.096% low at
+1.62 V, 3.63 V and 125 C.
 
 Decision
 --------
 
-The committed model is still sampled with trtol 1, and its tables differ from sign-off's
-set by at most 0.115% at the study's points, well inside the 5% bound of the held-out check.
-The study does not clear that set, though. The decks move to trtol 0.5 with the next
-sample, since a new option set changes every table key. Until then ``upvt:options`` in
-signoff/pending holds these figures.
+The decks run ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.7 abstol=3.3e-10``
+(``decks.OPTIONS``). It agrees within 0.074% and takes 38% less CPU than sign-off's set at
+the study's points. The split decks, decks/output_pulled.sp and decks/disable_one.sp,
+serve modes that the committed model does not hold yet, and their points join the study with
+the first of those modes.
 
-The split decks, decks/output_pulled.sp and decks/disable_one.sp, serve modes that the
-committed model does not hold yet. Their points join the study with the first of those
-modes.
+Studies on the plain netlist
+----------------------------
+
+On the plain netlist the decks ran trtol 1. The eight-edge deck's study found it off
+sign-off's set by up to 0.115% (the rising charge of SLOW), 0.110% (dm=110 OUT to PAD rise
+slew) and 0.102% (dm=111 enable rise slew), and trtol 0.5 within 0.097%. Those runs are
+in the history of this file.
 
 First study, two-edge deck
 --------------------------

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from upvt import corner as corner_mod, model as model_mod, netlist, ngspice, pads, windows
+from upvt import corner as corner_mod, extract, model as model_mod, netlist, ngspice, pads
+from upvt import windows
 
 PAD = "sky130_fd_io__top_gpiov2"
 QUANTITIES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
@@ -24,11 +25,24 @@ def surface(axes, transitions, loads, scale):
                     + 0.1 * tr + 0.05 * c)
 
 
+def record_extraction(build):
+    """The plain schematic where upvt extract leaves the reduced extraction, with its
+    record, so that tests of the model need no sign-off run. Its ports are the pad's."""
+    description = pads.load(PAD)
+    schematic, _ = netlist.prepare(PAD, Path(build) / "netlist")
+    path = extract.extracted_path(PAD, build)
+    path.write_text(schematic.read_text())
+    record = {"inputs": extract.inputs_key(description, "extracted"),
+              "netlist": netlist.body_hash(path)}
+    extract.record_path(PAD, build).write_text(json.dumps(record))
+    return path
+
+
 def sample_data(build, scale=1.0):
     """A sample of the pad description's grid, as upvt sample writes it, from a formula.
     Each mode has its own scale, so that pooling modes changes the values."""
     description = pads.load(PAD)
-    net, _ = netlist.prepare(PAD, Path(build) / "netlist")
+    net = record_extraction(build)
     axes = {a: list(map(float, description["grid"][a])) for a in corner_mod.AXES}
     tables = []
     for arc_class in description["arc_class"]:

@@ -23,16 +23,24 @@ def test_error_sign_follows_predicted_minus_direct():
     assert error_of(0.9, 1.0)[0] == pytest.approx(-0.1)
 
 
-@pytest.mark.parametrize("median, verdict", [(24.99, "pass"), (25.0, "pass"),
-                                             (25.01, "miss")])
-def test_kit_median_bound(median, verdict):
+@pytest.mark.parametrize("kind, median, verdict", [
+    ("plain", 24.99, "pass"), ("plain", 25.0, "pass"), ("plain", 25.01, "miss"),
+    ("extracted", 9.99, "pass"), ("extracted", 10.0, "pass"), ("extracted", 10.01, "miss")])
+def test_kit_median_bound_follows_the_netlist(kind, median, verdict):
     errors = [median / 100.0] * 3 + [0.0, 1.0]
-    assert median_verdict(errors)[1] == verdict
+    bound = check.kit_bound({"netlist_kind": kind})
+    assert median_verdict(errors, bound)[1] == verdict
+
+
+@pytest.mark.parametrize("provenance", [{}, {"netlist_kind": "nokit"}])
+def test_a_model_without_a_known_netlist_has_no_kit_bound(provenance):
+    with pytest.raises(check.CheckError, match="no kit median bound"):
+        check.kit_bound(provenance)
 
 
 def test_kit_median_of_nothing_fails():
     with pytest.raises(check.CheckError):
-        median_verdict([])
+        median_verdict([], 10.0)
 
 
 # WORST PER ARC
@@ -128,7 +136,7 @@ library (ours) {
 def test_kit_entry_against_hand_calculation(tmp_path):
     kit_path = tmp_path / "kit.lib"
     kit_path.write_text(KIT_TABLE)
-    comparison = check.kit_comparison(pads.load(PAD), OURS_TABLE, kit_path)
+    comparison = check.kit_comparison(pads.load(PAD), OURS_TABLE, kit_path, 25.0)
     [entry] = comparison["entries"]
     # 1 pF outside plus the kit's PAD capacitance is 2.117215 pF of total load.
     # Along the load: (2.117215 - 1.49751) / (3.46242 - 1.49751) = 0.315386
@@ -145,13 +153,13 @@ def test_kit_comparison_with_no_match_fails(tmp_path):
     kit_path = tmp_path / "kit.lib"
     kit_path.write_text(KIT_TABLE.replace("!SLOW", "SLOW"))
     with pytest.raises(check.CheckError):
-        check.kit_comparison(pads.load(PAD), OURS_TABLE, kit_path)
+        check.kit_comparison(pads.load(PAD), OURS_TABLE, kit_path, 25.0)
 
 
 def test_missing_kit_liberty_fails(tmp_path):
     from upvt import kit
     with pytest.raises(kit.KitError):
-        check.kit_comparison(pads.load(PAD), OURS_TABLE, tmp_path / "absent.lib")
+        check.kit_comparison(pads.load(PAD), OURS_TABLE, tmp_path / "absent.lib", 25.0)
 
 
 # HELD-OUT CORNERS

@@ -87,8 +87,8 @@ def test_fit_from_the_committed_model_gives_the_same_values(fitted):
 
 # PROVENANCE
 
-FIELDS = ["decks", "options", "parser", "window_rule", "netlist", "models", "tables",
-          "pincap", "grid", "index"]
+FIELDS = ["decks", "options", "parser", "window_rule", "netlist_kind", "netlist_inputs",
+          "models", "tables", "pincap", "grid", "index"]
 
 
 @pytest.mark.parametrize("field", FIELDS)
@@ -102,9 +102,10 @@ def test_a_key_that_differs_in_one_field_is_named(fitted, field):
     assert model_mod.stale_fields(committed, current) == [field]
 
 
-def test_ngspice_version_alone_leaves_the_key(fitted):
+@pytest.mark.parametrize("field, value", [("ngspice", "ngspice-99"), ("netlist", "0" * 64)])
+def test_ngspice_version_or_netlist_text_alone_leaves_the_key(fitted, field, value):
     committed = model_mod.read(release(fitted))["provenance"]
-    current = dict(committed, ngspice="ngspice-99")
+    current = dict(committed, **{field: value})
     assert model_mod.provenance_key(current) == committed["key"]
 
 
@@ -186,7 +187,8 @@ def write_summary(path, model, redigest=True, **change):
     out = {"pad": PAD, "seed": 2000, "entries": "all", "holdout": ["c"] * 16,
            "model": {"path": "m", "digest": model["digest"]},
            "transients": {"simulated": 200, "cached": 72}, "arcs": arcs,
-           "kit": {"median_pct": 23.98, "median_by_kind_pct": {"delays": 26.4}},
+           "kit": {"median_pct": 7.12, "bound_pct": 10.0,
+                   "median_by_kind_pct": {"delays": 8.4}},
            "misses": [], "excused": []}
     check.write_summary(path, out, 16)
     summary = json.loads(path.read_text())
@@ -208,6 +210,8 @@ def write_summary(path, model, redigest=True, **change):
     ({"misses": ["arc x misses"]}, "records misses"),
     ({"verdict": "miss"}, "records misses"),
     ({"arcs": {}}, "no verdict on"),
+    ({"kit_bound_pct": 25.0}, "judged the kit median against 25.0%"),
+    ({"kit_median_pct": 10.01}, "past the 10%"),
 ])
 def test_check_summary_must_match_the_model(fitted, tmp_path, change, message):
     model = model_mod.read(release(fitted))
@@ -242,7 +246,8 @@ def test_missing_or_garbled_check_summary_fails(fitted, tmp_path):
 def test_summary_written_by_check_is_read_by_the_proof(fitted, tmp_path):
     model = model_mod.read(release(fitted))
     summary = write_summary(tmp_path / "summary.json", model)
-    assert summary["transients"] == 272 and summary["kit_median_pct"] == 23.98
+    assert summary["transients"] == 272 and summary["kit_median_pct"] == 7.12
+    assert summary["kit_bound_pct"] == 10.0
     assert "upvt check --holdout 16 --seed 2000 --release" in summary["generator"]
     assert proof.check_summary(tmp_path / "summary.json", model) == summary
 
@@ -317,5 +322,24 @@ def test_an_unknown_family_is_refused(fitted):
 def test_an_unreadable_committed_model_is_not_reused(fitted, capsys):
     path = release(fitted)
     path.write_text(path.read_text().replace('"format":3', '"format":2'))
-    assert model_mod.release_or_none(PAD, pads.load(PAD)) is None
+    net = fitted / "netlist" / f"{PAD}.extracted.sp"
+    assert model_mod.release_or_none(PAD, pads.load(PAD), net) is None
     assert "nothing is reused" in capsys.readouterr().err
+
+
+def test_a_model_of_another_netlist_text_is_not_reused(fitted, capsys):
+    net = fitted / "netlist" / f"{PAD}.extracted.sp"
+    assert model_mod.release_or_none(PAD, pads.load(PAD), net) is not None
+    net.write_text(net.read_text() + "* edited\nRextra a b 1\n")
+    assert model_mod.release_or_none(PAD, pads.load(PAD), net) is None
+    assert "another text of the netlist of record" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("per_table", [0, 3])
+def test_the_proof_takes_one_or_two_entries_a_table(fitted, per_table):
+    model = model_mod.read(release(fitted))
+    assert len(proof.proof_entries(model, 1)) == len({(t["arc"], t["mode"])
+                                                      for t in model["tables"]})
+    assert proof.proof_entries(model, 1) == proof.proof_entries(model)[::2]
+    with pytest.raises(proof.ProofError, match="1 or 2 entries"):
+        proof.proof_entries(model, per_table)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from upvt import ngspice, pads, sample
+from upvt import decide, ngspice, pads, sample
 
 CASES = Path(__file__).parent / "cases"
 PAD = "sky130_fd_io__top_gpiov2"
@@ -14,26 +14,7 @@ CODES = ["010", "011", "100", "101", "110", "111"]
 
 
 def all_modes():
-    """The pad description with every code that has a driver at both SLOW levels, and the
-    arc classes on OUT of the codes with a released edge."""
-    description = copy.deepcopy(pads.load(PAD))
-    modes = [f"dm={c},slow={s}" for c in CODES for s in (0, 1)]
-    classes = {c["name"]: c for c in description["arc_class"]}
-    classes["out_pad"]["modes"] = [m for m in modes if m[3:6] not in ("100", "101")]
-    for name in ("oe_enable", "oe_disable"):
-        classes[name]["modes"] = modes
-        classes[name]["edges"] = ["driven", "pulled", "released"]
-    for name in classes:
-        classes[name].pop("index", None)
-    released = [m for m in modes if m[3:6] in ("100", "101")]
-    sense = {"rise": "positive_unate", "fall": "negative_unate"}
-    description["arc_class"] += [
-        dict(classes["out_pad"], name="out_enable", timing_type="three_state_enable",
-             timing_sense=sense, edges=["driven", "released"], modes=released),
-        dict(classes["oe_disable"], name="out_disable", related_pin="OUT", trigger="OUT",
-             timing_sense=sense, edges=["driven", "released"], modes=released),
-    ]
-    return description
+    return decide.every_mode(pads.load(PAD))
 
 
 def arc(description, name):

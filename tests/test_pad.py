@@ -98,10 +98,11 @@ def test_sample_with_failed_points_is_not_fitted(tmp_path):
 
 @pytest.mark.parametrize("dm", ["010", "011"])
 def test_a_mixed_mode_takes_the_slower_window_and_the_finer_step(dm):
-    from upvt import windows
+    from upvt import decks, windows
     description = pads.load(PAD)
     point = {"mode": f"dm={dm},slow=0", "vccd": 1.8, "vddio": 3.3, "temp": 25.0,
-             "cload": 10e-12, "tramp": windows.full_swing(0.05)}
+             "cload": 10e-12,
+             "tramp": windows.full_swing(0.05, decks.slew_band(description))}
     mixed = windows.output_window(description, point)
     driven = windows.output_window(description, dict(point, mode="dm=110,slow=0"))
     pulled = windows.output_window(description, dict(point, mode="dm=111,slow=0"))

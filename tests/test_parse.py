@@ -36,7 +36,7 @@ def one(text, deck="output"):
 
 def test_good_point_and_kit_warnings():
     text = ("Warning: Model issue on line 1787 :\nunrecognized parameter (tref) - ignored\n"
-            "Note: Starting dynamic gmin stepping\n" + output_point(0))
+            "Note: No compatibility mode selected!\n" + output_point(0))
     record = one(text)
     assert record["status"] == "ok"
     assert record["measures"]["d_rise"] == pytest.approx(2.1e-9)
@@ -139,3 +139,70 @@ def test_a_transient_stopped_on_a_tiny_timestep_is_stalled_not_failed():
     assert record["status"] == "stalled" and "Timestep too small" in record["message"]
     assert one(output_point(0, status="short"))["status"] == "failed"
     assert one("Error: RHS invalid\n" + text)["status"] == "failed"
+
+
+# OPERATING POINT
+# Lines of ngspice 45 runs. A stepping that completed is a DC solution, as every point of
+# the pad takes dynamic gmin stepping. One that failed, or a transient op, is not.
+
+COMPLETED = [
+    "Note: Starting dynamic gmin stepping",
+    "Note: Dynamic gmin stepping completed",
+    "Note: Starting true gmin stepping",
+    "Note: True gmin stepping completed",
+    "Note: Starting spice3 gmin stepping",
+    "Note: spice3 gmin stepping completed",
+    "Note: Starting source stepping",
+    "Note: Source stepping completed",
+]
+
+FALLBACKS = [
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: True gmin stepping failed",
+    "Warning: spice3 gmin stepping failed",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
+    "Note: Transient op finished successfully",
+    "Error: Transient op failed, timestep too small",
+]
+
+
+@pytest.mark.parametrize("line", COMPLETED)
+def test_a_stepping_that_completed_leaves_its_point_ok(line):
+    assert one(output_point(0, extra=line + "\n"))["status"] == "ok"
+
+
+@pytest.mark.parametrize("line", FALLBACKS)
+def test_an_operating_point_fallback_fails_its_point(line):
+    record = one(output_point(0, extra=line + "\n"))
+    assert record["status"] == "failed"
+    assert record["operating_point_failed"]
+    assert line in record["message"]
+
+
+@pytest.mark.parametrize("line", FALLBACKS)
+def test_an_operating_point_fallback_outside_any_point_fails_the_chunk(line):
+    records = parse_output(line + "\n" + output_point(0) + output_point(1), 2, "output")
+    for record in records.values():
+        assert record["status"] == "failed"
+        assert "outside any point: " + line in record["message"]
+
+
+def test_a_transient_op_that_ends_ok_still_fails():
+    optran = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    record = one(output_point(0, extra=optran))
+    assert record["status"] == "failed"
+    assert "Note: Transient op started ... Note: Transient op finished successfully" in \
+        record["message"]
+
+
+def test_a_fallback_is_not_widened_as_a_stalled_transient():
+    text = output_point(0, status="short", extra="Warning: source stepping failed\n"
+                        "doAnalyses: TRAN:  Timestep too small; time = 6.1e-08\n")
+    assert one(text)["status"] == "failed"
+
+
+def test_a_tref_warning_inside_a_point_still_passes():
+    text = output_point(0, extra="Warning: Model issue on line 1787 :\n"
+                        "unrecognized parameter (tref) - ignored\n")
+    assert one(text)["status"] == "ok"

@@ -1,5 +1,7 @@
+import copy
 import math
 import os
+import random
 import stat
 import tomllib
 from pathlib import Path
@@ -107,6 +109,139 @@ def test_a_crashed_process_fails_its_point_and_the_rest_run_afresh(tmp_path, mon
     assert (tmp_path / "calls").read_text().strip() == "2"
 
 
+# OPERATING POINT
+
+def test_a_node_held_only_by_capacitors_fails_every_point_it_reaches(tmp_path):
+    # ngspice finds no DC level for the node, its gmin and source stepping fail, and the
+    # decks leave out the transient op. A later point of the same process would start from
+    # what the stepping left and pass, so each runs again in a fresh process and fails.
+    floating = tmp_path / "floating_gpiov2.sp"
+    floating.write_text(STUB.read_text().replace(
+        ".ENDS", "Cfloat_top VDDIO float 1p\nCfloat_bottom float 0 1p\n.ENDS", 1))
+    description = pads.load(PAD)
+    good = points(description)[0]
+    batch = [dict(good, cload=c * 1e-12) for c in (1, 2, 3)]
+    records = ngspice.run_points("output", description, batch, floating, 1,
+                                 tmp_path / "runs", None, WINDOW)
+    assert [r["status"] for r in records] == ["failed"] * 3
+    for record in records:
+        assert "operating point needed a fallback" in record["message"]
+        assert "stepping failed" in record["message"]
+        assert "Transient op" not in record["message"]
+    assert len({r["run"] for r in records}) == 3
+
+
+# CHUNKS
+
+def costed(steps):
+    return {"tstop": steps * 20e-12, "tmax": 20e-12}
+
+
+def chunk_costs(chunks):
+    return [ngspice.LOAD_STEPS + sum(ngspice.point_steps(p) for _, p in chunk)
+            for chunk in chunks]
+
+
+def point_costs(chunks):
+    return [sorted((round(ngspice.point_steps(p)) for _, p in chunk), reverse=True)
+            for chunk in chunks]
+
+
+# Steps of nominal output points, from 189 for a fast edge to 3738 for a pulled one.
+UNEQUAL = [189, 551, 3738, 240, 551, 1200, 300, 2400, 189, 640, 900, 3738, 250, 420]
+
+
+def test_chunks_take_the_same_costs_in_either_order_of_the_points():
+    jobs = [(k, costed(s)) for k, s in enumerate(UNEQUAL)]
+    forward = ngspice.split(jobs, 4)
+    backward = ngspice.split(jobs[::-1], 4)
+    assert point_costs(forward) == point_costs(backward)
+    assert len(forward) == 4
+    totals = chunk_costs(forward)
+    assert totals == sorted(totals, reverse=True)
+    assert max(totals) <= min(totals) + max(UNEQUAL)
+    for chunk in forward:
+        assert [k for k, _ in chunk] == sorted(k for k, _ in chunk)
+    assert sorted(k for chunk in forward for k, _ in chunk) == list(range(len(UNEQUAL)))
+
+
+@pytest.mark.parametrize("seed, count, workers", [(1, 250, 5), (2, 40, 1), (3, 33, 2),
+                                                  (4, 7, 8), (5, 100, 3)])
+def test_chunks_stay_within_their_size_and_one_point_of_each_other(seed, count, workers):
+    rng = random.Random(seed)
+    steps = [rng.choice([189, 551, 3738]) * rng.uniform(0.5, 2.0) for _ in range(count)]
+    # The longest come last, as the pulled edges of a sample do.
+    jobs = [(k, costed(s)) for k, s in enumerate(sorted(steps))]
+    parts = max(workers, math.ceil(count / ngspice.CHUNK_POINTS))
+    chunks = ngspice.split(jobs, parts)
+    assert len(chunks) == min(parts, count)
+    assert all(0 < len(chunk) <= ngspice.CHUNK_POINTS for chunk in chunks)
+    totals = chunk_costs(chunks)
+    assert totals == sorted(totals, reverse=True)
+    assert max(totals) <= min(totals) + max(steps) + 1e-6
+
+
+def test_one_long_point_does_not_push_a_chunk_past_its_size():
+    jobs = [(0, costed(1e6))] + [(k, costed(100)) for k in range(1, 41)]
+    chunks = ngspice.split(jobs, 3)
+    assert [len(chunk) for chunk in chunks] == [9, 16, 16]
+    assert chunks[0][0] == jobs[0]
+
+
+@pytest.mark.parametrize("garbled", [{"tmax": 2e-11}, {"tstop": 1e-8},
+                                     {"tstop": 1e-8, "tmax": 0},
+                                     {"tstop": "1e-8x", "tmax": 2e-11},
+                                     {"tstop": None, "tmax": 2e-11}])
+def test_a_point_without_a_window_cannot_be_costed(tmp_path, garbled):
+    description = pads.load(PAD)
+    point = {k: v for k, v in points(description)[0].items() if k not in ("tstop", "tmax")}
+    with pytest.raises(ngspice.RunError, match="no window"):
+        ngspice.run_points("output", description, [dict(point, **garbled)], STUB, 1,
+                           tmp_path / "runs", None, WINDOW)
+    assert not (tmp_path / "runs").exists()
+
+
+ECHO_LOAD = """#!/bin/sh
+# Stands in for ngspice: every point runs and reports its own load as d_rise.
+sed -n 's/^let p_cload\\[\\([0-9]*\\)\\] = \\(.*\\)$/\\1 \\2/p' deck.sp |
+while read id load; do
+  echo "begin $id"; echo "$id d_rise = $load"
+  for name in d_fall s_rise s_fall e_rise e_fall es_rise es_fall; do
+    echo "$id $name = 2e-09"
+  done
+  echo "$id settle_high = 0.999"; echo "$id settle_low = 0.001"
+  echo "$id settle_enabled_high = 0.999"; echo "$id settle_enabled_low = 0.001"
+  echo "$id float_low = 0.01"; echo "$id float_high = 0.99"
+  echo "$id status = ok"; echo "end $id"
+done
+"""
+
+
+def test_balanced_chunks_keep_each_record_with_its_point(tmp_path, monkeypatch):
+    fake_ngspice(ECHO_LOAD, tmp_path, monkeypatch)
+    monkeypatch.setattr(ngspice, "CHUNK_POINTS", 2)
+    description = pads.load(PAD)
+    good = points(description)[0]
+    batch = [dict(good, cload=n * 1e-12, tstop=good["tstop"] * scale)
+             for n, scale in enumerate((1, 8, 2, 7, 3, 6), 1)]
+    cache = ngspice.Cache(tmp_path / "cache")
+    records = ngspice.run_points("output", description, batch, STUB, 2, tmp_path / "runs",
+                                 cache, WINDOW)
+    assert [r["measures"]["d_rise"] for r in records] == \
+        pytest.approx([p["cload"] for p in batch])
+    assert [r["point"] for r in records] == batch
+    assert len({r["run"] for r in records}) == 3
+    assert len(list((tmp_path / "cache").rglob("*.json"))) == 6
+
+
+def test_one_point_makes_one_chunk_and_none_makes_none(tmp_path):
+    jobs = [(0, costed(551))]
+    assert ngspice.split(jobs, 5) == [jobs]
+    assert ngspice.split([], 5) == []
+    assert ngspice.run_points("output", pads.load(PAD), [], STUB, 5, tmp_path / "runs", None,
+                              WINDOW) == []
+
+
 # DISABLE RULE
 
 def test_disable_delay_on_the_stub_is_its_rc_times_ln2(tmp_path):
@@ -175,19 +310,32 @@ def test_key_moves_with_what_ngspice_reads(prepared):
     assert key(changed, prepared) != first
     defaults = dict(description, mode_pins=dict(description["mode_pins"], VTRIP_SEL=1))
     assert key(defaults, prepared) != first
-    edited = prepared.read_text().replace("w=5.4", "w=5.5", 1)
-    prepared.write_text(edited)
-    assert key(description, prepared) != first
+    swap = copy.deepcopy(description)
+    swap["correction"][2]["below_w"] = 18.0
+    assert key(swap, prepared) != first
+    extracted = dict(description, netlist="extracted")
+    assert key(extracted, prepared) != first
+
+
+def test_the_cache_key_moves_with_the_netlist_text_and_the_table_key_does_not(prepared):
+    description = pads.load(PAD)
+    point = points(description)[0]
+    first = ngspice.keys_of("output", description, [point], prepared, WINDOW)
+    table = key(description, prepared)
+    prepared.write_text(prepared.read_text().replace("w=5.4", "w=5.5", 1))
+    assert ngspice.keys_of("output", description, [point], prepared, WINDOW) != first
+    assert key(description, prepared) == table
 
 
 def test_point_key_holds_the_window_and_ignores_the_limit():
     point = {"vccd": 1.8, "vddio": 3.3, "temp": 25.0, "cload": 1e-12, "tramp": 1e-10,
              "tstop": 1e-8, "tmax": 2e-11}
-    assert ngspice.point_key("t", point) == ngspice.point_key("t", dict(point, steps=9,
-                                                                       attempt=2))
-    assert ngspice.point_key("t", point) != ngspice.point_key("t", dict(point, temp=25.1))
-    assert ngspice.point_key("t", point) != ngspice.point_key("t", dict(point, tmax=1.9e-11))
-    assert ngspice.point_key("t", point) != ngspice.point_key("u", point)
+    same = ngspice.point_key("t", point, "n")
+    assert same == ngspice.point_key("t", dict(point, steps=9, attempt=2), "n")
+    assert same != ngspice.point_key("t", dict(point, temp=25.1), "n")
+    assert same != ngspice.point_key("t", dict(point, tmax=1.9e-11), "n")
+    assert same != ngspice.point_key("u", point, "n")
+    assert same != ngspice.point_key("t", point, "m")
 
 
 def test_key_moves_with_the_edge_estimate_of_its_own_edge_kinds(prepared):
@@ -209,7 +357,8 @@ def test_key_moves_with_model_file_contents_not_their_place(tmp_path, monkeypatc
     root = tmp_path / "kits" / "sky130A"
     files = ngspice.included_files(str(kit.model_lib()))
     copies = [root / kit.relative_name(path) for path in files]
-    for path in files + [kit.kit_spice(), kit.kit_cdl()]:
+    header = kit.kit_liberty(PAD, description["process"], description["kit_corner"])
+    for path in files + [kit.kit_spice(), kit.kit_cdl(), header]:
         target = root / kit.relative_name(path)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_bytes(Path(path).read_bytes())
@@ -359,3 +508,14 @@ def test_points_are_cached_as_each_chunk_ends(tmp_path, monkeypatch):
     again = ngspice.run_points("output", description, batch, STUB, 1, tmp_path / "runs",
                                cache, WINDOW)
     assert all(r["cached"] for r in again)
+
+
+def test_a_point_asked_for_twice_runs_once(tmp_path, monkeypatch):
+    fake_ngspice(ECHO_LOAD, tmp_path, monkeypatch)
+    description = pads.load(PAD)
+    good = points(description)[0]
+    other = dict(good, cload=2e-12)
+    records = ngspice.run_points("output", description, [good, other, dict(good)], STUB, 1,
+                                 tmp_path / "runs", None, WINDOW)
+    assert [r["measures"]["d_rise"] for r in records] == pytest.approx([1e-12, 2e-12, 1e-12])
+    assert sample.count_runs(records) == {"simulated": 2, "cached": 1}

@@ -67,3 +67,60 @@ def test_a_set_agrees_only_within_the_limit(differences, verdict):
 def test_a_study_with_nothing_compared_fails():
     with pytest.raises(study.StudyError):
         study.judge({})
+
+
+# COMMITTED STUDY
+
+@pytest.fixture
+def committed(tmp_path, monkeypatch):
+    """A whole study's record as --release writes it, in tmp_path."""
+    import json
+    path = tmp_path / "options.json"
+    monkeypatch.setattr(study, "summary_path", lambda pad, process: path)
+    description = pads.load(PAD)
+    record = [{"options": decks.OPTIONS, "cpu_s": 10.0, "largest_pct": 0.05,
+               "verdict": "agrees"}]
+    study.write_summary(description, record, 56)
+    return path, json.loads(path.read_text())
+
+
+def rewrite(path, summary, **change):
+    import json
+    path.write_text(json.dumps(dict(summary, **change)))
+
+
+def test_the_committed_study_clears_the_decks_set(committed):
+    assert study.check_summary(pads.load(PAD))["largest_pct"] == 0.05
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"options": decks.SIGNOFF_OPTIONS + " gmin=1e-13"}, "the decks run"),
+    ({"netlist_inputs": "0" * 64}, "another netlist"),
+    ({"verdict": "differs"}, "does not clear"),
+    ({"largest_pct": 0.1001}, "does not clear"),
+    ({"limit_pct": 0.2}, "does not clear"),
+])
+def test_a_study_of_other_options_or_another_netlist_fails(committed, change, message):
+    path, summary = committed
+    rewrite(path, summary, **change)
+    with pytest.raises(study.StudyError, match=message):
+        study.check_summary(pads.load(PAD))
+
+
+def test_a_study_just_within_its_limit_passes(committed):
+    path, summary = committed
+    rewrite(path, summary, largest_pct=0.1)
+    assert study.check_summary(pads.load(PAD))
+
+
+def test_a_missing_or_garbled_study_fails(committed):
+    path, summary = committed
+    path.write_text('{"options": ')
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.check_summary(pads.load(PAD))
+    rewrite(path, {k: v for k, v in summary.items() if k != "verdict"})
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.check_summary(pads.load(PAD))
+    path.unlink()
+    with pytest.raises(study.StudyError, match="no committed option study"):
+        study.check_summary(pads.load(PAD))

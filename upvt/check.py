@@ -5,15 +5,16 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import corner as corner_mod, kit, liberty, model as model_mod, ngspice, pads
+from . import corner as corner_mod, extract, kit, liberty, model as model_mod, ngspice, pads
 from . import pending, predict, sample
 from .surrogate import Multilinear
 
 # The bound on delay and slew against direct runs: 5% or 2 ps, whichever is larger.
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
-# The bound on the median error against the kit's tables for plain netlists.
-KIT_MEDIAN_PCT = 25.0
+# The bound on the median error against the kit's tables follows the netlist that the model
+# was fitted on.
+KIT_MEDIAN_PCT = {"extracted": 10.0, "plain": 25.0}
 
 SAYS = "accuracy miss"
 
@@ -50,7 +51,16 @@ def find_arc(arcs, pin, related_pin, timing_type, when):
 
 # KIT COMPARISON
 
-def kit_comparison(description, ours_text, kit_path):
+def kit_bound(provenance):
+    """The kit median bound of the netlist a model records."""
+    kind = provenance.get("netlist_kind")
+    if kind not in KIT_MEDIAN_PCT:
+        raise CheckError(f"the model records netlist kind {kind!r}, which has no kit median "
+                         f"bound")
+    return KIT_MEDIAN_PCT[kind]
+
+
+def kit_comparison(description, ours_text, kit_path, bound):
     ours, _ = liberty.read_tables(ours_text)
     kit_arcs, kit_caps = liberty.read_tables(kit.require(kit_path).read_text())
     entries, unmatched = [], []
@@ -77,22 +87,22 @@ def kit_comparison(description, ours_text, kit_path):
                                     "quantity": quantity, "transition": transition,
                                     "load": load, "ours": ours_value, "kit": reference,
                                     "error": ours_value / reference - 1.0})
-    median, verdict = median_verdict([e["error"] for e in entries])
+    median, verdict = median_verdict([e["error"] for e in entries], bound)
     split = {}
     for kind, names in (("delays", ("cell_rise", "cell_fall")),
                         ("slews", ("rise_transition", "fall_transition"))):
         errors = [e["error"] for e in entries if e["quantity"] in names]
         if errors:
             split[kind] = statistics.median(abs(e) for e in errors) * 100.0
-    return {"median_pct": median, "bound_pct": KIT_MEDIAN_PCT, "entries": entries,
+    return {"median_pct": median, "bound_pct": bound, "entries": entries,
             "unmatched": unmatched, "verdict": verdict, "median_by_kind_pct": split}
 
 
-def median_verdict(errors):
+def median_verdict(errors, bound):
     if not errors:
         raise CheckError("no table of the written library matched the kit's")
     median = statistics.median(abs(e) for e in errors) * 100.0
-    return median, "pass" if median <= KIT_MEDIAN_PCT else "miss"
+    return median, "pass" if median <= bound else "miss"
 
 
 # HELD-OUT CORNERS
@@ -245,21 +255,22 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
         if release:
             if entries != "all":
                 raise CheckError("--release needs the whole tables (--entries all)")
-        net = Path(build) / "netlist" / f"{pad}.sp"
+        net = extract.of_record(pad, build, description)
+        bound = kit_bound(model["provenance"])
         cache = ngspice.Cache(Path(build) / "cache")
         workers = workers or ngspice.default_workers()
         nominal = corner_mod.text_of(tuple(description["nominal"][a] for a in corner_mod.AXES))
         _, nominal_text, _ = predict.library_text(pad, nominal, build, exclude_misses=False,
                                                   committed=release)
         kit_path = kit.kit_liberty(pad, description["process"], description["kit_corner"])
-        comparison = kit_comparison(description, nominal_text, kit_path)
+        comparison = kit_comparison(description, nominal_text, kit_path, bound)
         corners = sample.holdout_corners(description, holdout, seed)
         if not corners:
             raise CheckError("--holdout must name at least one corner")
         results, counts = holdout_check(description, pad, corners, build, workers, cache, net,
                                         entries, release)
     except (CheckError, corner_mod.CornerError, model_mod.ModelError, liberty.LibertyError,
-            kit.KitError, pads.PadError, ngspice.RunError) as error:
+            kit.KitError, pads.PadError, ngspice.RunError, extract.ExtractError) as error:
         print(f"upvt check: {error}", file=sys.stderr)
         return 2
 
@@ -284,7 +295,7 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
             ok, message = excused(key, arc, excluded)
             (notes if ok else misses).append(message)
     print(f"upvt check: kit median {comparison['median_pct']:.2f}% over "
-          f"{len(comparison['entries'])} entries (bound {KIT_MEDIAN_PCT:g}%): "
+          f"{len(comparison['entries'])} entries (bound {bound:g}%): "
           f"{comparison['verdict']}")
     for kind, value in comparison["median_by_kind_pct"].items():
         print(f"upvt check: kit median of {kind} {value:.2f}% (reported)")
@@ -292,7 +303,7 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
         print(f"upvt check: no kit table for {item}")
     if comparison["verdict"] == "miss":
         misses.append(f"kit median {comparison['median_pct']:.2f}% against "
-                      f"{KIT_MEDIAN_PCT:g}%")
+                      f"{bound:g}%")
 
     table = None
     if families:
@@ -342,6 +353,7 @@ def write_summary(path, out, holdout):
                        "verdict": arc["verdict"], "worst_at": arc["worst_at"]}
                  for key, arc in sorted(out["arcs"].items())},
         "kit_median_pct": round(out["kit"]["median_pct"], 3),
+        "kit_bound_pct": out["kit"]["bound_pct"],
         "kit_median_by_kind_pct": {k: round(v, 3)
                                    for k, v in out["kit"]["median_by_kind_pct"].items()},
         "misses": out["misses"], "excused": out["excused"],

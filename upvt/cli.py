@@ -12,6 +12,10 @@ def build_parser():
     parser.add_argument("--build", default="build", help="build folder (default: build)")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    extract = commands.add_parser("extract", help="extract the kit layout through signoff "
+                                  "extract and reduce it for ngspice")
+    extract.add_argument("--pad", default=DEFAULT_PAD)
+
     sample = commands.add_parser("sample", help="simulate the pad on the PVT grid")
     sample.add_argument("--pad", default=DEFAULT_PAD)
     sample.add_argument("--modes", default=None,
@@ -54,6 +58,8 @@ def build_parser():
                                 "checkout and fresh ngspice runs")
     proof.add_argument("--pad", default=DEFAULT_PAD)
     proof.add_argument("--workers", type=int, default=None)
+    proof.add_argument("--per-table", type=int, default=2, choices=[1, 2],
+                       help="grid entries simulated a table (default 2; CI takes 1)")
 
     options = commands.add_parser("options", help="the option study: the decks' options "
                                   "against sign-off's")
@@ -62,12 +68,20 @@ def build_parser():
                          help="the whole fixed list, or CI's one point")
     options.add_argument("--candidates", default=None,
                          help="option sets to compare, separated by ';' (default: the decks')")
+    options.add_argument("--release", action="store_true",
+                         help="write the committed study record beside the committed model")
     options.add_argument("--workers", type=int, default=None)
 
     sweep = commands.add_parser("sweep", help="dense sweeps for the PVT grid and the index")
     sweep.add_argument("--pad", default=DEFAULT_PAD)
     sweep.add_argument("kind", choices=["grid", "index"])
     sweep.add_argument("--workers", type=int, default=None)
+
+    decide = commands.add_parser("decide", help="the decision run: every built mode's "
+                                 "nominal tables against the kit on one netlist")
+    decide.add_argument("--pad", default=DEFAULT_PAD)
+    decide.add_argument("--netlist", required=True, choices=["plain", "extracted"])
+    decide.add_argument("--workers", type=int, default=None)
 
     commands.add_parser("pending", help="print signoff/pending; fail on a missed accuracy "
                         "check")
@@ -77,6 +91,9 @@ def build_parser():
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
+        if args.command == "extract":
+            from . import extract
+            return extract.main(args.pad, args.build)
         if args.command == "sample":
             from . import sample
             path, out = sample.sample(args.pad, args.modes, args.budget, args.workers,
@@ -109,14 +126,17 @@ def main(argv=None):
                               args.build, args.entries, args.release, args.families)
         if args.command == "proof":
             from . import proof
-            return proof.main(args.pad, args.build, args.workers)
+            return proof.main(args.pad, args.build, args.workers, args.per_table)
         if args.command == "options":
             from . import study
             return study.main(args.pad, args.points, args.candidates, args.workers,
-                              args.build)
+                              args.build, args.release)
         if args.command == "sweep":
             from . import sweep
             return sweep.main(args.pad, args.kind, args.workers, args.build)
+        if args.command == "decide":
+            from . import decide
+            return decide.main(args.pad, args.netlist, None, args.workers, args.build)
         if args.command == "pending":
             from . import pending
             return pending.main()
@@ -124,9 +144,9 @@ def main(argv=None):
         print(f"upvt {args.command}: {error}", file=sys.stderr)
         return 2
     except Exception as error:
-        from . import corner, model, ngspice, sample
+        from . import corner, extract, model, ngspice, sample
         if isinstance(error, (model.ModelError, sample.SampleError, ngspice.RunError,
-                              corner.CornerError)):
+                              corner.CornerError, extract.ExtractError)):
             print(f"upvt {args.command}: {error}", file=sys.stderr)
             return 2
         raise

@@ -1,18 +1,22 @@
+import functools
+import math
 import re
 import textwrap
 from pathlib import Path
 
-from . import kit, pads, paths
+from . import kit, liberty, pads, paths
 
 # Simulator options of sign-off's arcs decks, and the set our decks run. The decks may
 # differ from sign-off's set only where doc/option_study.rst shows every measure within
 # STUDY_LIMIT of it.
 SIGNOFF_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=3.3e-10"
-OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=3.3e-10"
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.7 abstol=3.3e-10"
 STUDY_LIMIT = 1e-3
 
-# Slew thresholds are 20 and 80%, so a ramp's full swing lasts the transition over 0.6.
-SLEW_BAND = 0.6
+# Newton, then gmin and source stepping, and no transient op: a zero optran step leaves it
+# out, so the operating point ends by iteration counts, and a transient op on the pad once
+# ran for 1,035 s without ending.
+OPERATING_POINT = "optran 1 1 1 0 0 0"
 
 # Required measures, those that must be positive, the settle checks of a complete edge,
 # limits that fail a point outright, and the per-point vectors. PAD held at either rail with
@@ -83,6 +87,15 @@ DECKS = {
         "vectors": ["id", "vccd", "vddio", "temp", "tramp", "slot", "tstop", "tmax", "steps"],
         "drive": ["OUT", "OE_N", "DM[2]", "DM[1]", "DM[0]", "SLOW", "INP_DIS", "VTRIP_SEL",
                   "PAD"],
+    },
+    # One point a session: the operating point must be the session's first analysis.
+    "op": {
+        "measures": ["pad_level"],
+        "positive": ["pad_level"],
+        "settle": {},
+        "limits": {"pad_level": (">=", 0.9)},
+        "vectors": ["id", "vccd", "vddio", "temp"],
+        "drive": ["OUT", "PAD"],
     },
     "pincap": {
         "measures": ["c_rise", "c_fall"],
@@ -205,6 +218,77 @@ def point_vectors(names, points):
     return "\n".join(lines)
 
 
+# LIBERTY THRESHOLDS
+# The decks cross and time every edge at the kit Liberty's thresholds, as fractions of the
+# pin's own swing. Each deck field takes the kit header attribute beside it.
+THRESHOLD_FIELDS = {
+    "input_rise": "input_threshold_pct_rise",
+    "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise",
+    "output_fall": "output_threshold_pct_fall",
+    "slew_lower_rise": "slew_lower_threshold_pct_rise",
+    "slew_lower_fall": "slew_lower_threshold_pct_fall",
+    "slew_upper_rise": "slew_upper_threshold_pct_rise",
+    "slew_upper_fall": "slew_upper_threshold_pct_fall",
+}
+DERATE_FIELD = "slew_derate"
+
+
+def header_number(path, name, value):
+    try:
+        number = float(str(value).strip('"'))
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number):
+        raise liberty.LibertyError(f"{Path(path).name} gives {name} as {value}, not a number")
+    return number
+
+
+@functools.lru_cache(maxsize=None)
+def header_thresholds(path):
+    """The kit header's thresholds as fractions of the swing, and its slew derate."""
+    header = liberty.kit_header(path)
+    values = {}
+    for field, name in THRESHOLD_FIELDS.items():
+        percent = header_number(path, name, header[name])
+        if not 0.0 < percent < 100.0:
+            raise liberty.LibertyError(f"{Path(path).name} gives {name} as {percent:g}, "
+                                       f"outside 0 to 100%")
+        values[field] = percent / 100.0
+    for edge in ("rise", "fall"):
+        if values[f"slew_lower_{edge}"] >= values[f"slew_upper_{edge}"]:
+            raise liberty.LibertyError(f"{Path(path).name} puts its lower {edge} slew "
+                                       f"threshold at or above the upper one")
+    derate = header_number(path, "slew_derate_from_library", header["slew_derate_from_library"])
+    if derate <= 0.0:
+        raise liberty.LibertyError(f"{Path(path).name} gives slew_derate_from_library as "
+                                   f"{derate:g}, not a positive number")
+    values[DERATE_FIELD] = derate
+    return values
+
+
+def kit_thresholds(description):
+    return header_thresholds(kit.kit_liberty(description["pad"], description["process"],
+                                             description["kit_corner"]))
+
+
+def threshold_fields(description):
+    return {field: f"{value:.6g}" for field, value in kit_thresholds(description).items()}
+
+
+def slew_band(description):
+    """The share of a ramp's full swing that one Liberty transition spans, which is the
+    kit's slew band over its slew derate. One ramp length serves rising and falling inputs,
+    so the kit must give both edges the same band."""
+    values = kit_thresholds(description)
+    rise = values["slew_upper_rise"] - values["slew_lower_rise"]
+    fall = values["slew_upper_fall"] - values["slew_lower_fall"]
+    if not math.isclose(rise, fall, rel_tol=1e-9):
+        raise liberty.LibertyError(f"kit slew band is {rise:g} on a rise and {fall:g} on a "
+                                   f"fall, and the decks ramp both edges alike")
+    return rise / values[DERATE_FIELD]
+
+
 # RENDERING
 # The key text stands in kit-relative names for the model library and the netlist and a
 # placeholder for the point vectors, so that it names what ngspice reads and not where.
@@ -216,7 +300,9 @@ def render(deck, description, points, netlist, options=None, for_key=False):
     nominal = description["nominal"]
     if for_key:
         model_lib = "$PDK_ROOT/$PDK/" + kit.relative_name(kit.model_lib())
-        netlist_name = f"netlist/{Path(netlist).name}"
+        # The netlist of record stands by the pad's name. Its kind and what it is made
+        # from are in the table key beside the deck text.
+        netlist_name = f"netlist/{description['pad']}"
         vectors = KEY_POINTS
     else:
         model_lib = str(kit.model_lib())
@@ -228,6 +314,7 @@ def render(deck, description, points, netlist, options=None, for_key=False):
         "process": description["process"],
         "netlist": netlist_name,
         "options": options or OPTIONS,
+        "operating_point": OPERATING_POINT,
         "supplies": "Vvccd vccd 0 {vccd}\nVvddio vddio 0 {vddio}".format(**nominal),
         "vccd": nominal["vccd"],
         "vddio": nominal["vddio"],
@@ -236,6 +323,7 @@ def render(deck, description, points, netlist, options=None, for_key=False):
         "points": vectors,
         "alters": "  alter @vvccd[dc] = $&vc\n  alter @vvddio[dc] = $&vio",
         "mode_alters": mode_alters(description),
+        **threshold_fields(description),
     }
     return fill(template_text(deck), fields)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corner_mod, decks, kit, netlist, ngspice, pads, paths, windows
+from . import corner as corner_mod, decks, extract, kit, netlist, ngspice, pads, paths, windows
 from .families import FAMILIES, combine
 from .surrogate import Multilinear, choose_domain, from_domain, to_domain
 
@@ -39,7 +39,9 @@ def rounded(values):
 # PROVENANCE
 
 def provenance_fields(description, net, version=True):
-    """What every table of a pad shares: deck templates, options, netlist, model files."""
+    """What every table of a pad shares: deck templates, options, netlist, model files. The
+    netlist is recorded by its kind, the key of what it is made from, and its text, which
+    sample, fit and the proof compare but predict does not."""
     templates = {pads.template_for(description, c, m) for c in description["arc_class"]
                  for m in c["modes"]}
     deck_names = sorted(templates | {description["pincap"]["deck"],
@@ -51,21 +53,29 @@ def provenance_fields(description, net, version=True):
         "parser": ngspice.PARSER_VERSION,
         "window_rule": ngspice.WINDOW_RULE,
         "netlist": netlist.body_hash(net),
+        "netlist_kind": description.get("netlist", "plain"),
+        "netlist_inputs": extract.inputs_key(description),
         "models": ngspice.models_hash(str(kit.model_lib())),
         "ngspice": ngspice.ngspice_version() if version else None,
     }
 
 
+# Fields the provenance key leaves out. The proof's re-simulation judges a change of ngspice,
+# or of Magic where it moves the reduced netlist's text while its inputs stay.
+UNKEYED = ("key", "ngspice", "netlist")
+
+
 def provenance_key(provenance):
-    """Hash of every provenance field but the ngspice version, which the proof's
-    re-simulation judges."""
-    fields = {k: v for k, v in provenance.items() if k not in ("key", "ngspice")}
+    """Hash of every provenance field but those UNKEYED."""
+    fields = {k: v for k, v in provenance.items() if k not in UNKEYED}
     return hashlib.sha256(canonical(fields).encode()).hexdigest()
 
 
 def current_provenance(description, net, version=True):
     """The provenance the checkout gives: every mode of every arc class the pad description
-    lists, its grid, index points and box."""
+    lists, its grid, index points and box. The table keys read only the ports of net, which
+    may be the schematic, so predict needs no extraction; its text is recorded under
+    netlist."""
     fields = provenance_fields(description, net, version)
     tables, index = {}, {}
     for arc_class in description["arc_class"]:
@@ -96,7 +106,7 @@ def current_provenance(description, net, version=True):
 
 def stale_fields(committed, current):
     return sorted(k for k in set(committed) | set(current)
-                  if k not in ("key", "ngspice") and committed.get(k) != current.get(k))
+                  if k not in UNKEYED and committed.get(k) != current.get(k))
 
 
 # DIGEST
@@ -183,15 +193,16 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
         raise ModelError("only the cnd model is released")
     description = pads.load(pad)
     arc_classes = {c["name"]: c for c in description["arc_class"]}
-    net, _ = netlist.prepare(pad, Path(build) / "netlist")
     if data is None and from_release:
-        data = samples_from_model(load_release(pad, description, net), description)
+        data = samples_from_model(load_release(pad, description), description)
     elif data is None:
         data = load_samples(pad, build)
+        net = extract.of_record(pad, build, description)
+        if data["provenance"]["netlist"] != netlist.body_hash(net):
+            raise ModelError(f"the netlist of record {net} changed since the sample; sample "
+                             f"again")
     axes = [list(map(float, data["grid"][a])) for a in corner_mod.AXES]
     provenance = dict(data["provenance"])
-    if provenance["netlist"] != netlist.body_hash(net):
-        raise ModelError("the prepared netlist changed since the sample; sample again")
 
     # GRID VALUES PER MODE
     keys, index, own = {}, {}, {}
@@ -343,30 +354,28 @@ def read(path):
     return model
 
 
-def load_release(pad, description, net=None):
-    model = read(release_path(pad, description["process"], "cnd"))
-    if net is not None:
-        check_netlist(model, net, release_path(pad, description["process"], "cnd"))
-    return model
+def load_release(pad, description):
+    return read(release_path(pad, description["process"], "cnd"))
 
 
-def release_or_none(pad, description):
-    """The committed model for reuse by sample, or None where there is none or it cannot be
-    read, in which case every table is simulated."""
+def release_or_none(pad, description, net):
+    """The committed model for reuse by sample, or None where there is none, it cannot be
+    read or it was fitted on another netlist text, in which case every table is
+    simulated."""
     path = release_path(pad, description["process"], "cnd")
     if not path.is_file():
         return None
     try:
-        return read(path)
+        model = read(path)
     except ModelError as error:
         print(f"upvt sample: nothing is reused from the committed model: {error}",
               file=sys.stderr)
         return None
-
-
-def check_netlist(model, net, path):
-    if netlist.body_hash(net) != model["provenance"].get("netlist"):
-        raise ModelError(f"model {path} was fitted on another prepared netlist than {net}")
+    if model["provenance"].get("netlist") != netlist.body_hash(net):
+        print(f"upvt sample: nothing is reused from the committed model: it was fitted on "
+              f"another text of the netlist of record than {net}", file=sys.stderr)
+        return None
+    return model
 
 
 def load(pad, name=None, build="build", committed=False):
@@ -382,9 +391,8 @@ def load(pad, name=None, build="build", committed=False):
             raise ModelError(f"no model at {built} and no committed model at {path}; run "
                              f"upvt sample and upvt fit")
     model = read(path)
-    net, _ = netlist.prepare(pad, Path(build) / "netlist")
-    check_netlist(model, net, path)
-    current = current_provenance(description, net, version=False)
+    schematic, _ = netlist.prepare(pad, Path(build) / "netlist", description=description)
+    current = current_provenance(description, schematic, version=False)
     if current["key"] != model["provenance"].get("key"):
         fields = stale_fields(model["provenance"], current)
         raise ModelError(f"{path}: {STALE} (provenance differs in: "

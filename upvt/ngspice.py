@@ -9,9 +9,9 @@ import time
 from functools import lru_cache
 from pathlib import Path
 
-from . import decks, kit, netlist as netlist_mod, pads
+from . import decks, extract, kit, netlist as netlist_mod, pads
 
-PARSER_VERSION = "3"
+PARSER_VERSION = "4"
 WINDOW_RULE = "3"
 
 BEGIN = re.compile(r"^begin\s+(\d+)\s*$")
@@ -19,10 +19,17 @@ END = re.compile(r"^end\s+(\d+)\s*$")
 VALUE = re.compile(r"^(\d+)\s+(\w+)\s*=\s*(.*?)\s*$")
 PROGRESS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 # Messages that void a point. Warnings (the kit's metal resistors carry 'tref', which
-# ngspice ignores) and notes do not, unless they report a singular matrix.
+# ngspice ignores) and notes do not, unless they report a singular matrix or one of the
+# operating point's fallbacks below.
 ERROR = re.compile(r"error|abort|timestep too small|singular|no convergence|fatal",
                    re.IGNORECASE)
 REMARK = re.compile(r"^(warning|note)\b(?!.*singular)", re.IGNORECASE)
+# ngspice 45 notes each gmin stepping, source stepping and transient op that it starts,
+# and whether it completed or failed. A stepping that completed ends at full sources and
+# nominal gmin, so it is a DC solution, and every point of the pad takes dynamic gmin
+# stepping. A stepping that failed, or a transient op, fails the point: a transient op
+# leaves a state that need not be DC, and one on the pad ran for 1,035 s.
+FALLBACK = re.compile(r"stepping failed|transient op\b", re.IGNORECASE)
 # Statuses that earn one rerun at twice the window.
 RETRIED = ("window", "stalled")
 
@@ -82,7 +89,9 @@ def models_hash(top):
 
 def table_identity(deck, description, mode, netlist, window, options=None):
     """What ngspice reads for one table (arc class and mode), apart from the point values.
-    window holds what the windows of its points depend on beyond their own values."""
+    window holds what the windows of its points depend on beyond their own values. The
+    netlist stands by the key of what it is made from, and only its ports are read, so the
+    schematic serves where the extraction is not at hand."""
     text = decks.render(deck, description, [], netlist, options=options, for_key=True)
     return {
         "deck": hashlib.sha256(text.encode()).hexdigest(),
@@ -91,7 +100,7 @@ def table_identity(deck, description, mode, netlist, window, options=None):
         "window_rule": WINDOW_RULE,
         "window": window,
         "parser": PARSER_VERSION,
-        "netlist": netlist_mod.body_hash(netlist),
+        "netlist": extract.inputs_key(description),
         "models": models_hash(str(kit.model_lib())),
     }
 
@@ -105,9 +114,11 @@ def table_key(deck, description, mode, netlist, window, options=None):
 DERIVED = ("steps", "attempt")
 
 
-def point_key(table, point):
+def point_key(table, point, netlist_text):
+    """The cache key of a point: its table, its own values and the text of the netlist
+    simulated, which the table key stands in for by its inputs."""
     own = {k: point[k] for k in sorted(point) if k not in DERIVED}
-    return hashlib.sha256(json.dumps({"table": table, "point": own},
+    return hashlib.sha256(json.dumps({"table": table, "point": own, "netlist": netlist_text},
                                      sort_keys=True).encode()).hexdigest()
 
 
@@ -156,7 +167,8 @@ def parse_output(text, count, deck, returncode=0, points=None):
     required measures follow each point's flags, so it needs the points."""
     if "flags" in decks.DECKS[deck] and (points is None or len(points) != count):
         raise RunError(f"the {deck} deck's output cannot be read without its points")
-    raw = {k: {"values": {}, "errors": [], "begun": False, "ended": False, "progress": None}
+    raw = {k: {"values": {}, "errors": [], "fallbacks": [], "begun": False, "ended": False,
+               "progress": None}
            for k in range(count)}
     current = None
     chunk_errors = []
@@ -184,6 +196,12 @@ def parse_output(text, count, deck, returncode=0, points=None):
         if match:
             if current is not None and current in raw:
                 raw[current]["progress"] = match.group(1)
+            continue
+        if FALLBACK.search(line):
+            if current is not None and current in raw:
+                raw[current]["fallbacks"].append(line)
+            else:
+                chunk_errors.append(line)
             continue
         if ERROR.search(line) and not REMARK.match(line):
             if current is not None and current in raw:
@@ -214,6 +232,10 @@ def parse_output(text, count, deck, returncode=0, points=None):
                             f"{reached} s")
         elif status != "ok":
             problems.append(f"status {status or 'missing'}")
+        fallbacks = item["fallbacks"]
+        if fallbacks:
+            tried = fallbacks[0] + (f" ... {fallbacks[-1]}" if len(fallbacks) > 1 else "")
+            problems.append("operating point needed a fallback: " + tried)
         if item["errors"]:
             problems.append("ngspice: " + " | ".join(item["errors"][:3]))
         measures = {}
@@ -247,9 +269,11 @@ def parse_output(text, count, deck, returncode=0, points=None):
                 incomplete.append(f"{name} = {measures[name]:.4g}")
         # An edge left incomplete also moves the levels read after it, so a wider window
         # is tried before a limit fails the point.
-        record = {"measures": measures, "begun": item["begun"], "ended": item["ended"]}
-        stalled = status == "short" and any("timestep too small" in e.lower()
-                                            for e in item["errors"])
+        record = {"measures": measures, "begun": item["begun"], "ended": item["ended"],
+                  "operating_point_failed": bool(fallbacks)}
+        # A wider window cannot mend the operating point, so a fallback is never stalled.
+        stalled = status == "short" and not fallbacks and \
+            any("timestep too small" in e.lower() for e in item["errors"])
         if problems and stalled and not chunk_errors:
             record.update(status="stalled", message="; ".join(problems))
         elif problems:
@@ -290,28 +314,52 @@ def start_chunk(deck, description, points, netlist, folder, options=None):
 # that ended, at the cost of one model load (15 to 35 s) per chunk.
 CHUNK_POINTS = 16
 
+# A point costs its window over its largest step. A median output point needs about 550
+# such steps for 20 to 120 s of CPU, so a model load of 15 to 35 s counts as 200 steps.
+LOAD_STEPS = 200
 
-def split(items, parts):
-    parts = max(1, min(parts, len(items)))
-    size, extra = divmod(len(items), parts)
-    chunks, start = [], 0
-    for k in range(parts):
-        end = start + size + (1 if k < extra else 0)
-        chunks.append(items[start:end])
-        start = end
-    return [c for c in chunks if c]
+
+def point_steps(point):
+    """Estimated cost of a point: the steps its window takes at its largest step. A
+    negative window costs nothing, since ngspice rejects its transient at once."""
+    try:
+        steps = float(point["tstop"]) / float(point["tmax"])
+    except (KeyError, TypeError, ValueError, ZeroDivisionError):
+        steps = math.nan
+    if not math.isfinite(steps):
+        raise RunError(f"point has no window to cost it by: tstop {point.get('tstop')!r}, "
+                       f"tmax {point.get('tmax')!r}")
+    return max(steps, 0.0)
+
+
+def split(jobs, parts):
+    """(index, point) pairs in `parts` chunks of at most CHUNK_POINTS, balanced by estimated
+    cost. Points go longest first, each to the cheapest chunk with room. Chunks come
+    costliest first, so that they start first, and each keeps its points in index order."""
+    costs = [point_steps(point) for _, point in jobs]
+    parts = min(len(jobs), max(1, parts, math.ceil(len(jobs) / CHUNK_POINTS)))
+    totals = [float(LOAD_STEPS)] * parts
+    members = [[] for _ in range(parts)]
+    for j in sorted(range(len(jobs)), key=lambda j: -costs[j]):
+        chunk = min((c for c in range(parts) if len(members[c]) < CHUNK_POINTS),
+                    key=lambda c: (totals[c], len(members[c])))
+        members[chunk].append(j)
+        totals[chunk] += costs[j]
+    order = sorted(range(parts), key=lambda c: -totals[c])
+    return [[jobs[j] for j in sorted(members[c])] for c in order if members[c]]
 
 
 def keys_of(deck, description, points, netlist, window, options=None):
     tables = {}
     keys = []
+    text = netlist_mod.body_hash(netlist)
     for point in points:
         mode = point["mode"]
         if mode not in tables:
             identity = window(mode) if callable(window) else window
             tables[mode] = table_key(deck, description, pads.parse_mode(mode), netlist,
                                      identity, options)
-        keys.append(point_key(tables[mode], point))
+        keys.append(point_key(tables[mode], point, text))
     return keys
 
 
@@ -320,8 +368,9 @@ def run_chunks(deck, description, jobs, netlist, workers, run_root, label, optio
     """Run chunks of (index, point) pairs, at most `workers` ngspice processes at once.
 
     A process that ends inside a point (a crash, an abort) fails that point, and the points
-    it never began run on in a fresh process. on_record(index, record) is called as each
-    chunk ends. Returns {index: record}."""
+    it never began run on in a fresh process. So do the points after one whose operating
+    point failed, since ngspice keeps what its stepping left for the next point's operating
+    point. on_record(index, record) is called as each chunk ends. Returns {index: record}."""
     # Run folders carry the process id, so that two upvt runs sharing a build never empty
     # each other's folders.
     queue = [(f"{label}_{deck}_{n}_{os.getpid()}", chunk) for n, chunk in enumerate(jobs)]
@@ -349,7 +398,9 @@ def run_chunks(deck, description, jobs, netlist, workers, run_root, label, optio
         rest = []
         for j, (k, point) in enumerate(chunk):
             record = parsed[j]
-            if not record["begun"] and any(parsed[i]["begun"] for i in range(j)):
+            earlier = [parsed[i] for i in range(j)]
+            if (not record["begun"] and any(r["begun"] for r in earlier)) or \
+                    any(r["operating_point_failed"] for r in earlier):
                 rest.append((k, point))
                 continue
             record["point"] = point
@@ -374,12 +425,15 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
     points = list(points)
     keys = keys_of(deck, description, points, netlist, window, options)
     records = [None] * len(points)
-    todo = []
+    todo, first = [], {}
     for k, key in enumerate(keys):
         hit = cache.get(key) if cache is not None else None
         if hit is not None:
             records[k] = dict(hit, cached=True)
+        elif key in first:
+            continue
         else:
+            first[key] = k
             todo.append(k)
 
     # Each ok record is cached as its chunk ends, under the key of its first window.
@@ -405,6 +459,11 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
                 record["status"] = "failed"
             records[k] = record
         todo = retry
+    # A point asked for twice in one call, as a SLOW=1 transient that runs as the SLOW=0
+    # one, runs once and counts as read from the cache the second time.
+    for k, key in enumerate(keys):
+        if records[k] is None:
+            records[k] = dict(records[first[key]], cached=True)
     return records
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corner_mod, kit, model as model_mod, netlist, ngspice, pads, sample
+from . import corner as corner_mod, extract, kit, model as model_mod, ngspice, pads, sample
 
 # A fresh run must equal the committed value within this fraction.
 LIMIT = 1e-3
@@ -22,10 +22,12 @@ def difference(fresh, committed):
     return fresh / committed - 1.0
 
 
-def proof_entries(model):
-    """Two grid entries per table: the last grid point on every axis at the first transition
-    and the smallest load, and the first grid point on every axis at the last transition
-    and the largest load."""
+def proof_entries(model, per_table=2):
+    """Grid entries per table: the last grid point on every axis at the first transition
+    and the smallest load, and with two a table, the first grid point on every axis at the
+    last transition and the largest load."""
+    if per_table not in (1, 2):
+        raise ProofError(f"the proof takes 1 or 2 entries a table, not {per_table}")
     hot = tuple(model["axes"][a][-1] for a in corner_mod.AXES)
     cold = tuple(model["axes"][a][0] for a in corner_mod.AXES)
     entries, seen = [], set()
@@ -37,8 +39,9 @@ def proof_entries(model):
         loads = table["load_pf"] or [None]
         entries.append((table["arc"], table["mode"], hot, table["transition_ns"][0],
                         loads[0]))
-        entries.append((table["arc"], table["mode"], cold, table["transition_ns"][-1],
-                        loads[-1]))
+        if per_table == 2:
+            entries.append((table["arc"], table["mode"], cold, table["transition_ns"][-1],
+                            loads[-1]))
     return entries
 
 
@@ -53,14 +56,14 @@ def committed_value(model, arc, mode, quantity, pvt, transition, load):
 
 
 SUMMARY_FIELDS = ("digest", "holdout", "entries", "misses", "arcs", "kit_median_pct",
-                  "summary_digest")
+                  "kit_bound_pct", "summary_digest")
 
 
 def check_summary(path, model):
     """The committed whole-table check of the committed model: unedited, on this model, at
     16 corners or more, with a verdict on every table and no miss that pending does not
     exclude."""
-    from .check import excused, summary_digest
+    from .check import CheckError, excused, kit_bound, summary_digest
     from .pending import arc_rows
     if not path.is_file():
         raise ProofError(f"no committed check summary at {path}; run "
@@ -78,6 +81,18 @@ def check_summary(path, model):
         raise ProofError(f"check summary {path} was made on another model (digest "
                          f"{str(summary['digest'])[:12]}, the committed model has "
                          f"{model['digest'][:12]})")
+    try:
+        bound = kit_bound(model["provenance"])
+    except CheckError as error:
+        raise ProofError(str(error))
+    if summary["kit_bound_pct"] != bound:
+        raise ProofError(f"check summary {path} judged the kit median against "
+                         f"{summary['kit_bound_pct']}%, and the model's "
+                         f"{model['provenance']['netlist_kind']} netlist has {bound:g}%")
+    if not summary["kit_median_pct"] <= bound:
+        raise ProofError(f"check summary {path} records a kit median of "
+                         f"{summary['kit_median_pct']}%, past the {bound:g}% of the model's "
+                         f"{model['provenance']['netlist_kind']} netlist")
     corners, entries = summary["holdout"], summary["entries"]
     if entries != "all" or len(corners) < 16:
         raise ProofError(f"check summary {path} covers {len(corners)} corners and {entries} "
@@ -96,13 +111,13 @@ def check_summary(path, model):
     return summary
 
 
-def prove(pad, build="build", workers=None):
+def prove(pad, build="build", workers=None, per_table=2):
     description = pads.load(pad)
     path = model_mod.release_path(pad, description["process"])
     model = model_mod.read(path)
     print(f"upvt proof: {path.name} reads, value digest {model['digest'][:12]} recomputed")
 
-    net, _ = netlist.prepare(pad, Path(build) / "netlist")
+    net = extract.of_record(pad, build, description)
     current = model_mod.current_provenance(description, net)
     committed = model["provenance"]
     if current["key"] != committed.get("key"):
@@ -110,16 +125,28 @@ def prove(pad, build="build", workers=None):
         raise ProofError(f"{model_mod.STALE} (provenance differs in: "
                          f"{', '.join(fields) or 'key'})")
     print(f"upvt proof: provenance key {current['key'][:12]} equals the checkout's")
+    if current["netlist"] != committed.get("netlist"):
+        print(f"upvt proof: note: the text of {net} differs from the one the model was fitted "
+              f"on while its inputs are the same, as a new Magic can make it; the "
+              f"re-simulation below decides")
     if current["ngspice"] != committed.get("ngspice"):
         print(f"upvt proof: note: the model was made with {committed.get('ngspice')}, this "
               f"machine has {current['ngspice']}; the re-simulation below decides")
+
+    from .study import StudyError, check_summary as option_study
+    try:
+        cleared = option_study(description)
+    except StudyError as error:
+        raise ProofError(str(error))
+    print(f"upvt proof: option set '{cleared['options']}' cleared on the netlist of record "
+          f"within {cleared['largest_pct']:.4f}% (limit {cleared['limit_pct']:g}%)")
 
     summary = check_summary(model_mod.summary_path(pad, description["process"]), model)
     print(f"upvt proof: check summary on this model: {len(summary['holdout'])} corners, "
           f"kit median {summary['kit_median_pct']:.2f}%")
 
-    fresh, transients = simulate(description, model, net, build, workers)
-    worst, lines, failures = judge(model, fresh)
+    fresh, transients = simulate(description, model, net, build, workers, per_table)
+    worst, lines, failures = judge(model, fresh, per_table)
     for line in lines:
         print(f"upvt proof: {line}")
     print(f"upvt proof: {transients} transients, largest difference {100 * worst:.4f}% "
@@ -129,7 +156,7 @@ def prove(pad, build="build", workers=None):
                          f"{100 * LIMIT:g}%: " + "; ".join(failures))
 
 
-def simulate(description, model, net, build, workers=None):
+def simulate(description, model, net, build, workers=None, per_table=2):
     """Fresh measures at the proof entries: {(table, quantity, pvt, transition, load):
     value}, with the pad capacitance under the table name 'pincap'."""
     workers = workers or ngspice.default_workers()
@@ -137,7 +164,7 @@ def simulate(description, model, net, build, workers=None):
     arc_classes = {c["name"]: c for c in description["arc_class"]}
     fresh, transients = {}, 0
     by_arc = {}
-    for arc, mode, pvt, transition, load in proof_entries(model):
+    for arc, mode, pvt, transition, load in proof_entries(model, per_table):
         by_arc.setdefault(arc, []).append((pads.parse_mode(mode), (pvt, transition, load)))
     # The build's cache is not read, since the proof is a fresh run by definition. Arc
     # classes of one deck share a cache of this run only, so a transient runs once.
@@ -156,7 +183,7 @@ def simulate(description, model, net, build, workers=None):
             for quantity, measure in pads.mode_measures(description, arc_classes[arc],
                                                         mode).items():
                 fresh[(f"{arc}:{mode}", quantity, pvt, transition, load)] = measures[measure]
-    pvts = pincap_entries(model)
+    pvts = pincap_entries(model, per_table)
     caps, failed, counts = sample.run_pincap(description, pvts, workers, run_root, None, net,
                                              label="proof")
     transients += counts["simulated"]
@@ -177,22 +204,23 @@ def simulate(description, model, net, build, workers=None):
     return fresh, transients
 
 
-def pincap_entries(model):
-    return [tuple(model["axes"][a][k] for a in corner_mod.AXES) for k in (-1, 0)]
+def pincap_entries(model, per_table=2):
+    return [tuple(model["axes"][a][k] for a in corner_mod.AXES) for k in (-1, 0)[:per_table]]
 
 
-def judge(model, fresh):
+def judge(model, fresh, per_table=2):
     """Each fresh measure against its committed value: the largest difference, a line per
     entry and the lines past the limit. Every proof entry must have a fresh value."""
     quantities = {}
     for table in model["tables"]:
         quantities.setdefault((table["arc"], table["mode"]), []).append(table["quantity"])
     wanted = [(f"{arc}:{mode}", quantity, pvt, t, c)
-              for arc, mode, pvt, t, c in proof_entries(model)
+              for arc, mode, pvt, t, c in proof_entries(model, per_table)
               for quantity in quantities[(arc, mode)]]
-    wanted += [("pincap", m, pvt, None, None) for pvt in pincap_entries(model)
+    wanted += [("pincap", m, pvt, None, None) for pvt in pincap_entries(model, per_table)
                for m in ("c_rise", "c_fall")]
-    wanted += [(f"inputcap:{pin}", m, pvt, None, None) for pvt in pincap_entries(model)
+    wanted += [(f"inputcap:{pin}", m, pvt, None, None)
+               for pvt in pincap_entries(model, per_table)
                for pin in model["inputcap"]["pins"] for m in ("c_rise", "c_fall")]
     missing = [w for w in wanted if w not in fresh]
     if missing:
@@ -227,11 +255,11 @@ def judge(model, fresh):
     return worst, lines, failures
 
 
-def main(pad, build="build", workers=None):
+def main(pad, build="build", workers=None, per_table=2):
     try:
-        prove(pad, build, workers)
+        prove(pad, build, workers, per_table)
     except (ProofError, model_mod.ModelError, kit.KitError, pads.PadError,
-            ngspice.RunError) as error:
+            ngspice.RunError, extract.ExtractError) as error:
         print(f"upvt proof: {error}", file=sys.stderr)
         return 1
     print("upvt proof: pass")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corner_mod, netlist, ngspice, pads, windows
+from . import corner as corner_mod, decks, extract, ngspice, pads, windows
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -51,8 +51,9 @@ def holdout_corners(description, count, seed):
 
 def table_point(description, arc_class, mode, pvt, transition_ns, load_pf):
     vccd, vddio, temp = pvt
+    tramp = windows.full_swing(transition_ns, decks.slew_band(description))
     point = {"deck": arc_class["deck"], "mode": pads.mode_name(mode), "vccd": vccd,
-             "vddio": vddio, "temp": temp, "tramp": windows.full_swing(transition_ns)}
+             "vddio": vddio, "temp": temp, "tramp": tramp}
     if arc_class["deck"] == "disable":
         return windows.disable_window(point)
     point["cload"] = load_pf * 1e-12
@@ -230,13 +231,11 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
         raise SampleError(f"--budget {budget} is below the starting grid's {len(grid)} "
                           f"PVT points")
     workers = workers or ngspice.default_workers()
-    net, substitutions = netlist.prepare(pad, Path(build) / "netlist")
+    net = extract.of_record(pad, build, description)
     cache = ngspice.Cache(Path(build) / "cache")
     run_root = Path(build) / "runs" / pad
-    release = None if resimulate else model_mod.release_or_none(pad, description)
+    release = None if resimulate else model_mod.release_or_none(pad, description, net)
     out = {"pad": pad, "netlist": str(net),
-           "substitutions": [f"{n}/{i}: {r['model']} -> {r['replacement']}"
-                             for n, i, r in substitutions],
            "provenance": model_mod.provenance_fields(description, net),
            "grid": description["grid"], "grid_points": [list(p) for p in grid],
            "budget": budget, "tables": [], "pincap": None,

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, liberty, netlist, ngspice, pads, sample
+from . import extract, kit, liberty, ngspice, pads, sample
 from .check import interpolate
 from .surrogate import Multilinear, from_domain, to_domain
 
@@ -152,7 +152,7 @@ def run(pad, which, workers=None, build="build"):
     description = pads.load(pad)
     arc_class = description["arc_class"][0]
     mode = pads.parse_mode(arc_class["modes"][0])
-    net, _ = netlist.prepare(pad, Path(build) / "netlist")
+    net = extract.of_record(pad, build, description)
     requests = grid_requests() if which == "grid" else index_requests()
     results, failed, counts = sample.run_tables(
         description, arc_class, [(mode, r) for r in requests],
@@ -249,7 +249,7 @@ def main(pad, which, workers=None, build="build"):
                                                                 say))
             say(f"bisected index: transitions {refined[0]}, loads {refined[1]}")
             report_kit(description, records, transitions, loads, refined, say)
-    except (SweepError, kit.KitError, pads.PadError, ngspice.RunError,
+    except (SweepError, kit.KitError, pads.PadError, ngspice.RunError, extract.ExtractError,
             liberty.LibertyError, KeyError) as error:
         print(f"upvt sweep: {error!r}", file=sys.stderr)
         return 2

@@ -148,5 +148,7 @@ def pincap_window(point, ramp_ns, factor=1.0):
                 steps=step_limit(tstop, 50e-12))
 
 
-def full_swing(transition_ns):
-    return transition_ns * 1e-9 / decks.SLEW_BAND
+def full_swing(transition_ns, band):
+    """The full swing of a straight ramp that crosses the share band of its swing in
+    transition_ns."""
+    return transition_ns * 1e-9 / band

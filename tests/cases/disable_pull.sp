@@ -16,6 +16,7 @@ Cload_pad pad 0 1p
 
 .control
 set num_threads=1
+{{operating_point}}
 {{points}}
 let i = 0
 while i < p_count
@@ -36,7 +37,7 @@ while i < p_count
   alter cload_pad = $&cl
   let a1 = t1 + tr
   let c1 = t1 - 0.01n
-  let in50 = vc / 2
+  let in50 = vc * {{input_rise}}
   alter @voe[pwl] = [ 0 0 $&t1 0 $&a1 $&vc ]
 
   * PAD HIGH, PULLED DOWN

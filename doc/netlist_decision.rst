@@ -1,0 +1,495 @@
+Netlist decision
+================
+
+The library is written from the netlist of record, and sign-off simulates the same file.
+This note gives the run that chose the extracted gpiov2 layout over the plain kit SPICE,
+and how each netlist is made.
+
+Netlists
+--------
+
+The plain netlist is the kit SPICE from the pad down, with the simulation corrections of
+the pad description. The extracted netlist is the kit layout through ``signoff extract``
+(Magic, flat, C only), reduced by upvt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - transistors
+     - capacitors
+     - nodes
+   * - plain, build/netlist/PAD.sp
+     - 1,009 instances
+     - none
+     - 733
+   * - extraction, build/extracted/PAD.spice
+     - 1,799
+     - 11,237
+     - 886
+   * - reduced, build/netlist/PAD.extracted.sp
+     - 961 instances, 375 of them with m above 1
+     - 10,913
+     - 735
+
+The counts of the extraction and the reduction are those that ``upvt extract`` printed on
+the run of this note. The plain counts are the planning probe's (notes/probes.md).
+
+The reduction is exact.
+
+- Transistors that share drain, gate, source, bulk, model, W and L become one instance with
+  m. Drain and source are oriented by name, and each junction area and perimeter is the
+  per-node sum over m.
+- Capacitors on one node pair are summed, and self and zero capacitors dropped. None is
+  dropped for being small.
+- ``signoff extract`` ties each of the 150 nodes that touch only capacitors (unconnected
+  metal) to ground through 1e15 Ohm. The reducer drops those ties and removes each such
+  node by star-mesh elimination, which joins each pair of its neighbours by
+  Ci Cj / sum C. The capacitance seen from every other node stays the same.
+- The input clamp, drawn at W 5.57 um, lies below the only bin of
+  sky130_fd_pr__esd_nfet_g5v0d10v5 and becomes sky130_fd_pr__nfet_g5v0d10v5 of the same W
+  and L, as in the plain netlist.
+
+One run of OUT to PAD and of the OE_N disable in dm=110 at 1.8 V, 3.3 V, 25 C, 0.05 ns and
+1 pF compared the reduced netlist with sign-off's unreduced output (only the clamp's model
+swapped). This is the second simulation of the reduction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - measure
+     - unreduced, ns
+     - reduced, ns
+     - difference
+   * - cell_rise
+     - 3.60990
+     - 3.60992
+     - +0.001%
+   * - rise_transition
+     - 1.36823
+     - 1.36827
+     - +0.003%
+   * - cell_fall
+     - 3.86197
+     - 3.86199
+     - +0.001%
+   * - fall_transition
+     - 1.08944
+     - 1.08923
+     - -0.019%
+   * - disable from low
+     - 1.86255
+     - 1.86258
+     - +0.002%
+   * - disable from high
+     - 1.62674
+     - 1.62680
+     - +0.004%
+
+The unreduced transient took 177 s of wall time for OUT to PAD and 94 s for the disable,
+the reduced one 105 s and 38 s, with the model load included and the machine shared.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+Plain Newton iteration does not find the pad's operating point on either netlist at
+ngspice's default of 100 iterations, and dynamic gmin stepping then completes (it does with
+1,000). A stepping that completed ends at full sources and nominal gmin, so it is a DC
+solution. A stepping that failed, or a transient operating point, fails the point, and the
+decks leave the transient operating point out (``optran 1 1 1 0 0 0``), so that the
+operating point ends by iteration counts. ``upvt extract`` runs the operating point of the
+reduced netlist in every mode of the pad description, each the first analysis of its own
+session, under sign-off's options and with ngspice's own fallbacks as sign-off's decks
+start it, and fails on a stepping failure or a transient operating point.
+
+Decision run
+------------
+
+The decision run simulated the whole nominal tables (1.8 V, 3.3 V, 25 C) of every built
+mode on both netlists: dm=010, 011, 100, 101, 110 and 111 at SLOW 0 and 1, OUT to PAD, the
+OE_N enables and disables, the arcs on OUT of the codes that release an edge, and the PAD
+and input capacitances. Each table took its arc class's whole index, so dm=111 ran all six
+loads. We ran ``upvt.decide`` on each netlist with 4 workers at once, on the decks of commit
+bfd2525 and its decision module, while the machine also ran tests. The
+median compares each entry with the kit's tt table at equal external load, as ``upvt
+check`` does.
+
+.. list-table:: Kit median
+   :header-rows: 1
+
+   * - entries
+     - plain
+     - extracted
+   * - the library that the release writes (dm=110 and 111 at SLOW=0), 200 entries
+     - 23.25%
+     - 9.00%
+   * - the same on the release's index (dm=111 at 1 and 50 pF), 136 entries
+     - not taken
+     - 7.12%
+   * - the same without the disable arcs
+     - 22.87%
+     - 8.68%
+   * - every built mode, 1,008 entries
+     - 24.99%
+     - 9.71%
+   * - delays of every built mode
+     - 27.89%
+     - 9.04%
+   * - slews of every built mode
+     - 22.32%
+     - 10.55%
+   * - disable arcs of every built mode, 48 entries
+     - 49.50%
+     - 27.49%
+
+The written library meets the 10% bound of an extracted netlist, so the extraction became
+the netlist of record. The plain netlist stays for studies.
+
+.. list-table:: Kit median per mode and arc
+   :header-rows: 1
+
+   * - mode
+     - arc
+     - delays, plain
+     - delays, extracted
+     - slews, plain
+     - slews, extracted
+   * - dm=010, SLOW=0
+     - OE_N disable
+     - 58.1%
+     - 41.8%
+     - none
+     - none
+   * - dm=010, SLOW=0
+     - OE_N enable
+     - 23.6%
+     - 8.9%
+     - 18.9%
+     - 10.1%
+   * - dm=010, SLOW=0
+     - OUT to PAD
+     - 23.5%
+     - 9.1%
+     - 18.9%
+     - 10.2%
+   * - dm=010, SLOW=1
+     - OE_N disable
+     - 58.2%
+     - 41.9%
+     - none
+     - none
+   * - dm=010, SLOW=1
+     - OE_N enable
+     - 26.3%
+     - 9.9%
+     - 25.8%
+     - 13.6%
+   * - dm=010, SLOW=1
+     - OUT to PAD
+     - 26.1%
+     - 9.8%
+     - 25.8%
+     - 13.6%
+   * - dm=011, SLOW=0
+     - OE_N disable
+     - 60.3%
+     - 44.5%
+     - none
+     - none
+   * - dm=011, SLOW=0
+     - OE_N enable
+     - 26.6%
+     - 6.3%
+     - 21.8%
+     - 7.4%
+   * - dm=011, SLOW=0
+     - OUT to PAD
+     - 25.7%
+     - 7.0%
+     - 21.7%
+     - 7.5%
+   * - dm=011, SLOW=1
+     - OE_N disable
+     - 60.3%
+     - 44.5%
+     - none
+     - none
+   * - dm=011, SLOW=1
+     - OE_N enable
+     - 26.1%
+     - 9.5%
+     - 25.3%
+     - 15.0%
+   * - dm=011, SLOW=1
+     - OUT to PAD
+     - 25.9%
+     - 9.7%
+     - 25.2%
+     - 15.0%
+   * - dm=100, SLOW=0
+     - OE_N disable
+     - 42.3%
+     - 13.4%
+     - none
+     - none
+   * - dm=100, SLOW=0
+     - OE_N enable
+     - 25.6%
+     - 7.0%
+     - 18.1%
+     - 1.5%
+   * - dm=100, SLOW=0
+     - OUT disable
+     - 46.5%
+     - 17.4%
+     - none
+     - none
+   * - dm=100, SLOW=0
+     - OUT enable
+     - 26.1%
+     - 7.3%
+     - 18.3%
+     - 1.5%
+   * - dm=100, SLOW=1
+     - OE_N disable
+     - 41.8%
+     - 11.5%
+     - none
+     - none
+   * - dm=100, SLOW=1
+     - OE_N enable
+     - 32.8%
+     - 4.2%
+     - 33.9%
+     - 2.1%
+   * - dm=100, SLOW=1
+     - OUT disable
+     - 46.2%
+     - 15.5%
+     - none
+     - none
+   * - dm=100, SLOW=1
+     - OUT enable
+     - 33.3%
+     - 4.1%
+     - 33.9%
+     - 1.9%
+   * - dm=101, SLOW=0
+     - OE_N disable
+     - 48.0%
+     - 27.5%
+     - none
+     - none
+   * - dm=101, SLOW=0
+     - OE_N enable
+     - 28.4%
+     - 3.8%
+     - 27.6%
+     - 6.7%
+   * - dm=101, SLOW=0
+     - OUT disable
+     - 49.2%
+     - 29.4%
+     - none
+     - none
+   * - dm=101, SLOW=0
+     - OUT enable
+     - 27.3%
+     - 4.4%
+     - 27.5%
+     - 7.0%
+   * - dm=101, SLOW=1
+     - OE_N disable
+     - 48.0%
+     - 27.5%
+     - none
+     - none
+   * - dm=101, SLOW=1
+     - OE_N enable
+     - 29.7%
+     - 9.4%
+     - 30.4%
+     - 21.0%
+   * - dm=101, SLOW=1
+     - OUT disable
+     - 49.0%
+     - 29.1%
+     - none
+     - none
+   * - dm=101, SLOW=1
+     - OUT enable
+     - 29.2%
+     - 8.6%
+     - 30.3%
+     - 20.9%
+   * - dm=110, SLOW=0
+     - OE_N disable
+     - 44.4%
+     - 22.8%
+     - none
+     - none
+   * - dm=110, SLOW=0
+     - OE_N enable
+     - 27.4%
+     - 6.3%
+     - 20.5%
+     - 6.8%
+   * - dm=110, SLOW=0
+     - OUT to PAD
+     - 26.8%
+     - 7.1%
+     - 19.9%
+     - 7.4%
+   * - dm=110, SLOW=1
+     - OE_N disable
+     - 44.5%
+     - 22.9%
+     - none
+     - none
+   * - dm=110, SLOW=1
+     - OE_N enable
+     - 30.1%
+     - 9.6%
+     - 31.3%
+     - 21.7%
+   * - dm=110, SLOW=1
+     - OUT to PAD
+     - 30.1%
+     - 9.8%
+     - 31.3%
+     - 21.6%
+   * - dm=111, SLOW=0
+     - OE_N disable
+     - 73.8%
+     - 63.9%
+     - none
+     - none
+   * - dm=111, SLOW=0
+     - OE_N enable
+     - 21.2%
+     - 9.6%
+     - 20.0%
+     - 10.3%
+   * - dm=111, SLOW=0
+     - OUT to PAD
+     - 21.2%
+     - 9.8%
+     - 20.2%
+     - 10.4%
+   * - dm=111, SLOW=1
+     - OE_N disable
+     - 73.8%
+     - 63.9%
+     - none
+     - none
+   * - dm=111, SLOW=1
+     - OE_N enable
+     - 21.2%
+     - 9.6%
+     - 20.0%
+     - 10.3%
+   * - dm=111, SLOW=1
+     - OUT to PAD
+     - 21.1%
+     - 9.7%
+     - 20.1%
+     - 10.4%
+
+The disable arcs
+~~~~~~~~~~~~~~~~
+
+The disables are timed by our driver current rule (doc/method.rst), and the kit does not
+state its rule. On the plain netlist they lie 42 to 74% below the kit's tables, and on the
+extracted one 12 to 64% below, most in dm=111, whose pull is weak. They are a case of their
+own and not a sign that the rest of the tables miss. The committed library's disables are 8
+of its 136 entries.
+
+Cost per deck kind
+~~~~~~~~~~~~~~~~~~
+
+CPU seconds of the decision run's ngspice processes, with their model loads, over the
+transients that they simulated. The two netlists ran at the same time on a shared machine,
+so the ratio is the figure to take.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck kind
+     - transients
+     - plain, CPU s each
+     - extracted, CPU s each
+     - multiplier
+   * - driven (dm=110, 100, 101)
+     - 72
+     - 54.6
+     - 77.2
+     - 1.41
+   * - two kinds (dm=010, 011)
+     - 96
+     - 43.4
+     - 62.2
+     - 1.43
+   * - pulled (dm=111)
+     - 24
+     - 48.4
+     - 87.6
+     - 1.81
+   * - disable
+     - 32
+     - 16.9
+     - 17.7
+     - 1.05
+   * - PAD capacitance
+     - 1
+     - 47.0
+     - 42.0
+     - 0.89
+   * - input capacitance
+     - 1
+     - 138.5
+     - 100.0
+     - 0.72
+
+The capacitance decks ran one transient each, so their figures are one model load and one
+run, within the noise of the shared machine.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+Measured at the nominal corner in the decision run, as the mean of the rising and falling
+charge over the swing. These are reported, not a gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - plain, fF
+     - extracted, fF
+     - kit, fF
+   * - PAD, driver off
+     - 611
+     - 1,987
+     - 1,117
+   * - OUT
+     - 11.2
+     - 46.3
+     - 36.8
+   * - OE_N
+     - 8.9
+     - 27.6
+     - 24.9
+   * - DM[2], DM[1], DM[0]
+     - 3.6 each
+     - 8.0, 7.2, 10.7
+     - 6.4, 4.7, 6.3
+   * - SLOW
+     - 3.6
+     - 18.4
+     - 14.1
+   * - INP_DIS, VTRIP_SEL
+     - 3.6 each
+     - 8.1, 8.4
+     - 6.6, 6.7
+
+The kit's PAD value is its pin capacitance with the driver in the state the kit chose,
+which it does not state. Our PAD value has the driver off (OE_N high).

@@ -3,7 +3,9 @@
 upvt writes Liberty for the sky130_fd_io pads at supply and temperature corners that the
 kit does not ship. It runs a few ngspice simulations of the kit's pad netlist on a grid over
 VCCD, VDDIO and temperature, fits a surrogate over that box, and writes pad Liberty for any
-corner inside it. Every table comes from our own ngspice runs.
+corner inside it. Every table comes from our own ngspice runs on the netlist of record,
+the kit's layout extracted with its capacitances and reduced exactly
+(doc/netlist_decision.rst).
 
 The first release covers sky130_fd_io__top_gpiov2 at the tt model corner in drive modes
 dm=110 (driven both ways) and dm=111 (pulled both ways), both with SLOW=0. It writes the OUT
@@ -23,9 +25,10 @@ python3 -m venv .venv && .venv/bin/pip install '.[test]' && . .venv/bin/activate
 python3 -m venv .venv && .venv/bin/pip install '.[test]' && .venv/bin/python -m pytest -q
 ```
 
-The committed model is rebuilt by `upvt sample && upvt fit --release`, and its committed
-check summary by `upvt check --holdout 16 --release`. `sample` simulates only the tables
-whose key differs from the committed model's (`--resimulate` runs them all). A whole
+The committed model is rebuilt by `upvt extract && upvt sample && upvt fit --release`, and
+its committed check summary by `upvt check --holdout 16 --release`. `upvt options --points
+all --release` reruns the option study, which the proof requires on the netlist of record.
+`sample` simulates only the tables whose key differs from the committed model's (`--resimulate` runs them all). A whole
 rebuild of gpiov2 at tt is 1,100 transients (800 of the eight-edge output deck, 200 of the
 disable deck and 50 each of the two capacitance decks), and the check at 16 corners is 448
 more. The last sample ran its 800 output transients in 2.8 hours on 8 CPUs that it shared
@@ -33,13 +36,15 @@ with other runs (doc/run_record.rst).
 
 | step | command | writes |
 |---|---|---|
+| extract | `upvt extract --pad PAD` | build/netlist/PAD.match.sp, build/extracted/ (sign-off's), build/netlist/PAD.extracted.sp and its record |
 | sample | `upvt sample --pad PAD --modes dm=110,slow=0 --budget 12` | build/samples/PAD/points.json, build/cache/ |
 | fit | `upvt fit --pad PAD --model cnd\|bb\|lin [--release]` | build/model/PAD.tt.MODEL.json, with `--release` also models/ (cnd only) |
 | check | `upvt check --holdout 16 --report build/accuracy.md [--families]` | build/check/PAD.json, the report; `--families` prints AvgErr and StdDev of bb, lin and cnd per mode |
 | predict | `upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/` | build/lib/PAD__CORNER.lib |
 | proof | `upvt proof` | nothing; fails on a stale or edited committed model |
-| option study | `upvt options --candidates "trtol=1;trtol=3"` | build/options/study_all.json |
+| option study | `upvt options --points all --candidates "trtol=0.7" --release` | build/options/study_all.json, with `--release` also models/PAD.tt.options.json |
 | grid study | `upvt sweep grid`, `upvt sweep index` | build/sweep/grid.json, build/sweep/index.json |
+| decision run | `upvt decide --netlist plain\|extracted` | build/decision/PAD.NETLIST.json and its library |
 | open items | `upvt pending` | nothing; prints signoff/pending |
 
 `predict` and `check` use build/model when it holds a model and the committed model
@@ -51,9 +56,9 @@ condition can hold, so set the pad's mode in STA, for example
 takes the pulled edges of dm=111.
 
 PAD tables are indexed by the external capacitance on PAD, which is what sign-off's decks
-simulate. OpenSTA adds PAD's own capacitance (about 1.1 pF, written in the library) to the
-load of its driver, so a port load given to OpenSTA should be the external load less that
-capacitance. doc/method.rst has the details.
+simulate. OpenSTA adds PAD's own capacitance (about 2.0 pF with the driver off, written in
+the library) to the load of its driver, so a port load given to OpenSTA should be the
+external load less that capacitance. doc/method.rst has the details.
 
 ## Tools the project needs
 
@@ -61,7 +66,8 @@ capacitance. doc/method.rst has the details.
 |---|---|
 | ngspice | every simulation |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty, inside sign-off and, for OpenSTA, in a test |
-| `signoff` | the project's sign-off, configured in signoff/gpiov2.toml |
+| `signoff` | the project's sign-off, configured in signoff/gpiov2.toml, and `signoff extract`, which runs Magic on the kit layout for `upvt extract` |
+| Magic | the extraction inside `signoff extract` |
 | the sky130A kit in $PDK_ROOT | pad netlists, device models, the shipped pad Liberty and LEF |
 
 Sign-off is `signoff run signoff/gpiov2.toml`. Only a last line of SIGNOFF PASS is signed
@@ -70,8 +76,9 @@ off. SIGNOFF OPEN means that every failure stands in signoff/pending with its re
 ## CI
 
 `.ci/run` installs the package into a fresh virtual environment and runs the tests. It then
-proves the committed model (`upvt proof`), runs `upvt check` at the two fixed held-out
-corners on a fixed subset of each table with the kit median, `predict` at the nominal and
+extracts and reduces the layout (`upvt extract`), proves the committed model (`upvt proof
+--per-table 1`), runs `upvt check` at the first fixed held-out corner on a fixed subset of
+each table with the kit median, `predict` at the nominal and
 example corners, one point of the option study and `signoff run signoff/gpiov2.toml`. It
 ends by printing signoff/pending through `upvt pending`, which fails when a row records a
 missed accuracy check. CI simulates by counts of points, not by time, and
