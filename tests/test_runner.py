@@ -264,7 +264,7 @@ def test_disable_delay_on_the_stub_is_its_rc_times_ln2(tmp_path):
 
 # DECKS
 
-@pytest.mark.parametrize("deck", sorted(decks.DECKS))
+@pytest.mark.parametrize("deck", sorted(set(decks.DECKS) - {"op"}))
 def test_decks_save_every_step_from_time_zero(deck):
     # The step limit counts saved time points: a tran with a start time or interp would
     # let a stalled transient run on uncounted.
@@ -273,6 +273,14 @@ def test_decks_save_every_step_from_time_zero(deck):
     trans = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
     assert trans and all(words[3] == "0" for words in trans)
     assert "stop after $&ns" in text
+
+
+@pytest.mark.parametrize("deck", sorted(decks.DECKS))
+def test_every_deck_but_the_operating_point_check_leaves_out_the_transient_op(deck):
+    text = decks.template_text(deck)
+    assert ("{{operating_point}}" in text) is (deck != "op")
+    rendered = decks.render(deck, pads.load(PAD), [], STUB)
+    assert ("optran 1 1 1 0 0 0" in rendered) is (deck != "op")
 
 
 # KEYS
@@ -313,8 +321,8 @@ def test_key_moves_with_what_ngspice_reads(prepared):
     swap = copy.deepcopy(description)
     swap["correction"][2]["below_w"] = 18.0
     assert key(swap, prepared) != first
-    extracted = dict(description, netlist="extracted")
-    assert key(extracted, prepared) != first
+    plain = dict(description, netlist="plain")
+    assert key(plain, prepared) != first
 
 
 def test_the_cache_key_moves_with_the_netlist_text_and_the_table_key_does_not(prepared):
@@ -350,9 +358,10 @@ def test_key_moves_with_the_edge_estimate_of_its_own_edge_kinds(prepared):
 
 
 def test_key_moves_with_model_file_contents_not_their_place(tmp_path, monkeypatch, prepared):
-    # Copy the kit files that the key reads into a second, real kit root. The key must not
-    # move with the root, and must move when one model file's contents change.
-    description = pads.load(PAD)
+    # Copy the kit files that the key of a plain netlist reads into a second, real kit
+    # root. The key must not move with the root, and must move when one model file's
+    # contents change.
+    description = dict(pads.load(PAD), netlist="plain")
     first = key(description, prepared)
     root = tmp_path / "kits" / "sky130A"
     files = ngspice.included_files(str(kit.model_lib()))
