@@ -16,7 +16,8 @@ for the remaining output modes (dm=010, 011, 100, 101 and SLOW=1) and nothing el
 code K6 was measured on the probe runs of those modes. Codes E1 to E5 are one reviewer's
 findings on the extracted netlist of record, given with the issue that built it. Codes E6 to
 E15 are the findings of the one reviewer who read the requirements and our plan for that
-work and nothing else. Code E16 was found by our first runs of ``signoff extract``.
+work and nothing else. Code E16 was found by our first runs of ``signoff extract``, and
+code E17 by the held-out runs of the release sample.
 
 .. list-table::
    :header-rows: 1
@@ -662,3 +663,18 @@ work and nothing else. Code E16 was found by our first runs of ``signoff extract
        match's report over repeated runs. The matching schematic copies each subcircuit on
        a path under its own name.
      - tests/test_extract.py (a size reaches its own path alone), ``signoff extract`` in CI.
+   * - E17
+     - The held-out disables at 1.8455 V, 3.1891 V and -33.3 C failed in both modes at all
+       three transitions. The low side's operating point logged "Dynamic gmin stepping
+       failed" and then "True gmin stepping completed", which the rule read as a stepping
+       failure.
+     - medium
+     - With gminsteps 1, ngspice follows a failed dynamic stepping by true gmin stepping,
+       and a completed one ends at full sources and nominal gmin. The parser clears a
+       failed dynamic stepping only when the next stepping line of the same point is a
+       completed true gmin stepping, and the record lists what it cleared. Every other
+       stepping failure still fails the point. A fresh session that ran the low side alone
+       took the same route and gave the same disable, 1.94673 ns, as the chunk did after
+       its high side.
+     - tests/test_parse.py (the pair, each other follower, the reverse order, two
+       operating points in one point, and one point's line kept from another's).

@@ -372,18 +372,20 @@ Committed model
 ``upvt fit --release`` writes models/PAD.PROCESS.MODEL.json beside build/model. Its first
 field names the command that made it. It holds the grid lines, each table's grid values at
 6 significant digits with the domain chosen for it, the pad capacitance, and the
-provenance: the key of every table, the deck templates, the options, the netlist and model
-file hashes, the grid, the index points and the ngspice version. The provenance key hashes
-all of these but the ngspice version. A value digest hashes the whole file but the digest
+provenance: the key of every table, the deck templates, the options, the netlist's kind,
+the key of its inputs and the hash of its text, the model file hashes, the grid, the index
+points and the ngspice version. The provenance key hashes all of these but the ngspice
+version and the netlist's text. A value digest hashes the whole file but the digest
 itself, and every reader recomputes it, so an edited value, domain or key is refused.
 
 ``upvt predict`` and ``upvt check`` use build/model/PAD.PROCESS.MODEL.json when it exists
-and the committed model otherwise. Both prepare the netlist themselves and refuse a model
-whose provenance key differs from the checkout's, so ``predict`` writes Liberty on a fresh
-machine without ngspice. ``upvt sample`` takes a table from the committed model, without
-simulating it, when the table's key, grid and index points equal the committed ones, so
-only changed tables are simulated again (``--resimulate`` runs them all). ``upvt fit
---from-release`` refits from the committed grid values, for a planted fault in the fit.
+and the committed model otherwise. Both prepare the plain schematic for the ports and
+refuse a model whose provenance key differs from the checkout's, so ``predict`` writes
+Liberty on a fresh machine without ngspice, sign-off or Magic. ``upvt sample`` takes a
+table from the committed model, without simulating it, when the table's key, grid and
+index points and the netlist's text equal the committed ones, so only changed tables are
+simulated again (``--resimulate`` runs them all). ``upvt fit --from-release`` refits from
+the committed grid values, for a planted fault in the fit.
 
 ``upvt check --holdout 16 --release`` checks the committed model on the whole tables and
 writes its summary beside it, models/PAD.PROCESS.MODEL.check.json, with the model's digest.
@@ -396,14 +398,20 @@ Proof
 1. The committed model reads and its digest recomputes.
 2. The provenance key from the checkout equals the committed one. Otherwise it fails with
    "stale model: rerun upvt sample and upvt fit" and names the fields that differ.
-3. The committed check summary exists, carries the model's digest, covers 16 corners on
-   the whole tables and records no miss.
-4. Two grid entries of every table are simulated afresh, the last grid line of every axis
+3. The committed option study (models/PAD.PROCESS.options.json) cleared the decks' option
+   set on the netlist of record.
+4. The committed check summary exists, carries the model's digest, covers 16 corners on
+   the whole tables, records no miss, and judged the kit median against the bound of the
+   model's netlist, which its median meets.
+5. Two grid entries of every table are simulated afresh, the last grid line of every axis
    at the first transition and the smallest load, and the first grid line of every axis at
    the last transition and the largest load. The pad capacitance is simulated at the same
-   two grid points. Every measure must equal the committed value within 0.1%.
+   two grid points. Every measure must equal the committed value within 0.1%. CI takes the
+   first entry alone (``--per-table 1``). Where the netlist's text differs from the one the
+   model was fitted on under the same inputs, the proof says so and this step decides.
 
-CI's held-out check runs at the two fixed held-out corners on a fixed subset of each table:
+CI's held-out check runs at the first fixed held-out corner, the centre of one grid cell,
+on a fixed subset of each table:
 both ends of the load index at the first transition, the last transition at the largest
 load, and the centre of the first table cell. The kit median needs no simulation and is
 always taken over the whole tables. ``upvt check --holdout N`` without ``--entries fixed``

@@ -95,12 +95,14 @@ Operating point
 Plain Newton iteration does not find the pad's operating point on either netlist at
 ngspice's default of 100 iterations, and dynamic gmin stepping then completes (it does with
 1,000). A stepping that completed ends at full sources and nominal gmin, so it is a DC
-solution. A stepping that failed, or a transient operating point, fails the point, and the
-decks leave the transient operating point out (``optran 1 1 1 0 0 0``), so that the
-operating point ends by iteration counts. ``upvt extract`` runs the operating point of the
-reduced netlist in every mode of the pad description, each the first analysis of its own
-session, under sign-off's options and with ngspice's own fallbacks as sign-off's decks
-start it, and fails on a stepping failure or a transient operating point.
+solution. With gminsteps 1, ngspice follows a failed dynamic stepping by true gmin
+stepping, and when that completes the point passes (finding E17). Any other stepping that
+failed, or a transient operating point, fails the point, and the decks leave the transient
+operating point out (``optran 1 1 1 0 0 0``), so that the operating point ends by iteration
+counts. ``upvt extract`` runs the operating point of the reduced netlist in every mode of
+the pad description, each the first analysis of its own session, under sign-off's options
+and with ngspice's own fallbacks as sign-off's decks start it, and fails on a stepping
+failure or a transient operating point.
 
 Decision run
 ------------

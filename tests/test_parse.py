@@ -196,6 +196,59 @@ def test_a_transient_op_that_ends_ok_still_fails():
         record["message"]
 
 
+# The low side of the disable deck at 1.8455 V, 3.1891 V and -33.3 C, in two sessions.
+RECOVERED = ("Note: Starting dynamic gmin stepping\n"
+             "Warning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\n"
+             "Note: True gmin stepping completed\n")
+
+
+def test_true_gmin_stepping_that_completes_a_failed_dynamic_one_leaves_its_point_ok():
+    record = one(output_point(0, extra=RECOVERED))
+    assert record["status"] == "ok", record.get("message")
+    assert not record["operating_point_failed"]
+    assert record["recovered"] == ["Warning: Dynamic gmin stepping failed"]
+
+
+@pytest.mark.parametrize("after", [
+    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n",
+    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+    "Note: Starting source stepping\nNote: Source stepping completed\n",
+    "Note: Starting source stepping\nNote: Source stepping completed\n",
+    "Note: Starting true gmin stepping\n",
+    "",
+])
+def test_a_failed_dynamic_stepping_without_true_gmin_completing_next_fails(after):
+    extra = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    record = one(output_point(0, extra=extra + after))
+    assert record["status"] == "failed"
+    assert record["operating_point_failed"]
+
+
+def test_a_completed_true_gmin_stepping_before_the_failure_does_not_clear_it():
+    extra = ("Note: True gmin stepping completed\n"
+             "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    assert one(output_point(0, extra=extra))["status"] == "failed"
+
+
+@pytest.mark.parametrize("first, second, status", [
+    (RECOVERED, "Warning: Dynamic gmin stepping failed\n", "failed"),
+    ("Warning: Dynamic gmin stepping failed\n", RECOVERED, "failed"),
+    (RECOVERED, RECOVERED, "ok"),
+])
+def test_each_operating_point_of_a_point_is_judged_on_its_own(first, second, status):
+    # The disable deck runs two transients a point, each from its own operating point.
+    assert one(output_point(0, extra=first + second))["status"] == status
+
+
+def test_a_completed_true_gmin_stepping_clears_only_its_own_point():
+    text = (output_point(0, extra="Warning: Dynamic gmin stepping failed\n") +
+            output_point(1, extra="Note: True gmin stepping completed\n"))
+    records = parse_output(text, 2, "output")
+    assert records[0]["status"] == "failed"
+    assert records[1]["status"] == "ok"
+
+
 def test_a_fallback_is_not_widened_as_a_stalled_transient():
     text = output_point(0, status="short", extra="Warning: source stepping failed\n"
                         "doAnalyses: TRAN:  Timestep too small; time = 6.1e-08\n")

@@ -11,6 +11,8 @@ from pathlib import Path
 
 from . import decks, extract, kit, netlist as netlist_mod, pads
 
+# The parser version is in every table key. Bump it when a record already read as ok
+# would read otherwise.
 PARSER_VERSION = "4"
 WINDOW_RULE = "3"
 
@@ -30,6 +32,12 @@ REMARK = re.compile(r"^(warning|note)\b(?!.*singular)", re.IGNORECASE)
 # stepping. A stepping that failed, or a transient op, fails the point: a transient op
 # leaves a state that need not be DC, and one on the pad ran for 1,035 s.
 FALLBACK = re.compile(r"stepping failed|transient op\b", re.IGNORECASE)
+# With gminsteps 1, ngspice's gmin stepping is a dynamic stepping followed, when that
+# fails, by true gmin stepping. Only the next stepping line of the same point, when it is
+# a completed true gmin stepping, clears a failed dynamic one.
+DYNAMIC_FAILED = re.compile(r"dynamic gmin stepping failed", re.IGNORECASE)
+TRUE_COMPLETED = re.compile(r"true gmin stepping completed", re.IGNORECASE)
+STEPPING = re.compile(r"stepping (completed|failed)", re.IGNORECASE)
 # Statuses that earn one rerun at twice the window.
 RETRIED = ("window", "stalled")
 
@@ -167,8 +175,8 @@ def parse_output(text, count, deck, returncode=0, points=None):
     required measures follow each point's flags, so it needs the points."""
     if "flags" in decks.DECKS[deck] and (points is None or len(points) != count):
         raise RunError(f"the {deck} deck's output cannot be read without its points")
-    raw = {k: {"values": {}, "errors": [], "fallbacks": [], "begun": False, "ended": False,
-               "progress": None}
+    raw = {k: {"values": {}, "errors": [], "fallbacks": [], "recovered": [], "pending": None,
+               "begun": False, "ended": False, "progress": None}
            for k in range(count)}
     current = None
     chunk_errors = []
@@ -197,6 +205,15 @@ def parse_output(text, count, deck, returncode=0, points=None):
             if current is not None and current in raw:
                 raw[current]["progress"] = match.group(1)
             continue
+        if current is not None and current in raw and STEPPING.search(line):
+            pending = raw[current]["pending"]
+            raw[current]["pending"] = None
+            if pending is not None and TRUE_COMPLETED.search(line):
+                raw[current]["fallbacks"].remove(pending)
+                raw[current]["recovered"].append(pending)
+                continue
+            if DYNAMIC_FAILED.search(line):
+                raw[current]["pending"] = line
         if FALLBACK.search(line):
             if current is not None and current in raw:
                 raw[current]["fallbacks"].append(line)
@@ -271,6 +288,8 @@ def parse_output(text, count, deck, returncode=0, points=None):
         # is tried before a limit fails the point.
         record = {"measures": measures, "begun": item["begun"], "ended": item["ended"],
                   "operating_point_failed": bool(fallbacks)}
+        if item["recovered"]:
+            record["recovered"] = item["recovered"]
         # A wider window cannot mend the operating point, so a fallback is never stalled.
         stalled = status == "short" and not fallbacks and \
             any("timestep too small" in e.lower() for e in item["errors"])
