@@ -65,12 +65,13 @@ while i < p_count
       end
     else
       * The hold source carries the driver's current. The disable is timed to the
-      * current's crossing halfway between its value before the OE_N edge and its value
-      * at the end of the window.
+      * current's last crossing halfway between its value before the OE_N edge and its
+      * value at the end of the window. On the extracted netlist the internal edges couple
+      * tens of uA into the source, which a pulled driver's 60 uA crosses half of early.
       meas tran i_on_high FIND i(vhold) AT=$&c1
       meas tran i_off_high FIND i(vhold) AT=$&tlast
       let half_high = (i_on_high + i_off_high) / 2
-      meas tran x_high TRIG v(oe_n) VAL=$&in_rise RISE=1 TARG i(vhold) VAL=$&half_high TD=$&t1 CROSS=1
+      meas tran x_high TRIG v(oe_n) VAL=$&in_rise RISE=1 TARG i(vhold) VAL=$&half_high TD=$&t1 CROSS=LAST
       let drop_high = (i_on_high - i_off_high) / i_on_high
       echo "$&pid x_high = $&x_high"
       echo "$&pid i_on_high = $&i_on_high"
@@ -107,7 +108,7 @@ while i < p_count
         meas tran i_on_low FIND i(vhold) AT=$&c1
         meas tran i_off_low FIND i(vhold) AT=$&tlast
         let half_low = (i_on_low + i_off_low) / 2
-        meas tran x_low TRIG v(oe_n) VAL=$&in_rise RISE=1 TARG i(vhold) VAL=$&half_low TD=$&t1 CROSS=1
+        meas tran x_low TRIG v(oe_n) VAL=$&in_rise RISE=1 TARG i(vhold) VAL=$&half_low TD=$&t1 CROSS=LAST
         let drop_low = (i_on_low - i_off_low) / i_on_low
         echo "$&pid x_low = $&x_low"
         echo "$&pid i_on_low = $&i_on_low"

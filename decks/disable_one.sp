@@ -75,14 +75,15 @@ while i < p_count
       end
     else
       * The disable is timed from the trigger's input threshold to the hold current's
-      * crossing halfway between its value before the edge and at the end of the window.
+      * last crossing halfway between its value before the edge and at the end of the
+      * window, past the currents that the internal edges couple into the source.
       meas tran i_on FIND i(vhold) AT=$&c1
       meas tran i_off FIND i(vhold) AT=$&tlast
       let half = (i_on + i_off) / 2
       if mo > 0.5
-        meas tran x_one TRIG v(out) VAL=$&in_out CROSS=1 TD=$&c1 TARG i(vhold) VAL=$&half TD=$&t1 CROSS=1
+        meas tran x_one TRIG v(out) VAL=$&in_out CROSS=1 TD=$&c1 TARG i(vhold) VAL=$&half TD=$&t1 CROSS=LAST
       else
-        meas tran x_one TRIG v(oe_n) VAL=$&in_rise RISE=1 TD=$&c1 TARG i(vhold) VAL=$&half TD=$&t1 CROSS=1
+        meas tran x_one TRIG v(oe_n) VAL=$&in_rise RISE=1 TD=$&c1 TARG i(vhold) VAL=$&half TD=$&t1 CROSS=LAST
       end
       let drop = (i_on - i_off) / i_on
       if mh > 0.5

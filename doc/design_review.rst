@@ -17,7 +17,7 @@ code K6 was measured on the probe runs of those modes. Codes E1 to E5 are one re
 findings on the extracted netlist of record, given with the issue that built it. Codes E6 to
 E15 are the findings of the one reviewer who read the requirements and our plan for that
 work and nothing else. Code E16 was found by our first runs of ``signoff extract``, and
-code E17 by the held-out runs of the release sample.
+codes E17 and E18 by the held-out runs of the release sample.
 
 .. list-table::
    :header-rows: 1
@@ -678,3 +678,18 @@ code E17 by the held-out runs of the release sample.
        its high side.
      - tests/test_parse.py (the pair, each other follower, the reverse order, two
        operating points in one point, and one point's line kept from another's).
+   * - E18
+     - The held-out check of the first extracted release missed on the dm=111 disable,
+       25.33% at 1.8858 V, 2.9943 V, 107.6 C. The grid's disable from low doubled between
+       neighbours at VDDIO 2.97 V and 83.75 or 125 C. On the extracted netlist the internal
+       edges after OE_N couple pulses of tens of uA into the hold source, and the pulled
+       driver carries about 60 uA, so the first halfway crossing was often a pulse and not
+       the driver turning off.
+     - high
+     - The disable decks time the last halfway crossing. At 1.98 V, 2.97 V, 0.05 ns the
+       dm=111 disable moved from 1.37 to 2.77 ns from high and stayed at 3.18 ns from low
+       at 125 C, and became 2.61 and 2.99 ns at 83.75 C, while dm=110 at 125 C kept both
+       values to six digits. The disable tables were sampled again.
+     - tests/test_runner.py (a stub with a 5 kOhm driver and a coupled pulse gives RC ln 2
+       by the deck and less than half of it by a copy that times the first crossing), the
+       release check in doc/run_record.rst.

@@ -162,13 +162,16 @@ Disable rule
 A disable leaves PAD where it was, so it is timed on the current of the driver that is on.
 The disable deck holds PAD with a voltage source at 10% of VDDIO from the rail the driver
 drives, so that driver carries a DC current into the source. The disable delay is the time
-from OE_N at its input threshold to the source current crossing halfway between its value just
-before the OE_N edge and its value at the end of the window. The current must have fallen
-by 90% by then, else the point runs again with twice the window. Each side starts from its
-own operating point, because after an enable the strong legs take tens of nanoseconds to
-reach their full current. Liberty's disable rise is PAD leaving low for Z (``cell_rise``),
-its fall PAD leaving high. PAD is held, so the load does not enter, and the disable tables
-are indexed by the input transition alone.
+from OE_N at its input threshold to the source current's last crossing halfway between its
+value just before the OE_N edge and its value at the end of the window. The last crossing
+matters for the pulled modes. On the extracted netlist the internal edges after OE_N couple
+pulses of tens of uA into the hold source, and a pulled driver carries only about 60 uA, so
+a pulse can cross halfway before the driver turns off (finding E18). The current must have
+fallen by 90% by then, else the point runs again with twice the window. Each side starts
+from its own operating point, because after an enable the strong legs take tens of
+nanoseconds to reach their full current. Liberty's disable rise is PAD leaving low for Z
+(``cell_rise``), its fall PAD leaving high. PAD is held, so the load does not enter, and
+the disable tables are indexed by the input transition alone.
 
 Modes with two edge kinds
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -399,7 +402,7 @@ Proof
 2. The provenance key from the checkout equals the committed one. Otherwise it fails with
    "stale model: rerun upvt sample and upvt fit" and names the fields that differ.
 3. The committed option study (models/PAD.PROCESS.options.json) cleared the decks' option
-   set on the netlist of record.
+   set on the netlist of record and the checkout's deck templates.
 4. The committed check summary exists, carries the model's digest, covers 16 corners on
    the whole tables, records no miss, and judged the kit median against the bound of the
    model's netlist, which its median meets.

@@ -74,11 +74,11 @@ committed record.
      - +0.048%
      - +0.050%
    * - x_high
-     - +0.052%
-     - +0.074%
+     - +0.052%, first crossing
+     - -0.038%
    * - x_low
-     - +0.030%
-     - +0.056%
+     - +0.030%, first crossing
+     - +0.042%
    * - c_rise
      - -0.038%
      - -0.052%
@@ -92,17 +92,23 @@ committed record.
      - agrees
      - agrees
 
-Sign-off's set took 6,127 CPU s for its 56 transients. The largest timing difference of
-trtol 0.7 is the disable from high in dm=111 at 1.98 V, 2.97 V and 125 C. Its capacitances
-differ by 0.06% at most, where trtol 0.5 reads the falling charge of OUT 0.096% low at
-1.62 V, 3.63 V and 125 C.
+Sign-off's set took 6,127 CPU s for its 56 transients. After the disable decks moved to
+the last halfway crossing (finding E18), a third invocation, ``upvt options --points all
+--candidates "trtol=0.7" --release --workers 6``, simulated the 16 disable points again with
+sign-off's set (441 CPU s) and read those of trtol 0.7 from the release sample's cache. The
+x rows of trtol 0.7 are from that run, and those of trtol 0.5 still time the first crossing.
+The largest difference of trtol 0.7 is now -0.061%, the rise slew of the dm=111 enable at
+1.98 V, 2.97 V, 125 C, 1.5 ns and 1 pF. Its capacitances differ by 0.06% at most, where
+trtol 0.5 reads the falling charge of OUT 0.096% low at 1.62 V, 3.63 V and 125 C.
 
 Decision
 --------
 
 The decks run ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.7 abstol=3.3e-10``
-(``decks.OPTIONS``). It agrees within 0.074% and takes 38% less CPU than sign-off's set at
-the study's points. The split decks, decks/output_pulled.sp and decks/disable_one.sp,
+(``decks.OPTIONS``). It agrees within 0.061% and took 38% less CPU than sign-off's set at
+the study's points. The committed record names the netlist's inputs and the hash of every
+deck template that the study's points render, and the proof refuses it when either differs
+from the checkout. The split decks, decks/output_pulled.sp and decks/disable_one.sp,
 serve modes that the committed model does not hold yet, and their points join the study with
 the first of those modes.
 

@@ -2,159 +2,76 @@ Run record
 ==========
 
 This record gives the time of every CI step and the one-off runs that made the committed
-model. It is rewritten whenever a step changes.
+model. It is rewritten whenever a step changes. Every run in the first three sections is on
+the extracted netlist of record, build/netlist/sky130_fd_io__top_gpiov2.extracted.sp
+(doc/netlist_decision.rst). The later sections are runs on the plain netlist, kept because
+the review rows cite them.
 
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit 0bdd330, started with an empty HOME on
-all 8 CPUs, with nothing else running. It passed, and sign-off ended SIGNOFF OPEN on the
-logic check's ``tool:`` row. The commits after it changed only documents and comments.
-
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - wall s
-     - CPU s
-     - 2-core estimate s
-     - transients
-   * - tests
-     - 197.2
-     - 197.4
-     - 197
-     - 3 on the pad netlist (the stalled point, a nominal point, the pull resistor run)
-       and the disable deck once, with short runs on the stub netlist
-   * - proof
-     - 234.6
-     - 627.9
-     - 314
-     - 12 (4 output, 4 disable, 2 PAD capacitance, 2 input capacitance)
-   * - check
-     - 173.4
-     - 1,181.2
-     - 591
-     - 24 (16 output and 8 disable at 2 corners), none run again
-   * - predict, nominal and example corner
-     - 3.4
-     - 6.0
-     - 3
-     - none
-   * - options
-     - 130.2
-     - 130.8
-     - 130
-     - 2, the point that stalled under the switch, with each option set
-   * - signoff
-     - 434.5
-     - 1,208.5
-     - 604
-     - sign-off's own
-
-The steps come to 30.7 minutes on 2 cores, within CI's 60 minutes.
-
-Figures from the CI run:
-
-- The proof matched all of its measures exactly, the largest difference 0.0000%.
-- The held-out worst on CI's fixed subset was 3.83% (dm=110 OUT to PAD), 3.66% (dm=110
-  enable), 3.27% (dm=110 disable), 0.24%, 0.20% and 4.50% (dm=111 OUT to PAD, enable and
-  disable). The kit median was 24.82%.
-- Table 1 on the fixed subset, 72 entries per mode: dm=110 cnd 1.02% (StdDev 1.17%), lin
-  60.49% (49.70%), bb 348.94% (287.10%); dm=111 cnd 0.29% (0.89%), lin 40.80% (17.60%),
-  bb 70.68% (24.12%).
-- The option study's CI point agreed within 0.031%. Sign-off's set took 82 CPU s and the
-  decks' set 48 CPU s.
-- Sign-off: lock N/A (no lock beside a clone in /tmp), liberty 14 of 14, arcs 94 of 94 in
-  426 s, faults 3 of 3 in 8 s, logic open on its ``tool:`` row after 176 s, and reference,
-  spec, rebuilt and goals N/A.
-
-The split decks, the new arcs and per-chunk caching came with commit a754f15. A clean
-clone of it passed ``.ci/run`` with an empty HOME while the same 8 CPUs also ran 7 to 10
-ngspice processes of a sample and of probe runs, so its wall and CPU times are upper
-bounds. Its figures equal those above: the proof matched all 12 transients exactly, the
-fixed-subset worst was 4.50% (dm=111 disable), the kit median 24.82%, the option point
-agreed within 0.031%, and sign-off passed liberty 14/14, arcs 94/94 and faults 3/3 with
-logic open on its ``tool:`` row.
-
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - wall s
-     - CPU s
-     - 2-core estimate s
-   * - tests
-     - 317.7
-     - 314.1
-     - 318
-   * - proof
-     - 450.9
-     - 856.7
-     - 451
-   * - check
-     - 827.6
-     - 1,764.9
-     - 883
-   * - predict, nominal and example corner
-     - 5.0
-     - 4.7
-     - 5
-   * - options
-     - 187.6
-     - 187.2
-     - 188
-   * - signoff
-     - 831.7
-     - 1,606.8
-     - 832
-
-That comes to 44.6 minutes on 2 cores on the shared machine, within CI's 60 minutes.
+The clean-clone CI run of the extracted netlist follows in the next revision of this
+record.
 
 Release runs
 ------------
 
-These runs made the committed model and its check summary, after the rail reset of
-decks/output.sp changed (finding T1). They ran on the same machine with 8 workers and are
-not part of CI. The sample shared the CPUs with the held-out runs, the option study and a
-sign-off trial for part of the time, so its wall time is an upper bound.
+These runs made the committed model, its check summary and the committed option study on
+the extracted netlist. They ran on one 8-CPU machine, and are not part of CI. The sample
+took three invocations of ``upvt sample``, each reading what the one before had cached.
 
 .. list-table::
    :header-rows: 1
 
    * - command
      - transients
-     - wall time
      - result
-   * - ``upvt sample``
-     - 800 output simulated. The 300 disable, PAD capacitance and input capacitance
-       points were taken from the committed model, whose keys for those decks had not
-       changed.
-     - 9,989 s (46,779 CPU s)
-     - no failed point and no rerun
-   * - direct runs of the held-out check
-     - 352 output simulated, 96 disable read from the cache
-     - 6,496 s (19,446 CPU s)
-     - no failed point and no rerun
+   * - ``upvt extract``
+     - one operating point per mode
+     - the netlist of record, 961 instances, 10,913 capacitors and 735 nodes
+   * - ``upvt sample --workers 5``, first invocation
+     - 1,032 output transients cached before a restart of the machine stopped it
+     - no record written
+   * - ``upvt sample --workers 5``, second invocation, beside the held-out runs
+     - 468 simulated (192 output, 184 disable, 92 capacitance), 1,432 read from the cache
+     - no failed point
+   * - direct runs of the held-out check, 3 workers
+     - 64 output and 96 disable simulated, 288 output read from the cache
+     - 6 disables failed at one corner (finding E17), run again after the parser change
+       without a failure
+   * - ``upvt fit --release`` and ``upvt check --holdout 16 --release --families``
+     - none simulated, 800 read from the cache
+     - the dm=111 disable missed with 25.33% (finding E18)
+   * - ``upvt sample --workers 5``, third invocation, on the disable decks that time the
+       last crossing
+     - 200 disable simulated, 1,700 taken from the committed model
+     - no failed point
+   * - direct runs of the held-out check, 3 workers
+     - 96 disable simulated
+     - no failed point
+   * - ``upvt options --points all --candidates "trtol=0.7" --release --workers 6``
+     - 16 disable points with sign-off's set, 441 CPU s
+     - trtol 0.7 within 0.0611% (doc/option_study.rst)
    * - ``upvt fit --release``
      - none
-     - seconds
-     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, 77 kB, digest bb34a54ff4d5
+     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, value digest 3bf8ef293fdb
    * - ``upvt check --holdout 16 --release --families``
-     - 800 read from the cache
-     - 10 s
-     - every table passes, kit median 24.82%
+     - none simulated, 800 read from the cache, in 17 s
+     - every table passes, kit median 7.55%
+   * - ``upvt proof``, two entries a table
+     - 12 (4 output, 4 disable, 2 PAD capacitance, 2 input capacitance), in 248 s on 8
+       CPUs (644 CPU s)
+     - every measure equal to the committed value, the largest difference 0.0000%
 
-The held-out direct runs were made while the sample ran, by a script that calls the check's
-own ``sample.run_tables`` on the check's requests at the same 16 corners (seed 2000). The
-check then read every one of them from the cache.
+The held-out direct runs are a scratch script that calls the check's own
+``sample.run_tables`` on the check's requests at the same 16 corners (seed 2000), so the
+check read every one of them from the cache.
 
-We compared the grid values of the committed model before the change (68d55ee) with those
-of the new one, table by table. Against the sample taken with the ideal switch, the new
-output tables moved by a median of
-0.0000% to 0.0030% per table and by at most 0.19% at any grid point (dm=111 rise slew of
-OUT to PAD at 1.98 V, 3.63 V, 1.25 C, 1.5 ns, 1 pF). The disable tables did not change. With the
-switch, two output points of the sample and one held-out point had stopped on "Timestep too
-small" when it closed, and this sample had none.
+The run folders give the time of each chunk. With all 8 CPUs busy, one output transient of
+the extracted netlist took 75 s of one process, one disable transient 10 to 13 s, one PAD
+capacitance point 11 s and one input capacitance point 75 s. A whole sample of 1,100
+transients thus comes to about 18.5 CPU hours, or 2.3 hours on 8 CPUs, and the check's 448
+more to about 7.6 CPU hours, nearly all of them output transients.
 
 The held-out check on whole tables at 16 corners gave these worst errors, each against
 the bound of 5% or 2 ps.
@@ -170,38 +87,38 @@ the bound of 5% or 2 ps.
    * - OUT to PAD
      - dm=110, slow=0
      - 1,088
-     - 4.16%
-     - rise delay, 0.775 ns, 2.25 pF, 1.9228 V, 3.6026 V, 112.5 C
+     - 4.44%
+     - fall slew, 0.775 ns, 22.5 pF, 1.8455 V, 3.1891 V, -33.3 C
    * - OUT to PAD
      - dm=111, slow=0
      - 320
-     - 0.44%
-     - rise delay, 1.5 ns, 1 pF, 1.8 V, 3.0525 V, 63.1 C
+     - 0.25%
+     - rise delay, 1.5 ns, 1 pF, 1.7522 V, 3.2122 V, -29.5 C
    * - OE_N to PAD enable
      - dm=110, slow=0
      - 1,088
-     - 4.03%
-     - rise slew, 0.775 ns, 5.5 pF, 1.7826 V, 3.5676 V, 28.5 C
+     - 4.37%
+     - fall slew, 0.775 ns, 22.5 pF, 1.8455 V, 3.1891 V, -33.3 C
    * - OE_N to PAD enable
      - dm=111, slow=0
      - 320
-     - 0.42%
-     - rise delay, 1.5 ns, 1 pF, 1.7976 V, 3.0698 V, 54.2 C
+     - 0.24%
+     - rise delay, 1.5 ns, 1 pF, 1.7988 V, 3.5104 V, 61.5 C
    * - OE_N to PAD disable
      - dm=110, slow=0
      - 96
-     - 3.33%
-     - disable from high, 0.775 ns, 1.7106 V, 3.4052 V, -13.3 C
+     - 2.51%
+     - disable from high, 0.775 ns, 1.9228 V, 3.6026 V, 112.5 C
    * - OE_N to PAD disable
      - dm=111, slow=0
      - 96
-     - 4.61%
-     - disable from high, 0.775 ns, 1.8455 V, 3.1891 V, -33.3 C
+     - 1.85%
+     - disable from high, 0.775 ns, 1.9228 V, 3.6026 V, 112.5 C
 
-The kit median was 24.82% over 136 entries (delays 27.61%, slews 20.17%). By arc it was
-24.0% for OUT to PAD and 24.1% for the enable in dm=110, 29.9% and 29.6% in dm=111, and
-44.0% and 73.5% for the disables of dm=110 and dm=111, whose kit tables are not measured
-by our driver current rule. The median passes by 0.18 points, and finding K4 stands.
+The kit median was 7.55% over 136 entries against the 10% bound of an extracted netlist
+(delays 8.16%, slews 7.40%). The decision run had 7.12% on the same index, before the
+option set moved to trtol 0.7, the thresholds came from the kit header and the disables
+moved to the last crossing.
 
 Model families
 --------------
@@ -223,28 +140,53 @@ the absolute relative errors, with 1/(N-1).
      - bb StdDev
    * - dm=110, slow=0
      - 2,272
-     - 0.75%
-     - 0.92%
-     - 31.39%
-     - 31.88%
-     - 251.07%
-     - 190.31%
+     - 0.53%
+     - 0.64%
+     - 25.78%
+     - 24.38%
+     - 258.10%
+     - 178.38%
    * - dm=111, slow=0
      - 736
-     - 0.30%
-     - 0.82%
-     - 37.11%
-     - 17.86%
-     - 65.53%
-     - 25.29%
+     - 0.16%
+     - 0.33%
+     - 32.57%
+     - 15.54%
+     - 65.09%
+     - 24.73%
 
 The pulled edges are 30 to 60 times slower than the driven ones at the same load, so one
 surface for both modes (bb) is far off for either, and a constant per mode (lin) cannot
 follow their different growth with load, VDDIO and temperature. CI prints the same table
 on its fixed subset.
 
-Single runs
------------
+Earlier CI runs on the plain netlist
+------------------------------------
+
+Before the switch, a clean clone of commit 0bdd330 passed ``.ci/run`` with an empty HOME on
+all 8 CPUs with nothing else running, in 30.7 minutes at the 2-core estimate (tests 197 s,
+proof 314, check 591, predict 3, options 130, sign-off 604). A clean clone of a754f15 passed
+in 44.6 minutes at the same estimate while the CPUs also ran a sample and probe runs. Its
+proof matched all 12 transients exactly and found the committed model's provenance key
+unchanged with the split decks in the checkout. The last such run pinned to two cores took
+75 minutes while other runs shared the machine (tests 363 s, proof 441, check 1,258, options
+383, sign-off 1,999).
+
+Release runs on the plain netlist
+---------------------------------
+
+The model committed before the switch was sampled after the rail reset of decks/output.sp
+changed (finding T1), on 8 workers. Its 800 output transients took 9,989 s (46,779 CPU s)
+with no failed point, and the 300 disable and capacitance points were taken from the model
+before it. Against the sample taken with the ideal switch, the output tables moved by a
+median of 0.0000% to 0.0030% per table and by at most 0.19% at any grid point (dm=111 rise
+slew of OUT to PAD at 1.98 V, 3.63 V, 1.25 C, 1.5 ns, 1 pF). With the switch, two output
+points of the sample and one held-out point had stopped on "Timestep too small" when it
+closed, and the sample with the reset had none. Its held-out worst at 16 corners was 4.61%
+(dm=111 disable) and its kit median 24.82%.
+
+Single runs on the plain netlist
+--------------------------------
 
 - One dm=111 point at the slowest corner (1.62 V, 2.97 V, -40 C, 50 pF, 1.5 ns) took 85.6
   CPU seconds with the model load, in 7,516 accepted time points of a window of 8.75 us
@@ -262,8 +204,8 @@ Single runs
   and 3.41 fF for each mode pin. At the nominal corner a trial sign-off run measured 11.2
   and 8.9 fF for OUT and OE_N, and our deck 11.20 and 8.86 fF.
 
-Probe runs of the remaining modes
----------------------------------
+Probe runs of the remaining modes on the plain netlist
+------------------------------------------------------
 
 These runs tried the split decks and the new arcs on the pad netlist before any of the new
 modes is sampled. Each was a scratch script that calls ``sample.run_tables`` on a copy of

@@ -262,6 +262,39 @@ def test_disable_delay_on_the_stub_is_its_rc_times_ln2(tmp_path):
     assert measures["i_on_low"] == pytest.approx(-0.1 * 3.3 / 200, rel=0.01)
 
 
+def test_a_coupled_pulse_does_not_time_a_pulled_disable(tmp_path, monkeypatch):
+    # A 66 uA driver behind 5 kOhm turns off RC ln 2 = 0.693 ns after OE_N's midpoint, and
+    # a pulse of about 100 uA coupled into PAD within the first 0.3 ns crosses halfway
+    # first on both sides. The deck times the last crossing. A copy that times the first
+    # crossing shows that the pulse crosses.
+    description = pads.load(PAD)
+    arc_class = next(c for c in description["arc_class"] if c["deck"] == "disable")
+    mode = pads.parse_mode(arc_class["modes"][0])
+    point = sample.table_point(description, arc_class, mode, (1.8, 3.3, 25.0), 0.05, None)
+    stub = CASES / "stub_coupled.sp"
+    records = ngspice.run_points("disable", description, [point], stub, 1,
+                                 tmp_path / "runs", None, WINDOW)
+    assert records[0]["status"] == "ok", records[0].get("message")
+    measures = records[0]["measures"]
+    assert measures["x_high"] == pytest.approx(1e-9 * math.log(2), rel=0.03)
+    assert measures["x_low"] == pytest.approx(1e-9 * math.log(2), rel=0.03)
+    assert measures["i_on_high"] == pytest.approx(0.1 * 3.3 / 5000, rel=0.01)
+    assert measures["i_on_low"] == pytest.approx(-0.1 * 3.3 / 5000, rel=0.01)
+
+    first = tmp_path / "disable_first.sp"
+    text = decks.template_path("disable").read_text()
+    assert text.count("CROSS=LAST") == 2
+    first.write_text(text.replace("CROSS=LAST", "CROSS=1"))
+    template = decks.template_path
+    monkeypatch.setattr(decks, "template_path",
+                        lambda deck: first if deck == "disable" else template(deck))
+    early = ngspice.run_points("disable", description, [point], stub, 1,
+                               tmp_path / "first", None, WINDOW)[0]
+    assert early["status"] == "ok", early.get("message")
+    assert early["measures"]["x_high"] < 0.5 * measures["x_high"]
+    assert early["measures"]["x_low"] < 0.5 * measures["x_low"]
+
+
 # DECKS
 
 @pytest.mark.parametrize("deck", sorted(set(decks.DECKS) - {"op"}))

@@ -107,6 +107,26 @@ def test_a_study_of_other_options_or_another_netlist_fails(committed, change, me
         study.check_summary(pads.load(PAD))
 
 
+@pytest.mark.parametrize("edit", ["changed", "missing", "extra"])
+def test_a_study_of_other_decks_fails(committed, edit):
+    path, summary = committed
+    templates = dict(summary["decks"])
+    if edit == "changed":
+        templates["disable"] = "0" * 64
+    elif edit == "missing":
+        del templates["disable"]
+    else:
+        templates["output_pulled"] = "0" * 64
+    rewrite(path, summary, decks=templates)
+    with pytest.raises(study.StudyError, match=r"other decks than the checkout's \(\w+\)"):
+        study.check_summary(pads.load(PAD))
+
+
+def test_the_study_names_every_deck_that_its_points_render(committed):
+    path, summary = committed
+    assert sorted(summary["decks"]) == ["disable", "inputcap", "output", "pincap"]
+
+
 def test_a_study_just_within_its_limit_passes(committed):
     path, summary = committed
     rewrite(path, summary, largest_pct=0.1)
@@ -118,9 +138,10 @@ def test_a_missing_or_garbled_study_fails(committed):
     path.write_text('{"options": ')
     with pytest.raises(study.StudyError, match="garbled"):
         study.check_summary(pads.load(PAD))
-    rewrite(path, {k: v for k, v in summary.items() if k != "verdict"})
-    with pytest.raises(study.StudyError, match="garbled"):
-        study.check_summary(pads.load(PAD))
+    for field in ("verdict", "decks"):
+        rewrite(path, {k: v for k, v in summary.items() if k != field})
+        with pytest.raises(study.StudyError, match="garbled"):
+            study.check_summary(pads.load(PAD))
     path.unlink()
     with pytest.raises(study.StudyError, match="no committed option study"):
         study.check_summary(pads.load(PAD))

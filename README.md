@@ -28,11 +28,12 @@ python3 -m venv .venv && .venv/bin/pip install '.[test]' && .venv/bin/python -m 
 The committed model is rebuilt by `upvt extract && upvt sample && upvt fit --release`, and
 its committed check summary by `upvt check --holdout 16 --release`. `upvt options --points
 all --release` reruns the option study, which the proof requires on the netlist of record.
-`sample` simulates only the tables whose key differs from the committed model's (`--resimulate` runs them all). A whole
-rebuild of gpiov2 at tt is 1,100 transients (800 of the eight-edge output deck, 200 of the
-disable deck and 50 each of the two capacitance decks), and the check at 16 corners is 448
-more. The last sample ran its 800 output transients in 2.8 hours on 8 CPUs that it shared
-with other runs (doc/run_record.rst).
+`sample` simulates only the tables whose key differs from the committed model's
+(`--resimulate` runs them all). A whole rebuild of gpiov2 at tt is 1,100 transients (800
+of the eight-edge output deck, 200 of the disable deck and 50 each of the two capacitance
+decks), and the check at 16 corners is 448 more. On the extracted netlist the chunks of the
+last release sample put these at about 18.5 and 7.6 CPU hours, or 2.3 and 1 hour on 8 CPUs
+(doc/run_record.rst).
 
 | step | command | writes |
 |---|---|---|
