@@ -579,7 +579,7 @@ codes E17 and E18 by the held-out runs of the release sample.
      - The decision run measured the multiplier per deck kind (doc/netlist_decision.rst).
        CI takes one proof entry a table and one held-out corner, and the release run does
        the rest.
-     - doc/run_record.rst, the pinned CI run.
+     - doc/run_record.rst, the CI run of 763ad64 pinned to two cores, 49.1 minutes.
    * - E5
      - The 10% bound was a constant and not shown to be reachable.
      - high
@@ -609,7 +609,8 @@ codes E17 and E18 by the held-out runs of the release sample.
      - high
      - One proof entry a table, one held-out corner and the option study's single point in
        CI. Sign-off runs whole on the library of the released modes.
-     - doc/run_record.rst, the pinned CI run.
+     - doc/run_record.rst, the CI run of 763ad64 pinned to two cores, 49.1 minutes, of
+       which sign-off took 1,614 s.
    * - E9
      - After a point whose operating point failed, later points of the same ngspice
        session start from what the stepping left and pass.

@@ -360,7 +360,8 @@ Checks
 - At the nominal corner it compares every delay and slew of the written library with the
   kit's shipped tt Liberty. Arcs are matched by pin, related_pin, timing_type and ``when``,
   and the kit table is interpolated bilinearly at our index points, shifted to equal external
-  load. The bound is a median error of 25%.
+  load. The bound is a median error of 10% on an extracted netlist and 25% on a plain
+  one.
 
 The first held-out corner is the centre of a grid cell drawn with the fixed seed, and the
 others are uniform draws that keep clear of every grid line by a tenth of the cell.

@@ -10,8 +10,90 @@ the review rows cite them.
 CI
 --
 
-The clean-clone CI run of the extracted netlist follows in the next revision of this
-record.
+The run was ``.ci/run`` in a clean clone of commit 763ad64, started with an empty HOME and
+pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine with nothing else running. It
+passed in 2,974 s of wall time, and sign-off ended SIGNOFF OPEN on the logic check's
+``tool:`` row. The commits after it changed only documents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall s
+     - CPU s
+     - transients
+   * - tests
+     - 321.1
+     - 325.1
+     - a few on the plain pad netlist and short runs on the stub netlists
+   * - extract
+     - 48.0
+     - 69.7
+     - Magic's extraction inside ``signoff extract``, and one operating point per mode
+   * - proof
+     - 269.0
+     - 366.1
+     - 6 (2 output, 2 disable, 1 PAD capacitance, 1 input capacitance)
+   * - check
+     - 479.3
+     - 816.4
+     - 12 (8 output and 4 disable at the first held-out corner), and the enables read the 8
+       output transients from the cache
+   * - predict, nominal and example corner
+     - 5.6
+     - 5.9
+     - none
+   * - options
+     - 209.8
+     - 209.7
+     - 2, the first output point with each option set
+   * - signoff
+     - 1,614.1
+     - 3,045.7
+     - sign-off's own
+
+The steps come to 49.1 minutes on the two cores, within CI's 60 minutes. Sign-off is a third
+of it, and its arcs check simulates our netlist at both corners in 1,427 s.
+
+Figures from the CI run:
+
+- The proof matched all of its measures exactly, the largest difference 0.0000%.
+- The held-out worst on CI's fixed subset at the first corner (1.8 V, 3.0525 V, 63.1 C)
+  was 2.35% (dm=110 OUT to PAD), 2.13% (dm=110 enable), 2.02% (dm=110 disable), 0.11%,
+  0.14% and 1.50% (dm=111 OUT to PAD, enable and disable). The kit median was 7.55%.
+- Table 1 on the fixed subset, 36 entries per mode: dm=110 cnd 0.58% (StdDev 0.65%), lin
+  44.97% (30.36%), bb 304.31% (236.68%); dm=111 cnd 0.13% (0.33%), lin 34.61% (13.52%),
+  bb 68.73% (23.58%).
+- The option study's CI point agreed within 0.0399%. Sign-off's set took 120 CPU s and the
+  decks' set 88 CPU s.
+- Sign-off: lock N/A (no lock beside a clone in /tmp), liberty 14 of 14, arcs 82 of 82 in
+  1,427 s, faults 3 of 3 in 18 s, logic open on its ``tool:`` row after 1,595 s, and
+  reference, spec, rebuilt and goals N/A. The reference check compared none of our tables,
+  since the kit ships no pad Liberty at either corner.
+
+CI cuts three parts to fit two cores, and leaves the rest to the release run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - CI
+     - release run
+   * - proof
+     - one grid entry a table (``upvt proof --per-table 1``), 6 transients
+     - two entries a table (``upvt proof``), 12 transients
+   * - held-out check
+     - the first held-out corner on a fixed subset of each table
+     - 16 corners on whole tables, whose committed summary the proof reads
+   * - option study
+     - the first output point with both sets
+     - 80 output and 4 capacitance points per set, whose committed record the proof reads
+   * - sign-off
+     - the whole run on the library of the released modes
+     - the same
+
+A sign-off run in the working tree on all 8 CPUs, before the clone, took 911 s with arcs 82
+of 82 in 895 s and the same verdict.
 
 Release runs
 ------------
@@ -30,10 +112,11 @@ took three invocations of ``upvt sample``, each reading what the one before had 
      - one operating point per mode
      - the netlist of record, 961 instances, 10,913 capacitors and 735 nodes
    * - ``upvt sample --workers 5``, first invocation
-     - 1,032 output transients cached before a restart of the machine stopped it
+     - stopped by a restart of the machine, its finished chunks left in the cache
      - no record written
    * - ``upvt sample --workers 5``, second invocation, beside the held-out runs
-     - 468 simulated (192 output, 184 disable, 92 capacitance), 1,432 read from the cache
+     - 468 simulated (192 output, 184 disable, 92 capacitance), 1,432 read from the cache,
+       none taken from the model of the plain netlist
      - no failed point
    * - direct runs of the held-out check, 3 workers
      - 64 output and 96 disable simulated, 288 output read from the cache
