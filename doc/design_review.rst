@@ -687,8 +687,9 @@ codes E17 and E18 by the held-out runs of the release sample.
        driver carries about 60 uA, so the first halfway crossing was often a pulse and not
        the driver turning off.
      - high
-     - The disable decks time the last halfway crossing. At 1.98 V, 2.97 V, 0.05 ns the
-       dm=111 disable moved from 1.37 to 2.77 ns from high and stayed at 3.18 ns from low
+     - The disable decks time the last halfway crossing. In single runs of
+       decks/disable.sp with each crossing at 1.98 V, 2.97 V and 0.05 ns, the dm=111 disable
+       moved from 1.37 to 2.77 ns from high and stayed at 3.18 ns from low
        at 125 C, and became 2.61 and 2.99 ns at 83.75 C, while dm=110 at 125 C kept both
        values to six digits. The disable tables were sampled again.
      - tests/test_runner.py (a stub with a 5 kOhm driver and a coupled pulse gives RC ln 2

@@ -244,43 +244,36 @@ def test_one_point_makes_one_chunk_and_none_makes_none(tmp_path):
 
 # DISABLE RULE
 
-def test_disable_delay_on_the_stub_is_its_rc_times_ln2(tmp_path):
+def stub_disable(stub, runs):
+    """The nominal disable at 0.05 ns of the first disable mode, on a stub netlist."""
+    description = pads.load(PAD)
+    arc_class = next(c for c in description["arc_class"] if c["deck"] == "disable")
+    mode = pads.parse_mode(arc_class["modes"][0])
+    point = sample.table_point(description, arc_class, mode, (1.8, 3.3, 25.0), 0.05, None)
+    record = ngspice.run_points("disable", description, [point], stub, 1, runs, None,
+                                WINDOW)[0]
+    assert record["status"] == "ok", record.get("message")
+    return record["measures"]
+
+
+@pytest.mark.parametrize("stub, ohms", [(STUB, 200), (CASES / "stub_coupled.sp", 5000)])
+def test_disable_delay_on_the_stub_is_its_rc_times_ln2(tmp_path, stub, ohms):
     # The stub's driver current is halfway when its delayed OE_N crosses half of VCCD.
     # For an input edge much faster than the 1 kOhm, 1 pF delay that is RC ln 2 after
-    # OE_N's own midpoint, 0.693 ns, on either side.
-    description = pads.load(PAD)
-    arc_class = next(c for c in description["arc_class"] if c["deck"] == "disable")
-    mode = pads.parse_mode(arc_class["modes"][0])
-    point = sample.table_point(description, arc_class, mode, (1.8, 3.3, 25.0), 0.05, None)
-    records = ngspice.run_points("disable", description, [point], STUB, 1, tmp_path / "runs",
-                                 None, WINDOW)
-    assert records[0]["status"] == "ok", records[0].get("message")
-    measures = records[0]["measures"]
+    # OE_N's own midpoint, 0.693 ns, on either side. The coupled stub's 66 uA driver also
+    # sees a pulse of about 100 uA within the first 0.3 ns, which the last crossing skips.
+    measures = stub_disable(stub, tmp_path / "runs")
     assert measures["x_high"] == pytest.approx(1e-9 * math.log(2), rel=0.03)
     assert measures["x_low"] == pytest.approx(1e-9 * math.log(2), rel=0.03)
-    assert measures["i_on_high"] == pytest.approx(0.1 * 3.3 / 200, rel=0.01)
-    assert measures["i_on_low"] == pytest.approx(-0.1 * 3.3 / 200, rel=0.01)
+    assert measures["i_on_high"] == pytest.approx(0.1 * 3.3 / ohms, rel=0.01)
+    assert measures["i_on_low"] == pytest.approx(-0.1 * 3.3 / ohms, rel=0.01)
 
 
-def test_a_coupled_pulse_does_not_time_a_pulled_disable(tmp_path, monkeypatch):
-    # A 66 uA driver behind 5 kOhm turns off RC ln 2 = 0.693 ns after OE_N's midpoint, and
-    # a pulse of about 100 uA coupled into PAD within the first 0.3 ns crosses halfway
-    # first on both sides. The deck times the last crossing. A copy that times the first
-    # crossing shows that the pulse crosses.
-    description = pads.load(PAD)
-    arc_class = next(c for c in description["arc_class"] if c["deck"] == "disable")
-    mode = pads.parse_mode(arc_class["modes"][0])
-    point = sample.table_point(description, arc_class, mode, (1.8, 3.3, 25.0), 0.05, None)
+def test_a_coupled_pulse_crosses_halfway_before_the_pulled_driver_turns_off(tmp_path,
+                                                                             monkeypatch):
+    # A copy of the deck that times the first crossing reads the pulse on both sides.
     stub = CASES / "stub_coupled.sp"
-    records = ngspice.run_points("disable", description, [point], stub, 1,
-                                 tmp_path / "runs", None, WINDOW)
-    assert records[0]["status"] == "ok", records[0].get("message")
-    measures = records[0]["measures"]
-    assert measures["x_high"] == pytest.approx(1e-9 * math.log(2), rel=0.03)
-    assert measures["x_low"] == pytest.approx(1e-9 * math.log(2), rel=0.03)
-    assert measures["i_on_high"] == pytest.approx(0.1 * 3.3 / 5000, rel=0.01)
-    assert measures["i_on_low"] == pytest.approx(-0.1 * 3.3 / 5000, rel=0.01)
-
+    measures = stub_disable(stub, tmp_path / "runs")
     first = tmp_path / "disable_first.sp"
     text = decks.template_path("disable").read_text()
     assert text.count("CROSS=LAST") == 2
@@ -288,11 +281,9 @@ def test_a_coupled_pulse_does_not_time_a_pulled_disable(tmp_path, monkeypatch):
     template = decks.template_path
     monkeypatch.setattr(decks, "template_path",
                         lambda deck: first if deck == "disable" else template(deck))
-    early = ngspice.run_points("disable", description, [point], stub, 1,
-                               tmp_path / "first", None, WINDOW)[0]
-    assert early["status"] == "ok", early.get("message")
-    assert early["measures"]["x_high"] < 0.5 * measures["x_high"]
-    assert early["measures"]["x_low"] < 0.5 * measures["x_low"]
+    early = stub_disable(stub, tmp_path / "first")
+    assert early["x_high"] < 0.5 * measures["x_high"]
+    assert early["x_low"] < 0.5 * measures["x_low"]
 
 
 # DECKS

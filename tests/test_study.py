@@ -142,6 +142,10 @@ def test_a_missing_or_garbled_study_fails(committed):
         rewrite(path, {k: v for k, v in summary.items() if k != field})
         with pytest.raises(study.StudyError, match="garbled"):
             study.check_summary(pads.load(PAD))
+    for templates in (["disable", "output"], "disable", 7):
+        rewrite(path, summary, decks=templates)
+        with pytest.raises(study.StudyError, match="garbled"):
+            study.check_summary(pads.load(PAD))
     path.unlink()
     with pytest.raises(study.StudyError, match="no committed option study"):
         study.check_summary(pads.load(PAD))

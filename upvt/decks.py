@@ -1,4 +1,5 @@
 import functools
+import hashlib
 import math
 import re
 import textwrap
@@ -130,6 +131,15 @@ def template_path(deck):
 
 def template_text(deck):
     return template_path(deck).read_text()
+
+
+def template_hashes(description):
+    """The templates that a pad's described modes and capacitance decks render, by
+    content."""
+    names = {pads.template_for(description, c, m) for c in description["arc_class"]
+             for m in c["modes"]}
+    names |= {description["pincap"]["deck"], description["inputcap"]["deck"]}
+    return {d: hashlib.sha256(template_text(d).encode()).hexdigest() for d in sorted(names)}
 
 
 def subckt_ports(netlist, pad):

@@ -42,13 +42,8 @@ def provenance_fields(description, net, version=True):
     """What every table of a pad shares: deck templates, options, netlist, model files. The
     netlist is recorded by its kind, the key of what it is made from, and its text, which
     sample, fit and the proof compare but predict does not."""
-    templates = {pads.template_for(description, c, m) for c in description["arc_class"]
-                 for m in c["modes"]}
-    deck_names = sorted(templates | {description["pincap"]["deck"],
-                                     description["inputcap"]["deck"]})
     return {
-        "decks": {d: hashlib.sha256(decks.template_text(d).encode()).hexdigest()
-                  for d in deck_names},
+        "decks": decks.template_hashes(description),
         "options": decks.OPTIONS,
         "parser": ngspice.PARSER_VERSION,
         "window_rule": ngspice.WINDOW_RULE,
