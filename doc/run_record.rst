@@ -95,6 +95,12 @@ CI cuts three parts to fit two cores, and leaves the rest to the release run.
 A sign-off run in the working tree on all 8 CPUs, before the clone, took 911 s with arcs 82
 of 82 in 895 s and the same verdict.
 
+A second clean clone, of 3063d44, which shares the deck hashing between the provenance and
+the option study and changes no deck or model, passed the same way in 3,061 s of wall time,
+50.5 minutes by its steps (tests 358 s, extract 42, proof 252, check 553, predict 6, options
+248, sign-off 1,575). Its proof, held-out worsts, kit median and sign-off verdict equal
+those above.
+
 Release runs
 ------------
 
