@@ -433,10 +433,12 @@ codes E17 and E18 by the held-out runs of the release sample.
      - CI's proof and fixed-subset check run one entry per arc class and mode, so twelve
        modes would take about six times their present CI time.
      - high
-     - Not built yet. When the committed model holds the new modes, CI proves and checks
-       a fixed list of modes, one per template and edge kind, and the release run covers
-       every mode.
-     - signoff/pending ``upvt:modes``.
+     - CI proves and checks the pad description's ``ci_modes`` (``--modes ci``), and
+       ``upvt`` refuses a list that leaves out a kind of transient, that is a template, its
+       edge kinds and, where SLOW acts on a timed edge, SLOW. The release run covers every
+       mode. With dm=111 at SLOW=1 in the committed model, CI still proves and checks
+       dm=110 and dm=111 at SLOW=0 alone.
+     - tests/test_ci_modes.py; doc/method.rst.
    * - V2
      - New deck templates would change the committed model's provenance and make it stale
        before any new mode is sampled.
@@ -490,9 +492,9 @@ codes E17 and E18 by the held-out runs of the release sample.
      - ``legal`` cannot differ between a CI configuration and a release configuration if
        it sits in a shared include.
      - medium
-     - Not built yet. Each configuration sets its own ``legal`` when CI signs off a
-       subset of modes.
-     - signoff/pending ``upvt:modes``.
+     - signoff/gpiov2.toml (the release) and signoff/gpiov2.ci.toml (CI) include
+       signoff/gpiov2.common.toml and set only their own ``legal``.
+     - tests/test_ci_modes.py, which holds each ``legal`` to its modes.
    * - V9
      - A window taken from a point of another kind, or from SLOW=0, could miss a new
        mode's edge by more than one doubling.

@@ -421,6 +421,43 @@ load, and the centre of the first table cell. The kit median needs no simulation
 always taken over the whole tables. ``upvt check --holdout N`` without ``--entries fixed``
 runs the whole tables.
 
+CI modes
+~~~~~~~~
+
+CI proves, checks and signs off the modes that the pad description lists as ``ci_modes``,
+and the release run covers every described mode. For gpiov2 these are dm=110 and dm=111 at
+SLOW=0. The proof and the check take them with ``--modes ci``.
+
+The list must name described modes, and between them they must run every kind of
+transient that the described modes run, in every arc class. A kind is the deck template,
+the PAD edge kinds and the SLOW level, where SLOW acts on a timed edge. ``upvt`` refuses a
+list that leaves a kind out. dm=111 at SLOW=1 runs the transients of dm=111 at SLOW=0
+(``slow_free``), so dm=111 at SLOW=0 stands for it, while dm=110 at SLOW=1 would need a CI
+mode of its own.
+
+The two sign-off configurations share signoff/gpiov2.common.toml, which holds the corners,
+the library and the planted faults, and differ only in ``legal``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - run by
+     - legal
+   * - signoff/gpiov2.toml
+     - the release
+     - ``DM[2] & DM[1] & (DM[0] | !SLOW)``, every described mode
+   * - signoff/gpiov2.ci.toml
+     - CI
+     - ``DM[2] & DM[1] & !SLOW``, the CI modes
+
+Both read the libraries that ``predict`` writes, with every mode in them. The tests hold
+each ``legal`` to exactly its set of modes. Sign-off's arcs check in the CI configuration
+simulates the arcs of the CI modes and notes the others as not simulated, since no allowed
+input sequence shows them. A run of it on the library with dm=111 at SLOW=1 passed 82 of
+82 arcs, the same items as before that mode, and named the four dm=111 SLOW=1 arcs in that
+note.
+
 Open items
 ----------
 

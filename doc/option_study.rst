@@ -23,6 +23,8 @@ candidate, and reports the largest relative difference of every measure.
   axes, VCCD 1.62 V with VDDIO 3.63 V, and VCCD 1.98 V with VDDIO 2.97 V. The disables
   have no load, so they add 16 points to the 64 of OUT to PAD and the enables, which share
   their transients.
+- dm=111 at SLOW=1 entered the list after the study. Its points run the transients of
+  dm=111 at SLOW=0 (``slow_free``), which the study simulated, so it added none.
 - PAD capacitance with the driver off and the input capacitance of every ramped pin, at
   the same four supply and temperature corners.
 

@@ -71,7 +71,7 @@ Figures from the CI run:
   reference, spec, rebuilt and goals N/A. The reference check compared none of our tables,
   since the kit ships no pad Liberty at either corner.
 
-CI cuts three parts to fit two cores, and leaves the rest to the release run.
+CI cuts four parts to fit two cores, and leaves the rest to the release run.
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +80,19 @@ CI cuts three parts to fit two cores, and leaves the rest to the release run.
      - CI
      - release run
    * - proof
-     - one grid entry a table (``upvt proof --per-table 1``), 6 transients
-     - two entries a table (``upvt proof``), 12 transients
+     - one grid entry a table of the CI modes (``upvt proof --per-table 1 --modes ci``), 6
+       transients
+     - two entries a table of every mode (``upvt proof``), 12 transients
    * - held-out check
-     - the first held-out corner on a fixed subset of each table
-     - 16 corners on whole tables, whose committed summary the proof reads
+     - the first held-out corner on a fixed subset of each table of the CI modes
+     - 16 corners on whole tables of every mode, whose committed summary the proof reads
    * - option study
      - the first output point with both sets
      - 80 output and 4 capacitance points per set, whose committed record the proof reads
    * - sign-off
-     - the whole run on the library of the released modes
-     - the same
+     - signoff/gpiov2.ci.toml, whose ``legal`` holds the CI modes, on the libraries of every
+       mode
+     - signoff/gpiov2.toml, whose ``legal`` holds every mode
 
 A sign-off run in the working tree on all 8 CPUs, before the clone, took 911 s with arcs 82
 of 82 in 895 s and the same verdict.
@@ -152,6 +154,40 @@ took three invocations of ``upvt sample``, each reading what the one before had 
        CPUs (644 CPU s)
      - every measure equal to the committed value, the largest difference 0.0000%
 
+dm=111 at SLOW=1 then entered the pad description. Its tables need no transient of their
+own, and its held-out runs took 128 transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - transients
+     - result
+   * - direct runs of the held-out check for dm=111 at SLOW=1, 6 workers
+     - 80 output and 48 disable simulated, the enables read from the cache, in 4 batches
+       of 4 corners of 6 to 8 minutes each, beside other runs
+     - no failed point
+   * - ``upvt sample``
+     - none simulated, 500 read from the cache, 1,900 taken from the committed model
+     - no failed point
+   * - ``upvt fit --release``
+     - none
+     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, value digest 470c007b9f7f
+   * - ``upvt check --holdout 16 --release --families``
+     - none simulated, 1,008 read from the cache, in 22 s
+     - every table passes, kit median 7.74%
+   * - ``upvt proof --workers 2``, two entries a table of every mode
+     - 12, the dm=111 SLOW=1 entries sharing the SLOW=0 transients, in 732 s beside other
+       runs (846 CPU s)
+     - every measure equal to the committed value, the largest difference 0.0000%
+   * - ``signoff run signoff/gpiov2.toml``, the release configuration, on the libraries
+       that ``predict`` wrote from this model at both sign-off corners
+     - sign-off's own, 1,710 s beside other runs
+     - SIGNOFF OPEN on the logic check's ``tool:`` row; lock 2 of 2, liberty 14 of 14, arcs
+       116 of 116 in 1,685 s, faults 3 of 3, reference N/A. The arcs check simulated the
+       dm=111 SLOW=1 arcs and noted the capacitance of DM[2] and DM[1] as not simulated,
+       since ``legal`` holds both at 1.
+
 The held-out direct runs are a scratch script that calls the check's own
 ``sample.run_tables`` on the check's requests at the same 16 corners (seed 2000), so the
 check read every one of them from the cache.
@@ -203,11 +239,33 @@ the bound of 5% or 2 ps.
      - 96
      - 1.85%
      - disable from high, 0.775 ns, 1.9228 V, 3.6026 V, 112.5 C
+   * - OUT to PAD
+     - dm=111, slow=1
+     - 320
+     - 0.25%
+     - rise delay, 1.5 ns, 1 pF, 1.7522 V, 3.2122 V, -29.5 C
+   * - OE_N to PAD enable
+     - dm=111, slow=1
+     - 320
+     - 0.24%
+     - rise delay, 1.5 ns, 1 pF, 1.7988 V, 3.5104 V, 61.5 C
+   * - OE_N to PAD disable
+     - dm=111, slow=1
+     - 96
+     - 1.84%
+     - disable from high, 0.775 ns, 1.9228 V, 3.6026 V, 112.5 C
 
-The kit median was 7.55% over 136 entries against the 10% bound of an extracted netlist
-(delays 8.16%, slews 7.40%). The decision run had 7.12% on the same index, before the
+The kit median was 7.74% over 172 entries against the 10% bound of an extracted netlist
+(delays 8.77%, slews 7.40%). Before dm=111 at SLOW=1 entered the library it was 7.55% over
+136 entries (delays 8.16%). The decision run had 7.12% on the 136 entries, before the
 option set moved to trtol 0.7, the thresholds came from the kit header and the disables
 moved to the last crossing.
+
+The held-out runs of dm=111 at SLOW=1 keep SLOW=1 on every edge, while its tables come
+from the SLOW=0 transients (``slow_free``). Over its 736 held-out entries the SLOW=1 runs
+differ from the SLOW=0 runs at the same entries by at most 0.17% (rise slew, 1.5 ns, 1 pF,
+1.7676 V, 3.3233 V, -29.8 C), read from build/check/sky130_fd_io__top_gpiov2.json of the
+release check.
 
 Model families
 --------------
@@ -231,21 +289,32 @@ the absolute relative errors, with 1/(N-1).
      - 2,272
      - 0.53%
      - 0.64%
-     - 25.78%
-     - 24.38%
-     - 258.10%
-     - 178.38%
+     - 35.97%
+     - 37.18%
+     - 477.24%
+     - 385.51%
    * - dm=111, slow=0
      - 736
      - 0.16%
      - 0.33%
-     - 32.57%
-     - 15.54%
-     - 65.09%
-     - 24.73%
+     - 22.97%
+     - 11.57%
+     - 52.92%
+     - 22.15%
+   * - dm=111, slow=1
+     - 736
+     - 0.16%
+     - 0.33%
+     - 22.97%
+     - 11.57%
+     - 52.92%
+     - 22.15%
 
-The pulled edges are 30 to 60 times slower than the driven ones at the same load, so one
-surface for both modes (bb) is far off for either, and a constant per mode (lin) cannot
+With dm=111 at SLOW=1, two of the three modes are pulled, so the pooled surface (bb) and
+the shared surface (lin) lean further towards the pulled edges than they did with two
+modes (258.10% and 25.78% AvgErr on dm=110 then). The pulled edges are 30 to 60 times
+slower than the driven ones at the same load, so one surface for all modes (bb) is far off
+for each, and a constant per mode (lin) cannot
 follow their different growth with load, VDDIO and temperature. CI prints the same table
 on its fixed subset.
 

@@ -220,7 +220,7 @@ def test_family_errors_vanish_for_the_checked_family_only(fitted):
     text = "vccd=1.7,vddio=3.0,temp=0"
     tables, _, _ = model_mod.lookup(model, corner_mod.parse(text, model["box"]))
     results = []
-    for mode in ("dm=110,slow=0", "dm=111,slow=0"):
+    for mode in ("dm=110,slow=0", "dm=111,slow=1"):
         table = next(t for t in tables if (t["arc"], t["mode"], t["quantity"]) ==
                      ("out_pad", mode, "cell_rise"))
         for load in (1.0, 50.0):
@@ -230,9 +230,10 @@ def test_family_errors_vanish_for_the_checked_family_only(fitted):
                             "quantity": "cell_rise", "transition": 0.05, "load": load,
                             "direct": direct})
     errors = check.family_errors(pad, results, model, fitted)
-    assert max(abs(e) for e in errors[("dm=111,slow=0", "cnd")]) < 1e-5
-    # The test sample's dm=111 is three times dm=110, so the pooled mean reads it low.
-    assert all(e < -0.2 for e in errors[("dm=111,slow=0", "bb")])
+    assert max(abs(e) for e in errors[("dm=111,slow=1", "cnd")]) < 1e-5
+    # The test sample's modes are one, three and five times one surface, so the pooled
+    # mean reads dm=111 at SLOW=1 low and dm=110 high.
+    assert all(e < -0.2 for e in errors[("dm=111,slow=1", "bb")])
     assert all(e > 0.2 for e in errors[("dm=110,slow=0", "bb")])
     rows = check.family_table(errors)
     assert [(r["stream"], r["family"]) for r in rows][:3] == [

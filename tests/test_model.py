@@ -288,14 +288,14 @@ def test_pooled_families_read_every_mode_through_its_own_index(fitted, name):
     assert weak["load_pf"] == [1.0, 50.0] and len(strong["load_pf"]) == 6
     assert weak["transition_ns"] == strong["transition_ns"]
     columns = [strong["load_pf"].index(c) for c in weak["load_pf"]]
-    own = {m: np.asarray(cnd[("out_pad", m, "cell_rise")]["values"])
-           for m in ("dm=110,slow=0", "dm=111,slow=0")}
+    modes = ("dm=110,slow=0", "dm=111,slow=0", "dm=111,slow=1")
+    own = {m: np.asarray(cnd[("out_pad", m, "cell_rise")]["values"]) for m in modes}
+    own["dm=110,slow=0"] = own["dm=110,slow=0"][..., columns]
     shared = np.asarray(strong["values"])[..., columns]
     if name == "bb":
         assert np.allclose(np.asarray(weak["values"]), shared, rtol=1e-5)
-        mean = np.exp(0.5 * (np.log(own["dm=110,slow=0"][..., columns]) +
-                             np.log(own["dm=111,slow=0"])))
-        plain = 0.5 * (own["dm=110,slow=0"][..., columns] + own["dm=111,slow=0"])
+        mean = np.exp(sum(np.log(own[m]) for m in modes) / len(modes))
+        plain = sum(own[m] for m in modes) / len(modes)
         assert np.allclose(shared, mean if strong["domain"] == "log" else plain, rtol=1e-5)
     else:
         assert not np.allclose(np.asarray(weak["values"]), shared, rtol=1e-3)

@@ -126,9 +126,9 @@ def entry_keys(corners, transitions, loads, entries):
 
 
 def holdout_check(description, pad, corners, build, workers, cache, net, entries="all",
-                  committed=False):
+                  committed=False, modes=None):
     """Direct runs at every held-out corner against the Liberty that predict's path writes
-    from the corner's text."""
+    from the corner's text, in every described mode or in those given."""
     written = {}
     for pvt in corners:
         _, lib_text, _ = predict.library_text(pad, corner_mod.text_of(pvt), build,
@@ -140,6 +140,8 @@ def holdout_check(description, pad, corners, build, workers, cache, net, entries
     for arc_class in description["arc_class"]:
         requests, indices = [], {}
         for mode in map(pads.parse_mode, arc_class["modes"]):
+            if modes is not None and pads.mode_name(mode) not in modes:
+                continue
             index = pads.index_of(arc_class, mode)
             indices[pads.mode_name(mode)] = index
             requests += [(mode, key) for key in entry_keys(corners, index["transition_ns"],
@@ -248,13 +250,16 @@ def excused(key, arc, excluded):
 
 
 def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
-         release=False, families=False):
+         release=False, families=False, which="all"):
     try:
         description = pads.load(pad)
+        if which not in ("all", "ci"):
+            raise CheckError(f"modes {which!r} is not 'all' or 'ci'")
+        modes = pads.ci_modes(description) if which == "ci" else None
+        if release and (entries != "all" or modes is not None):
+            raise CheckError("--release needs the whole tables of every mode "
+                             "(--entries all --modes all)")
         model = model_mod.load(pad, None, build, committed=release)
-        if release:
-            if entries != "all":
-                raise CheckError("--release needs the whole tables (--entries all)")
         net = extract.of_record(pad, build, description)
         bound = kit_bound(model["provenance"])
         cache = ngspice.Cache(Path(build) / "cache")
@@ -268,7 +273,7 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
         if not corners:
             raise CheckError("--holdout must name at least one corner")
         results, counts = holdout_check(description, pad, corners, build, workers, cache, net,
-                                        entries, release)
+                                        entries, release, modes)
     except (CheckError, corner_mod.CornerError, model_mod.ModelError, liberty.LibertyError,
             kit.KitError, pads.PadError, ngspice.RunError, extract.ExtractError) as error:
         print(f"upvt check: {error}", file=sys.stderr)
@@ -283,7 +288,8 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
     misses, notes = [], []
     print(f"upvt check: model {model['path']}, value digest {model['digest'][:12]}")
     print(f"upvt check: {counts['simulated']} transients simulated, {counts['cached']} read "
-          f"from the cache, {len(corners)} held-out corners, {entries} entries")
+          f"from the cache, {len(corners)} held-out corners, {entries} entries, "
+          f"{'every mode' if modes is None else 'CI modes ' + '; '.join(modes)}")
     for key, arc in sorted(arcs.items()):
         at = arc["worst_at"]
         load = "PAD held" if at["load"] is None else f"{at['load']:g} pF"
@@ -318,7 +324,7 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
                   f"{row['avg_err_pct']:6.2f}%  StdDev {row['std_dev_pct']:6.2f}%  "
                   f"N {row['n']}")
 
-    out = {"pad": pad, "seed": seed, "entries": entries,
+    out = {"pad": pad, "seed": seed, "entries": entries, "modes": modes or "all",
            "holdout": [corner_mod.text_of(c) for c in corners],
            "model": {"path": model["path"], "digest": model["digest"]},
            "transients": counts, "arcs": arcs, "results": results, "kit": comparison,

@@ -50,6 +50,8 @@ def build_parser():
     check.add_argument("--report", default=None, help="markdown summary to write")
     check.add_argument("--release", action="store_true",
                        help="check the committed model and write its committed summary")
+    check.add_argument("--modes", default="all", choices=["all", "ci"],
+                       help="every described mode, or the pad's ci_modes")
     check.add_argument("--workers", type=int, default=None)
     check.add_argument("--families", action="store_true",
                        help="also print AvgErr and StdDev of bb, lin and cnd per mode")
@@ -60,6 +62,8 @@ def build_parser():
     proof.add_argument("--workers", type=int, default=None)
     proof.add_argument("--per-table", type=int, default=2, choices=[1, 2],
                        help="grid entries simulated a table (default 2; CI takes 1)")
+    proof.add_argument("--modes", default="all", choices=["all", "ci"],
+                       help="every mode of the committed model, or the pad's ci_modes")
 
     options = commands.add_parser("options", help="the option study: the decks' options "
                                   "against sign-off's")
@@ -123,10 +127,11 @@ def main(argv=None):
         if args.command == "check":
             from . import check
             return check.main(args.pad, args.holdout, args.seed, args.report, args.workers,
-                              args.build, args.entries, args.release, args.families)
+                              args.build, args.entries, args.release, args.families,
+                              args.modes)
         if args.command == "proof":
             from . import proof
-            return proof.main(args.pad, args.build, args.workers, args.per_table)
+            return proof.main(args.pad, args.build, args.workers, args.per_table, args.modes)
         if args.command == "options":
             from . import study
             return study.main(args.pad, args.points, args.candidates, args.workers,

@@ -194,3 +194,41 @@ def timing_of(description, arc_class, mode):
                            f"{mode_name(as_mode(mode))}")
         sense = senses.pop()
     return timing_type, sense
+
+
+# MODES THAT CI RUNS
+
+def transient_kind(description, arc_class, mode):
+    """What sets the transients of an arc class in a mode apart from another mode's: the
+    template, the PAD edge kinds and, unless SLOW acts on none of the timed edges, SLOW."""
+    mode = as_mode(mode)
+    kinds = edge_kinds(description, mode)
+    timed = {kinds[e] for e in measured_edges(description, arc_class, mode)}
+    free = set(description.get("slow_free", []))
+    slow = None if timed <= free else mode.get("slow", str(description["mode_pins"]["SLOW"]))
+    return (template_for(description, arc_class, mode), kinds["rise"], kinds["fall"], slow)
+
+
+def ci_modes(description):
+    """The modes that CI proves, checks and signs off, in the order given. Each must be a
+    described mode, and together they must run every kind of transient that the described
+    modes run, in every arc class."""
+    given = description.get("ci_modes")
+    if not isinstance(given, list) or not given:
+        raise PadError(f"the description of {description.get('pad')} gives no ci_modes list")
+    chosen = [mode_name(parse_mode(text)) for text in given]
+    if len(set(chosen)) != len(chosen):
+        raise PadError(f"ci_modes names a mode twice: {given}")
+    described = {mode_name(parse_mode(m)) for c in description["arc_class"] for m in c["modes"]}
+    unknown = [m for m in chosen if m not in described]
+    if unknown:
+        raise PadError(f"ci_modes names {', '.join(unknown)}, which no arc class describes")
+    uncovered = []
+    for arc_class in description["arc_class"]:
+        modes = [mode_name(parse_mode(m)) for m in arc_class["modes"]]
+        covered = {transient_kind(description, arc_class, m) for m in modes if m in chosen}
+        uncovered += [f"{arc_class['name']} {m}" for m in modes
+                      if transient_kind(description, arc_class, m) not in covered]
+    if uncovered:
+        raise PadError(f"ci_modes runs no transient of the kind of {', '.join(uncovered)}")
+    return chosen

@@ -22,18 +22,21 @@ def difference(fresh, committed):
     return fresh / committed - 1.0
 
 
-def proof_entries(model, per_table=2):
+def proof_entries(model, per_table=2, modes=None):
     """Grid entries per table: the last grid point on every axis at the first transition
     and the smallest load, and with two a table, the first grid point on every axis at the
-    last transition and the largest load."""
+    last transition and the largest load. With modes, only the tables of those modes."""
     if per_table not in (1, 2):
         raise ProofError(f"the proof takes 1 or 2 entries a table, not {per_table}")
+    absent = [m for m in modes or [] if m not in {t["mode"] for t in model["tables"]}]
+    if absent:
+        raise ProofError(f"the committed model holds no table of {', '.join(absent)}")
     hot = tuple(model["axes"][a][-1] for a in corner_mod.AXES)
     cold = tuple(model["axes"][a][0] for a in corner_mod.AXES)
     entries, seen = [], set()
     for table in model["tables"]:
         name = (table["arc"], table["mode"])
-        if name in seen:
+        if name in seen or (modes is not None and table["mode"] not in modes):
             continue
         seen.add(name)
         loads = table["load_pf"] or [None]
@@ -111,8 +114,9 @@ def check_summary(path, model):
     return summary
 
 
-def prove(pad, build="build", workers=None, per_table=2):
+def prove(pad, build="build", workers=None, per_table=2, which="all"):
     description = pads.load(pad)
+    modes = proof_modes(description, which)
     path = model_mod.release_path(pad, description["process"])
     model = model_mod.read(path)
     print(f"upvt proof: {path.name} reads, value digest {model['digest'][:12]} recomputed")
@@ -145,8 +149,10 @@ def prove(pad, build="build", workers=None, per_table=2):
     print(f"upvt proof: check summary on this model: {len(summary['holdout'])} corners, "
           f"kit median {summary['kit_median_pct']:.2f}%")
 
-    fresh, transients = simulate(description, model, net, build, workers, per_table)
-    worst, lines, failures = judge(model, fresh, per_table)
+    if modes is not None:
+        print(f"upvt proof: CI modes {'; '.join(modes)}")
+    fresh, transients = simulate(description, model, net, build, workers, per_table, modes)
+    worst, lines, failures = judge(model, fresh, per_table, modes)
     for line in lines:
         print(f"upvt proof: {line}")
     print(f"upvt proof: {transients} transients, largest difference {100 * worst:.4f}% "
@@ -156,7 +162,7 @@ def prove(pad, build="build", workers=None, per_table=2):
                          f"{100 * LIMIT:g}%: " + "; ".join(failures))
 
 
-def simulate(description, model, net, build, workers=None, per_table=2):
+def simulate(description, model, net, build, workers=None, per_table=2, modes=None):
     """Fresh measures at the proof entries: {(table, quantity, pvt, transition, load):
     value}, with the pad capacitance under the table name 'pincap'."""
     workers = workers or ngspice.default_workers()
@@ -164,7 +170,7 @@ def simulate(description, model, net, build, workers=None, per_table=2):
     arc_classes = {c["name"]: c for c in description["arc_class"]}
     fresh, transients = {}, 0
     by_arc = {}
-    for arc, mode, pvt, transition, load in proof_entries(model, per_table):
+    for arc, mode, pvt, transition, load in proof_entries(model, per_table, modes):
         by_arc.setdefault(arc, []).append((pads.parse_mode(mode), (pvt, transition, load)))
     # The build's cache is not read, since the proof is a fresh run by definition. Arc
     # classes of one deck share a cache of this run only, so a transient runs once.
@@ -204,18 +210,27 @@ def simulate(description, model, net, build, workers=None, per_table=2):
     return fresh, transients
 
 
+def proof_modes(description, which):
+    """None for every mode of the committed model, or the pad's CI modes."""
+    if which == "all":
+        return None
+    if which == "ci":
+        return pads.ci_modes(description)
+    raise ProofError(f"modes {which!r} is not 'all' or 'ci'")
+
+
 def pincap_entries(model, per_table=2):
     return [tuple(model["axes"][a][k] for a in corner_mod.AXES) for k in (-1, 0)[:per_table]]
 
 
-def judge(model, fresh, per_table=2):
+def judge(model, fresh, per_table=2, modes=None):
     """Each fresh measure against its committed value: the largest difference, a line per
     entry and the lines past the limit. Every proof entry must have a fresh value."""
     quantities = {}
     for table in model["tables"]:
         quantities.setdefault((table["arc"], table["mode"]), []).append(table["quantity"])
     wanted = [(f"{arc}:{mode}", quantity, pvt, t, c)
-              for arc, mode, pvt, t, c in proof_entries(model, per_table)
+              for arc, mode, pvt, t, c in proof_entries(model, per_table, modes)
               for quantity in quantities[(arc, mode)]]
     wanted += [("pincap", m, pvt, None, None) for pvt in pincap_entries(model, per_table)
                for m in ("c_rise", "c_fall")]
@@ -255,9 +270,9 @@ def judge(model, fresh, per_table=2):
     return worst, lines, failures
 
 
-def main(pad, build="build", workers=None, per_table=2):
+def main(pad, build="build", workers=None, per_table=2, which="all"):
     try:
-        prove(pad, build, workers, per_table)
+        prove(pad, build, workers, per_table, which)
     except (ProofError, model_mod.ModelError, kit.KitError, pads.PadError,
             ngspice.RunError, extract.ExtractError) as error:
         print(f"upvt proof: {error}", file=sys.stderr)

@@ -8,11 +8,13 @@ the kit's layout extracted with its capacitances and reduced exactly
 (doc/netlist_decision.rst).
 
 The first release covers sky130_fd_io__top_gpiov2 at the tt model corner in drive modes
-dm=110 (driven both ways) and dm=111 (pulled both ways), both with SLOW=0. It writes the OUT
-to PAD arcs, the OE_N to PAD enable and disable arcs, the capacitance of PAD with the driver
-off and that of OUT, OE_N and the mode pins. The decks and arcs of the other output modes
-(dm=010, 011, 100 and 101, and SLOW=1) are built and run, but the committed model does not
-hold them yet. What is not built yet is listed in signoff/pending.
+dm=110 (driven both ways) at SLOW=0 and dm=111 (pulled both ways) at SLOW=0 and 1. SLOW acts
+only on the strong legs, so the dm=111 tables at SLOW=1 come from the SLOW=0 transients, and
+the held-out check measures them at SLOW=1. It writes the OUT to PAD arcs, the OE_N to PAD
+enable and disable arcs, the capacitance of PAD with the driver off and that of OUT, OE_N
+and the mode pins. The decks and arcs of the other output modes (dm=010, 011, 100 and 101,
+and dm=110 at SLOW=1) are built and run, but the committed model does not hold them yet.
+What is not built yet is listed in signoff/pending.
 
 ## Set-up and use
 
@@ -31,9 +33,10 @@ all --release` reruns the option study, which the proof requires on the netlist 
 `sample` simulates only the tables whose key differs from the committed model's
 (`--resimulate` runs them all). A whole rebuild of gpiov2 at tt is 1,100 transients (800
 of the eight-edge output deck, 200 of the disable deck and 50 each of the two capacitance
-decks), and the check at 16 corners is 448 more. On the extracted netlist the chunks of the
-last release sample put these at about 18.5 and 7.6 CPU hours, or 2.3 and 1 hour on 8 CPUs
-(doc/run_record.rst).
+decks), and the check at 16 corners is 576 more. dm=111 at SLOW=1 adds none to the sample,
+since its tables take the SLOW=0 transients, and 128 to the check. On the extracted netlist
+the chunks of the release runs put the sample at about 18.5 CPU hours, or 2.3 hours on 8
+CPUs, and the check's first 448 at about 7.6 CPU hours (doc/run_record.rst).
 
 | step | command | writes |
 |---|---|---|
@@ -71,16 +74,21 @@ external load less that capacitance. doc/method.rst has the details.
 | Magic | the extraction inside `signoff extract` |
 | the sky130A kit in $PDK_ROOT | pad netlists, device models, the shipped pad Liberty and LEF |
 
-Sign-off is `signoff run signoff/gpiov2.toml`. Only a last line of SIGNOFF PASS is signed
+Sign-off is `signoff run signoff/gpiov2.toml`, which holds every characterised mode legal.
+CI runs `signoff run signoff/gpiov2.ci.toml`, which holds only the pad's CI modes legal and
+reads the same libraries (doc/method.rst). Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in signoff/pending with its reason.
 
 ## CI
 
 `.ci/run` installs the package into a fresh virtual environment and runs the tests. It then
 extracts and reduces the layout (`upvt extract`), proves the committed model (`upvt proof
---per-table 1`), runs `upvt check` at the first fixed held-out corner on a fixed subset of
-each table with the kit median, `predict` at the nominal and
-example corners, one point of the option study and `signoff run signoff/gpiov2.toml`. It
+--per-table 1 --modes ci`), runs `upvt check --modes ci` at the first fixed held-out corner
+on a fixed subset of each table with the kit median, `predict` at the nominal and example
+corners, one point of the option study and `signoff run signoff/gpiov2.ci.toml`. The proof,
+the check and the sign-off take the modes that the pad description lists as `ci_modes`,
+dm=110 and dm=111 at SLOW=0, which between them run every kind of transient of the
+described modes. It
 ends by printing signoff/pending through `upvt pending`, which fails when a row records a
 missed accuracy check. CI simulates by counts of points, not by time, and
 doc/run_record.rst gives its time per step.
