@@ -10,10 +10,12 @@ the review rows cite them.
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit 763ad64, started with an empty HOME and
-pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine with nothing else running. It
-passed in 2,974 s of wall time, and sign-off ended SIGNOFF OPEN on the logic check's
-``tool:`` row. The commits after it changed only documents.
+The run was ``.ci/run`` in a clean clone of commit d99a98c, started with an empty HOME and
+pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine whose other runs were stopped
+for its length. It passed in 2,339 s of wall time, and sign-off ended SIGNOFF OPEN on the
+logic check's ``tool:`` row. The committed model holds dm=111 at SLOW=1 beside dm=110 and
+dm=111 at SLOW=0, and CI proves, checks and signs off the CI modes, dm=110 and dm=111 at
+SLOW=0.
 
 .. list-table::
    :header-rows: 1
@@ -23,53 +25,55 @@ passed in 2,974 s of wall time, and sign-off ended SIGNOFF OPEN on the logic che
      - CPU s
      - transients
    * - tests
-     - 321.1
-     - 325.1
+     - 331.3
+     - 341.0
      - a few on the plain pad netlist and short runs on the stub netlists
    * - extract
-     - 48.0
-     - 69.7
+     - 46.4
+     - 72.1
      - Magic's extraction inside ``signoff extract``, and one operating point per mode
    * - proof
-     - 269.0
-     - 366.1
+     - 237.5
+     - 334.7
      - 6 (2 output, 2 disable, 1 PAD capacitance, 1 input capacitance)
    * - check
-     - 479.3
-     - 816.4
+     - 371.1
+     - 626.7
      - 12 (8 output and 4 disable at the first held-out corner), and the enables read the 8
        output transients from the cache
    * - predict, nominal and example corner
-     - 5.6
-     - 5.9
+     - 5.3
+     - 5.5
      - none
    * - options
-     - 209.8
-     - 209.7
+     - 187.4
+     - 187.4
      - 2, the first output point with each option set
    * - signoff
-     - 1,614.1
-     - 3,045.7
+     - 1,132.2
+     - 2,052.5
      - sign-off's own
 
-The steps come to 49.1 minutes on the two cores, within CI's 60 minutes. Sign-off is a third
-of it, and its arcs check simulates our netlist at both corners in 1,427 s.
+The steps come to 38.5 minutes on the two cores, within CI's 60 minutes. Sign-off is half
+of it, and its arcs check simulates our netlist at both corners in 1,110 s.
 
 Figures from the CI run:
 
 - The proof matched all of its measures exactly, the largest difference 0.0000%.
 - The held-out worst on CI's fixed subset at the first corner (1.8 V, 3.0525 V, 63.1 C)
   was 2.35% (dm=110 OUT to PAD), 2.13% (dm=110 enable), 2.02% (dm=110 disable), 0.11%,
-  0.14% and 1.50% (dm=111 OUT to PAD, enable and disable). The kit median was 7.55%.
-- Table 1 on the fixed subset, 36 entries per mode: dm=110 cnd 0.58% (StdDev 0.65%), lin
-  44.97% (30.36%), bb 304.31% (236.68%); dm=111 cnd 0.13% (0.33%), lin 34.61% (13.52%),
-  bb 68.73% (23.58%).
-- The option study's CI point agreed within 0.0399%. Sign-off's set took 120 CPU s and the
-  decks' set 88 CPU s.
-- Sign-off: lock N/A (no lock beside a clone in /tmp), liberty 14 of 14, arcs 82 of 82 in
-  1,427 s, faults 3 of 3 in 18 s, logic open on its ``tool:`` row after 1,595 s, and
-  reference, spec, rebuilt and goals N/A. The reference check compared none of our tables,
-  since the kit ships no pad Liberty at either corner.
+  0.14% and 1.50% (dm=111 OUT to PAD, enable and disable). The kit median was 7.74% over
+  the 172 entries of every mode.
+- Table 1 on the fixed subset, 36 entries per mode, with bb and lin fitted over all three
+  modes: dm=110 cnd 0.58% (StdDev 0.65%), lin 64.23% (46.88%), bb 591.14% (518.48%);
+  dm=111 cnd 0.13% (0.33%), lin 24.61% (10.00%), bb 56.29% (21.10%).
+- The option study's CI point agreed within 0.0399%. Sign-off's set took 107 CPU s and the
+  decks' set 79 CPU s.
+- Sign-off, in the CI configuration: lock N/A (no lock beside a clone in /tmp), liberty 14
+  of 14, arcs 82 of 82 in 1,110 s, faults 3 of 3 in 22 s, logic open on its ``tool:`` row
+  after 916 s, and reference, spec, rebuilt and goals N/A. The arcs check noted the dm=111
+  SLOW=1 arcs as not simulated, since the CI ``legal`` holds SLOW at 0. The reference
+  check compared none of our tables, since the kit ships no pad Liberty at either corner.
 
 CI cuts four parts to fit two cores, and leaves the rest to the release run.
 
@@ -94,14 +98,12 @@ CI cuts four parts to fit two cores, and leaves the rest to the release run.
        mode
      - signoff/gpiov2.toml, whose ``legal`` holds every mode
 
-A sign-off run in the working tree on all 8 CPUs, before the clone, took 911 s with arcs 82
-of 82 in 895 s and the same verdict.
-
-A second clean clone, of 3063d44, which shares the deck hashing between the provenance and
-the option study and changes no deck or model, passed the same way in 3,061 s of wall time,
-50.5 minutes by its steps (tests 358 s, extract 42, proof 252, check 553, predict 6, options
-248, sign-off 1,575). Its proof, held-out worsts, kit median and sign-off verdict equal
-those above.
+The two CI runs before dm=111 at SLOW=1 entered, of 763ad64 and 3063d44, ran the one
+sign-off configuration of that time, whose ``legal`` held the same two modes. They passed in
+2,974 s and 3,061 s of wall time, 49.1 and 50.5 minutes by their steps, with the same
+proof, held-out worsts and sign-off verdict as above and a kit median of 7.55% over 136
+entries. Their sign-off steps took 1,614 s and 1,575 s, and their arcs checks 1,427 s for
+the same 82 items that took 1,110 s here.
 
 Release runs
 ------------
