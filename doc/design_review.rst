@@ -67,7 +67,7 @@ codes E17 and E18 by the held-out runs of the release sample.
      - high
      - The box is tested once, in the corner parser. The lookup extrapolates from the edge
        cell on every axis and is shared by ``check`` and ``predict``.
-     - The ``swapped_axes`` fault in signoff/gpiov2.toml fails ``upvt check`` with an
+     - The ``swapped_axes`` fault in signoff/gpiov2.common.toml fails ``upvt check`` with an
        accuracy miss. tests/test_surrogate.py checks extrapolation on every axis.
    * - L2
      - A failed operating point or a rejected ``tran`` in a ``.control`` loop returns zero or
@@ -368,7 +368,7 @@ codes E17 and E18 by the held-out runs of the release sample.
      - The fault keeps each mode's values at the middle grid point and takes every mode's
        voltage and temperature terms from dm=110, on every table whatever its index. bb
        and lin pool the modes on the union of their index points.
-     - tests/faults/merged_dm.patch as a ``[[fault]]`` of signoff/gpiov2.toml; the run
+     - tests/faults/merged_dm.patch as a ``[[fault]]`` of signoff/gpiov2.common.toml; the run
        record gives its miss. tests/test_model.py reads pooled modes through their own
        index.
    * - S3
@@ -376,7 +376,9 @@ codes E17 and E18 by the held-out runs of the release sample.
      - high
      - None yet, as K4. Taking it at the kit's index points gave 26.20% on the plain
        netlist. The median stays at our index points and the refinement stays open under
-       ``upvt:index``, waiting for the extracted route (K1).
+       ``upvt:index``. On the extracted netlist the bisected index gives a nominal kit
+       median of 7.02% against 7.11% for the present one (doc/grid_study.rst), so the
+       refinement no longer moves the gate towards its bound there.
      - signoff/pending ``upvt:index``.
    * - S4
      - A pulled edge into 50 pF settles in microseconds, so its window and step decide the
@@ -595,8 +597,9 @@ codes E17 and E18 by the held-out runs of the release sample.
      - With ``layout`` and ``parasitics`` in signoff/gpiov2.toml, sign-off simulates its
        own unreduced extraction unless ``netlist`` is given.
      - high
-     - signoff/gpiov2.toml always names ``netlist``, now the reduced extraction, and
-       ``upvt extract`` refuses a configuration with a layout and no netlist.
+     - signoff/gpiov2.toml always names ``netlist``, now the reduced extraction, through
+       the signoff/gpiov2.common.toml that it includes, and ``upvt extract`` refuses a
+       configuration with a layout and no netlist.
      - tests/test_extract.py.
    * - E7
      - After the switch sign-off judges every value in the Liberty, so the pin

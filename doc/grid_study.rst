@@ -114,6 +114,48 @@ The figure moves with the index because our error against the kit falls as the l
 grows, so the share of small loads among the entries sets the median. Design review
 finding K4 records this.
 
+On the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above are from the plain netlist. We ran ``upvt sweep index --workers 2`` again
+on the extracted netlist of record, dm=110 at SLOW=0, beside other runs: 141 transients
+simulated and 24 read from the cache, 9,605 CPU s.
+
+.. list-table:: Worst error of the present index between its points, extracted netlist
+   :header-rows: 1
+
+   * - interval
+     - worst error
+     - where
+   * - load 1 to 3.5 pF
+     - 1.80%
+     - rise delay, slow corner
+   * - load 3.5 to 7.5 pF
+     - 2.68%
+     - rise slew, fast corner
+   * - load 7.5 to 15 pF
+     - 2.65%
+     - rise slew, slow corner
+   * - load 15 to 30 pF
+     - 3.73%
+     - fall slew, nominal
+   * - load 30 to 50 pF
+     - 1.23%
+     - fall slew, slow corner
+   * - transition 0.05 to 1.5 ns
+     - 1.69%
+     - rise delay, fast corner
+
+Every swept point off the index lies within 3.73% of the bilinear table. Three load
+intervals pass the table's 2% share, and the transition interval keeps within it. Bisecting
+those three gives loads of 1, 3.5, 5.5, 7.5, 11.25, 15, 22.5, 30 and 50 pF at the present
+transitions. On the nominal sweep the kit median is 7.11% with the present index, 7.02%
+with the bisected one and 4.97% at the kit's own index points, so on this netlist the index
+no longer moves the median towards its bound, as it did on the plain one (finding K4). The
+three new loads cost 300 transients of dm=110 at SLOW=0 over the 50 grid points, and as many
+again for each further driven mode. They wait for the next sample of dm=110, and
+signoff/pending ``upvt:index`` holds them.
+
 Pulled edges
 ------------
 

@@ -10,7 +10,7 @@ Netlist
 -------
 
 The netlist of record is the kit's gpiov2 layout, extracted and reduced. The library is
-written from it and sign-off simulates it (``netlist`` in signoff/gpiov2.toml). The pad
+written from it and sign-off simulates it (``netlist`` in signoff/gpiov2.common.toml). The pad
 description names it, ``netlist = "extracted"``, and doc/netlist_decision.rst gives the run
 that chose it over the plain kit SPICE, whose kit median missed the tighter bound by far.
 
