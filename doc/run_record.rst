@@ -98,6 +98,14 @@ CI cuts four parts to fit two cores, and leaves the rest to the release run.
        mode
      - signoff/gpiov2.toml, whose ``legal`` holds every mode
 
+A second clean clone, of 7cb8bd4, whose commits after d99a98c change only documents, the
+comments of the sign-off configurations and the words of two signoff/pending rows, passed
+the same way in about 2,775 s of wall time, 45.7 minutes by its steps (tests 434 s, extract
+66, proof 318, check 452, predict 6, options 194, sign-off 1,269 with arcs 82 of 82 in 921
+s and logic open after 1,248 s). Its proof, held-out worsts, kit median and sign-off
+verdict equal those above. Every step ran slower than in the first clone on the same
+work, and we did not find the cause.
+
 The two CI runs before dm=111 at SLOW=1 entered, of 763ad64 and 3063d44, ran the one
 sign-off configuration of that time, whose ``legal`` held the same two modes. They passed in
 2,974 s and 3,061 s of wall time, 49.1 and 50.5 minutes by their steps, with the same
