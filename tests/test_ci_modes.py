@@ -94,10 +94,12 @@ def test_the_proof_of_a_mode_the_model_lacks_fails():
 
 def test_proof_and_check_take_all_or_ci_and_nothing_else(capsys):
     description = pads.load(PAD)
-    assert proof.proof_modes(description, "all") is None
-    assert proof.proof_modes(description, "ci") == pads.ci_modes(description)
-    with pytest.raises(proof.ProofError, match="'some'"):
-        proof.proof_modes(description, "some")
+    assert pads.selected_modes(description, "all") is None
+    assert pads.selected_modes(description, "ci") == pads.ci_modes(description)
+    with pytest.raises(pads.PadError, match="'some'"):
+        pads.selected_modes(description, "some")
+    assert proof.main(PAD, which="some") == 1
+    assert "'some'" in capsys.readouterr().err
     assert check.main(PAD, 1, 2000, None, which="some") == 2
     assert "'some'" in capsys.readouterr().err
 

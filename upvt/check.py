@@ -253,9 +253,7 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
          release=False, families=False, which="all"):
     try:
         description = pads.load(pad)
-        if which not in ("all", "ci"):
-            raise CheckError(f"modes {which!r} is not 'all' or 'ci'")
-        modes = pads.ci_modes(description) if which == "ci" else None
+        modes = pads.selected_modes(description, which)
         if release and (entries != "all" or modes is not None):
             raise CheckError("--release needs the whole tables of every mode "
                              "(--entries all --modes all)")

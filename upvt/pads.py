@@ -232,3 +232,12 @@ def ci_modes(description):
     if uncovered:
         raise PadError(f"ci_modes runs no transient of the kind of {', '.join(uncovered)}")
     return chosen
+
+
+def selected_modes(description, which):
+    """None for every described mode, or the CI modes: what --modes all and ci select."""
+    if which == "all":
+        return None
+    if which == "ci":
+        return ci_modes(description)
+    raise PadError(f"modes {which!r} is not 'all' or 'ci'")

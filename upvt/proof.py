@@ -116,7 +116,7 @@ def check_summary(path, model):
 
 def prove(pad, build="build", workers=None, per_table=2, which="all"):
     description = pads.load(pad)
-    modes = proof_modes(description, which)
+    modes = pads.selected_modes(description, which)
     path = model_mod.release_path(pad, description["process"])
     model = model_mod.read(path)
     print(f"upvt proof: {path.name} reads, value digest {model['digest'][:12]} recomputed")
@@ -208,15 +208,6 @@ def simulate(description, model, net, build, workers=None, per_table=2, modes=No
             for measure, value in measures.items():
                 fresh[(f"inputcap:{pin}", measure, pvt, None, None)] = value
     return fresh, transients
-
-
-def proof_modes(description, which):
-    """None for every mode of the committed model, or the pad's CI modes."""
-    if which == "all":
-        return None
-    if which == "ci":
-        return pads.ci_modes(description)
-    raise ProofError(f"modes {which!r} is not 'all' or 'ci'")
 
 
 def pincap_entries(model, per_table=2):
