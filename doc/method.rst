@@ -454,9 +454,9 @@ the library and the planted faults, and differ only in ``legal``.
 Both read the libraries that ``predict`` writes, with every mode in them. The tests hold
 each ``legal`` to exactly its set of modes. Sign-off's arcs check in the CI configuration
 simulates the arcs of the CI modes and notes the others as not simulated, since no allowed
-input sequence shows them. A run of it on the library with dm=111 at SLOW=1 passed 82 of
-82 arcs, the same items as before that mode, and named the four dm=111 SLOW=1 arcs in that
-note.
+input sequence shows them. In the clean-clone CI run of d99a98c (doc/run_record.rst) it
+passed 82 of 82 arcs on the library with dm=111 at SLOW=1, the same items as before that
+mode, and named the four dm=111 SLOW=1 arcs in that note.
 
 Open items
 ----------
