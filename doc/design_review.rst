@@ -108,7 +108,9 @@ codes E17 and E18 by the held-out runs of the release sample.
      - high
      - Load points were chosen from a sweep of 12 loads at 5 transitions on the nominal
        corner. ``check`` compares the midpoint of every table cell at the held-out corners.
-     - ``upvt check`` in CI. Adding points where a table's share is passed is later work.
+     - ``upvt check`` in CI. On the extracted netlist the driven tables take loads at 5.5,
+       11.25 and 22.5 pF, which bisect the intervals that ``upvt sweep index`` found past
+       the table's share (doc/grid_study.rst).
    * - B3
      - The 5% bound was not split between surrogate, table and measurement.
      - high
@@ -300,10 +302,10 @@ codes E17 and E18 by the held-out runs of the release sample.
        and 26.20% at the kit's own index points inside our range. The 24.0% of the first
        landed build passed only by the weight of its coarse index at small loads.
      - high
-     - None yet. The index stays as landed, and the kit median on it stays a gate. The
-       refined index and the extracted route (K1) are open in signoff/pending under
-       ``upvt:index``, since refining the index would fail the kit median on the plain
-       netlist.
+     - The kit median stays a gate at our index points. On the plain netlist refining the
+       index would have failed it. The extracted netlist (K1) became the netlist of record,
+       and there the bisected index lowers the nominal median, so the driven tables take
+       it.
      - ``upvt sweep index`` prints all three medians; doc/grid_study.rst.
    * - K5
      - The starting grid misses at held-out corners: 6.26% worst at 16 corners on the rise
@@ -374,12 +376,12 @@ codes E17 and E18 by the held-out runs of the release sample.
    * - S3
      - The kit median is taken at our index points, so refining the index moves the gate.
      - high
-     - None yet, as K4. Taking it at the kit's index points gave 26.20% on the plain
-       netlist. The median stays at our index points and the refinement stays open under
-       ``upvt:index``. On the extracted netlist the bisected index gives a nominal kit
+     - As K4. Taking it at the kit's index points gave 26.20% on the plain netlist. The
+       median stays at our index points. On the extracted netlist the bisected index gives a nominal kit
        median of 7.02% against 7.11% for the present one (doc/grid_study.rst), so the
-       refinement no longer moves the gate towards its bound there.
-     - signoff/pending ``upvt:index``.
+       refinement no longer moves the gate towards its bound there, and the driven tables
+       take the bisected loads.
+     - doc/grid_study.rst and the committed check summary.
    * - S4
      - A pulled edge into 50 pF settles in microseconds, so its window and step decide the
        cost, and no dm=111 point was timed.
@@ -534,7 +536,7 @@ codes E17 and E18 by the held-out runs of the release sample.
        kit's dm=111 table, which points at the layout parasitics of finding K1. Once
        sampled, dm=101 and SLOW=1 stand out of the written library with their measured
        error, unless the extracted route lands first.
-     - signoff/pending ``upvt:modes`` and ``upvt:index``.
+     - signoff/pending ``upvt:modes``.
    * - E1
      - upvt and sign-off would start the extraction differently: about 150 nodes touch only
        capacitors, a deck option would cure them on our side alone, and stepping failures

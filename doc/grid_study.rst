@@ -151,10 +151,12 @@ intervals pass the table's 2% share, and the transition interval keeps within it
 those three gives loads of 1, 3.5, 5.5, 7.5, 11.25, 15, 22.5, 30 and 50 pF at the present
 transitions. On the nominal sweep the kit median is 7.11% with the present index, 7.02%
 with the bisected one and 4.97% at the kit's own index points, so on this netlist the index
-no longer moves the median towards its bound, as it did on the plain one (finding K4). The
-three new loads cost 300 transients of dm=110 at SLOW=0 over the 50 grid points, and as many
-again for each further driven mode. They wait for the next sample of dm=110, and
-signoff/pending ``upvt:index`` holds them.
+no longer moves the median towards its bound, as it did on the plain one (finding K4).
+
+The driven tables now take the bisected loads. The three new loads cost 300 transients of
+dm=110 at SLOW=0 over the 50 grid points, of which 12 were in the cache from the sweep and
+288 ran on 7 workers in 49 minutes, none failed. Each further driven mode needs as many
+again. The release run that took them in is in doc/run_record.rst.
 
 Pulled edges
 ------------

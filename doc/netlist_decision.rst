@@ -495,3 +495,34 @@ charge over the swing. These are reported, not a gate.
 
 The kit's PAD value is its pin capacitance with the driver in the state the kit chose,
 which it does not state. Our PAD value has the driver off (OE_N high).
+
+dm=110 at SLOW=1 on the whole grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We sampled dm=110 at SLOW=1 on the whole 50-point grid of the extracted netlist (600
+output and 100 disable transients, none failed) and fitted it beside the committed modes
+with ``upvt fit`` into build/. ``upvt check --holdout 1 --entries fixed``, run with the
+mode added to the pad description's arc classes, read every transient from the cache and
+gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - held-out worst at the first corner, OUT to PAD, enable, disable
+     - 0.83%, 0.54%, 2.02%
+   * - kit median of the written library, 272 entries
+     - 10.08%, a miss against 10%
+   * - kit median of its delays and slews
+     - 9.06% and 11.68%
+   * - kit median of dm=110 at SLOW=1, OUT to PAD and enable, 48 entries each
+     - 16.04% and 15.55%
+
+The surrogate follows our transients, but our SLOW=1 edges are faster than the kit's
+tables. At 1 to 15 pF our slews are 19 to 24% below the kit's and our delays up to 15%
+below. At 30 and 50 pF our slews are 17 to 45% above, where the kit's value is a straight
+line between its index points at 15.58 and 90.3 pF of total load, while our slews still
+grow by about 0.5 ns per pF. We have not found which part of the extraction or the
+predriver's bias makes the difference, so dm=110 at SLOW=1 stays out of the model and on
+signoff/pending.

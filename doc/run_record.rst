@@ -198,18 +198,55 @@ own, and its held-out runs took 128 transients.
        dm=111 SLOW=1 arcs and noted the capacitance of DM[2] and DM[1] as not simulated,
        since ``legal`` holds both at 1.
 
+The bisected load index then entered the driven tables (doc/grid_study.rst), and the
+committed model was remade.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - transients
+     - result
+   * - direct runs of the three new loads of dm=110 at SLOW=0 on the 50 grid points, 7
+       workers, by a scratch script that calls ``sample.run_tables`` on the sample's
+       requests
+     - 288 output simulated and 12 read from the cache of the index sweep, in 49 minutes
+     - no failed point
+   * - ``upvt sample``
+     - none simulated, 1,800 read from the cache, 1,200 taken from the committed model
+     - no failed point
+   * - ``upvt fit --release``
+     - none
+     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, value digest 5927a595ff1f
+   * - ``upvt check --holdout 16 --release --families --workers 5``
+     - 192 output simulated, 1,104 read from the cache, in 65 minutes beside the sign-off
+       run below and the test suite
+     - every table passes, kit median 7.26%
+   * - ``upvt proof --workers 7``, two entries a table of every mode
+     - 12, in 339 s (909 CPU s)
+     - every measure equal to the committed value, the largest difference 0.0000%
+   * - ``signoff run signoff/gpiov2.toml`` on the libraries that ``predict`` wrote from
+       this model at both sign-off corners
+     - sign-off's own, beside the check above
+     - SIGNOFF OPEN on the logic check's ``tool:`` row; lock 2 of 2, liberty 14 of 14, arcs
+       104 of 104 in 1,246 s, faults 3 of 3, reference N/A. The arcs check ran 12 items
+       fewer than on the model before, and we have not compared the two item lists, since
+       the report of that run was not kept.
+
 The held-out direct runs are a scratch script that calls the check's own
 ``sample.run_tables`` on the check's requests at the same 16 corners (seed 2000), so the
 check read every one of them from the cache.
 
 The run folders give the time of each chunk. With all 8 CPUs busy, one output transient of
 the extracted netlist took 75 s of one process, one disable transient 10 to 13 s, one PAD
-capacitance point 11 s and one input capacitance point 75 s. A whole sample of 1,100
-transients thus comes to about 18.5 CPU hours, or 2.3 hours on 8 CPUs, and the check's 448
-more to about 7.6 CPU hours, nearly all of them output transients.
+capacitance point 11 s and one input capacitance point 75 s. A whole sample of 1,400
+transients thus comes to about 25 CPU hours, or 3.1 hours on 8 CPUs, and the check's 768
+more to about 16 CPU hours, nearly all of them output transients.
 
-The held-out check on whole tables at 16 corners gave these worst errors, each against
-the bound of 5% or 2 ps.
+The held-out check on whole tables at 16 corners of model 5927a595ff1f gave these worst
+errors, each against the bound of 5% or 2 ps. On the model before, with six driven loads,
+dm=110 had 4.44% on OUT to PAD and 4.37% on the enable, both at the fall slew at the
+midpoint of 15 and 30 pF, which is now a load of the index.
 
 .. list-table::
    :header-rows: 1
@@ -221,9 +258,9 @@ the bound of 5% or 2 ps.
      - where
    * - OUT to PAD
      - dm=110, slow=0
-     - 1,088
-     - 4.44%
-     - fall slew, 0.775 ns, 22.5 pF, 1.8455 V, 3.1891 V, -33.3 C
+     - 1,664
+     - 2.83%
+     - rise delay, 0.775 ns, 2.25 pF, 1.9228 V, 3.6026 V, 112.5 C
    * - OUT to PAD
      - dm=111, slow=0
      - 320
@@ -231,9 +268,9 @@ the bound of 5% or 2 ps.
      - rise delay, 1.5 ns, 1 pF, 1.7522 V, 3.2122 V, -29.5 C
    * - OE_N to PAD enable
      - dm=110, slow=0
-     - 1,088
-     - 4.37%
-     - fall slew, 0.775 ns, 22.5 pF, 1.8455 V, 3.1891 V, -33.3 C
+     - 1,664
+     - 2.58%
+     - rise delay, 0.775 ns, 2.25 pF, 1.9228 V, 3.6026 V, 112.5 C
    * - OE_N to PAD enable
      - dm=111, slow=0
      - 320
@@ -265,9 +302,10 @@ the bound of 5% or 2 ps.
      - 1.84%
      - disable from high, 0.775 ns, 1.9228 V, 3.6026 V, 112.5 C
 
-The kit median was 7.74% over 172 entries against the 10% bound of an extracted netlist
-(delays 8.77%, slews 7.40%). Before dm=111 at SLOW=1 entered the library it was 7.55% over
-136 entries (delays 8.16%). The decision run had 7.12% on the 136 entries, before the
+The kit median was 7.26% over 220 entries against the 10% bound of an extracted netlist
+(delays 7.82%, slews 6.99%). With six driven loads it was 7.74% over 172 entries (delays
+8.77%, slews 7.40%), and before dm=111 at SLOW=1 entered the library 7.55% over 136 entries
+(delays 8.16%). The decision run had 7.12% on the 136 entries, before the
 option set moved to trtol 0.7, the thresholds came from the kit header and the disables
 moved to the last crossing.
 
@@ -296,27 +334,27 @@ the absolute relative errors, with 1/(N-1).
      - bb AvgErr
      - bb StdDev
    * - dm=110, slow=0
-     - 2,272
-     - 0.53%
-     - 0.64%
-     - 35.97%
-     - 37.18%
-     - 477.24%
-     - 385.51%
+     - 3,424
+     - 0.39%
+     - 0.39%
+     - 29.31%
+     - 35.89%
+     - 445.77%
+     - 343.89%
    * - dm=111, slow=0
      - 736
      - 0.16%
      - 0.33%
-     - 22.97%
-     - 11.57%
+     - 22.84%
+     - 12.85%
      - 52.92%
      - 22.15%
    * - dm=111, slow=1
      - 736
      - 0.16%
      - 0.33%
-     - 22.97%
-     - 11.57%
+     - 22.84%
+     - 12.85%
      - 52.92%
      - 22.15%
 

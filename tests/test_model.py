@@ -285,7 +285,7 @@ def test_pooled_families_read_every_mode_through_its_own_index(fitted, name):
     cnd, pooled = family_tables(fitted, "cnd"), family_tables(fitted, name)
     strong = pooled[("out_pad", "dm=110,slow=0", "cell_rise")]
     weak = pooled[("out_pad", "dm=111,slow=0", "cell_rise")]
-    assert weak["load_pf"] == [1.0, 50.0] and len(strong["load_pf"]) == 6
+    assert weak["load_pf"] == [1.0, 50.0] and len(strong["load_pf"]) == 9
     assert weak["transition_ns"] == strong["transition_ns"]
     columns = [strong["load_pf"].index(c) for c in weak["load_pf"]]
     modes = ("dm=110,slow=0", "dm=111,slow=0", "dm=111,slow=1")

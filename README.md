@@ -31,12 +31,12 @@ The committed model is rebuilt by `upvt extract && upvt sample && upvt fit --rel
 its committed check summary by `upvt check --holdout 16 --release`. `upvt options --points
 all --release` reruns the option study, which the proof requires on the netlist of record.
 `sample` simulates only the tables whose key differs from the committed model's
-(`--resimulate` runs them all). A whole rebuild of gpiov2 at tt is 1,100 transients (800
+(`--resimulate` runs them all). A whole rebuild of gpiov2 at tt is 1,400 transients (1,100
 of the eight-edge output deck, 200 of the disable deck and 50 each of the two capacitance
-decks), and the check at 16 corners is 576 more. dm=111 at SLOW=1 adds none to the sample,
+decks), and the check at 16 corners is 768 more. dm=111 at SLOW=1 adds none to the sample,
 since its tables take the SLOW=0 transients, and 128 to the check. On the extracted netlist
-the chunks of the release runs put the sample at about 18.5 CPU hours, or 2.3 hours on 8
-CPUs, and the check's first 448 at about 7.6 CPU hours (doc/run_record.rst).
+an output transient takes about 75 CPU seconds, so the sample comes to about 25 CPU hours,
+or 3.1 hours on 8 CPUs (doc/run_record.rst).
 
 | step | command | writes |
 |---|---|---|
