@@ -377,10 +377,10 @@ codes E17 and E18 by the held-out runs of the release sample.
      - The kit median is taken at our index points, so refining the index moves the gate.
      - high
      - As K4. Taking it at the kit's index points gave 26.20% on the plain netlist. The
-       median stays at our index points. On the extracted netlist the bisected index gives a nominal kit
-       median of 7.02% against 7.11% for the present one (doc/grid_study.rst), so the
-       refinement no longer moves the gate towards its bound there, and the driven tables
-       take the bisected loads.
+       median stays at our index points. On the extracted netlist the bisected index gives
+       a nominal kit median of 7.02% against 7.11% for the six-load one
+       (doc/grid_study.rst), so the refinement no longer moves the gate towards its bound
+       there, and the driven tables take the bisected loads.
      - doc/grid_study.rst and the committed check summary.
    * - S4
      - A pulled edge into 50 pF settles in microseconds, so its window and step decide the

@@ -76,7 +76,7 @@ transients. For each interval of the index it takes the worst error of a straigh
 between the interval's ends at the swept points inside it, which is how a timing tool reads
 the table.
 
-.. list-table:: Worst error of the present index between its points
+.. list-table:: Worst error of the six-load index between its points
    :header-rows: 1
 
    * - interval
@@ -102,17 +102,16 @@ the table.
      - rise delay, fast corner
 
 Every swept point off the index lies within 4.37% of the bilinear table. ``upvt sweep
-index`` also prints the bisected index and the kit medians below. Four load
-intervals and the transition interval pass the table's 2% share of the bound. We keep the
-index for now, because its refinement comes with the modes and arcs of the next issue
-(finding B2), and because it moves the kit median. Bisecting every interval that passes
-its share gives transitions 0.05, 0.775 and 1.5 ns and loads 1, 2.25, 3.5, 5.5, 7.5, 11.25,
-15, 22.5, 30 and 50 pF. On the nominal sweep that index gives a kit median of 25.2%, above
-the 25% bound for plain netlists, where the present index gives 24.25%. At the kit's own
-index points inside our range (6 transitions by 2 loads, 48 entries) the median is 26.2%.
-The figure moves with the index because our error against the kit falls as the load
-grows, so the share of small loads among the entries sets the median. Design review
-finding K4 records this.
+index`` also prints the bisected index and the kit medians below. Four load intervals and
+the transition interval pass the table's 2% share of the bound. On the plain netlist we
+kept the six-load index (finding B2), because refining it moved the kit median. Bisecting
+every interval that passes its share gives transitions 0.05, 0.775 and 1.5 ns and loads 1,
+2.25, 3.5, 5.5, 7.5, 11.25, 15, 22.5, 30 and 50 pF. On the nominal sweep that index gives a
+kit median of 25.2%, above the 25% bound for plain netlists, where the six-load index gives
+24.25%. At the kit's own index points inside our range (6 transitions by 2 loads, 48
+entries) the median is 26.2%. The figure moves with the index because our error against the
+kit falls as the load grows, so the share of small loads among the entries sets the median.
+Design review finding K4 records this.
 
 On the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -121,7 +120,7 @@ The figures above are from the plain netlist. We ran ``upvt sweep index --worker
 on the extracted netlist of record, dm=110 at SLOW=0, beside other runs: 141 transients
 simulated and 24 read from the cache, 9,605 CPU s.
 
-.. list-table:: Worst error of the present index between its points, extracted netlist
+.. list-table:: Worst error of the six-load index between its points, extracted netlist
    :header-rows: 1
 
    * - interval
@@ -149,7 +148,7 @@ simulated and 24 read from the cache, 9,605 CPU s.
 Every swept point off the index lies within 3.73% of the bilinear table. Three load
 intervals pass the table's 2% share, and the transition interval keeps within it. Bisecting
 those three gives loads of 1, 3.5, 5.5, 7.5, 11.25, 15, 22.5, 30 and 50 pF at the present
-transitions. On the nominal sweep the kit median is 7.11% with the present index, 7.02%
+transitions. On the nominal sweep the kit median is 7.11% with the six-load index, 7.02%
 with the bisected one and 4.97% at the kit's own index points, so on this netlist the index
 no longer moves the median towards its bound, as it did on the plain one (finding K4).
 

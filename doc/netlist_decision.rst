@@ -501,7 +501,7 @@ dm=110 at SLOW=1 on the whole grid
 
 We sampled dm=110 at SLOW=1 on the whole 50-point grid of the extracted netlist (600
 output and 100 disable transients, none failed) and fitted it beside the committed modes
-with ``upvt fit`` into build/. ``upvt check --holdout 1 --entries fixed``, run with the
+with ``upvt fit`` into build/, while the driven tables still had six loads. ``upvt check --holdout 1 --entries fixed``, run with the
 mode added to the pad description's arc classes, read every transient from the cache and
 gave these figures.
 

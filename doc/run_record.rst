@@ -10,12 +10,12 @@ the review rows cite them.
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit d99a98c, started with an empty HOME and
-pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine whose other runs were stopped
-for its length. It passed in 2,339 s of wall time, and sign-off ended SIGNOFF OPEN on the
-logic check's ``tool:`` row. The committed model holds dm=111 at SLOW=1 beside dm=110 and
-dm=111 at SLOW=0, and CI proves, checks and signs off the CI modes, dm=110 and dm=111 at
-SLOW=0.
+The run was ``.ci/run`` in a clean clone of commit 6b88f4c, started with an empty HOME and
+pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine with nothing else running. It
+passed in 2,826 s of wall time, and sign-off ended SIGNOFF OPEN on the logic check's
+``tool:`` row. The committed model, 5927a595ff1f, holds dm=110 at SLOW=0 with nine driven
+loads and dm=111 at SLOW=0 and 1, and CI proves, checks and signs off the CI modes, dm=110
+and dm=111 at SLOW=0.
 
 .. list-table::
    :header-rows: 1
@@ -25,53 +25,55 @@ SLOW=0.
      - CPU s
      - transients
    * - tests
-     - 331.3
-     - 341.0
+     - 436.2
+     - 448.4
      - a few on the plain pad netlist and short runs on the stub netlists
    * - extract
-     - 46.4
-     - 72.1
+     - 47.4
+     - 69.1
      - Magic's extraction inside ``signoff extract``, and one operating point per mode
    * - proof
-     - 237.5
-     - 334.7
+     - 297.9
+     - 401.4
      - 6 (2 output, 2 disable, 1 PAD capacitance, 1 input capacitance)
    * - check
-     - 371.1
-     - 626.7
+     - 540.1
+     - 858.2
      - 12 (8 output and 4 disable at the first held-out corner), and the enables read the 8
        output transients from the cache
    * - predict, nominal and example corner
-     - 5.3
-     - 5.5
+     - 5.4
+     - 5.6
      - none
    * - options
-     - 187.4
-     - 187.4
+     - 217.6
+     - 217.6
      - 2, the first output point with each option set
    * - signoff
-     - 1,132.2
-     - 2,052.5
+     - 1,242.3
+     - 2,364.8
      - sign-off's own
 
-The steps come to 38.5 minutes on the two cores, within CI's 60 minutes. Sign-off is half
-of it, and its arcs check simulates our netlist at both corners in 1,110 s.
+The steps come to 46.4 minutes on the two cores, within CI's 60 minutes. Sign-off is
+nearly half of it, and its arcs check simulates our netlist at both corners in 1,219 s.
 
 Figures from the CI run:
 
 - The proof matched all of its measures exactly, the largest difference 0.0000%.
 - The held-out worst on CI's fixed subset at the first corner (1.8 V, 3.0525 V, 63.1 C)
   was 2.35% (dm=110 OUT to PAD), 2.13% (dm=110 enable), 2.02% (dm=110 disable), 0.11%,
-  0.14% and 1.50% (dm=111 OUT to PAD, enable and disable). The kit median was 7.74% over
-  the 172 entries of every mode.
+  0.14% and 1.50% (dm=111 OUT to PAD, enable and disable). The kit median was 7.26% over
+  the 220 entries of every mode.
 - Table 1 on the fixed subset, 36 entries per mode, with bb and lin fitted over all three
-  modes: dm=110 cnd 0.58% (StdDev 0.65%), lin 64.23% (46.88%), bb 591.14% (518.48%);
-  dm=111 cnd 0.13% (0.33%), lin 24.61% (10.00%), bb 56.29% (21.10%).
-- The option study's CI point agreed within 0.0399%. Sign-off's set took 107 CPU s and the
-  decks' set 79 CPU s.
+  modes: dm=110 cnd 0.58% (StdDev 0.65%), lin 67.53% (53.67%), bb 591.14% (518.48%);
+  dm=111 cnd 0.13% (0.33%), lin 25.10% (11.13%), bb 56.29% (21.10%).
+- The option study's CI point agreed within 0.0399%. Sign-off's set took 131 CPU s and the
+  decks' set 86 CPU s.
 - Sign-off, in the CI configuration: lock N/A (no lock beside a clone in /tmp), liberty 14
-  of 14, arcs 82 of 82 in 1,110 s, faults 3 of 3 in 22 s, logic open on its ``tool:`` row
-  after 916 s, and reference, spec, rebuilt and goals N/A. The arcs check noted the dm=111
+  of 14, arcs 70 of 70 in 1,219 s, faults 3 of 3 in 23 s, logic open on its ``tool:`` row
+  after 1,117 s, and reference, spec, rebuilt and goals N/A. The arcs check ran 12 items
+  fewer than the 82 on the six-load model, as the release sign-off did, and we have not
+  compared the item lists. The arcs check noted the dm=111
   SLOW=1 arcs as not simulated, since the CI ``legal`` holds SLOW at 0. The reference
   check compared none of our tables, since the kit ships no pad Liberty at either corner.
 
@@ -98,12 +100,17 @@ CI cuts four parts to fit two cores, and leaves the rest to the release run.
        mode
      - signoff/gpiov2.toml, whose ``legal`` holds every mode
 
+Before the driven tables took nine loads, a clean clone of d99a98c passed the same way in
+2,339 s of wall time, 38.5 minutes by its steps (tests 331 s, extract 46, proof 238, check
+371, predict 5, options 187, sign-off 1,132 with arcs 82 of 82 in 1,110 s), with the
+machine's other runs stopped, and a kit median of 7.74% over 172 entries.
+
 A second clean clone, of 7cb8bd4, whose commits after d99a98c change only documents, the
 comments of the sign-off configurations and the words of two signoff/pending rows, passed
 the same way in about 2,775 s of wall time, 45.7 minutes by its steps (tests 434 s, extract
 66, proof 318, check 452, predict 6, options 194, sign-off 1,269 with arcs 82 of 82 in 921
 s and logic open after 1,248 s). Its proof, held-out worsts, kit median and sign-off
-verdict equal those above. Every step ran slower than in the first clone on the same
+verdict equal those of d99a98c. Every step ran slower than in the first clone on the same
 work, and we did not find the cause.
 
 The two CI runs before dm=111 at SLOW=1 entered, of 763ad64 and 3063d44, ran the one
