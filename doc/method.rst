@@ -298,9 +298,8 @@ Index points
 ------------
 
 Each arc class gives its transition and load index, and a mode may give its own. The driven
-tables take transitions of 0.05 and 1.5 ns and loads of 1, 3.5, 5.5, 7.5, 11.25, 15, 22.5,
-30 and 50 pF. The loads at 5.5, 11.25 and 22.5 pF bisect the three intervals where ``upvt
-sweep index`` found the bilinear table past its 2% share on the extracted netlist
+load index of the pad description holds the points that bisect the three intervals where
+``upvt sweep index`` found the bilinear table past its 2% share on the extracted netlist
 (doc/grid_study.rst). The pulled edges of dm=111 are straight lines in load. At the nominal
 corner a line from 1 pF to 50 pF lies within 0.2% of direct runs at 3.5, 7.5, 15 and 30 pF
 for every delay and slew of OUT to PAD and of the enables (doc/grid_study.rst), so dm=111

@@ -499,11 +499,11 @@ which it does not state. Our PAD value has the driver off (OE_N high).
 dm=110 at SLOW=1 on the whole grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We sampled dm=110 at SLOW=1 on the whole 50-point grid of the extracted netlist (600
-output and 100 disable transients, none failed) and fitted it beside the committed modes
-with ``upvt fit`` into build/, while the driven tables still had six loads. ``upvt check --holdout 1 --entries fixed``, run with the
-mode added to the pad description's arc classes, read every transient from the cache and
-gave these figures.
+We sampled dm=110 at SLOW=1 on the whole 50-point grid of the extracted netlist (600 output
+and 100 disable transients, none failed) and fitted it beside the committed modes with
+``upvt fit`` into build/, while the driven tables still had six loads. ``upvt check
+--holdout 1 --entries fixed``, run with the mode added to the pad description's arc
+classes, read every transient from the cache and gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -520,9 +520,10 @@ gave these figures.
      - 16.04% and 15.55%
 
 The surrogate follows our transients, but our SLOW=1 edges are faster than the kit's
-tables. At 1 to 15 pF our slews are 19 to 24% below the kit's and our delays up to 15%
-below. At 30 and 50 pF our slews are 17 to 45% above, where the kit's value is a straight
-line between its index points at 15.58 and 90.3 pF of total load, while our slews still
-grow by about 0.5 ns per pF. We have not found which part of the extraction or the
-predriver's bias makes the difference, so dm=110 at SLOW=1 stays out of the model and on
-signoff/pending.
+tables. We listed the entries for OUT to PAD by calling ``check.kit_comparison`` on the
+same nominal library. At 1 to 15 pF our slews are 19 to 24% below the kit's and our delays
+up to 15.5% below. At 30 and 50 pF our slews are 17 to 45% above, where the kit's value is
+a straight line between its index points at 15.58 and 90.3 pF of total load, while our
+slews still grow by 0.46 to 0.72 ns per pF between 30 and 50 pF. We have not found which
+part of the extraction or the predriver's bias makes the difference, so dm=110 at SLOW=1
+stays out of the model and on signoff/pending.

@@ -73,9 +73,9 @@ Figures from the CI run:
   of 14, arcs 70 of 70 in 1,219 s, faults 3 of 3 in 23 s, logic open on its ``tool:`` row
   after 1,117 s, and reference, spec, rebuilt and goals N/A. The arcs check ran 12 items
   fewer than the 82 on the six-load model, as the release sign-off did, and we have not
-  compared the item lists. The arcs check noted the dm=111
-  SLOW=1 arcs as not simulated, since the CI ``legal`` holds SLOW at 0. The reference
-  check compared none of our tables, since the kit ships no pad Liberty at either corner.
+  compared the item lists. The arcs check noted the dm=111 SLOW=1 arcs as not simulated,
+  since the CI ``legal`` holds SLOW at 0. The reference check compared none of our tables,
+  since the kit ships no pad Liberty at either corner.
 
 CI cuts four parts to fit two cores, and leaves the rest to the release run.
 
