@@ -1,150 +1,14 @@
-import hashlib
 import json
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
-from functools import lru_cache
 from pathlib import Path
 
-from . import corner as corner_mod, kit, netlist, pads, paths, reduce
+from . import configs, corner as corner_mod, keys, kit, netlist, pads, paths, reduce
+from .configs import ExtractError
 
 MATCHED = re.compile(r"^wrote (\S+\.spice)\s*$", re.MULTILINE)
-
-
-class ExtractError(Exception):
-    pass
-
-
-# SETTINGS
-
-def signoff_config(description):
-    path = paths.project_root() / description["signoff"]
-    return path, read_config(path)
-
-
-def read_config(path, seen=()):
-    """A sign-off configuration with what it includes. Included files add up, as sign-off
-    reads them: tables join key by key and lists of tables join end to end."""
-    if not path.is_file():
-        raise ExtractError(f"no sign-off configuration at {path}")
-    if path in seen:
-        raise ExtractError(f"{path} includes itself")
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ExtractError(f"{path} is garbled: {error}")
-    include = config.pop("include", None)
-    if include is None:
-        return config
-    merged = {}
-    for name in [include] if isinstance(include, str) else include:
-        add_config(merged, read_config(paths.project_root() / name, seen + (path,)), path)
-    add_config(merged, config, path)
-    return merged
-
-
-def add_config(into, config, path):
-    for key, value in config.items():
-        if key not in into:
-            into[key] = value
-        elif isinstance(value, dict) and isinstance(into[key], dict):
-            twice = sorted(set(value) & set(into[key]))
-            if twice:
-                raise ExtractError(f"{path} sets {key}.{twice[0]} that an included file sets")
-            into[key] = dict(into[key], **value)
-        elif isinstance(value, list) and isinstance(into[key], list):
-            into[key] = into[key] + value
-        else:
-            raise ExtractError(f"{path} sets {key} that an included file sets")
-
-
-def settings(description):
-    """What the extraction is asked for, as the sign-off configuration gives it."""
-    _, config = signoff_config(description)
-    library = config.get("library", {})
-    missing = [k for k in ("schematic", "layout", "parasitics", "joined") if k not in library]
-    if missing:
-        raise ExtractError(f"{description['signoff']} [library] lacks {', '.join(missing)}")
-    # With a layout but no netlist, sign-off simulates its own unreduced extraction.
-    if "netlist" not in library:
-        raise ExtractError(f"{description['signoff']} [library] names a layout but no "
-                           f"netlist, so sign-off would simulate its own extraction")
-    return {k: library[k] for k in ("schematic", "layout", "mag_path", "parasitics", "joined")
-            if k in library}
-
-
-@lru_cache(maxsize=None)
-def mag_closure(top, folder):
-    """The .mag files of a layout: the top cell and every cell it uses, below it."""
-    found, stack = {}, [top]
-    while stack:
-        name = stack.pop()
-        if name in found:
-            continue
-        path = Path(folder) / f"{name}.mag"
-        if not path.is_file():
-            raise ExtractError(f"layout cell {name} has no {path}")
-        found[name] = path
-        for line in path.read_text(errors="replace").splitlines():
-            words = line.split()
-            if len(words) >= 3 and words[0] == "use":
-                stack.append(words[1])
-    return [found[n] for n in sorted(found)]
-
-
-def tech_files():
-    magic = kit.pdk_root() / "libs.tech" / "magic"
-    return [kit.require(magic / f"{kit.pdk_root().name}.magicrc"),
-            kit.require(magic / f"{kit.pdk_root().name}.tech")]
-
-
-@lru_cache(maxsize=None)
-def file_hash(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def file_hashes(files):
-    return {kit.relative_name(f): file_hash(str(f)) for f in files}
-
-
-# INPUTS KEY
-# predict checks a key of inputs only, so that a machine without sign-off or Magic still
-# writes Liberty from the committed model. The reduced netlist itself is compared by sample,
-# the proof and CI.
-
-def effect(corrections):
-    """Corrections as the netlist sees them: their names and evidence are words only."""
-    return [{k: v for k, v in c.items() if k not in ("name", "evidence")} for c in corrections]
-
-
-def inputs(description, kind=None):
-    """What the netlist of record is made from: for the plain schematic the kit SPICE and
-    the simulation corrections, for the extraction also the layout, Magic's tech files, the
-    match corrections, the reducer and the extraction settings."""
-    pad = description["pad"]
-    kind = kind or description.get("netlist", "plain")
-    fields = {"kind": kind,
-              "spice": file_hashes([kit.require(kit.kit_spice())]),
-              "corrections": effect(netlist.corrections(description, "simulation"))}
-    if kind == "plain":
-        return fields
-    if kind != "extracted":
-        raise pads.PadError(f"{pad} names netlist {kind!r}, not plain or extracted")
-    fields.update(layout=file_hashes(mag_closure(pad, str(kit.io_dir() / "mag"))),
-                  tech=file_hashes(tech_files()),
-                  match=effect(netlist.corrections(description, "match")),
-                  reducer=reduce.VERSION,
-                  settings={k: v for k, v in settings(description).items()
-                            if k in ("parasitics", "joined")})
-    return fields
-
-
-def inputs_key(description, kind=None):
-    fields = inputs(description, kind)
-    return hashlib.sha256(json.dumps(fields, sort_keys=True).encode()).hexdigest()
 
 
 # PATHS
@@ -168,7 +32,7 @@ def of_record(pad, build="build", description=None):
     if not path.is_file() or not record.is_file():
         raise ExtractError(f"no extracted netlist at {path}; run upvt extract")
     made = json.loads(record.read_text())
-    if made.get("inputs") != inputs_key(description, "extracted"):
+    if made.get("inputs") != keys.inputs_key(description, "extracted"):
         raise ExtractError(f"{path} was extracted from other inputs than the checkout's; run "
                            f"upvt extract")
     if made.get("netlist") != netlist.body_hash(path):
@@ -190,7 +54,7 @@ def run_signoff(description, pad, build):
     """signoff extract on the matching schematic. A failed match still leaves a netlist
     behind in some versions, so the old output goes first, and the run must end with exit
     0 and name the file it wrote."""
-    config, _ = signoff_config(description)
+    config, _ = configs.signoff_config(description)
     root = paths.project_root()
     folder = root / "build" / "extracted"
     written = folder / f"{pad}.spice"
@@ -230,7 +94,7 @@ def operating_points(description, net, run_root):
 
 def extract(pad, build="build"):
     description = pads.load(pad)
-    schematic = settings(description)["schematic"].replace("{cell}", pad)
+    schematic = configs.settings(description)["schematic"].replace("{cell}", pad)
     expected = paths.project_root() / schematic
     match = netlist.prepare_match(pad, expected.parent, description=description)
     if match.resolve() != expected.resolve():
@@ -265,7 +129,7 @@ def extract(pad, build="build"):
     if failures:
         raise ExtractError(f"the reduced netlist's operating point fails under sign-off's "
                            f"options: {'; '.join(failures)}")
-    record = {"inputs": inputs_key(description, "extracted"),
+    record = {"inputs": keys.inputs_key(description, "extracted"),
               "netlist": netlist.body_hash(path),
               "verdict": verdict, "before": before, "after": after, "swapped": swapped,
               "operating_point": f"converged in {', '.join(modes)} under sign-off's options"}

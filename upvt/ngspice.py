@@ -1,4 +1,3 @@
-import hashlib
 import json
 import math
 import os
@@ -9,12 +8,7 @@ import time
 from functools import lru_cache
 from pathlib import Path
 
-from . import decks, extract, kit, netlist as netlist_mod, pads
-
-# The parser version is in every table key. Bump it when a record already read as ok
-# would read otherwise.
-PARSER_VERSION = "4"
-WINDOW_RULE = "3"
+from . import decks, keys as keys_module
 
 BEGIN = re.compile(r"^begin\s+(\d+)\s*$")
 END = re.compile(r"^end\s+(\d+)\s*$")
@@ -61,73 +55,6 @@ def ngspice_version():
         if "ngspice-" in line:
             return line.strip(" *")
     raise RunError(f"ngspice -v printed no version: {out.stdout!r}")
-
-
-# '.lib FILE SECTION' names a file, '.lib SECTION' opens a section.
-INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+[\"']?([^\"'\s]+)"
-                     r"|^\s*\.lib\s+[\"']?([^\"'\s]+)[\"']?\s+\w+", re.IGNORECASE)
-
-
-def included_files(top):
-    seen, stack = [], [Path(top).resolve()]
-    while stack:
-        path = stack.pop()
-        if path in seen:
-            continue
-        if not path.is_file():
-            raise RunError(f"model file missing: {path}")
-        seen.append(path)
-        for line in path.read_text(errors="replace").splitlines():
-            match = INCLUDE.match(line)
-            if match:
-                name = match.group(1) or match.group(2)
-                stack.append((path.parent / name).resolve())
-    return sorted(seen)
-
-
-@lru_cache(maxsize=None)
-def models_hash(top):
-    """Contents of every file the model library includes, under kit-relative names."""
-    digest = hashlib.sha256()
-    for path in included_files(top):
-        digest.update(kit.relative_name(path).encode())
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def table_identity(deck, description, mode, netlist, window, options=None):
-    """What ngspice reads for one table (arc class and mode), apart from the point values.
-    window holds what the windows of its points depend on beyond their own values. The
-    netlist stands by the key of what it is made from, and only its ports are read, so the
-    schematic serves where the extraction is not at hand."""
-    text = decks.render(deck, description, [], netlist, options=options, for_key=True)
-    return {
-        "deck": hashlib.sha256(text.encode()).hexdigest(),
-        "mode": pads.mode_name(mode),
-        "levels": pads.mode_pin_levels(description, mode),
-        "window_rule": WINDOW_RULE,
-        "window": window,
-        "parser": PARSER_VERSION,
-        "netlist": extract.inputs_key(description),
-        "models": models_hash(str(kit.model_lib())),
-    }
-
-
-def table_key(deck, description, mode, netlist, window, options=None):
-    identity = table_identity(deck, description, mode, netlist, window, options)
-    return hashlib.sha256(json.dumps(identity, sort_keys=True).encode()).hexdigest()
-
-
-# Point fields that only bound the run. The window itself is part of the key.
-DERIVED = ("steps", "attempt")
-
-
-def point_key(table, point, netlist_text):
-    """The cache key of a point: its table, its own values and the text of the netlist
-    simulated, which the table key stands in for by its inputs."""
-    own = {k: point[k] for k in sorted(point) if k not in DERIVED}
-    return hashlib.sha256(json.dumps({"table": table, "point": own, "netlist": netlist_text},
-                                     sort_keys=True).encode()).hexdigest()
 
 
 class Cache:
@@ -368,20 +295,6 @@ def split(jobs, parts):
     return [[jobs[j] for j in sorted(members[c])] for c in order if members[c]]
 
 
-def keys_of(deck, description, points, netlist, window, options=None):
-    tables = {}
-    keys = []
-    text = netlist_mod.body_hash(netlist)
-    for point in points:
-        mode = point["mode"]
-        if mode not in tables:
-            identity = window(mode) if callable(window) else window
-            tables[mode] = table_key(deck, description, pads.parse_mode(mode), netlist,
-                                     identity, options)
-        keys.append(point_key(tables[mode], point, text))
-    return keys
-
-
 def run_chunks(deck, description, jobs, netlist, workers, run_root, label, options=None,
                on_record=None):
     """Run chunks of (index, point) pairs, at most `workers` ngspice processes at once.
@@ -442,7 +355,7 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
     small". The wider window moves every edge after the first, so the rerun does not meet
     the same instant again."""
     points = list(points)
-    keys = keys_of(deck, description, points, netlist, window, options)
+    keys = keys_module.keys_of(deck, description, points, netlist, window, options)
     records = [None] * len(points)
     todo, first = [], {}
     for k, key in enumerate(keys):
