@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from upvt import extract, kit, netlist, pads, reduce
+from upvt import configs, extract, keys, kit, netlist, pads, reduce
 
 CASES = Path(__file__).parent / "cases"
 PAD = "sky130_fd_io__top_gpiov2"
@@ -249,17 +249,17 @@ def plain_description():
 def test_the_inputs_key_follows_what_the_netlist_is_made_from():
     plain = plain_description()
     extracted = extracted_description()
-    assert extract.inputs_key(plain) != extract.inputs_key(extracted)
+    assert keys.inputs_key(plain) != keys.inputs_key(extracted)
     moved = copy.deepcopy(extracted)
     moved["correction"][1]["w"] = 5.6
-    assert extract.inputs_key(moved) != extract.inputs_key(extracted)
+    assert keys.inputs_key(moved) != keys.inputs_key(extracted)
     swap = copy.deepcopy(plain)
     swap["correction"][2]["below_w"] = 18.0
-    assert extract.inputs_key(swap) != extract.inputs_key(plain)
+    assert keys.inputs_key(swap) != keys.inputs_key(plain)
 
 
 def test_the_inputs_key_holds_the_layout_closure():
-    fields = extract.inputs(extracted_description())
+    fields = keys.inputs(extracted_description())
     names = list(fields["layout"])
     assert f"libs.ref/sky130_fd_io/mag/{PAD}.mag" in names
     assert len(names) > 50
@@ -269,19 +269,19 @@ def test_the_inputs_key_holds_the_layout_closure():
 def test_a_missing_layout_cell_fails(tmp_path):
     (tmp_path / "top.mag").write_text("magic\nuse nokit_cell nokit_cell_0\n")
     with pytest.raises(extract.ExtractError, match="nokit_cell"):
-        extract.mag_closure("top", str(tmp_path))
+        keys.mag_closure("top", str(tmp_path))
 
 
 def test_an_unknown_netlist_kind_fails():
     with pytest.raises(pads.PadError, match="nokit"):
-        extract.inputs(dict(pads.load(PAD), netlist="nokit"))
+        keys.inputs(dict(pads.load(PAD), netlist="nokit"))
 
 
 def recorded(tmp_path, description):
     """A reduced netlist and its record as upvt extract leaves them."""
     circuit = reduce.reduce(SMALL.read_text(), SWAP)[0]
     path = reduce.write(circuit, extract.extracted_path(PAD, tmp_path), ["test"])
-    record = {"inputs": extract.inputs_key(description), "netlist": netlist.body_hash(path)}
+    record = {"inputs": keys.inputs_key(description), "netlist": netlist.body_hash(path)}
     extract.record_path(PAD, tmp_path).write_text(json.dumps(record))
     return path
 
@@ -299,6 +299,24 @@ def test_the_netlist_of_record_is_the_extraction_that_the_checkout_asks_for(tmp_
     path.write_text(path.read_text().replace("C0 ", "C00 "))
     with pytest.raises(extract.ExtractError, match="edited"):
         extract.of_record(PAD, tmp_path, description)
+
+
+def test_sample_runs_the_extraction_when_the_netlist_is_missing(tmp_path, monkeypatch,
+                                                                capsys):
+    from upvt import sample
+    description = extracted_description()
+    ran = []
+
+    def extraction(pad, build):
+        ran.append(pad)
+        return recorded(build, description), {}
+
+    monkeypatch.setattr(extract, "extract", extraction)
+    path = sample.netlist_of_record(PAD, tmp_path, description)
+    assert ran == [PAD] and path == extract.extracted_path(PAD, tmp_path)
+    assert "running upvt extract" in capsys.readouterr().out
+    assert sample.netlist_of_record(PAD, tmp_path, description) == path
+    assert ran == [PAD]
 
 
 def test_the_plain_netlist_of_record_is_the_prepared_schematic(tmp_path):
@@ -386,12 +404,12 @@ def test_a_tiny_pair_from_elimination_keeps_its_digits():
                                            ("parasitics", "lacks parasitics")])
 def test_the_signoff_configuration_names_the_netlist_beside_the_layout(monkeypatch, drop,
                                                                        message):
-    path, config = extract.signoff_config(pads.load(PAD))
+    path, config = configs.signoff_config(pads.load(PAD))
     library = {k: v for k, v in config["library"].items() if k != drop}
-    monkeypatch.setattr(extract, "signoff_config",
+    monkeypatch.setattr(configs, "signoff_config",
                         lambda description: (path, dict(config, library=library)))
     with pytest.raises(extract.ExtractError, match=message):
-        extract.settings(pads.load(PAD))
+        configs.settings(pads.load(PAD))
 
 
 # OPERATING POINT
@@ -401,7 +419,7 @@ STUB = CASES / "stub_gpiov2.sp"
 
 def test_the_operating_point_check_passes_a_netlist_with_a_dc_solution(tmp_path):
     modes, failures = extract.operating_points(pads.load(PAD), STUB, tmp_path / "runs")
-    assert modes == ["dm=110,slow=0", "dm=111,slow=0", "dm=111,slow=1"]
+    assert modes == ["dm=110,slow=0", "dm=110,slow=1", "dm=111,slow=0", "dm=111,slow=1"]
     assert failures == []
 
 
@@ -410,7 +428,7 @@ def test_the_operating_point_check_fails_a_node_held_only_by_capacitors(tmp_path
     floating.write_text(STUB.read_text().replace(
         ".ENDS", "Cfloat_top VDDIO float 1p\nCfloat_bottom float 0 1p\n.ENDS", 1))
     modes, failures = extract.operating_points(pads.load(PAD), floating, tmp_path / "runs")
-    assert len(failures) == len(modes) == 3
+    assert len(failures) == len(modes) == 4
     assert all("operating point needed a fallback" in f for f in failures)
 
 
@@ -419,4 +437,4 @@ def test_the_inputs_key_ignores_the_words_of_a_correction():
     reworded = copy.deepcopy(description)
     reworded["correction"][0]["evidence"] = "said another way"
     reworded["correction"][0]["name"] = "stub"
-    assert extract.inputs_key(reworded) == extract.inputs_key(description)
+    assert keys.inputs_key(reworded) == keys.inputs_key(description)

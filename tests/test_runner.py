@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from upvt import decks, kit, netlist, ngspice, pads, sample, windows
+from upvt import decks, keys, kit, netlist, ngspice, pads, sample, windows
 
 CASES = Path(__file__).parent / "cases"
 PAD = "sky130_fd_io__top_gpiov2"
@@ -311,7 +311,7 @@ def test_every_deck_but_the_operating_point_check_leaves_out_the_transient_op(de
 
 def key(description, net, mode="dm=110,slow=0", options=None):
     window = windows.output_identity(description, mode)
-    return ngspice.table_key("output", description, pads.parse_mode(mode), net, window, options)
+    return keys.table_key("output", description, pads.parse_mode(mode), net, window, options)
 
 
 @pytest.fixture
@@ -328,9 +328,9 @@ def test_key_stays_across_kit_roots_and_build_folders(tmp_path, monkeypatch, pre
     link.mkdir()
     (link / "sky130A").symlink_to(kit.pdk_root())
     monkeypatch.setenv("PDK_ROOT", str(link))
-    ngspice.models_hash.cache_clear()
+    keys.models_hash.cache_clear()
     assert key(description, other) == first
-    ngspice.models_hash.cache_clear()
+    keys.models_hash.cache_clear()
 
 
 def test_key_moves_with_what_ngspice_reads(prepared):
@@ -352,22 +352,22 @@ def test_key_moves_with_what_ngspice_reads(prepared):
 def test_the_cache_key_moves_with_the_netlist_text_and_the_table_key_does_not(prepared):
     description = pads.load(PAD)
     point = points(description)[0]
-    first = ngspice.keys_of("output", description, [point], prepared, WINDOW)
+    first = keys.keys_of("output", description, [point], prepared, WINDOW)
     table = key(description, prepared)
     prepared.write_text(prepared.read_text().replace("w=5.4", "w=5.5", 1))
-    assert ngspice.keys_of("output", description, [point], prepared, WINDOW) != first
+    assert keys.keys_of("output", description, [point], prepared, WINDOW) != first
     assert key(description, prepared) == table
 
 
 def test_point_key_holds_the_window_and_ignores_the_limit():
     point = {"vccd": 1.8, "vddio": 3.3, "temp": 25.0, "cload": 1e-12, "tramp": 1e-10,
              "tstop": 1e-8, "tmax": 2e-11}
-    same = ngspice.point_key("t", point, "n")
-    assert same == ngspice.point_key("t", dict(point, steps=9, attempt=2), "n")
-    assert same != ngspice.point_key("t", dict(point, temp=25.1), "n")
-    assert same != ngspice.point_key("t", dict(point, tmax=1.9e-11), "n")
-    assert same != ngspice.point_key("u", point, "n")
-    assert same != ngspice.point_key("t", point, "m")
+    same = keys.point_key("t", point, "n")
+    assert same == keys.point_key("t", dict(point, steps=9, attempt=2), "n")
+    assert same != keys.point_key("t", dict(point, temp=25.1), "n")
+    assert same != keys.point_key("t", dict(point, tmax=1.9e-11), "n")
+    assert same != keys.point_key("u", point, "n")
+    assert same != keys.point_key("t", point, "m")
 
 
 def test_key_moves_with_the_edge_estimate_of_its_own_edge_kinds(prepared):
@@ -388,7 +388,7 @@ def test_key_moves_with_model_file_contents_not_their_place(tmp_path, monkeypatc
     description = dict(pads.load(PAD), netlist="plain")
     first = key(description, prepared)
     root = tmp_path / "kits" / "sky130A"
-    files = ngspice.included_files(str(kit.model_lib()))
+    files = keys.included_files(str(kit.model_lib()))
     copies = [root / kit.relative_name(path) for path in files]
     header = kit.kit_liberty(PAD, description["process"], description["kit_corner"])
     for path in files + [kit.kit_spice(), kit.kit_cdl(), header]:
@@ -396,15 +396,15 @@ def test_key_moves_with_model_file_contents_not_their_place(tmp_path, monkeypatc
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_bytes(Path(path).read_bytes())
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
-    ngspice.models_hash.cache_clear()
+    keys.models_hash.cache_clear()
     try:
         assert key(description, prepared) == first
         last = copies[-1]
         last.write_text(last.read_text() + "\n* edited\n")
-        ngspice.models_hash.cache_clear()
+        keys.models_hash.cache_clear()
         assert key(description, prepared) != first
     finally:
-        ngspice.models_hash.cache_clear()
+        keys.models_hash.cache_clear()
 
 
 # THE STALLED POINT

@@ -17,10 +17,10 @@ def test_study_points_cover_both_ends_of_every_axis():
     description = pads.load(PAD)
     output, pvts = study.study_points(description)
     classes = {(c["name"], pads.mode_name(m)) for c, m, _ in output}
-    assert len(classes) == 9 and len(pvts) == 4
+    assert len(classes) == 12 and len(pvts) == 4
     per_table = [[k for c, m, k in output if (c["name"], pads.mode_name(m)) == name]
                  for name in sorted(classes)]
-    assert sorted(len(p) for p in per_table) == [8, 8, 8] + [16] * 6
+    assert sorted(len(p) for p in per_table) == [8] * 4 + [16] * 8
     seen = {(pvt, t, c) for _, _, (pvt, t, c) in output if c is not None}
     assert {p[0] for p, _, _ in seen} == {1.62, 1.98}
     assert {p[1] for p, _, _ in seen} == {2.97, 3.63}
