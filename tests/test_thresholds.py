@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from upvt import decks, kit, liberty, ngspice, pads, windows
+from upvt import decks, keys, kit, liberty, ngspice, pads, windows
 
 CASES = Path(__file__).parent / "cases"
 PAD = "sky130_fd_io__top_gpiov2"
@@ -37,7 +37,7 @@ def key_text(deck):
 
 
 def output_key(description):
-    return ngspice.table_key("output", description, pads.parse_mode(MODE), STUB,
+    return keys.table_key("output", description, pads.parse_mode(MODE), STUB,
                              windows.output_identity(description, MODE))
 
 
@@ -106,3 +106,26 @@ def test_a_garbled_threshold_fails(tmp_path, monkeypatch, value):
     kit_header_file(tmp_path, monkeypatch, {"input_threshold_pct_rise": value})
     with pytest.raises(liberty.LibertyError, match="not a number"):
         key_text("output")
+
+
+# HEADER READER
+
+def test_header_reader_agrees_with_the_liberty_parser():
+    from liberty.parser import parse_liberty
+    description = pads.load(PAD)
+    path = kit.kit_liberty(PAD, description["process"], description["kit_corner"])
+    ours = liberty.kit_header(path)
+    parsed = parse_liberty(liberty.header_text(path))
+    assert len(ours) == 15
+    for name, value in ours.items():
+        assert liberty.format_attribute(name, value) == \
+            liberty.format_attribute(name, parsed.get(name)), name
+
+
+def test_header_reader_keeps_to_the_library_group():
+    text = ('library (x) {\n  time_unit : "1ns" ;\n  operating_conditions (tt) {\n'
+            '    voltage_unit : "9V" ;\n  }\n  capacitive_load_unit (1.0, \\\n  "pf") ;\n'
+            '  voltage_unit : "1V" ;\n}\n')
+    found = liberty.library_attributes(text)
+    assert found["time_unit"] == "1ns" and found["voltage_unit"] == "1V"
+    assert found["capacitive_load_unit"] == [1.0, "pf"]

@@ -1,4 +1,3 @@
-import lmfit
 import numpy as np
 
 from .surrogate import from_domain, to_domain
@@ -32,6 +31,9 @@ def pooled(domain_values):
 
 def offsets(domain_values):
     """Least-squares constants c for value[m] = S + c[m], with S profiled out in closed form."""
+    # lmfit and scipy take seconds to import, and only the lin family needs them.
+    import lmfit
+
     count = len(domain_values)
     parameters = lmfit.Parameters()
 

@@ -93,13 +93,14 @@ def check_pad(pad):
 
 def lef_area(macro, lef=None):
     lef = require(lef or kit_lef())
-    inside = False
-    for line in lef.read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["MACRO", macro]:
-            inside = True
-        elif inside and words[:1] == ["SIZE"]:
-            return float(words[1]) * float(words[3])
-        elif inside and words[:2] == ["END", macro]:
-            break
+    text = lef.read_text()
+    start = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$", text, re.MULTILINE)
+    if start is not None:
+        end = re.compile(rf"^\s*END\s+{re.escape(macro)}\s*$", re.MULTILINE).search(
+            text, start.end())
+        body = text[start.end():end.start() if end else len(text)]
+        size = re.search(r"^\s*SIZE\s+([-+.\deE]+)\s+BY\s+([-+.\deE]+)", body,
+                         re.MULTILINE)
+        if size is not None:
+            return float(size.group(1)) * float(size.group(2))
     raise KitError(f"macro {macro} has no SIZE in {lef}")

@@ -1,6 +1,5 @@
+import functools
 import re
-
-from liberty.parser import parse_liberty
 
 from . import kit, pads
 
@@ -20,9 +19,58 @@ class LibertyError(Exception):
 
 # KIT HEADER
 
+# The header ends where the first cell group opens. Parsing it alone saves most of a second
+# on the kit's pad Liberty, whose tables follow.
+FIRST_CELL = re.compile(r"^\s*cell\s*\(", re.MULTILINE)
+
+
+@functools.lru_cache(maxsize=None)
+def header_text(path):
+    text = kit.require(path).read_text()
+    cell = FIRST_CELL.search(text)
+    return text if cell is None else text[:cell.start()] + "}\n"
+
+
+# The library's own attributes sit at depth one, before any group below it closes.
+SIMPLE = re.compile(r'^\s*(\w+)\s*:\s*("[^"]*"|[^;\s]+)\s*;', re.MULTILINE)
+COMPLEX = re.compile(r'^\s*(\w+)\s*\(([^()]*)\)\s*;', re.MULTILINE)
+
+
+def value_of(text):
+    text = text.strip()
+    if text.startswith('"'):
+        return text.strip('"')
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def library_attributes(text):
+    """Simple and complex attributes of the library group itself, without a parser: the
+    text is cut down to depth one first."""
+    depth, top = 0, []
+    for char in text:
+        if char == "{":
+            depth += 1
+            if depth == 2:
+                top.append(" ")
+            continue
+        if char == "}":
+            depth -= 1
+            continue
+        if depth == 1:
+            top.append(char)
+    flat = re.sub(r"\\[ \t]*\r?\n", " ", "".join(top))
+    found = {name: value_of(value) for name, value in SIMPLE.findall(flat)}
+    for name, args in COMPLEX.findall(flat):
+        found.setdefault(name, [value_of(a) for a in args.split(",")])
+    return found
+
+
 def kit_header(path):
     path = kit.require(path)
-    library = parse_liberty(path.read_text())
+    library = library_attributes(header_text(path))
     header = {}
     for name in UNITS + THRESHOLDS:
         value = library.get(name)
@@ -261,6 +309,7 @@ def read_tables(text):
     """Timing tables of every cell as {(pin, related_pin, timing_type, when): {quantity:
     (index_1, index_2, values)}} and pin capacitances, from Liberty text."""
     import numpy as np
+    from liberty.parser import parse_liberty
     library = parse_liberty(text)
     arcs, caps = {}, {}
     for cell in library.get_groups("cell"):
