@@ -164,18 +164,116 @@ def test_missing_kit_liberty_fails(tmp_path):
 
 # HELD-OUT CORNERS
 
-def test_holdout_corners_are_fixed_and_off_every_grid_line():
+def test_holdout_corners_are_fixed_and_off_every_reachable_line():
+    from upvt import identify
     description = pads.load(PAD)
     first = sample.holdout_corners(description, 4, 2000)
     assert first == sample.holdout_corners(description, 4, 2000)
     assert first != sample.holdout_corners(description, 4, 2001)
-    grid = description["grid"]
+    box = description["box"]
+    lines = identify.lattice(box, identify.rules(description)["depth"])
     for corner in first:
         for value, axis in zip(corner, ("vccd", "vddio", "temp")):
-            assert all(value != line for line in grid[axis])
-            assert grid[axis][0] < value < grid[axis][-1]
-    centre = first[0]
-    assert centre[0] == pytest.approx(1.8)
+            step = lines[axis][1] - lines[axis][0]
+            assert min(abs(value - line) for line in lines[axis]) >= 0.25 * step - 1e-9
+            assert box[axis][0] < value < box[axis][1]
+    # The corner of the first release lay on a cell centre of the nested lines.
+    assert (1.8, 3.0525, 63.125) not in first
+
+
+@pytest.mark.parametrize("offset, clear", [(0.2499, False), (0.2501, True),
+                                           (0.7501, False), (0.7499, True)])
+def test_a_corner_just_past_the_clearance(offset, clear):
+    from upvt import identify
+    box = {"vccd": [1.62, 1.98], "vddio": [2.97, 3.63], "temp": [-40.0, 125.0]}
+    step = (125.0 + 40.0) / 16
+    point = (1.62 + 0.0225 * 0.5, 2.97 + 0.04125 * 0.5, -40.0 + step * (3 + offset))
+    assert identify.off_lattice(point, box, 4, 0.25) is clear
+    swapped = (1.62 + 0.0225 * (3 + offset), point[1], -40.0 + step * 0.5)
+    assert identify.off_lattice(swapped, box, 4, 0.25) is clear
+
+
+def test_a_corner_on_the_identified_lattice_is_refused(fitted):
+    from upvt import model as model_mod
+    model = model_mod.load(PAD, None, fitted)
+    with pytest.raises(check.CheckError, match="intermediate point"):
+        check.refuse_lattice([(1.8, 3.135, 42.5)], model)
+    with pytest.raises(check.CheckError, match="grid or intermediate"):
+        check.refuse_lattice([(1.62, 3.3, 42.5)], model)
+    check.refuse_lattice([(1.81, 3.14, 40.0)], model)
+
+
+# HELD-OUT RECORDS
+
+def test_held_out_records_are_read_entry_by_entry(tmp_path):
+    from upvt import netlist
+    net = tmp_path / "net.sp"
+    net.write_text(".subckt x a\nR1 a 0 1\n.ends\n")
+    path = tmp_path / "holdout.json"
+    entry = ("out_pad", "dm=110,slow=0", "k" * 64, (1.81, 3.14, 40.0), 0.05, 1.0)
+    check.write_records(path, {entry: {"d_rise": 3.2}}, net, "upvt check --release")
+    found = check.read_records(path, net)
+    assert found == {entry: {"d_rise": 3.2}}
+    # A record of another load is another entry, so a changed index runs again.
+    assert entry[:5] + (3.5,) not in found
+    net.write_text(".subckt x a\nR1 a 0 2\n.ends\n")
+    assert check.read_records(path, net) == {}
+    assert check.read_records(tmp_path / "absent.json", net) == {}
+
+
+def test_a_record_whose_index_changed_is_simulated_again(fitted, monkeypatch):
+    from upvt import extract
+    description = pads.load(PAD)
+    net = extract.of_record(PAD, fitted, description)
+    asked = []
+
+    def direct_runs(description, arc_class, requests, *args, **kwargs):
+        asked.extend((arc_class["name"],) + tuple(e) for _, e in requests)
+        found = {}
+        for mode, entry in requests:
+            measures = pads.mode_measures(description, arc_class, mode).values()
+            found[(pads.mode_name(mode), entry)] = {m: 1.0 for m in measures}
+        return found, [], {"simulated": len(requests), "cached": 0}
+
+    monkeypatch.setattr(sample, "run_tables", direct_runs)
+    corner = [(1.81, 3.14, 40.0)]
+    _, counts, used = check.holdout_check(description, PAD, corner, fitted, 1, None, net,
+                                          "fixed", modes=["dm=110,slow=0"], records={})
+    assert counts["read"] == 0 and counts["simulated"] == len(used) == len(asked)
+
+    entry = next(k for k in sorted(used, key=repr) if k[0] == "out_pad")
+    moved = dict(used)
+    moved[entry[:5] + (entry[5] * 1.5,)] = moved.pop(entry)
+    asked.clear()
+    _, counts, again = check.holdout_check(description, PAD, corner, fitted, 1, None, net,
+                                           "fixed", modes=["dm=110,slow=0"], records=moved)
+    assert asked == [("out_pad",) + entry[3:]]
+    assert counts["read"] == len(used) - 1 and counts["simulated"] == 1
+    assert set(again) == set(used)
+
+
+def test_identification_rows_count_the_points_off_the_grid(fitted):
+    from upvt import model as model_mod
+    rows = {r["unit"]: r for r in check.identification_rows(model_mod.load(PAD, None, fitted))}
+    driven = rows["dm=110,slow=0"]
+    assert driven["grid"] == "2 x 3 x 3" and driven["grid_points"] == 18
+    # The sample records 34 distinct points for every unit.
+    assert driven["intermediate_points"] == 34 - 18
+    assert rows["dm=111,slow=0"]["grid_points"] == 12
+    assert rows["dm=111,slow=0"]["intermediate_points"] == 22
+    assert driven["rounds"] == 2 and driven["worst_pct"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("text", ['{"records": [', '{"netlist": "x"}',
+                                  '{"netlist": "N", "records": [{"arc": "out_pad"}]}'])
+def test_garbled_held_out_records_fail(tmp_path, text):
+    from upvt import model as model_mod, netlist
+    net = tmp_path / "net.sp"
+    net.write_text(".subckt x a\nR1 a 0 1\n.ends\n")
+    path = tmp_path / "holdout.json"
+    path.write_text(text.replace('"N"', '"' + netlist.body_hash(net) + '"'))
+    with pytest.raises((check.CheckError, model_mod.ModelError)):
+        check.read_records(path, net)
 
 
 def test_midpoints():

@@ -4,9 +4,15 @@ import re
 
 import pytest
 
-from upvt import check, decide, extract, pads, paths, proof
+from upvt import check, configs, decide, extract, model as model_mod, pads, paths, proof
 
 PAD = "sky130_fd_io__top_gpiov2"
+HELD = ["dm=110,slow=0", "dm=111,slow=0", "dm=111,slow=1"]
+
+
+def committed_modes():
+    model = model_mod.load_release(PAD, pads.load(PAD))
+    return model_mod.held_modes(model_mod.held_tables(model))
 
 
 def described(ci_modes):
@@ -29,7 +35,15 @@ def test_slow_sets_a_driven_mode_apart_and_not_a_pulled_one():
 # THE PAD'S CI MODES
 
 def test_the_pad_description_runs_dm_110_and_dm_111_in_ci():
-    assert pads.ci_modes(pads.load(PAD)) == ["dm=110,slow=0", "dm=111,slow=0"]
+    assert pads.ci_modes(pads.load(PAD), committed_modes()) == ["dm=110,slow=0",
+                                                                 "dm=111,slow=0"]
+
+
+def test_ci_modes_cover_the_modes_held_and_not_every_described_mode():
+    description = pads.load(PAD)
+    assert pads.ci_modes(description, HELD) == ["dm=110,slow=0", "dm=111,slow=0"]
+    with pytest.raises(pads.PadError, match=re.escape("dm=110,slow=1")):
+        pads.ci_modes(description)
 
 
 @pytest.mark.parametrize("ci_modes, message", [
@@ -55,7 +69,7 @@ def test_a_ci_list_that_leaves_out_a_kind_of_transient_fails(ci_modes, left):
 
 
 def test_one_pulled_mode_stands_for_both_slow_levels():
-    assert pads.ci_modes(described(["dm=111,slow=1", "dm=110,slow=0"])) == \
+    assert pads.ci_modes(described(["dm=111,slow=1", "dm=110,slow=0"]), HELD) == \
         ["dm=111,slow=1", "dm=110,slow=0"]
 
 
@@ -72,7 +86,8 @@ def test_a_driven_slow_1_mode_needs_its_own_ci_mode():
 # PROOF AND CHECK OVER THE CI MODES
 
 def test_the_proof_takes_only_the_tables_of_the_modes_given():
-    model = {"axes": {"vccd": [1.62, 1.98], "vddio": [2.97, 3.63], "temp": [-40.0, 125.0]},
+    lines = {"vccd": [1.62, 1.98], "vddio": [2.97, 3.63], "temp": [-40.0, 125.0]}
+    model = {"grids": {m: lines for m in HELD},
              "tables": [{"arc": arc, "mode": mode, "transition_ns": [0.05, 1.5],
                          "load_pf": [1.0, 50.0]}
                         for arc in ("out_pad", "oe_disable")
@@ -85,7 +100,7 @@ def test_the_proof_takes_only_the_tables_of_the_modes_given():
 
 
 def test_the_proof_of_a_mode_the_model_lacks_fails():
-    model = {"axes": {"vccd": [1.62], "vddio": [2.97], "temp": [-40.0]},
+    model = {"grids": {"dm=110,slow=0": {"vccd": [1.62], "vddio": [2.97], "temp": [-40.0]}},
              "tables": [{"arc": "out_pad", "mode": "dm=110,slow=0", "transition_ns": [0.05],
                          "load_pf": [1.0]}]}
     with pytest.raises(proof.ProofError, match="dm=111,slow=0"):
@@ -95,7 +110,7 @@ def test_the_proof_of_a_mode_the_model_lacks_fails():
 def test_proof_and_check_take_all_or_ci_and_nothing_else(capsys):
     description = pads.load(PAD)
     assert pads.selected_modes(description, "all") is None
-    assert pads.selected_modes(description, "ci") == pads.ci_modes(description)
+    assert pads.selected_modes(description, "ci", HELD) == pads.ci_modes(description, HELD)
     with pytest.raises(pads.PadError, match="'some'"):
         pads.selected_modes(description, "some")
     assert proof.main(PAD, which="some") == 1
@@ -126,7 +141,7 @@ def holds(legal, dm, slow):
 
 
 def legal_modes(name):
-    config = extract.read_config(paths.project_root() / "signoff" / name)
+    config = configs.read_config(paths.project_root() / "signoff" / name)
     legal = config["library"]["legal"]
     return {f"dm={''.join(dm)},slow={slow}"
             for dm in itertools.product("01", repeat=3) for slow in "01"
@@ -144,20 +159,18 @@ def test_the_legal_evaluator_on_both_slow_levels(dm, slow, expected):
     assert holds("DM[2] & DM[1] & (DM[0] | !SLOW)", dm, slow) is expected
 
 
-def test_the_release_sign_off_holds_every_described_mode_legal_and_no_other():
-    description = pads.load(PAD)
-    modes = {pads.mode_name(pads.parse_mode(m)) for c in description["arc_class"]
-             for m in c["modes"]}
-    assert legal_modes("gpiov2.toml") == modes
+def test_the_release_sign_off_holds_every_committed_mode_legal_and_no_other():
+    assert legal_modes("gpiov2.toml") == set(committed_modes())
 
 
 def test_ci_sign_off_holds_the_ci_modes_legal_and_no_other():
-    assert legal_modes("gpiov2.ci.toml") == set(pads.ci_modes(pads.load(PAD)))
+    assert legal_modes("gpiov2.ci.toml") == set(pads.ci_modes(pads.load(PAD),
+                                                              committed_modes()))
 
 
 def test_both_configurations_share_their_library_and_faults():
-    release = extract.read_config(paths.project_root() / "signoff" / "gpiov2.toml")
-    ci = extract.read_config(paths.project_root() / "signoff" / "gpiov2.ci.toml")
+    release = configs.read_config(paths.project_root() / "signoff" / "gpiov2.toml")
+    ci = configs.read_config(paths.project_root() / "signoff" / "gpiov2.ci.toml")
     assert {k: v for k, v in release["library"].items() if k != "legal"} == \
         {k: v for k, v in ci["library"].items() if k != "legal"}
     assert release["fault"] == ci["fault"] and release["corner"] == ci["corner"]
@@ -180,7 +193,7 @@ def test_an_included_configuration_adds_up(tmp_path, monkeypatch):
     write(tmp_path, "limits.toml", 'kind = "models"\n')
     top = write(tmp_path, "top.toml", 'include = "signoff/base.toml"\n[library]\nlegal = "A"\n'
                 '[[fault]]\nname = "two"\n')
-    config = extract.read_config(top)
+    config = configs.read_config(top)
     assert config["kind"] == "models"
     assert config["library"] == {"cells": ["a"], "legal": "A"}
     assert [f["name"] for f in config["fault"]] == ["one", "two"]
@@ -200,11 +213,11 @@ def test_an_include_that_sets_a_key_again_or_is_missing_fails(tmp_path, monkeypa
     top = write(tmp_path, "top.toml", 'include = "signoff/base.toml"\nname = "x"\n'
                 '[library]\nlegal = "A"\n')
     with pytest.raises(extract.ExtractError, match=message):
-        extract.read_config(top)
+        configs.read_config(top)
 
 
 def test_a_garbled_configuration_fails(tmp_path):
     path = tmp_path / "garbled.toml"
     path.write_text("[library\n")
     with pytest.raises(extract.ExtractError, match="garbled"):
-        extract.read_config(path)
+        configs.read_config(path)

@@ -87,8 +87,8 @@ def test_fit_from_the_committed_model_gives_the_same_values(fitted):
 
 # PROVENANCE
 
-FIELDS = ["decks", "options", "parser", "window_rule", "netlist_kind", "netlist_inputs",
-          "models", "tables", "pincap", "grid", "index"]
+FIELDS = ["decks", "options", "thresholds", "parser", "window_rule", "netlist_kind",
+          "netlist_inputs", "models", "identification", "description", "index", "box"]
 
 
 @pytest.mark.parametrize("field", FIELDS)
@@ -102,8 +102,9 @@ def test_a_key_that_differs_in_one_field_is_named(fitted, field):
     assert model_mod.stale_fields(committed, current) == [field]
 
 
-@pytest.mark.parametrize("field, value", [("ngspice", "ngspice-99"), ("netlist", "0" * 64)])
-def test_ngspice_version_or_netlist_text_alone_leaves_the_key(fitted, field, value):
+@pytest.mark.parametrize("field, value", [("ngspice", "ngspice-99"), ("netlist", "0" * 64),
+                                          ("tables", {}), ("pincap", "0" * 64)])
+def test_ngspice_version_netlist_text_or_rendered_keys_leave_the_key(fitted, field, value):
     committed = model_mod.read(release(fitted))["provenance"]
     current = dict(committed, **{field: value})
     assert model_mod.provenance_key(current) == committed["key"]
@@ -120,8 +121,13 @@ def test_checkout_provenance_equals_the_fitted_one(fitted):
     from upvt import netlist
     model = model_mod.read(release(fitted))
     net, _ = netlist.prepare(PAD, fitted / "netlist")
-    current = model_mod.current_provenance(pads.load(PAD), net, version=False)
+    held = model_mod.held_tables(model)
+    current = model_mod.current_provenance(pads.load(PAD), net, held, version=False)
     assert current["key"] == model["provenance"]["key"]
+    assert current["tables"] == model["provenance"]["tables"]
+    quick = model_mod.current_provenance(pads.load(PAD), None, held, version=False,
+                                         rendered=False)
+    assert quick["key"] == current["key"]
 
 
 # PROOF
@@ -136,10 +142,13 @@ def fresh_values(model, factor=1.0, only=None):
             value = proof.committed_value(model, arc, mode, quantity, pvt, t, c)
             scale = factor if only in (None, (quantity, pvt)) else 1.0
             fresh[(f"{arc}:{mode}", quantity, pvt, t, c)] = value * scale
-    for pvt in proof.pincap_entries(model):
-        index = tuple(model["axes"][a].index(v) for a, v in zip(("vccd", "vddio", "temp"), pvt))
+    for pvt in proof.pincap_entries(model, "pincap"):
+        index = model_mod.grid_index(model["grids"]["pincap"], pvt)
         for m in ("c_rise", "c_fall"):
             fresh[("pincap", m, pvt, None, None)] = float(np.asarray(model["pincap"][m])[index])
+    for pvt in proof.pincap_entries(model, "inputcap"):
+        index = model_mod.grid_index(model["grids"]["inputcap"], pvt)
+        for m in ("c_rise", "c_fall"):
             for pin, values in model["inputcap"]["pins"].items():
                 fresh[(f"inputcap:{pin}", m, pvt, None, None)] = \
                     float(np.asarray(values[m])[index])
@@ -151,7 +160,7 @@ def fresh_values(model, factor=1.0, only=None):
                                             (1.00101, False), (1.00099, True)])
 def test_proof_limit_on_an_edited_value(fitted, factor, passes):
     model = model_mod.read(release(fitted))
-    cold = tuple(model["axes"][a][0] for a in ("vccd", "vddio", "temp"))
+    cold = tuple(model["grids"]["dm=110,slow=0"][a][0] for a in ("vccd", "vddio", "temp"))
     # The committed value stands for an edit of the same size the other way.
     worst, lines, failures = proof.judge(model, fresh_values(model, factor,
                                                             ("fall_transition", cold)))
@@ -186,7 +195,7 @@ def write_summary(path, model, redigest=True, **change):
             for k in keys}
     out = {"pad": PAD, "seed": 2000, "entries": "all", "holdout": ["c"] * 16,
            "model": {"path": "m", "digest": model["digest"]},
-           "transients": {"simulated": 200, "cached": 72}, "arcs": arcs,
+           "transients": {"simulated": 200, "cached": 72, "read": 40}, "arcs": arcs,
            "kit": {"median_pct": 7.12, "bound_pct": 10.0,
                    "median_by_kind_pct": {"delays": 8.4}},
            "misses": [], "excused": []}
@@ -246,31 +255,59 @@ def test_missing_or_garbled_check_summary_fails(fitted, tmp_path):
 def test_summary_written_by_check_is_read_by_the_proof(fitted, tmp_path):
     model = model_mod.read(release(fitted))
     summary = write_summary(tmp_path / "summary.json", model)
-    assert summary["transients"] == 272 and summary["kit_median_pct"] == 7.12
+    assert summary["transients"] == 272 and summary["entries_read"] == 40
+    assert summary["kit_median_pct"] == 7.12
     assert summary["kit_bound_pct"] == 10.0
     assert "upvt check --holdout 16 --seed 2000 --release" in summary["generator"]
     assert proof.check_summary(tmp_path / "summary.json", model) == summary
 
 
-def test_committed_tables_are_reused_only_under_the_same_key_grid_and_index(fitted):
+def test_committed_values_are_reused_only_under_the_same_key_and_index(fitted):
     model = model_mod.read(release(fitted))
     description = pads.load(PAD)
-    name, key = next(iter(model["provenance"]["tables"].items()))
-    arc, _, mode = name.partition(":")
-    arc_class = next(c for c in description["arc_class"] if c["name"] == arc)
-    index = model["provenance"]["index"][name]
-    group = {"arc": arc, "mode": mode, "key": key, **index}
-    grid = description["grid"]
-    runs = model_mod.release_runs(model, group, grid, arc_class, description)
-    assert len(runs) == np.prod([len(grid[a]) for a in grid]) * \
-        len(index["transition_ns"]) * len(index["load_pf"])
-    assert model_mod.release_runs(model, dict(group, key="0" * 64), grid, arc_class,
-                                  description) is None
-    assert model_mod.release_runs(model, dict(group, load_pf=index["load_pf"][:-1]), grid,
-                                  arc_class, description) is None
-    assert model_mod.release_runs(model, group, dict(grid, temp=[-40.0, 125.0]),
-                                  arc_class, description) is None
-    assert model_mod.release_runs(None, group, grid, arc_class, description) is None
+    keys = {tuple(name.split(":", 1)): key for name, key in model["provenance"]["tables"].items()}
+    keys[("pincap", "pincap")] = model["provenance"]["pincap"]
+    keys[("inputcap", "inputcap")] = model["provenance"]["inputcap"]
+    found = model_mod.committed_values(model, description, keys)
+    strong = found[("out_pad", "dm=110,slow=0")]
+    lines = model["grids"]["dm=110,slow=0"]
+    assert len(strong) == np.prod([len(lines[a]) for a in lines]) * 2 * 9
+    assert set(strong[((1.62, 2.97, 42.5), 0.05, 1.0)]) == {"cell_rise", "rise_transition",
+                                                           "cell_fall", "fall_transition"}
+    assert len(found[("pincap", "pincap")]) == 12
+    changed = {**keys, ("out_pad", "dm=110,slow=0"): "0" * 64}
+    assert ("out_pad", "dm=110,slow=0") not in model_mod.committed_values(
+        model, description, changed)
+    shorter = pads.load(PAD)
+    arc_class = next(c for c in shorter["arc_class"] if c["name"] == "out_pad")
+    arc_class["load_pf"] = arc_class["load_pf"][:-1]
+    assert ("out_pad", "dm=110,slow=0") not in model_mod.committed_values(
+        model, shorter, keys)
+    assert model_mod.committed_values(None, description, keys) == {}
+
+
+def test_intermediate_rows_are_kept_and_reused(tmp_path, monkeypatch):
+    from conftest import SAMPLED, sample_data
+    release_dir = tmp_path / "models"
+    monkeypatch.setattr(model_mod, "release_path",
+                        lambda pad, process, name="cnd": release_dir / f"{pad}.{process}.{name}.json")
+    build = tmp_path / "build"
+    data = sample_data(build)
+    unit = next(u for u in data["units"] if u["name"] == "dm=111,slow=0")
+    row = {"pvt": [1.8, 3.3, 42.5], "transition": 0.05, "load": 1.0,
+           "measures": {q: 7.0 for q in ("cell_rise", "rise_transition", "cell_fall",
+                                         "fall_transition")}}
+    unit["arcs"]["out_pad"]["runs"].append(row)
+    (build / "samples" / PAD / "points.json").write_text(json.dumps(data))
+    model_mod.fit(PAD, "cnd", build, release=True)
+    model = model_mod.read(release_dir / f"{PAD}.tt.cnd.json")
+    table = next(t for t in model["tables"] if (t["arc"], t["mode"], t["quantity"]) ==
+                 ("out_pad", "dm=111,slow=0", "cell_rise"))
+    assert table["intermediate"] == [[1.8, 3.3, 42.5, 0.05, 1.0, 7.0]]
+    assert np.shape(table["values"]) == (2, 3, 2, 2, 2)
+    keys = {tuple(name.split(":", 1)): key for name, key in model["provenance"]["tables"].items()}
+    found = model_mod.committed_values(model, pads.load(PAD), keys)
+    assert found[("out_pad", "dm=111,slow=0")][((1.8, 3.3, 42.5), 0.05, 1.0)]["cell_rise"] == 7.0
 
 
 # MODEL FAMILIES
@@ -288,10 +325,15 @@ def test_pooled_families_read_every_mode_through_its_own_index(fitted, name):
     assert weak["load_pf"] == [1.0, 50.0] and len(strong["load_pf"]) == 9
     assert weak["transition_ns"] == strong["transition_ns"]
     columns = [strong["load_pf"].index(c) for c in weak["load_pf"]]
-    modes = ("dm=110,slow=0", "dm=111,slow=0", "dm=111,slow=1")
+    modes = sorted({m for a, m, _ in cnd if a == "out_pad"})
     own = {m: np.asarray(cnd[("out_pad", m, "cell_rise")]["values"]) for m in modes}
-    own["dm=110,slow=0"] = own["dm=110,slow=0"][..., columns]
+    # dm=110 at SLOW=0 holds the middle temperature line, which the other grids lack, and
+    # both driven modes hold the whole driven load index.
+    own["dm=110,slow=0"] = own["dm=110,slow=0"][:, :, [0, 2]]
+    for mode in ("dm=110,slow=0", "dm=110,slow=1"):
+        own[mode] = own[mode][..., columns]
     shared = np.asarray(strong["values"])[..., columns]
+    assert shared.shape == own["dm=111,slow=0"].shape
     if name == "bb":
         assert np.allclose(np.asarray(weak["values"]), shared, rtol=1e-5)
         mean = np.exp(sum(np.log(own[m]) for m in modes) / len(modes))
@@ -301,17 +343,24 @@ def test_pooled_families_read_every_mode_through_its_own_index(fitted, name):
         assert not np.allclose(np.asarray(weak["values"]), shared, rtol=1e-3)
 
 
+def test_pooled_families_take_the_lines_every_mode_holds(fitted):
+    model = model_mod.fit(PAD, "bb", fitted, write_files=False)
+    for mode in ("dm=110,slow=0", "dm=111,slow=0", "dm=111,slow=1"):
+        assert model["grids"][mode]["temp"] == [-40.0, 125.0]
+    cnd = model_mod.fit(PAD, "cnd", fitted, write_files=False)
+    assert cnd["grids"]["dm=110,slow=0"]["temp"] == [-40.0, 42.5, 125.0]
+
+
 def test_cnd_keeps_each_mode_as_sampled(fitted):
     cnd = family_tables(fitted, "cnd")
     data = json.loads((fitted / "samples" / PAD / "points.json").read_text())
-    group = next(g for g in data["tables"] if g["mode"] == "dm=111,slow=0" and
-                 g["arc"] == "out_pad")
+    unit = next(u for u in data["units"] if u["name"] == "dm=110,slow=0")
+    group = unit["arcs"]["out_pad"]
     run = group["runs"][-1]
-    axes = model_mod.read(release(fitted))["axes"]
-    at = model_mod.grid_index(axes, run["pvt"]) + (group["transition_ns"].index(run["transition"]),
-                                                   group["load_pf"].index(run["load"]))
-    value = np.asarray(cnd[("out_pad", "dm=111,slow=0", "cell_rise")]["values"])[at]
-    assert value == pytest.approx(run["measures"]["d_rise"], rel=1e-6)
+    at = model_mod.grid_index(unit["lines"], run["pvt"]) + \
+        (group["transition_ns"].index(run["transition"]), group["load_pf"].index(run["load"]))
+    value = np.asarray(cnd[("out_pad", "dm=110,slow=0", "cell_rise")]["values"])[at]
+    assert value == pytest.approx(run["measures"]["cell_rise"], rel=1e-6)
 
 
 def test_an_unknown_family_is_refused(fitted):
@@ -321,7 +370,7 @@ def test_an_unknown_family_is_refused(fitted):
 
 def test_an_unreadable_committed_model_is_not_reused(fitted, capsys):
     path = release(fitted)
-    path.write_text(path.read_text().replace('"format":3', '"format":2'))
+    path.write_text(path.read_text().replace('"format":4', '"format":2'))
     net = fitted / "netlist" / f"{PAD}.extracted.sp"
     assert model_mod.release_or_none(PAD, pads.load(PAD), net) is None
     assert "nothing is reused" in capsys.readouterr().err

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from upvt import decide, ngspice, pads, sample
+from upvt import decide, keys as key_module, ngspice, pads, sample
 
 CASES = Path(__file__).parent / "cases"
 PAD = "sky130_fd_io__top_gpiov2"
@@ -247,7 +247,7 @@ def test_a_collapsed_transient_is_the_slow_0_transient(code):
                                (PVT, 0.05, 10.0))[-1]
     fast = sample.entry_points(description, out_pad, pads.parse_mode(f"dm={code},slow=0"),
                                (PVT, 0.05, 10.0))[-1]
-    keys = [ngspice.keys_of(template, description, [point], STUB,
+    keys = [key_module.keys_of(template, description, [point], STUB,
                             {"deck": template, "stub": True})[0]
             for template, point in (slow, fast)]
     assert keys[0] == keys[1]
@@ -282,7 +282,7 @@ def test_the_transients_of_one_entry_have_their_own_keys():
                                            (PVT, 0.05, None))]
     points += sample.entry_points(description, arc(description, "out_pad"),
                                   pads.parse_mode("dm=010,slow=0"), (PVT, 0.05, 10.0))
-    keys = {ngspice.keys_of(t, description, [p], STUB, {"deck": t, "stub": True})[0]
+    keys = {key_module.keys_of(t, description, [p], STUB, {"deck": t, "stub": True})[0]
             for t, p in points}
     assert len(keys) == 4
 

@@ -45,11 +45,26 @@ def test_modes_expand_per_pin():
     assert len(modes) == 4
     description = pads.load(PAD)
     arc_class = description["arc_class"][0]
-    # dm=001 has no driver, so out_pad drops it; slow=1 is not characterised yet.
-    with pytest.raises(pads.PadError, match="dm=110,slow=1 is not among the modes"):
-        pads.arc_modes(description, arc_class, modes)
-    kept = pads.arc_modes(description, arc_class, pads.expand_modes("dm=110,dm=001,slow=0"))
-    assert [pads.mode_name(m) for m in kept] == ["dm=110,slow=0"]
+    # dm=001 has no driver, so out_pad drops it; dm=010 is not described yet.
+    kept = pads.arc_modes(description, arc_class, modes)
+    assert [pads.mode_name(m) for m in kept] == ["dm=110,slow=0", "dm=110,slow=1"]
+    with pytest.raises(pads.PadError, match="dm=010,slow=0 is not among the modes"):
+        pads.arc_modes(description, arc_class, pads.expand_modes("dm=110,dm=010,slow=0"))
+
+
+def test_products_of_modes_join_in_order():
+    modes = pads.expand_modes("dm=110,slow=0;dm=111,slow=0,slow=1;dm=110,slow=0")
+    assert [pads.mode_name(m) for m in modes] == ["dm=110,slow=0", "dm=111,slow=0",
+                                                  "dm=111,slow=1"]
+
+
+def test_the_specification_modes_sample_the_output_modes_and_name_the_input_ones():
+    from upvt import sample
+    kept, inputs = sample.requested_modes(pads.load(PAD), "dm=110,dm=001,slow=0,slow=1")
+    assert [pads.mode_name(m) for m in kept] == ["dm=110,slow=0", "dm=110,slow=1"]
+    assert inputs == ["dm=001,slow=0", "dm=001,slow=1"]
+    with pytest.raises(pads.PadError, match="dm=000,slow=0 has no arc"):
+        sample.requested_modes(pads.load(PAD), "dm=000,slow=0")
 
 
 # THREE STATE AND WHEN
@@ -84,11 +99,14 @@ def test_when_names_the_mode_pins():
         liberty.literals("OE_N | DM[2]")
 
 
-def test_sample_with_failed_points_is_not_fitted(tmp_path):
+def test_a_missing_or_garbled_sample_is_not_fitted(tmp_path):
     folder = tmp_path / "samples" / PAD
     folder.mkdir(parents=True)
-    (folder / "points.json").write_text(json.dumps({"failures": [{"point": [1.8, 3.3, 25]}]}))
-    with pytest.raises(model.ModelError, match="failed points"):
+    (folder / "points.json").write_text(json.dumps({"tables": []}))
+    with pytest.raises(model.ModelError, match="lack units"):
+        model.load_samples(PAD, tmp_path)
+    (folder / "points.json").write_text("{")
+    with pytest.raises(model.ModelError, match="not readable JSON"):
         model.load_samples(PAD, tmp_path)
     with pytest.raises(model.ModelError, match="no samples"):
         model.load_samples("other", tmp_path)

@@ -19,8 +19,11 @@ def build_parser():
     sample = commands.add_parser("sample", help="simulate the pad on the PVT grid")
     sample.add_argument("--pad", default=DEFAULT_PAD)
     sample.add_argument("--modes", default=None,
-                        help="values per mode pin, e.g. dm=110,slow=0 (default: the pad's)")
-    sample.add_argument("--budget", type=int, default=None, help="PVT points at most")
+                        help="values per mode pin, e.g. dm=110,slow=0, products joined by ';' "
+                             "(default: every described mode)")
+    sample.add_argument("--budget", type=int, default=None,
+                        help="distinct PVT points at most, intermediate points included "
+                             "(default: identify every mode to its share)")
     sample.add_argument("--workers", type=int, default=None,
                         help="ngspice processes at once (default: the CPUs available)")
     sample.add_argument("--resimulate", action="store_true",
@@ -99,19 +102,18 @@ def main(argv=None):
             from . import extract
             return extract.main(args.pad, args.build)
         if args.command == "sample":
-            from . import sample
-            path, out = sample.sample(args.pad, args.modes, args.budget, args.workers,
-                                      args.build, args.resimulate)
-            if args.budget is not None and args.budget > len(out["grid_points"]):
-                print(f"upvt sample: refinement is not built, so {len(out['grid_points'])} "
-                      f"of the {args.budget} PVT points of the budget were used")
+            from . import identify, sample
+            path, out, units = sample.sample(args.pad, args.modes, args.budget, args.workers,
+                                             args.build, args.resimulate)
+            for unit in units:
+                print(f"upvt sample: {identify.summary(unit)}")
             counts = out["transients"]
-            print(f"upvt sample: {counts['simulated']} transients simulated, "
-                  f"{counts['cached']} read from the cache, {counts['release']} taken from "
-                  f"the committed model; {len(out['failures'])} failed, written to {path}")
-            for failure in out["failures"]:
-                print(f"  failed {failure}")
-            return 1 if out["failures"] else 0
+            print(f"upvt sample: {out['points_used']} PVT points"
+                  + (f" of the budget's {args.budget}" if args.budget is not None else "")
+                  + f"; {counts['simulated']} transients simulated, {counts['cached']} read "
+                  f"from the cache, {counts['release']} entries taken from the committed "
+                  f"model; written to {path}")
+            return 0
         if args.command == "fit":
             from . import model
             path = model.fit(args.pad, args.model, args.build, args.release,

@@ -5,12 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corner_mod, decks, extract, kit, netlist, ngspice, pads, paths, windows
+from . import corner as corner_mod, decks, extract, identify, keys, kit, netlist, ngspice, pads
+from . import paths, windows
 from .families import FAMILIES, combine
 from .surrogate import Multilinear, choose_domain, from_domain, to_domain
 
 DIGITS = 6
-FORMAT = 3
+FORMAT = 4
 
 
 class ModelError(Exception):
@@ -39,25 +40,33 @@ def rounded(values):
 # PROVENANCE
 
 def provenance_fields(description, net, version=True):
-    """What every table of a pad shares: deck templates, options, netlist, model files. The
-    netlist is recorded by its kind, the key of what it is made from, and its text, which
-    sample, fit and the proof compare but predict does not."""
+    """What every table of a pad shares: deck templates, options, thresholds, netlist, model
+    files and identification's inputs. The netlist is recorded by its kind, the key of what
+    it is made from, and its text, which sample, fit and the proof compare but predict does
+    not. Without a netlist the text is left out."""
     return {
         "decks": decks.template_hashes(description),
         "options": decks.OPTIONS,
-        "parser": ngspice.PARSER_VERSION,
-        "window_rule": ngspice.WINDOW_RULE,
-        "netlist": netlist.body_hash(net),
+        "thresholds": decks.threshold_fields(description),
+        "parser": keys.PARSER_VERSION,
+        "window_rule": keys.WINDOW_RULE,
+        "netlist": netlist.body_hash(net) if net is not None else None,
         "netlist_kind": description.get("netlist", "plain"),
-        "netlist_inputs": extract.inputs_key(description),
-        "models": ngspice.models_hash(str(kit.model_lib())),
+        "netlist_inputs": keys.inputs_key(description),
+        "models": keys.models_hash(str(kit.model_lib())),
+        "identification": identify.rules(description),
         "ngspice": ngspice.ngspice_version() if version else None,
     }
 
 
 # Fields the provenance key leaves out. The proof's re-simulation judges a change of ngspice,
-# or of Magic where it moves the reduced netlist's text while its inputs stay.
-UNKEYED = ("key", "ngspice", "netlist")
+# or of Magic where it moves the reduced netlist's text while its inputs stay. The table keys
+# hash the rendered decks, which predict does not render; the proof and sample compare them.
+UNKEYED = ("key", "ngspice", "netlist", "tables", "pincap", "inputcap")
+
+# Description fields that no deck reads: the sign-off file, the modes CI runs, the Liberty
+# pin supplies and the arc classes' mode lists, whose modes the model holds or not.
+UNSIMULATED = ("signoff", "ci_modes", "pin_supplies", "arc_class")
 
 
 def provenance_key(provenance):
@@ -66,35 +75,73 @@ def provenance_key(provenance):
     return hashlib.sha256(canonical(fields).encode()).hexdigest()
 
 
-def current_provenance(description, net, version=True):
-    """The provenance the checkout gives: every mode of every arc class the pad description
-    lists, its grid, index points and box. The table keys read only the ports of net, which
-    may be the schematic, so predict needs no extraction; its text is recorded under
-    netlist."""
+def held_modes(held):
+    return sorted({name.partition(":")[2] for name in held})
+
+
+def description_fields(description, held):
+    """The pad description as the decks read it for the tables held ("ARC:MODE"): every
+    field but those no deck reads, and each held arc class without its mode lists."""
+    fields = {k: v for k, v in description.items() if k not in UNSIMULATED}
+    arc_classes = {c["name"]: c for c in description["arc_class"]}
+    fields["arc_class"] = {}
+    for name in sorted(held):
+        arc, _, mode = name.partition(":")
+        if arc not in arc_classes:
+            raise ModelError(f"the model holds {name}, and {arc} is no arc class of "
+                             f"{description['pad']}")
+        arc_class = arc_classes[arc]
+        listed = {pads.mode_name(pads.parse_mode(m)) for m in arc_class["modes"]}
+        if mode not in listed:
+            raise ModelError(f"the model holds {name}, and the pad description no longer "
+                             f"lists {mode} for {arc}")
+        fields["arc_class"][arc] = {k: v for k, v in arc_class.items()
+                                    if k not in ("modes", "index")}
+    return fields
+
+
+def table_index(description, held):
+    arc_classes = {c["name"]: c for c in description["arc_class"]}
+    index = {}
+    for name in sorted(held):
+        arc, _, mode = name.partition(":")
+        index[name] = dict(pads.index_of(arc_classes[arc], mode),
+                           measures=pads.mode_measures(description, arc_classes[arc], mode))
+    return index
+
+
+def rendered_keys(description, held, net):
+    """The table keys of the tables held and of the capacitance decks, from the rendered
+    decks, as sample and the cache key them."""
+    arc_classes = {c["name"]: c for c in description["arc_class"]}
+    tables = {}
+    for name in sorted(held):
+        arc, _, mode_text = name.partition(":")
+        mode = pads.parse_mode(mode_text)
+        template = pads.template_for(description, arc_classes[arc], mode)
+        tables[name] = keys.table_key(template, description, mode, net,
+                                      windows.identity(description, template)(mode))
+    spec, inputs = description["pincap"], description["inputcap"]
+    return {
+        "tables": tables,
+        "pincap": keys.table_key(spec["deck"], description, pads.parse_mode(spec["mode"]),
+                                 net, windows.pincap_identity(spec)),
+        "inputcap": keys.table_key(inputs["deck"], description,
+                                   pads.parse_mode(inputs["mode"]), net,
+                                   windows.inputcap_identity(inputs)),
+    }
+
+
+def current_provenance(description, net, held, version=True, rendered=True):
+    """The provenance the checkout gives for the tables held. Without rendered, the table
+    keys are left out, and a key of inputs alone is what predict compares."""
     fields = provenance_fields(description, net, version)
-    tables, index = {}, {}
-    for arc_class in description["arc_class"]:
-        for mode in arc_class["modes"]:
-            mode = pads.parse_mode(mode)
-            name = f"{arc_class['name']}:{pads.mode_name(mode)}"
-            template = pads.template_for(description, arc_class, mode)
-            tables[name] = ngspice.table_key(template, description, mode, net,
-                                             windows.identity(description, template)(mode))
-            index[name] = dict(pads.index_of(arc_class, mode),
-                               measures=pads.mode_measures(description, arc_class, mode))
-    spec = description["pincap"]
-    fields["tables"] = tables
-    fields["pincap"] = ngspice.table_key(spec["deck"], description,
-                                         pads.parse_mode(spec["mode"]), net,
-                                         windows.pincap_identity(spec))
-    inputs = description["inputcap"]
-    fields["inputcap"] = ngspice.table_key(inputs["deck"], description,
-                                           pads.parse_mode(inputs["mode"]), net,
-                                           windows.inputcap_identity(inputs))
-    fields["inputcap_pins"] = list(inputs["pins"])
-    fields["grid"] = {a: list(map(float, description["grid"][a])) for a in corner_mod.AXES}
-    fields["index"] = index
-    fields["box"] = {a: list(map(float, description["box"][a])) for a in corner_mod.AXES}
+    fields.update(description=description_fields(description, held),
+                  index=table_index(description, held),
+                  inputcap_pins=list(description["inputcap"]["pins"]),
+                  box={a: list(map(float, description["box"][a])) for a in corner_mod.AXES})
+    if rendered:
+        fields.update(rendered_keys(description, held, net))
     fields["key"] = provenance_key(fields)
     return fields
 
@@ -128,9 +175,13 @@ def json_object(path, what):
     return data
 
 
-def grid_index(axes, pvt):
-    """Index of a grid point on the PVT axes, which must hold it."""
-    return tuple(list(axes[a]).index(v) for a, v in zip(corner_mod.AXES, pvt))
+def grid_index(lines, pvt):
+    """Index of a grid point on a unit's lines, which must hold it."""
+    return tuple(list(lines[a]).index(v) for a, v in zip(corner_mod.AXES, pvt))
+
+
+def on_grid(lines, pvt):
+    return all(v in lines[a] for a, v in zip(corner_mod.AXES, pvt))
 
 
 def load_samples(pad, build="build"):
@@ -138,48 +189,44 @@ def load_samples(pad, build="build"):
     if not path.is_file():
         raise ModelError(f"no samples at {path}; run upvt sample first")
     data = json_object(path, "samples at")
-    if data.get("failures"):
-        raise ModelError(f"{len(data['failures'])} failed points in {path}; "
-                         f"a sample with failed points is not fitted")
-    missing = [k for k in ("grid", "tables", "pincap", "inputcap", "provenance", "failures")
-               if k not in data]
+    missing = [k for k in ("units", "provenance", "identification") if k not in data]
     if missing:
         raise ModelError(f"samples at {path} lack {', '.join(missing)}; run upvt sample again")
     return data
 
 
-def grid_array(runs, axes, transitions, loads, measure):
-    """Grid values of one measure, shaped PVT by transition by load, or PVT by transition
-    for a table without a load index."""
-    shape = tuple(len(a) for a in axes) + (len(transitions),) + ((len(loads),) if loads else ())
+def grid_array(runs, lines, transitions, loads, quantity):
+    """Grid values of one quantity on a unit's lines, shaped PVT by transition by load, PVT
+    by transition for a table without a load index, or PVT alone for a capacitance. Runs
+    off the lines are intermediate points and are returned as rows of their own."""
+    shape = tuple(len(lines[a]) for a in corner_mod.AXES) + \
+        ((len(transitions),) if transitions else ()) + ((len(loads),) if loads else ())
     values = np.full(shape, np.nan)
+    rows = []
     for run in runs:
-        index = tuple(list(a).index(v) for a, v in zip(axes, run["pvt"]))
-        index += (transitions.index(run["transition"]),)
+        pvt = tuple(run["pvt"])
+        if quantity not in run["measures"]:
+            raise ModelError(f"a run at {pvt} lacks {quantity}")
+        if not on_grid(lines, pvt):
+            rows.append(list(pvt) + [run["transition"], run["load"],
+                                     float(f"{run['measures'][quantity]:.{DIGITS}g}")])
+            continue
+        index = grid_index(lines, pvt)
+        if transitions:
+            index += (transitions.index(run["transition"]),)
         if loads:
             index += (loads.index(run["load"]),)
-        values[index] = run["measures"][measure]
+        values[index] = run["measures"][quantity]
     if np.isnan(values).any():
-        raise ModelError(f"{int(np.isnan(values).sum())} grid entries of {measure} were "
+        raise ModelError(f"{int(np.isnan(values).sum())} grid entries of {quantity} were "
                          f"not simulated")
-    return values
-
-
-def pvt_array(runs, axes, measure, pin=None):
-    values = np.full(tuple(len(a) for a in axes), np.nan)
-    for run in runs:
-        index = tuple(list(a).index(v) for a, v in zip(axes, run["pvt"]))
-        values[index] = run["measures"][pin][measure] if pin else run["measures"][measure]
-    if np.isnan(values).any():
-        raise ModelError(f"pin capacitance {measure} of {pin or 'PAD'} is missing at some "
-                         f"grid points")
-    return values
+    return values, rows
 
 
 # FIT
 
 def fit(pad, name="cnd", build="build", release=False, from_release=False, write_files=True,
-        data=None):
+        data=None, say=print):
     """Fit a model family and write it; without write_files, return the model instead.
     The grid values come from the samples, the committed model, or data as given."""
     if name not in FAMILIES:
@@ -196,75 +243,128 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
         if data["provenance"]["netlist"] != netlist.body_hash(net):
             raise ModelError(f"the netlist of record {net} changed since the sample; sample "
                              f"again")
-    axes = [list(map(float, data["grid"][a])) for a in corner_mod.AXES]
-    provenance = dict(data["provenance"])
+    units = {u["name"]: u for u in data["units"]}
+    for name_needed in ("pincap", "inputcap"):
+        if name_needed not in units:
+            raise ModelError(f"the sample has no {name_needed} unit")
+    modes = [u for u in data["units"] if u["name"] not in ("pincap", "inputcap")]
+    if not modes:
+        raise ModelError("the sample holds no mode")
 
     # GRID VALUES PER MODE
-    keys, index, own = {}, {}, {}
-    for group in data["tables"]:
-        if group["arc"] not in arc_classes:
-            raise ModelError(f"sample table {group['arc']} is no arc class of {pad}")
-        transitions = list(map(float, group["transition_ns"]))
-        loads = list(map(float, group["load_pf"]))
-        keys[f"{group['arc']}:{group['mode']}"] = group["key"]
-        measures = pads.mode_measures(description, arc_classes[group["arc"]], group["mode"])
-        index[f"{group['arc']}:{group['mode']}"] = {
-            "transition_ns": transitions, "load_pf": loads, "measures": measures}
-        for quantity, measure in measures.items():
-            values = rounded(grid_array(group["runs"], axes, transitions, loads, measure))
-            own.setdefault((group["arc"], quantity), {})[group["mode"]] = \
-                (transitions, loads, values)
+    keys_held, own = {}, {}
+    for unit in modes:
+        lines = {a: list(map(float, unit["lines"][a])) for a in corner_mod.AXES}
+        for arc, group in unit["arcs"].items():
+            if arc not in arc_classes:
+                raise ModelError(f"sample table {arc} is no arc class of {pad}")
+            transitions = list(map(float, group["transition_ns"]))
+            loads = list(map(float, group["load_pf"]))
+            keys_held[f"{arc}:{unit['name']}"] = group["key"]
+            for quantity in pads.mode_measures(description, arc_classes[arc], unit["name"]):
+                values, rows = grid_array(group["runs"], lines, transitions, loads, quantity)
+                own.setdefault((arc, quantity), {})[unit["name"]] = \
+                    (lines, transitions, loads, rounded(values), rows)
 
     # MODEL FAMILY
-    # bb and lin pool the modes of a table on the union of their index points, each mode's
-    # table read through its own index, and every mode takes one domain: the logarithm only
-    # where every mode's own choice is the logarithm.
+    # cnd keeps every mode's own grid and domain. bb and lin pool the modes at the points
+    # that every pooled mode's grid holds, on the union of their index points, each mode's
+    # table read through its own index, in one domain: the logarithm only where every
+    # mode's own choice is the logarithm.
+    common = {a: sorted(set.intersection(*(set(map(float, u["lines"][a])) for u in modes)))
+              for a in corner_mod.AXES}
+    grids = {}
     tables = []
     for (arc, quantity), by_mode in own.items():
-        domains = [choose_domain(axes, v)[0] for _, _, v in by_mode.values()]
-        domain = "log" if all(d == "log" for d in domains) else "plain"
         if name == "cnd":
-            fitted = {mode: v for mode, (_, _, v) in by_mode.items()}
+            fitted = {}
+            for mode, (lines, transitions, loads, values, rows) in by_mode.items():
+                domain = choose_domain([lines[a] for a in corner_mod.AXES], values)[0]
+                fitted[mode] = (lines, domain, values)
         else:
-            union_t = sorted({x for t, _, _ in by_mode.values() for x in t})
-            union_l = sorted({x for _, c, _ in by_mode.values() for x in c})
-            pooled = combine(name, {mode: resample(v, t, l, union_t, union_l, domain)
-                                    for mode, (t, l, v) in by_mode.items()}, domain)
-            fitted = {mode: restrict(pooled[mode], union_t, union_l, *by_mode[mode][:2])
+            if any(len(common[a]) < 2 for a in corner_mod.AXES):
+                raise ModelError(f"the modes of {arc} share fewer than two lines on some axis, "
+                                 f"so {name} cannot pool them")
+            shared = {mode: on_lines(values, lines, common)
+                      for mode, (lines, _, _, values, _) in by_mode.items()}
+            axes = [common[a] for a in corner_mod.AXES]
+            domains = [choose_domain(axes, v)[0] for v in shared.values()]
+            domain = "log" if all(d == "log" for d in domains) else "plain"
+            union_t = sorted({x for _, t, _, _, _ in by_mode.values() for x in t})
+            union_l = sorted({x for _, _, c, _, _ in by_mode.values() for x in c})
+            pooled = combine(name, {mode: resample(shared[mode], *by_mode[mode][1:3], union_t,
+                                                   union_l, domain)
+                                    for mode in by_mode}, domain)
+            fitted = {mode: (common, domain,
+                             restrict(pooled[mode], union_t, union_l, *by_mode[mode][1:3]))
                       for mode in by_mode}
-        for mode, values in fitted.items():
-            transitions, loads, _ = by_mode[mode]
+        for mode, (lines, domain, values) in fitted.items():
+            _, transitions, loads, _, rows = by_mode[mode]
+            grids[mode] = lines
             tables.append({"arc": arc, "mode": mode, "quantity": quantity,
                            "transition_ns": list(transitions), "load_pf": list(loads),
-                           "domain": domain, "values": rounded(values).tolist()})
+                           "domain": domain, "values": rounded(values).tolist(),
+                           "intermediate": rows if name == "cnd" else []})
 
-    pincap = data["pincap"]
-    inputcap = data["inputcap"]
-    provenance.update(tables=keys, pincap=pincap["key"], inputcap=inputcap["key"],
-                      inputcap_pins=list(inputcap["pins"]),
-                      grid=dict(zip(corner_mod.AXES, axes)), index=index,
+    # CAPACITANCES
+    caps = {}
+    for unit_name in ("pincap", "inputcap"):
+        unit = units[unit_name]
+        lines = {a: list(map(float, unit["lines"][a])) for a in corner_mod.AXES}
+        grids[unit_name] = lines
+        runs = unit["arcs"][unit_name]["runs"]
+        caps[unit_name] = {}
+        for quantity in sorted({q for r in runs for q in r["measures"]}):
+            values, rows = grid_array(runs, lines, [], [], quantity)
+            caps[unit_name][quantity] = (rounded(values).tolist(), rows)
+    spec, inputs = description["pincap"], description["inputcap"]
+    pincap = {"pin": spec["pin"], "mode": pads.mode_name(pads.parse_mode(spec["mode"])),
+              "intermediate": {}}
+    for quantity in ("c_rise", "c_fall"):
+        if quantity not in caps["pincap"]:
+            raise ModelError(f"the pincap unit has no {quantity}")
+        pincap[quantity], pincap["intermediate"][quantity] = caps["pincap"][quantity]
+    inputcap = {"mode": pads.mode_name(pads.parse_mode(inputs["mode"])), "pins": {},
+                "intermediate": {}}
+    for pin in inputs["pins"]:
+        inputcap["pins"][pin] = {}
+        for edge in ("c_rise", "c_fall"):
+            quantity = f"{pin}:{edge}"
+            if quantity not in caps["inputcap"]:
+                raise ModelError(f"the inputcap unit has no {quantity}")
+            inputcap["pins"][pin][edge], inputcap["intermediate"][quantity] = \
+                caps["inputcap"][quantity]
+
+    provenance = dict(data["provenance"])
+    held = sorted(keys_held)
+    provenance.update(tables=keys_held, pincap=units["pincap"]["arcs"]["pincap"]["key"],
+                      inputcap=units["inputcap"]["arcs"]["inputcap"]["key"],
+                      inputcap_pins=list(inputs["pins"]),
+                      description=description_fields(description, held),
+                      index=table_index(description, held),
                       box={a: list(map(float, description["box"][a])) for a in corner_mod.AXES})
+    if provenance.get("identification") != data["identification"]:
+        raise ModelError("the sample's identification rules differ from its provenance")
     provenance["key"] = provenance_key(provenance)
 
+    identification = {u["name"]: {k: u[k] for k in ("stopped", "next_points", "rounds",
+                                                   "points", "transients")}
+                      for u in data["units"]}
     command = f"upvt fit --pad {pad} --model {name}" + (" --release" if release else "") + \
         (" --from-release" if from_release else "")
     model = {
         "generator": f"generated by '{command}' from ngspice runs; grid values at {DIGITS} "
                      f"significant digits, checked by 'upvt proof'; do not edit",
         "format": FORMAT, "pad": pad, "process": description["process"], "model": name,
-        "axes": dict(zip(corner_mod.AXES, axes)), "box": description["box"],
-        "provenance": provenance,
-        "tables": tables,
-        "pincap": {"pin": pincap["pin"], "mode": pincap["mode"],
-                   "c_rise": rounded(pvt_array(pincap["runs"], axes, "c_rise")).tolist(),
-                   "c_fall": rounded(pvt_array(pincap["runs"], axes, "c_fall")).tolist()},
-        "inputcap": {"mode": inputcap["mode"],
-                     "pins": {pin: {m: rounded(pvt_array(inputcap["runs"], axes, m,
-                                                         pin)).tolist()
-                                    for m in ("c_rise", "c_fall")}
-                              for pin in inputcap["pins"]}},
+        "box": description["box"], "provenance": provenance, "grids": grids,
+        "identification": identification,
+        "sample": {k: data.get(k) for k in ("budget", "points_used", "transients")},
+        "tables": tables, "pincap": pincap, "inputcap": inputcap,
     }
     model["digest"] = digest(model)
+    for unit in data["units"]:
+        if unit["stopped"] != "share":
+            say(f"upvt fit: {stopped_text(unit)}")
     if not write_files:
         return model
     path = model_path(pad, description["process"], name, build)
@@ -273,6 +373,26 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
     if release:
         write(release_path(pad, description["process"], name), model)
     return path
+
+
+def stopped_text(unit):
+    """A unit that identification stopped above its share, with its measured error."""
+    last = unit["rounds"][-1]
+    at = last["worst_at"]
+    where = f"{at['arc']} {at['quantity']} at {corner_mod.text_of(at['pvt'])}"
+    if unit["stopped"] == "budget":
+        return (f"{unit['name']} stopped by the budget at {last['worst_pct']:.2f}% against "
+                f"its share ({where}); the next round needs {unit['next_points']} more PVT "
+                f"points")
+    return (f"{unit['name']} stopped at {last['worst_pct']:.2f}% against its share ({where}) "
+            f"with every axis at its finest spacing")
+
+
+def on_lines(values, lines, common):
+    """A table's grid values at the lines of a coarser grid that its own lines hold."""
+    for k, axis in enumerate(corner_mod.AXES):
+        values = np.take(values, [lines[axis].index(v) for v in common[axis]], axis=k)
+    return values
 
 
 def resample(values, transitions, loads, new_transitions, new_loads, domain):
@@ -324,8 +444,8 @@ def write(path, model):
 
 # LOADING
 
-REQUIRED = ("generator", "format", "pad", "process", "model", "axes", "box", "provenance",
-            "digest", "tables", "pincap", "inputcap")
+REQUIRED = ("generator", "format", "pad", "process", "model", "box", "provenance", "grids",
+            "identification", "digest", "tables", "pincap", "inputcap")
 
 
 def read(path):
@@ -373,9 +493,13 @@ def release_or_none(pad, description, net):
     return model
 
 
+def held_tables(model):
+    return sorted({f"{t['arc']}:{t['mode']}" for t in model["tables"]})
+
+
 def load(pad, name=None, build="build", committed=False):
     """The build's model when there is one, else the committed release model. A model
-    whose provenance key differs from the checkout's is refused. Without a name, the family
+    whose key of inputs differs from the checkout's is refused. Without a name, the family
     of the last fit."""
     description = pads.load(pad)
     name = "cnd" if committed else (name or selected(pad, description["process"], build))
@@ -386,8 +510,9 @@ def load(pad, name=None, build="build", committed=False):
             raise ModelError(f"no model at {built} and no committed model at {path}; run "
                              f"upvt sample and upvt fit")
     model = read(path)
-    schematic, _ = netlist.prepare(pad, Path(build) / "netlist", description=description)
-    current = current_provenance(description, schematic, version=False)
+    netlist.prepare(pad, Path(build) / "netlist", description=description)
+    current = current_provenance(description, None, held_tables(model), version=False,
+                                 rendered=False)
     if current["key"] != model["provenance"].get("key"):
         fields = stale_fields(model["provenance"], current)
         raise ModelError(f"{path}: {STALE} (provenance differs in: "
@@ -396,120 +521,155 @@ def load(pad, name=None, build="build", committed=False):
     return model
 
 
-# COMMITTED VALUES AS SAMPLES
+# COMMITTED VALUES FOR REUSE
 
-def release_runs(release, group, grid, arc_class, description):
-    """The committed grid values of a table whose key, grid and index equal the sample's."""
+def committed_values(release, description, table_keys):
+    """What the committed model holds of each table whose key and index equal the
+    checkout's, at its grid points and intermediate points: {(arc, mode): {(pvt,
+    transition, load): {quantity: value}}}. The capacitance decks stand as (name, name)
+    with no transition or load."""
     if release is None:
-        return None
+        return {}
     provenance = release["provenance"]
-    name = f"{group['arc']}:{group['mode']}"
-    axes = {a: list(map(float, grid[a])) for a in corner_mod.AXES}
-    index = provenance.get("index", {}).get(name)
-    measures = pads.mode_measures(description, arc_class, group["mode"])
-    if (provenance.get("tables", {}).get(name) != group["key"] or release["axes"] != axes
-            or index != {"transition_ns": group["transition_ns"],
-                         "load_pf": group["load_pf"], "measures": measures}):
-        return None
-    tables = {t["quantity"]: np.asarray(t["values"]) for t in release["tables"]
-              if t["arc"] == group["arc"] and t["mode"] == group["mode"]}
-    if set(tables) != set(measures):
-        return None
-    runs = []
-    loads = group["load_pf"] or [None]
-    for i, vccd in enumerate(axes["vccd"]):
-        for j, vddio in enumerate(axes["vddio"]):
-            for k, temp in enumerate(axes["temp"]):
-                for m, transition in enumerate(group["transition_ns"]):
-                    for n, load in enumerate(loads):
-                        at = (i, j, k, m) + ((n,) if load is not None else ())
-                        runs.append({"pvt": [vccd, vddio, temp], "transition": transition,
-                                     "load": load,
-                                     "measures": {measure: float(tables[q][at])
-                                                  for q, measure in measures.items()}})
-    return runs
+    arc_classes = {c["name"]: c for c in description["arc_class"]}
+    found = {}
+    for table in release["tables"]:
+        name = f"{table['arc']}:{table['mode']}"
+        want = table_keys.get((table["arc"], table["mode"]))
+        arc_class = arc_classes.get(table["arc"])
+        if want is None or arc_class is None or provenance["tables"].get(name) != want:
+            continue
+        index = dict(pads.index_of(arc_class, table["mode"]),
+                     measures=pads.mode_measures(description, arc_class, table["mode"]))
+        if provenance["index"].get(name) != index:
+            continue
+        held = found.setdefault((table["arc"], table["mode"]), {})
+        for key, value in table_entries(release["grids"][table["mode"]], table):
+            held.setdefault(key, {})[table["quantity"]] = value
+    for name in ("pincap", "inputcap"):
+        if table_keys.get((name, name)) != provenance[name]:
+            continue
+        # The input deck measures every pin it knows, so its key holds no pin list.
+        if name == "inputcap" and \
+                provenance.get("inputcap_pins") != list(description["inputcap"]["pins"]):
+            continue
+        held = found.setdefault((name, name), {})
+        for quantity, (values, rows) in capacitance_tables(release, name).items():
+            lines = release["grids"][name]
+            for index in np.ndindex(np.shape(values)):
+                pvt = tuple(lines[a][k] for a, k in zip(corner_mod.AXES, index))
+                held.setdefault((pvt, None, None), {})[quantity] = float(
+                    np.asarray(values)[index])
+            for row in rows:
+                held.setdefault((tuple(row[:3]), None, None), {})[quantity] = row[5]
+    return complete(found, release, description)
 
 
-def release_pincap_runs(release, pincap, grid):
-    if release is None:
-        return None
-    axes = {a: list(map(float, grid[a])) for a in corner_mod.AXES}
-    if release["provenance"].get("pincap") != pincap["key"] or release["axes"] != axes:
-        return None
-    rise = np.asarray(release["pincap"]["c_rise"])
-    fall = np.asarray(release["pincap"]["c_fall"])
-    runs = []
-    for i, vccd in enumerate(axes["vccd"]):
-        for j, vddio in enumerate(axes["vddio"]):
-            for k, temp in enumerate(axes["temp"]):
-                runs.append({"pvt": [vccd, vddio, temp],
-                             "measures": {"c_rise": float(rise[i, j, k]),
-                                          "c_fall": float(fall[i, j, k])}})
-    return runs
+def complete(found, release, description):
+    """Only entries that hold every quantity of their table serve."""
+    quantities = {}
+    for table in release["tables"]:
+        quantities.setdefault((table["arc"], table["mode"]), set()).add(table["quantity"])
+    for name in ("pincap", "inputcap"):
+        quantities[(name, name)] = set(capacitance_tables(release, name))
+    return {k: {e: v for e, v in held.items() if set(v) == quantities[k]}
+            for k, held in found.items()}
 
 
-def release_inputcap_runs(release, inputcap, grid):
-    if release is None or "inputcap" not in release:
-        return None
-    axes = {a: list(map(float, grid[a])) for a in corner_mod.AXES}
-    committed = release["inputcap"]
-    if (release["provenance"].get("inputcap") != inputcap["key"] or release["axes"] != axes
-            or list(committed["pins"]) != list(inputcap["pins"])):
-        return None
-    arrays = {pin: {m: np.asarray(v[m]) for m in ("c_rise", "c_fall")}
-              for pin, v in committed["pins"].items()}
-    runs = []
-    for index in np.ndindex(*(len(axes[a]) for a in corner_mod.AXES)):
-        pvt = [axes[a][k] for a, k in zip(corner_mod.AXES, index)]
-        runs.append({"pvt": pvt, "measures": {pin: {m: float(a[m][index]) for m in a}
-                                              for pin, a in arrays.items()}})
-    return runs
+def table_entries(lines, table):
+    """(pvt, transition, load) and value of every grid entry and intermediate row of a
+    table."""
+    values = np.asarray(table["values"])
+    loads = table["load_pf"] or [None]
+    for index in np.ndindex(values.shape[:3]):
+        pvt = tuple(lines[a][k] for a, k in zip(corner_mod.AXES, index))
+        for m, transition in enumerate(table["transition_ns"]):
+            for n, load in enumerate(loads):
+                at = index + (m,) + ((n,) if load is not None else ())
+                yield (pvt, transition, load), float(values[at])
+    for row in table.get("intermediate", []):
+        yield (tuple(row[:3]), row[3], row[4]), row[5]
+
+
+def capacitance_tables(model, name):
+    """{quantity: (grid values, intermediate rows)} of a capacitance deck."""
+    if name == "pincap":
+        return {q: (model["pincap"][q], model["pincap"]["intermediate"].get(q, []))
+                for q in ("c_rise", "c_fall")}
+    return {f"{pin}:{edge}": (values[edge], model["inputcap"]["intermediate"].get(
+                f"{pin}:{edge}", []))
+            for pin, values in model["inputcap"]["pins"].items() for edge in ("c_rise", "c_fall")}
 
 
 def samples_from_model(model, description):
-    """A sample rebuilt from a model's grid values, so that fit can run without ngspice."""
-    arc_classes = {c["name"]: c for c in description["arc_class"]}
+    """A sample rebuilt from a model's grid values and intermediate rows, so that fit can
+    run without ngspice."""
     provenance = model["provenance"]
-    grid = model["axes"]
-    tables = []
-    for name, key in provenance["tables"].items():
-        arc, _, mode = name.partition(":")
-        if arc not in arc_classes:
-            raise ModelError(f"model table {name} is no arc class of {model['pad']}")
-        index = provenance["index"][name]
-        group = {"arc": arc, "mode": mode, "key": key,
-                 "transition_ns": index["transition_ns"], "load_pf": index["load_pf"]}
-        group["runs"] = release_runs(model, group, grid, arc_classes[arc], description)
-        if group["runs"] is None:
-            raise ModelError(f"model table {name} is incomplete")
-        tables.append(group)
-    pincap = {"pin": model["pincap"]["pin"], "mode": model["pincap"]["mode"],
-              "key": provenance["pincap"]}
-    pincap["runs"] = release_pincap_runs(model, pincap, grid)
-    inputcap = {"pins": list(model["inputcap"]["pins"]), "mode": model["inputcap"]["mode"],
-                "key": provenance["inputcap"]}
-    inputcap["runs"] = release_inputcap_runs(model, inputcap, grid)
+    units = []
+    for mode in held_modes(held_tables(model)):
+        arcs = {}
+        for table in model["tables"]:
+            if table["mode"] != mode:
+                continue
+            name = f"{table['arc']}:{mode}"
+            group = arcs.setdefault(table["arc"], {
+                "key": provenance["tables"][name], "transition_ns": table["transition_ns"],
+                "load_pf": table["load_pf"], "entries": {}})
+            for key, value in table_entries(model["grids"][mode], table):
+                group["entries"].setdefault(key, {})[table["quantity"]] = value
+        units.append(unit_record(model, mode, arcs))
+    for name in ("pincap", "inputcap"):
+        entries = {}
+        for quantity, (values, rows) in capacitance_tables(model, name).items():
+            lines = model["grids"][name]
+            for index in np.ndindex(np.shape(values)):
+                pvt = tuple(lines[a][k] for a, k in zip(corner_mod.AXES, index))
+                entries.setdefault((pvt, None, None), {})[quantity] = float(
+                    np.asarray(values)[index])
+            for row in rows:
+                entries.setdefault((tuple(row[:3]), None, None), {})[quantity] = row[5]
+        arcs = {name: {"key": provenance[name], "transition_ns": [], "load_pf": [],
+                       "entries": entries}}
+        units.append(unit_record(model, name, arcs))
     fields = {k: v for k, v in provenance.items()
-              if k not in ("tables", "pincap", "inputcap", "inputcap_pins", "grid", "index",
-                           "box", "key")}
-    return {"grid": grid, "tables": tables, "pincap": pincap, "inputcap": inputcap,
-            "provenance": fields, "failures": []}
+              if k not in ("tables", "pincap", "inputcap", "inputcap_pins", "index", "box",
+                           "description", "key")}
+    return {"units": units, "provenance": fields,
+            "identification": provenance["identification"],
+            **{k: model.get("sample", {}).get(k) for k in ("budget", "points_used",
+                                                          "transients")}}
+
+
+def unit_record(model, name, arcs):
+    record = dict(model["identification"][name], name=name, lines=model["grids"][name],
+                  arcs={})
+    for arc, group in arcs.items():
+        record["arcs"][arc] = {
+            "key": group["key"], "transition_ns": group["transition_ns"],
+            "load_pf": group["load_pf"],
+            "runs": [{"pvt": list(p), "transition": t, "load": c, "measures": v}
+                     for (p, t, c), v in group["entries"].items()]}
+    return record
 
 
 # LOOKUP
 
 def lookup(model, corner):
-    """Every table and the pin capacitance at a corner, extrapolating on every axis."""
-    axes = [model["axes"][a] for a in corner_mod.AXES]
+    """Every table and the pin capacitances at a corner, each on its own grid,
+    extrapolating on every axis."""
     point = (corner.vccd, corner.vddio, corner.temp)
+
+    def axes(name):
+        return [model["grids"][name][a] for a in corner_mod.AXES]
+
     tables = []
     for table in model["tables"]:
-        surface = Multilinear(axes, to_domain(table["values"], table["domain"]))
+        surface = Multilinear(axes(table["mode"]), to_domain(table["values"], table["domain"]))
         values = from_domain(surface(point), table["domain"])
         tables.append(dict(table, values=np.asarray(values)))
     caps = 0.5 * (np.asarray(model["pincap"]["c_rise"]) + np.asarray(model["pincap"]["c_fall"]))
-    cap = float(Multilinear(axes, caps)(point))
-    inputs = {pin: float(Multilinear(axes, 0.5 * (np.asarray(v["c_rise"]) +
-                                                  np.asarray(v["c_fall"])))(point))
+    cap = float(Multilinear(axes("pincap"), caps)(point))
+    inputs = {pin: float(Multilinear(axes("inputcap"), 0.5 * (np.asarray(v["c_rise"]) +
+                                                              np.asarray(v["c_fall"])))(point))
               for pin, v in model["inputcap"]["pins"].items()}
     return tables, cap, inputs

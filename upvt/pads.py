@@ -58,7 +58,14 @@ def mode_pin_levels(description, mode):
 
 
 def expand_modes(text):
-    """'dm=110,dm=111,slow=0,slow=1' -> product of the values given per key."""
+    """'dm=110,dm=111,slow=0,slow=1' -> product of the values given per key. Products
+    separated by ';' join in the order given, each mode once."""
+    if ";" in text:
+        modes = {}
+        for part in filter(None, (p.strip() for p in text.split(";"))):
+            for mode in expand_modes(part):
+                modes.setdefault(mode_name(mode), mode)
+        return list(modes.values())
     values = {}
     for part in filter(None, (p.strip() for p in text.split(","))):
         item = parse_mode(part)
@@ -209,10 +216,10 @@ def transient_kind(description, arc_class, mode):
     return (template_for(description, arc_class, mode), kinds["rise"], kinds["fall"], slow)
 
 
-def ci_modes(description):
+def ci_modes(description, held=None):
     """The modes that CI proves, checks and signs off, in the order given. Each must be a
     described mode, and together they must run every kind of transient that the described
-    modes run, in every arc class."""
+    modes run in every arc class, or that the modes held run where held names them."""
     given = description.get("ci_modes")
     if not isinstance(given, list) or not given:
         raise PadError(f"the description of {description.get('pad')} gives no ci_modes list")
@@ -226,6 +233,8 @@ def ci_modes(description):
     uncovered = []
     for arc_class in description["arc_class"]:
         modes = [mode_name(parse_mode(m)) for m in arc_class["modes"]]
+        if held is not None:
+            modes = [m for m in modes if m in held]
         covered = {transient_kind(description, arc_class, m) for m in modes if m in chosen}
         uncovered += [f"{arc_class['name']} {m}" for m in modes
                       if transient_kind(description, arc_class, m) not in covered]
@@ -234,10 +243,14 @@ def ci_modes(description):
     return chosen
 
 
-def selected_modes(description, which):
-    """None for every described mode, or the CI modes: what --modes all and ci select."""
-    if which == "all":
+def mode_choice(which):
+    if which not in ("all", "ci"):
+        raise PadError(f"modes {which!r} is not 'all' or 'ci'")
+    return which
+
+
+def selected_modes(description, which, held=None):
+    """None for every mode, or the CI modes: what --modes all and ci select."""
+    if mode_choice(which) == "all":
         return None
-    if which == "ci":
-        return ci_modes(description)
-    raise PadError(f"modes {which!r} is not 'all' or 'ci'")
+    return ci_modes(description, held)

@@ -31,14 +31,15 @@ def proof_entries(model, per_table=2, modes=None):
     absent = [m for m in modes or [] if m not in {t["mode"] for t in model["tables"]}]
     if absent:
         raise ProofError(f"the committed model holds no table of {', '.join(absent)}")
-    hot = tuple(model["axes"][a][-1] for a in corner_mod.AXES)
-    cold = tuple(model["axes"][a][0] for a in corner_mod.AXES)
     entries, seen = [], set()
     for table in model["tables"]:
         name = (table["arc"], table["mode"])
         if name in seen or (modes is not None and table["mode"] not in modes):
             continue
         seen.add(name)
+        lines = model["grids"][table["mode"]]
+        hot = tuple(lines[a][-1] for a in corner_mod.AXES)
+        cold = tuple(lines[a][0] for a in corner_mod.AXES)
         loads = table["load_pf"] or [None]
         entries.append((table["arc"], table["mode"], hot, table["transition_ns"][0],
                         loads[0]))
@@ -51,7 +52,7 @@ def proof_entries(model, per_table=2, modes=None):
 def committed_value(model, arc, mode, quantity, pvt, transition, load):
     table = next(t for t in model["tables"] if (t["arc"], t["mode"], t["quantity"]) ==
                  (arc, mode, quantity))
-    index = model_mod.grid_index(model["axes"], pvt)
+    index = model_mod.grid_index(model["grids"][mode], pvt)
     index += (table["transition_ns"].index(transition),)
     if table["load_pf"]:
         index += (table["load_pf"].index(load),)
@@ -116,19 +117,23 @@ def check_summary(path, model):
 
 def prove(pad, build="build", workers=None, per_table=2, which="all"):
     description = pads.load(pad)
-    modes = pads.selected_modes(description, which)
+    pads.mode_choice(which)
     path = model_mod.release_path(pad, description["process"])
     model = model_mod.read(path)
     print(f"upvt proof: {path.name} reads, value digest {model['digest'][:12]} recomputed")
+    held = model_mod.held_tables(model)
+    modes = pads.selected_modes(description, which, model_mod.held_modes(held))
 
     net = extract.of_record(pad, build, description)
-    current = model_mod.current_provenance(description, net)
+    current = model_mod.current_provenance(description, net, held)
     committed = model["provenance"]
-    if current["key"] != committed.get("key"):
-        fields = model_mod.stale_fields(committed, current)
+    changed = model_mod.stale_fields(committed, current) + sorted(
+        k for k in ("tables", "pincap", "inputcap") if committed.get(k) != current[k])
+    if current["key"] != committed.get("key") or changed:
         raise ProofError(f"{model_mod.STALE} (provenance differs in: "
-                         f"{', '.join(fields) or 'key'})")
-    print(f"upvt proof: provenance key {current['key'][:12]} equals the checkout's")
+                         f"{', '.join(changed) or 'key'})")
+    print(f"upvt proof: provenance key {current['key'][:12]} and every table key equal the "
+          f"checkout's")
     if current["netlist"] != committed.get("netlist"):
         print(f"upvt proof: note: the text of {net} differs from the one the model was fitted "
               f"on while its inputs are the same, as a new Magic can make it; the "
@@ -189,7 +194,7 @@ def simulate(description, model, net, build, workers=None, per_table=2, modes=No
             for quantity, measure in pads.mode_measures(description, arc_classes[arc],
                                                         mode).items():
                 fresh[(f"{arc}:{mode}", quantity, pvt, transition, load)] = measures[measure]
-    pvts = pincap_entries(model, per_table)
+    pvts = pincap_entries(model, "pincap", per_table)
     caps, failed, counts = sample.run_pincap(description, pvts, workers, run_root, None, net,
                                              label="proof")
     transients += counts["simulated"]
@@ -198,6 +203,7 @@ def simulate(description, model, net, build, workers=None, per_table=2, modes=No
     for pvt in pvts:
         for measure in ("c_rise", "c_fall"):
             fresh[("pincap", measure, pvt, None, None)] = caps[pvt][measure]
+    pvts = pincap_entries(model, "inputcap", per_table)
     inputs, failed, counts = sample.run_inputcap(description, pvts, workers, run_root, None,
                                                  net, label="proof")
     transients += counts["simulated"]
@@ -210,8 +216,10 @@ def simulate(description, model, net, build, workers=None, per_table=2, modes=No
     return fresh, transients
 
 
-def pincap_entries(model, per_table=2):
-    return [tuple(model["axes"][a][k] for a in corner_mod.AXES) for k in (-1, 0)[:per_table]]
+def pincap_entries(model, name, per_table=2):
+    """The last grid point of a capacitance deck's grid, and with two a table its first."""
+    lines = model["grids"][name]
+    return [tuple(lines[a][k] for a in corner_mod.AXES) for k in (-1, 0)[:per_table]]
 
 
 def judge(model, fresh, per_table=2, modes=None):
@@ -223,10 +231,11 @@ def judge(model, fresh, per_table=2, modes=None):
     wanted = [(f"{arc}:{mode}", quantity, pvt, t, c)
               for arc, mode, pvt, t, c in proof_entries(model, per_table, modes)
               for quantity in quantities[(arc, mode)]]
-    wanted += [("pincap", m, pvt, None, None) for pvt in pincap_entries(model, per_table)
+    wanted += [("pincap", m, pvt, None, None)
+               for pvt in pincap_entries(model, "pincap", per_table)
                for m in ("c_rise", "c_fall")]
     wanted += [(f"inputcap:{pin}", m, pvt, None, None)
-               for pvt in pincap_entries(model, per_table)
+               for pvt in pincap_entries(model, "inputcap", per_table)
                for pin in model["inputcap"]["pins"] for m in ("c_rise", "c_fall")]
     missing = [w for w in wanted if w not in fresh]
     if missing:
@@ -234,12 +243,13 @@ def judge(model, fresh, per_table=2, modes=None):
     worst, lines, failures = 0.0, [], []
     for key in wanted:
         table, quantity, pvt, transition, load = key
-        index = model_mod.grid_index(model["axes"], pvt)
         if table == "pincap":
+            index = model_mod.grid_index(model["grids"]["pincap"], pvt)
             value = float(np.asarray(model["pincap"][quantity])[index])
             where, unit = f"pin capacitance {quantity} at {corner_mod.text_of(pvt)}", "pF"
         elif table.startswith("inputcap:"):
             pin = table.partition(":")[2]
+            index = model_mod.grid_index(model["grids"]["inputcap"], pvt)
             value = float(np.asarray(model["inputcap"]["pins"][pin][quantity])[index])
             where, unit = f"{pin} capacitance {quantity} at {corner_mod.text_of(pvt)}", "pF"
         else:

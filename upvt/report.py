@@ -7,6 +7,17 @@ def write(path, out):
              "| arc | entries | worst error | verdict |", "|---|---|---|---|"]
     for key, arc in sorted(out["arcs"].items()):
         lines.append(f"| {key} | {arc['points']} | {arc['worst_pct']:.2f}% | {arc['verdict']} |")
+    lines += ["", "Grids that identification reached, per mode and capacitance deck. "
+              "Intermediate points are the simulated points off the fitted grid.", "",
+              "| unit | grid | rounds | grid points | intermediate points | transients | "
+              "worst at the last round | stopped by |", "|---|---|---|---|---|---|---|---|"]
+    for row in out["identification"]:
+        stopped = row["stopped"]
+        if stopped == "budget":
+            stopped = f"budget, {row['next_points']} more points for the next round"
+        lines.append(f"| {row['unit']} | {row['grid']} | {row['rounds']} | "
+                     f"{row['grid_points']} | {row['intermediate_points']} | "
+                     f"{row['transients']} | {row['worst_pct']:.2f}% | {stopped} |")
     kit = out["kit"]
     lines += ["", f"Median error against the kit's tables at the nominal corner: "
               f"{kit['median_pct']:.2f}% over {len(kit['entries'])} entries "

@@ -1,10 +1,10 @@
-import itertools
 import json
 from pathlib import Path
 
 import numpy as np
 
-from . import corner as corner_mod, decks, extract, ngspice, pads, windows
+from . import corner as corner_mod, decks, extract, identify, keys, model as model_mod, ngspice
+from . import pads, windows
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -18,32 +18,22 @@ class SampleError(Exception):
     pass
 
 
-def grid_points(description):
-    grid = description["grid"]
-    return [tuple(p) for p in itertools.product(grid["vccd"], grid["vddio"], grid["temp"])]
+# A held-out corner keeps this share of the finest lattice step from every lattice line.
+CLEARANCE = 0.25
 
 
 def holdout_corners(description, count, seed):
-    """Corners the fit never sees: the centre of one grid cell, then uniform draws that keep
-    clear of every grid line by a tenth of the cell."""
+    """Corners the fit never sees: uniform draws over the box that keep clear of every line
+    that identification could reach on every axis, so no round simulates them."""
     rng = np.random.default_rng(seed)
-    grid = description["grid"]
-    axes = [np.asarray(grid[a], dtype=float) for a in corner_mod.AXES]
+    box = description["box"]
+    depth = identify.rules(description)["depth"]
     corners = []
-    if count >= 1:
-        cell = [int(rng.integers(0, len(a) - 1)) for a in axes]
-        corners.append(tuple(round(float((a[i] + a[i + 1]) / 2), 4) for a, i in zip(axes, cell)))
     while len(corners) < count:
-        point = []
-        for axis in axes:
-            value = float(rng.uniform(axis[0], axis[-1]))
-            i = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
-            clearance = 0.1 * (axis[i + 1] - axis[i])
-            if min(abs(value - axis[i]), abs(axis[i + 1] - value)) < clearance:
-                break
-            point.append(round(value, 4))
-        else:
-            corners.append(tuple(point))
+        point = tuple(round(float(rng.uniform(*map(float, box[a]))), 4)
+                      for a in corner_mod.AXES)
+        if identify.off_lattice(point, box, depth, CLEARANCE):
+            corners.append(point)
     return corners
 
 
@@ -211,101 +201,244 @@ def count_runs(records):
 
 # SAMPLE
 
+def listed(description, arc_class, mode):
+    return pads.mode_name(mode) in {pads.mode_name(pads.parse_mode(m)) for m in arc_class["modes"]}
+
+
 def requested_modes(description, modes_text):
-    if modes_text:
-        return pads.expand_modes(modes_text)
-    modes = {}
+    """The modes to sample, each listed by some arc class, and the modes asked for that have
+    input arcs only. Without modes_text, every described mode."""
+    names = {}
     for arc_class in description["arc_class"]:
         for text in arc_class["modes"]:
             mode = pads.parse_mode(text)
-            modes.setdefault(pads.mode_name(mode), mode)
-    return list(modes.values())
+            names.setdefault(pads.mode_name(mode), mode)
+    if not modes_text:
+        return list(names.values()), []
+    kept, inputs_only = {}, []
+    for mode in pads.expand_modes(modes_text):
+        full = dict(pads.parse_mode(description["arc_class"][0]["modes"][0]), **mode)
+        name = pads.mode_name(full)
+        kinds = pads.edge_kinds(description, full)
+        if name in names:
+            kept.setdefault(name, names[name])
+        elif {kinds["rise"], kinds["fall"]} == {"released"}:
+            if not kinds.get("input"):
+                raise pads.PadError(f"mode {name} has no arc of the pad")
+            inputs_only.append(name)
+        else:
+            raise pads.PadError(f"mode {name} is not among the modes of any arc class in the "
+                                f"pad description")
+    return list(kept.values()), inputs_only
+
+
+def error_floor():
+    """The value below which a delay error counts against 2 ps rather than 5% of it, in ns."""
+    from .check import BOUND_PCT, BOUND_PS
+    return BOUND_PS / 1000.0 / (BOUND_PCT / 100.0)
+
+
+def units_of(description, modes):
+    """An identification unit per mode, with the arc classes that exist in it, and one per
+    capacitance deck."""
+    units, floor = [], error_floor()
+    for mode in modes:
+        arcs = {}
+        for arc_class in description["arc_class"]:
+            if not listed(description, arc_class, mode):
+                continue
+            index = pads.index_of(arc_class, mode)
+            entries = [(t, c) for t in index["transition_ns"] for c in index["load_pf"] or [None]]
+            arcs[arc_class["name"]] = {
+                "entries": entries, "floor": floor,
+                "quantities": list(pads.mode_measures(description, arc_class, mode))}
+        units.append(identify.Unit(pads.mode_name(mode), arcs))
+    units.append(identify.Unit("pincap", {"pincap": {
+        "entries": [(None, None)], "floor": 0.0, "quantities": ["c_rise", "c_fall"]}}))
+    pins = description["inputcap"]["pins"]
+    units.append(identify.Unit("inputcap", {"inputcap": {
+        "entries": [(None, None)], "floor": 0.0,
+        "quantities": [f"{pin}:{edge}" for pin in pins for edge in ("c_rise", "c_fall")]}}))
+    return units
+
+
+def transient_count(description, unit, mode):
+    """Transients the unit's measured entries took: one per entry of a deck, shared by the
+    arc classes of that deck, times the transients of a split template."""
+    if mode is None:
+        return len({p for values in unit.values.values() for p, _, _ in values})
+    arc_classes = {c["name"]: c for c in description["arc_class"]}
+    runs = {}
+    for (arc, _), values in unit.values.items():
+        arc_class = arc_classes[arc]
+        for pvt, t, c in values:
+            runs[(arc_class["deck"], pvt, t, c)] = len(
+                entry_points(description, arc_class, mode, (pvt, t, c)))
+    return sum(runs.values())
+
+
+class Simulator:
+    """Runs identification's requests: committed values where the committed model holds
+    them under the same table key and index, ngspice for the rest."""
+
+    def __init__(self, description, modes, net, workers, run_root, cache, release):
+        self.description, self.net, self.workers = description, net, workers
+        self.run_root, self.cache = run_root, cache
+        self.modes = {pads.mode_name(m): m for m in modes}
+        self.counts = {"simulated": 0, "cached": 0, "release": 0}
+        self.keys = table_keys_of(description, modes, net)
+        self.committed = model_mod.committed_values(release, description, self.keys)
+
+    def __call__(self, requests):
+        found, failures = {}, []
+        for arc_class in self.description["arc_class"]:
+            runs = []
+            for name, arcs in requests.items():
+                wanted = arcs.get(arc_class["name"])
+                if not wanted or name not in self.modes:
+                    continue
+                held = self.committed.get((arc_class["name"], name), {})
+                for key in sorted(wanted, key=repr):
+                    if key in held:
+                        for quantity, value in held[key].items():
+                            found.setdefault(name, {}).setdefault(
+                                (arc_class["name"], quantity), {})[key] = value
+                        self.counts["release"] += 1
+                    else:
+                        runs.append((self.modes[name], key))
+            if not runs:
+                continue
+            results, failed, counts = run_tables(self.description, arc_class, runs,
+                                                 self.workers, self.run_root, self.cache,
+                                                 self.net)
+            failures += [dict(f, arc=arc_class["name"]) for f in failed]
+            for count in ("simulated", "cached"):
+                self.counts[count] += counts[count]
+            measures = {pads.mode_name(m): pads.mode_measures(self.description, arc_class, m)
+                        for m in self.modes.values()}
+            for (name, key), values in results.items():
+                for quantity, measure in measures[name].items():
+                    found.setdefault(name, {}).setdefault(
+                        (arc_class["name"], quantity), {})[key] = values[measure]
+        for name in ("pincap", "inputcap"):
+            if name in requests:
+                failures += self.capacitance(name, requests[name][name], found)
+        if failures:
+            first = failures[0]
+            raise SampleError(f"{len(failures)} failed points; a round with a failed point "
+                              f"is not measured: first {first.get('arc')} "
+                              f"{first.get('mode', '')} at {first['point']}: "
+                              f"{first['message']} ({first.get('run')})")
+        return found
+
+    def capacitance(self, name, wanted, found):
+        pvts = sorted({pvt for pvt, _, _ in wanted})
+        held = self.committed.get((name, name), {})
+        todo = []
+        for pvt in pvts:
+            if (pvt, None, None) in held:
+                for quantity, value in held[(pvt, None, None)].items():
+                    found.setdefault(name, {}).setdefault((name, quantity), {})[
+                        (pvt, None, None)] = value
+                self.counts["release"] += 1
+            else:
+                todo.append(pvt)
+        if not todo:
+            return []
+        run = run_pincap if name == "pincap" else run_inputcap
+        caps, failed, counts = run(self.description, todo, self.workers, self.run_root,
+                                   self.cache, self.net)
+        for count in ("simulated", "cached"):
+            self.counts[count] += counts[count]
+        for pvt, values in caps.items():
+            flat = values if name == "pincap" else \
+                {f"{pin}:{edge}": v for pin, edges in values.items() for edge, v in edges.items()}
+            for quantity, value in flat.items():
+                found.setdefault(name, {}).setdefault((name, quantity), {})[
+                    (pvt, None, None)] = value
+        return [dict(f, arc=name) for f in failed]
+
+
+def table_keys_of(description, modes, net):
+    """The table key of every arc class in every mode sampled, and of the capacitance
+    decks: {(arc, mode name): key}."""
+    found = {}
+    for arc_class in description["arc_class"]:
+        for mode in (m for m in modes if listed(description, arc_class, m)):
+            template = pads.template_for(description, arc_class, mode)
+            found[(arc_class["name"], pads.mode_name(mode))] = keys.table_key(
+                template, description, mode, net, windows.identity(description, template)(mode))
+    for name, identity in (("pincap", windows.pincap_identity),
+                           ("inputcap", windows.inputcap_identity)):
+        spec = description[name]
+        found[(name, name)] = keys.table_key(spec["deck"], description,
+                                             pads.parse_mode(spec["mode"]), net, identity(spec))
+    return found
 
 
 def sample(pad, modes_text, budget, workers=None, build="build", resimulate=False):
-    from . import model as model_mod
     description = pads.load(pad)
-    modes = requested_modes(description, modes_text)
-    grid = grid_points(description)
-    if budget is not None and budget < len(grid):
-        raise SampleError(f"--budget {budget} is below the starting grid's {len(grid)} "
-                          f"PVT points")
+    rules = identify.rules(description)
+    try:
+        identify.check_budget(budget, description["box"], rules)
+    except identify.IdentifyError as error:
+        raise SampleError(str(error))
+    modes, inputs_only = requested_modes(description, modes_text)
+    if inputs_only:
+        print(f"upvt sample: {', '.join(inputs_only)} "
+              f"{'has' if len(inputs_only) == 1 else 'have'} input arcs only, and the input "
+              f"path is not built (upvt:arcs:pad_in in signoff/pending); sampling the other "
+              f"modes")
+    if not modes:
+        raise SampleError("no mode asked for has an arc that upvt builds")
     workers = workers or ngspice.default_workers()
-    net = extract.of_record(pad, build, description)
+    net = netlist_of_record(pad, build, description)
     cache = ngspice.Cache(Path(build) / "cache")
     run_root = Path(build) / "runs" / pad
     release = None if resimulate else model_mod.release_or_none(pad, description, net)
+    units = units_of(description, modes)
+    simulate = Simulator(description, modes, net, workers, run_root, cache, release)
+    try:
+        used = identify.identify(units, description["box"], rules, budget, simulate)
+    except identify.IdentifyError as error:
+        raise SampleError(str(error))
+
+    by_name = {pads.mode_name(m): m for m in modes}
     out = {"pad": pad, "netlist": str(net),
            "provenance": model_mod.provenance_fields(description, net),
-           "grid": description["grid"], "grid_points": [list(p) for p in grid],
-           "budget": budget, "tables": [], "pincap": None,
-           "transients": {"simulated": 0, "cached": 0, "release": 0}}
-    failures = []
-
-    for arc_class in description["arc_class"]:
-        requests, groups = [], []
-        for mode in pads.arc_modes(description, arc_class, modes):
-            index = pads.index_of(arc_class, mode)
-            transitions, loads = index["transition_ns"], index["load_pf"]
-            template = pads.template_for(description, arc_class, mode)
-            key = ngspice.table_key(template, description, mode, net,
-                                    windows.identity(description, template)(mode))
-            group = {"arc": arc_class["name"], "mode": pads.mode_name(mode), "key": key,
-                     "transition_ns": transitions, "load_pf": loads, "runs": []}
-            groups.append(group)
-            reused = model_mod.release_runs(release, group, description["grid"], arc_class,
-                                            description)
-            if reused is not None:
-                group.update(source="release", runs=reused)
-                out["transients"]["release"] += len(reused)
-                continue
-            group["source"] = "ngspice"
-            requests += [(mode, k) for k in table_keys(grid, transitions, loads)]
-        if requests:
-            results, failed, counts = run_tables(description, arc_class, requests, workers,
-                                                 run_root, cache, net)
-            failures += [dict(f, arc=arc_class["name"]) for f in failed]
-            for name in counts:
-                out["transients"][name] += counts[name]
-            for (name, (pvt, t, c)), measures in results.items():
-                group = next(g for g in groups if g["mode"] == name)
-                group["runs"].append({"pvt": list(pvt), "transition": t, "load": c,
-                                      "measures": measures})
-        out["tables"] += groups
-
-    # CAPACITANCES
-    def capacitance(name, identity, group, reuse, run):
-        spec = description[name]
-        mode = pads.parse_mode(spec["mode"])
-        group.update(mode=pads.mode_name(mode), runs=[],
-                     key=ngspice.table_key(spec["deck"], description, mode, net, identity))
-        reused = reuse(release, group, description["grid"])
-        if reused is not None:
-            group.update(source="release", runs=reused)
-            out["transients"]["release"] += len(reused)
-            return group
-        caps, failed, counts = run(description, grid, workers, run_root, cache, net)
-        failures.extend(dict(f, arc=name) for f in failed)
-        for count in counts:
-            out["transients"][count] += counts[count]
-        group.update(source="ngspice",
-                     runs=[{"pvt": list(k), "measures": v} for k, v in caps.items()])
-        return group
-
-    pincap = capacitance("pincap", windows.pincap_identity(description["pincap"]),
-                         {"pin": description["pincap"]["pin"]},
-                         model_mod.release_pincap_runs, run_pincap)
-    inputcap = capacitance("inputcap", windows.inputcap_identity(description["inputcap"]),
-                           {"pins": description["inputcap"]["pins"]},
-                           model_mod.release_inputcap_runs, run_inputcap)
-    out["pincap"] = pincap
-    out["inputcap"] = inputcap
-    out["failures"] = failures
-    groups = out["tables"] + [pincap, inputcap]
-    if release is not None and all(g["source"] == "release" for g in groups):
-        # Nothing was simulated, so the values are still those of the committed ngspice.
-        out["provenance"]["ngspice"] = release["provenance"].get("ngspice")
+           "identification": rules, "budget": budget, "points_used": len(used),
+           "units": [], "transients": simulate.counts}
+    for unit in units:
+        mode = by_name.get(unit.name)
+        record = {"name": unit.name, "lines": identify.final_lines(unit),
+                  "stopped": unit.stopped, "next_points": unit.next_points,
+                  "rounds": unit.rounds,
+                  "points": len({p for v in unit.values.values() for p, _, _ in v}),
+                  "transients": transient_count(description, unit, mode), "arcs": {}}
+        for arc, spec in unit.arcs.items():
+            quantities = spec["quantities"]
+            entries = {}
+            for quantity in quantities:
+                for key, value in unit.values[(arc, quantity)].items():
+                    entries.setdefault(key, {})[quantity] = value
+            record["arcs"][arc] = {
+                "key": simulate.keys[(arc, unit.name if mode is not None else arc)],
+                "transition_ns": sorted({t for t, _ in spec["entries"] if t is not None}),
+                "load_pf": sorted({c for _, c in spec["entries"] if c is not None}),
+                "runs": [{"pvt": list(p), "transition": t, "load": c, "measures": v}
+                         for (p, t, c), v in sorted(entries.items(), key=repr)]}
+        out["units"].append(record)
     path = Path(build) / "samples" / pad / "points.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(out, indent=1))
-    return path, out
+    return path, out, units
+
+
+def netlist_of_record(pad, build, description):
+    """The netlist of record, extracted first where it is missing."""
+    if description.get("netlist", "plain") == "extracted" and \
+            not extract.extracted_path(pad, build).is_file():
+        print(f"upvt sample: no extracted netlist at {extract.extracted_path(pad, build)}; "
+              f"running upvt extract")
+        extract.extract(pad, build)
+    return extract.of_record(pad, build, description)

@@ -1,0 +1,378 @@
+import itertools
+import math
+
+import numpy as np
+
+from . import corner as corner_mod
+from .surrogate import Multilinear, choose_domain, from_domain, to_domain
+
+AXES = corner_mod.AXES
+
+
+# LATTICE
+
+def finest_step(box, axis, depth):
+    low, high = box[axis]
+    return (float(high) - float(low)) / 2 ** depth
+
+
+def lattice(box, depth):
+    """Every line that a simulated point could lie on, grid or intermediate: the box edges
+    halved depth times."""
+    lines = {}
+    for axis in AXES:
+        low = float(box[axis][0])
+        step = finest_step(box, axis, depth)
+        lines[axis] = [round(low + k * step, 9) for k in range(2 ** depth + 1)]
+    return lines
+
+
+def off_lattice(point, box, depth, clearance):
+    """Whether a point keeps clear of every lattice line by clearance finest steps on every
+    axis."""
+    for axis, value in zip(AXES, point):
+        low = float(box[axis][0])
+        step = finest_step(box, axis, depth)
+        offset = (value - low) / step
+        if abs(offset - round(offset)) < clearance:
+            return False
+    return True
+
+
+# RULES
+
+# What identification is made of. The provenance key holds these, not the grids they reach.
+RULE_VERSION = "2"
+ERROR_RULE = "root mean square relative error per axis at single-axis midpoints picks the " \
+             "axis, which stops the unit where it cannot be halved; worst entry at every " \
+             "intermediate point; each against the larger of the value and 5% or 2 ps"
+SENTINEL_RULE = "table corners and the most curved entry at the starting grid"
+INTERMEDIATE_RULE = "single-axis midpoints and cell centres"
+
+
+def rules(description):
+    """The identification inputs of a pad: starting lines, midpoint rule, share, depth and
+    sentinel rule."""
+    given = description.get("identification")
+    if not isinstance(given, dict):
+        raise ValueError(f"the description of {description.get('pad')} has no "
+                         f"[identification] table")
+    middle = list(given.get("middle", []))
+    unknown = [a for a in middle if a not in AXES]
+    if unknown:
+        raise ValueError(f"[identification] middle names {unknown}, not one of {AXES}")
+    share = float(given["share_pct"])
+    depth = int(given["depth"])
+    if not 0.0 < share < 5.0:
+        raise ValueError(f"[identification] share_pct {share} is not inside the 5% bound")
+    if depth < 2:
+        raise ValueError(f"[identification] depth {depth} cannot hold a middle line and "
+                         f"its halves")
+    return {"version": RULE_VERSION, "middle": middle, "share_pct": share, "depth": depth,
+            "intermediate": INTERMEDIATE_RULE, "error": ERROR_RULE,
+            "sentinels": SENTINEL_RULE}
+
+
+class IdentifyError(Exception):
+    pass
+
+
+# LINES AND POINTS
+
+def midpoint(low, high):
+    return round(0.5 * (low + high), 9)
+
+
+def start_lines(box, rules):
+    """The box edges on every axis, and the middle line where the rules name it."""
+    lines = {}
+    for axis in AXES:
+        low, high = map(float, box[axis])
+        lines[axis] = [low, midpoint(low, high), high] if axis in rules["middle"] else \
+            [low, high]
+    return lines
+
+
+def points_of(lines):
+    return list(itertools.product(*(lines[a] for a in AXES)))
+
+
+def intermediate_points(lines):
+    """Single-axis midpoints, each with the axis it halves, then cell centres with None."""
+    halves = {a: [midpoint(x, y) for x, y in zip(lines[a], lines[a][1:])] for a in AXES}
+    found = {}
+    for axis in AXES:
+        choices = [halves[a] if a == axis else lines[a] for a in AXES]
+        for point in itertools.product(*choices):
+            found[point] = axis
+    for point in itertools.product(*(halves[a] for a in AXES)):
+        found[point] = None
+    return found
+
+
+def can_halve(lines, axis, box, depth):
+    """Whether halving an axis keeps the next round's midpoints on the lattice, so that no
+    simulated point is finer than depth halvings of the box."""
+    spacing = min(b - a for a, b in zip(lines[axis], lines[axis][1:]))
+    return spacing / 4.0 >= finest_step(box, axis, depth) * (1.0 - 1e-9)
+
+
+def halved(lines, axis):
+    out = {a: list(v) for a, v in lines.items()}
+    out[axis] = sorted(set(lines[axis]) |
+                       {midpoint(x, y) for x, y in zip(lines[axis], lines[axis][1:])})
+    return out
+
+
+def first_round_points(box, rules):
+    """Distinct PVT points of the starting grid and its first round, the least budget."""
+    lines = start_lines(box, rules)
+    return len(set(points_of(lines)) | set(intermediate_points(lines)))
+
+
+# UNITS
+# A unit is what identification gives a grid of its own: the tables of one mode, or one
+# capacitance deck. Each arc of a unit has entries (transition, load) that one transient
+# serves for all of its quantities, and every quantity is a table of its own values.
+
+class Unit:
+    def __init__(self, name, arcs):
+        """arcs: {arc: {"entries": [(transition, load)], "quantities": [...], "floor": x}},
+        where floor is the value below which an error counts against the floor instead."""
+        self.name = name
+        self.arcs = arcs
+        self.values = {(arc, q): {} for arc, spec in arcs.items() for q in spec["quantities"]}
+        self.sentinels = {}
+        self.lines = None
+        self.measured = None
+        self.rounds = []
+        self.stopped = None
+        self.next_points = None
+
+    def missing(self, arc, points, entries):
+        """Entries of an arc not yet measured at the points, as (pvt, transition, load)."""
+        quantity = self.arcs[arc]["quantities"][0]
+        held = self.values[(arc, quantity)]
+        return {(p, t, c) for p in points for t, c in entries if (p, t, c) not in held}
+
+    def full_request(self, points):
+        return {arc: self.missing(arc, points, spec["entries"])
+                for arc, spec in self.arcs.items()}
+
+    def sentinel_request(self, points):
+        return {arc: self.missing(arc, points, self.sentinels[arc]) for arc in self.arcs}
+
+    def array(self, arc, quantity, lines):
+        """Values on a grid, shaped PVT by entry."""
+        held = self.values[(arc, quantity)]
+        entries = self.arcs[arc]["entries"]
+        shape = tuple(len(lines[a]) for a in AXES) + (len(entries),)
+        out = np.empty(shape)
+        for index in np.ndindex(*shape[:3]):
+            pvt = tuple(lines[a][k] for a, k in zip(AXES, index))
+            for e, (t, c) in enumerate(entries):
+                if (pvt, t, c) not in held:
+                    raise IdentifyError(f"{self.name} {arc} {quantity} has no value at "
+                                        f"{pvt}, {t} ns, {c} pF")
+                out[index + (e,)] = held[(pvt, t, c)]
+        return out
+
+
+def most_curved(unit, arc, points):
+    """The interior load entry whose values leave the straight line between its load
+    neighbours by the largest share, over every quantity and the points given. None where
+    the index has fewer than three loads."""
+    entries = unit.arcs[arc]["entries"]
+    transitions = sorted({t for t, _ in entries})
+    loads = sorted({c for _, c in entries if c is not None})
+    if len(loads) < 3:
+        return None
+    best, chosen = -1.0, None
+    for t in transitions:
+        for j in range(1, len(loads) - 1):
+            low, mid, high = loads[j - 1], loads[j], loads[j + 1]
+            share = (mid - low) / (high - low)
+            for quantity in unit.arcs[arc]["quantities"]:
+                held = unit.values[(arc, quantity)]
+                for p in points:
+                    value = held[(p, t, mid)]
+                    line = held[(p, t, low)] * (1 - share) + held[(p, t, high)] * share
+                    curve = abs(value - line) / abs(value)
+                    if curve > best:
+                        best, chosen = curve, (t, mid)
+    return chosen
+
+
+def sentinel_entries(unit, arc, points):
+    """The table's corners and its most curved entry, in table order."""
+    entries = unit.arcs[arc]["entries"]
+    transitions = sorted({t for t, _ in entries})
+    loads = sorted({c for _, c in entries if c is not None}) or [None]
+    chosen = {(t, c) for t in (transitions[0], transitions[-1]) for c in (loads[0], loads[-1])}
+    curved = most_curved(unit, arc, points)
+    if curved is not None:
+        chosen.add(curved)
+    return [e for e in entries if e in chosen]
+
+
+# ERRORS
+
+def relative_error(predicted, actual, floor):
+    return (predicted - actual) / max(abs(actual), floor)
+
+
+def round_errors(unit, lines, points):
+    """Errors of the unit's surface on a grid at its intermediate points: the root mean
+    square per axis over the single-axis midpoints, and the worst entry at any point."""
+    squares = {a: [] for a in AXES}
+    worst = None
+    for (arc, quantity), held in unit.values.items():
+        values = unit.array(arc, quantity, lines)
+        domain, _ = choose_domain([lines[a] for a in AXES], values)
+        surface = Multilinear([lines[a] for a in AXES], to_domain(values, domain))
+        floor = unit.arcs[arc]["floor"]
+        for point, axis in points.items():
+            predicted = from_domain(surface(point), domain)
+            for e, (t, c) in enumerate(unit.arcs[arc]["entries"]):
+                if (point, t, c) not in held:
+                    continue
+                actual = held[(point, t, c)]
+                error = relative_error(float(predicted[e]), actual, floor)
+                if axis is not None:
+                    squares[axis].append(error * error)
+                if worst is None or abs(error) > abs(worst["error"]):
+                    worst = {"error": error, "arc": arc, "quantity": quantity,
+                             "pvt": list(point), "transition": t, "load": c,
+                             "predicted": float(predicted[e]), "actual": actual}
+    if worst is None:
+        raise IdentifyError(f"{unit.name} has no measured entry at any intermediate point")
+    rms = {a: (100.0 * math.sqrt(sum(v) / len(v)) if v else None) for a, v in squares.items()}
+    return rms, worst
+
+
+def worst_axis(rms, lines, box, depth):
+    """The axis with the largest error, the first in axis order where two are equal, or
+    None where that axis cannot be halved. Halving another axis instead would spend points
+    where the error is not."""
+    candidates = [a for a in AXES if rms[a] is not None]
+    if not candidates:
+        return None
+    axis = max(candidates, key=lambda a: (rms[a], -AXES.index(a)))
+    return axis if can_halve(lines, axis, box, depth) else None
+
+
+# ROUNDS
+
+def check_budget(budget, box, rules):
+    least = first_round_points(box, rules)
+    if budget is not None and budget < least:
+        raise IdentifyError(f"--budget {budget} is below the {least} PVT points of the "
+                            f"starting grids and their first round")
+    return least
+
+
+def identify(units, box, rules, budget, simulate):
+    """Grid-size identification of every unit, round by round. simulate(requests) takes
+    {unit name: {arc: {(pvt, transition, load)}}} and returns {unit name: {(arc,
+    quantity): {(pvt, transition, load): value}}}, or raises on a failed point. Returns the
+    distinct PVT points used."""
+    check_budget(budget, box, rules)
+    share = rules["share_pct"] / 100.0
+    start = start_lines(box, rules)
+    used = set(points_of(start))
+    first = {u.name: u.full_request(used) for u in units}
+    merge(units, first, simulate(first))
+    for unit in units:
+        unit.lines = start
+        unit.sentinels = {arc: sentinel_entries(unit, arc, points_of(start))
+                          for arc in unit.arcs}
+
+    active = list(units)
+    number = 0
+    while active:
+        number += 1
+        planned, requests, rounds, refused = set(), {}, [], []
+        for unit in active:
+            points = intermediate_points(unit.lines)
+            new = set(points) - used
+            if budget is not None and len(used | planned | new) > budget:
+                unit.stopped = "budget"
+                refused.append((unit, set(points)))
+                continue
+            planned |= new
+            request = unit.full_request(points_of(unit.lines))
+            for arc, wanted in unit.sentinel_request(points).items():
+                request[arc] = request[arc] | wanted
+            requests[unit.name] = request
+            rounds.append((unit, points))
+        if rounds:
+            merge(units, requests, simulate(requests))
+        used |= planned
+        for unit, points in refused:
+            unit.next_points = len(points - used)
+        if not rounds:
+            break
+        for unit, points in rounds:
+            rms, worst = round_errors(unit, unit.lines, points)
+            unit.measured = {a: list(v) for a, v in unit.lines.items()}
+            record = {"round": number, "lines": unit.measured, "points": len(points),
+                      "rms_pct": rms, "worst_pct": 100.0 * abs(worst["error"]),
+                      "worst_at": worst, "axis": None}
+            unit.rounds.append(record)
+            if abs(worst["error"]) <= share:
+                unit.stopped = "share"
+                continue
+            axis = worst_axis(rms, unit.lines, box, rules["depth"])
+            if axis is None:
+                unit.stopped = "depth"
+                continue
+            record["axis"] = axis
+            unit.lines = halved(unit.lines, axis)
+        active = [u for u, _ in rounds if u.stopped is None]
+    return used
+
+
+def merge(units, requests, found):
+    """Take the values of a round. Every entry asked for must come back with a finite value
+    of every quantity, or the round is not measured."""
+    by_name = {u.name: u for u in units}
+    for name, arcs in requests.items():
+        unit = by_name[name]
+        tables = found.get(name, {})
+        for arc, wanted in arcs.items():
+            for quantity in unit.arcs[arc]["quantities"]:
+                values = tables.get((arc, quantity), {})
+                for entry in sorted(wanted, key=repr):
+                    value = values.get(entry)
+                    if value is None or not math.isfinite(value):
+                        got = "without a value" if value is None else f"as {value}"
+                        raise IdentifyError(
+                            f"{name} {arc} {quantity} at {entry[0]}, {entry[1]} ns, "
+                            f"{entry[2]} pF came back {got}; a round with a failed point "
+                            f"is not measured")
+                unit.values[(arc, quantity)].update({e: values[e] for e in wanted})
+
+
+def final_lines(unit):
+    """The grid a unit is fitted on: the last one whose error a round measured."""
+    if unit.measured is None:
+        raise IdentifyError(f"{unit.name} ended before its first round")
+    return unit.measured
+
+
+def summary(unit):
+    """What sample, fit and the report print of a unit's identification."""
+    last = unit.rounds[-1]
+    lines = final_lines(unit)
+    shape = " x ".join(str(len(lines[a])) for a in AXES)
+    rounds = "1 round" if len(unit.rounds) == 1 else f"{len(unit.rounds)} rounds"
+    text = (f"{unit.name}: {rounds}, grid {shape}, worst "
+            f"{last['worst_pct']:.2f}% at the last round's intermediate points")
+    if unit.stopped == "budget":
+        at = last["worst_at"]
+        text += (f", stopped by the budget above its share ({at['arc']} {at['quantity']} at "
+                 f"{corner_mod.text_of(at['pvt'])}); the next round needs "
+                 f"{unit.next_points} more PVT points")
+    elif unit.stopped == "depth":
+        text += ", stopped above its share with every axis at its finest spacing"
+    return text
