@@ -17,7 +17,9 @@ code K6 was measured on the probe runs of those modes. Codes E1 to E5 are one re
 findings on the extracted netlist of record, given with the issue that built it. Codes E6 to
 E15 are the findings of the one reviewer who read the requirements and our plan for that
 work and nothing else. Code E16 was found by our first runs of ``signoff extract``, and
-codes E17 and E18 by the held-out runs of the release sample.
+codes E17 and E18 by the held-out runs of the release sample. Codes I1 to I5 are one
+reviewer's findings on the plan for grid-size identification, from short computations on
+the grid values of model 5927a595ff1f.
 
 .. list-table::
    :header-rows: 1
@@ -702,3 +704,55 @@ codes E17 and E18 by the held-out runs of the release sample.
      - tests/test_runner.py (a stub with a 5 kOhm driver and a coupled pulse gives RC ln 2
        by the deck and less than half of it by a copy that times the first crossing), the
        release check in doc/run_record.rst.
+   * - I1
+     - The provenance key hashed the grid, and the load recomputed it from the pad
+       description, so a grid that identification reached would make every model stale,
+       and a rerun would reach the same refusal.
+     - high
+     - The key holds identification's inputs (starting lines, midpoint rule, share, depth
+       and sentinel rule). Each unit's lines and rounds are stored with its values under
+       the value digest, and ``predict``, ``check`` and the proof read the grid from there.
+     - tests/test_model.py and tests/test_predict.py on a model whose dm=110 grid took a
+       round more than the others, tests/test_identify.py (a rerun reaches the same grid),
+       and ``upvt proof`` on the release model (doc/run_record.rst).
+   * - I2
+     - A budget that ends inside a round wrote an unmeasured grid. At ``--budget 48``,
+       dm=110 would be written on 3 x 3 lines whose error no run measured, 3.94% at a
+       committed point.
+     - high
+     - A budget below the 34 points of the starting grids and their first round is
+       refused with that count. A round starts only if the budget holds all of its points,
+       and a unit stopped above its share is fitted on its last measured grid and printed
+       with its error and the points its next round needs.
+     - tests/test_identify.py (a budget of 33 refused with the count, a budget one point
+       short of a round, the share just past 2% on each side), the release sample in
+       doc/run_record.rst.
+   * - I3
+     - Proving a grid by its intermediate points costs more than the fixed grid, and a
+       report that counts grid points alone hides it.
+     - high
+     - The budget counts intermediate points. An intermediate point that does not join
+       the grid carries sentinel entries only, the table corners and the most curved load
+       entry. The check report gives each unit's grid points, intermediate points and
+       transients.
+     - tests/test_identify.py (sentinels, then completion when a point joins),
+       tests/test_check.py (the counts in the report), doc/grid_study.rst.
+   * - I4
+     - CI's held-out corner (1.8, 3.0525, 63.125) is a cell centre of the nested lines, so
+       identification would simulate it and the check would read the same transients.
+     - medium
+     - Held-out corners keep clear of the midpoint lattice by a quarter of its finest
+       spacing on every axis, and no round simulates a point finer than that lattice.
+       ``check`` refuses a corner equal to a grid or intermediate point of any unit.
+     - tests/test_identify.py (the old corner lies on the lattice, a clearance just past
+       the limit), tests/test_check.py (a lattice corner refused).
+   * - I5
+     - Held-out runs committed under the model's key are wrong either way. Table keys
+       leave out the index, so old loads would judge new entries, and the provenance key
+       would make every refit run all held-out transients again.
+     - medium
+     - models/PAD.PROCESS.holdout.json holds one record per entry with its arc, mode,
+       table key, corner, transition and load, for one netlist text. ``check`` reads an
+       entry only where all of these match and simulates the rest.
+     - tests/test_check.py (a record whose load changed is simulated again and the others
+       are read, garbled records fail).

@@ -2,13 +2,146 @@ Grid study
 ==========
 
 The surrogate interpolates each table entry over a grid of VCCD, VDDIO and temperature
-lines. This note gives the sweeps that chose the fitted grid of gpiov2 and that measure
-how well its load and transition index serves a timing tool. Both come from ``upvt sweep``
-on OUT to PAD, dm=110, slow=0, with the decks' options, and are rerun whenever a deck or the
+lines. This note gives the grids that identification reached for gpiov2 in the release
+sample, and the sweeps that chose the first release's fixed grid and that measure how well
+the load and transition index serves a timing tool. The sweeps come from ``upvt sweep`` on
+OUT to PAD, dm=110, slow=0, with the decks' options, and are rerun whenever a deck or the
 pad description changes.
+
+Grid-size identification
+------------------------
+
+Each mode and each capacitance deck is identified on its own (doc/method.rst). The release
+sample ran ``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 57`` on the
+extracted netlist of record (doc/run_record.rst). It used 57 distinct PVT points and
+simulated 191 transients. The rest of its 1,560 table entries came from the first release's
+model under the same table keys and index, and 172 transients were read from the cache.
+
+.. list-table:: Rounds of the release sample, with the root mean square error per axis
+   :header-rows: 1
+
+   * - unit
+     - round
+     - grid
+     - points added
+     - VCCD
+     - VDDIO
+     - temperature
+     - worst entry
+     - axis halved
+   * - dm=110, SLOW=0
+     - 1
+     - 2 x 3 x 2
+     - 22
+     - 0.36%
+     - 0.70%
+     - 1.85%
+     - 7.48%
+     - temperature
+   * - dm=110, SLOW=0
+     - 2
+     - 2 x 3 x 3
+     - 23
+     - 0.35%
+     - 0.66%
+     - 0.49%
+     - 3.94%
+     - VDDIO, not run
+   * - dm=111, SLOW=0 and 1
+     - 1
+     - 2 x 3 x 2
+     - 22
+     - 0.25%
+     - 0.09%
+     - 0.26%
+     - 0.99%
+     - none, within its share
+   * - PAD capacitance
+     - 1
+     - 2 x 3 x 2
+     - 22
+     - 0.00%
+     - 0.00%
+     - 0.14%
+     - 0.21%
+     - none, within its share
+   * - input capacitances
+     - 1
+     - 2 x 3 x 2
+     - 22
+     - 0.19%
+     - 0.35%
+     - 0.71%
+     - 3.00%
+     - temperature
+   * - input capacitances
+     - 2
+     - 2 x 3 x 3
+     - 23
+     - 0.17%
+     - 0.30%
+     - 0.54%
+     - 5.54%
+     - temperature, not run
+
+The worst dm=110 entry of both rounds is the rise slew at 0.05 ns and 50 pF, 5.41 ns by
+ngspice against 5.81 ns on the starting grid at 1.62 V, 2.97 V and 42.5 C, and 4.60 ns
+against 4.78 ns on the 3 x 3 lines at 1.8 V, 3.135 V and 1.25 C. These are the figures that
+the computation on the first release's values gave, now measured at the intermediate
+points themselves. The round after the second needs 44 more points, which the budget did
+not hold, so dm=110 is fitted on its 2 x 3 x 3 lines and stands open in signoff/pending
+above its share. The held-out check gates it at 5%. The input capacitances are near
+0.04 pF, and the 5.54% of the second round is 2.4 fF on OUT's fall. They are open in
+signoff/pending in the same way.
+
+The cost against the two other grids follows. A grid point takes every entry, which is 20
+transients for dm=110 and 6 for dm=111, whose SLOW=1 tables take the SLOW=0 transients. An
+intermediate point that does not join the grid takes its sentinel entries. dm=111 tables
+have four entries, all of them corners, so its sentinels are its whole tables. The full
+grid is every line that a grid may reach at depth 4, 9 lines an axis.
+
+.. list-table:: PVT points and transients per unit, release sample against the fixed grid
+   of the first release and the full grid
+   :header-rows: 1
+
+   * - unit
+     - identified grid
+     - PVT points
+     - transients
+     - first release, 50 points
+     - full grid, 729 points
+   * - dm=110, SLOW=0
+     - 2 x 3 x 3
+     - 57
+     - 672
+     - 1,000
+     - 14,580
+   * - dm=111, SLOW=0 and 1
+     - 2 x 3 x 2
+     - 34
+     - 204
+     - 300
+     - 4,374
+   * - PAD capacitance
+     - 2 x 3 x 2
+     - 34
+     - 34
+     - 50
+     - 729
+   * - input capacitances
+     - 2 x 3 x 3
+     - 57
+     - 57
+     - 50
+     - 729
+
+The transients column counts every transient that the unit's values took, whether this
+run simulated it or the first release did.
 
 Why the starting grid was not kept
 ----------------------------------
+
+The sections below are the sweeps that chose the first release's fixed grid of 50 points.
 
 The starting grid has both box ends on every axis and the middle line on VDDIO, 12 points.
 ``upvt check --holdout 16 --release`` on a model fitted to it found a worst error of 6.26%,
@@ -61,11 +194,10 @@ With 9 VDDIO lines the table measures the temperature error alone. With 5 temper
 every swept temperature is a line, so the table measures the VDDIO error alone. Along VCCD,
 two lines are within 0.35% at 3.3 V and 42.5 C and within 0.38% at 2.97 V and -40 C.
 
-We fit on VCCD 1.62 and 1.98 V, VDDIO 2.97, 3.135, 3.3, 3.465 and 3.63 V and temperatures
--40, 1.25, 42.5, 83.75 and 125 C, 50 points. VDDIO then stays within 0.80%. The sweep cannot
-give the error between the five temperature lines, since it swept no temperature between
-them. Halving the temperature interval cut the error from 6.5% to 3.5%, and halving it again
-should leave about 1%. The held-out check measures it.
+The first release fitted on VCCD 1.62 and 1.98 V, VDDIO 2.97, 3.135, 3.3, 3.465 and
+3.63 V and temperatures -40, 1.25, 42.5, 83.75 and 125 C, 50 points. VDDIO then stayed
+within 0.80%. The sweep could not give the error between the five temperature lines, since
+it swept no temperature between them, and the held-out check measured it.
 
 Load and transition index
 -------------------------

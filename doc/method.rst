@@ -315,10 +315,50 @@ the total load instead. Their first value is 1.127 pF, that is 0.01 pF plus the 
 capacitance of 1.117 pF. The kit comparison therefore shifts the kit's index by the kit's
 PAD capacitance and compares at equal external load.
 
+Grid-size identification
+------------------------
+
+Each mode gets a PVT grid of its own, measured by its own error, after the grid-size
+identification of "Power Models for Semi-autonomous RTL Macros". The two capacitance decks
+are identified the same way, each as a unit of its own. The pad description's
+``[identification]`` table gives the rules, and ``upvt sample`` runs them.
+
+- A unit starts from the box edges on every axis and the middle VDDIO line, 12 points.
+- A round simulates the intermediate points of the current grid, the single-axis midpoints
+  and the cell centres. It fits the unit's surface on the grid, each table in its own
+  domain, and takes the relative error of every entry at those points against the larger
+  of the value and 40 ps, which is where 2 ps is more than 5%.
+- The round's root mean square error per axis over the single-axis midpoints of that axis
+  picks the axis to halve, the first axis in the order VCCD, VDDIO, temperature where two
+  are equal. The intermediate points on the new line become grid points.
+- A unit stops when the worst entry error at its intermediate points is within the
+  surrogate's 2% share of the 5% bound, or when its worst axis cannot be halved again
+  without a point finer than a sixteenth of the box (``depth = 4``). It does not halve a
+  better axis instead, since the error is not there.
+
+An intermediate point that does not join the grid carries sentinel entries only, the four
+corners of each table and its most curved load entry on the starting grid. A point that
+joins the grid gets its other entries in the next round. Midpoint lines nest, so a refined
+grid takes the points that the committed model holds under the same table key and index,
+at its grid points and at its intermediate points alike.
+
+``--budget`` counts the distinct PVT points of every requested mode, intermediate points
+included. A budget below the starting grids and their first round, 34 points, is refused
+with that count. A round starts only if the budget holds all of its new points, so a unit
+always ends on a grid whose error a round measured. A unit stopped above its share is
+fitted on that last measured grid, and ``sample``, ``fit`` and the check report print it
+with its measured error and the points that its next round needs. The held-out check
+still gates it at 5%, and signoff/pending holds it as open.
+
+The provenance key holds identification's inputs, which are the starting lines, the
+midpoint rule, the share, the depth and the sentinel rule. It does not hold the grids they
+reach. Each unit's lines are stored with its values under the value digest, together with
+its rounds. A rerun with the same inputs reaches the same grid.
+
 Surrogate
 ---------
 
-For every table entry the surrogate holds the sampled values on the PVT grid. Within a grid
+For every table entry the surrogate holds the sampled values on its mode's PVT grid. Within a grid
 cell the value is the multilinear form written as a first-order Taylor expansion about the
 cell's lower corner. The coefficients are the difference coefficients of the cell's corner
 values, and the mixed differences keep the surface continuous across faces. Outside the grid
@@ -341,9 +381,9 @@ Macros" (section 3).
      - a constant per mode on one shared surface, least squares with lmfit, the first
        mode's constant held at zero
 
-bb and lin pool the modes of a table on the union of their index points, each mode's
-table read at those points through its own index, and each mode keeps its own index in
-the result. ``upvt fit --model`` picks the family, and ``predict`` and ``check`` use the
+bb and lin pool the modes of a table at the grid points that every pooled mode's grid
+holds, on the union of their index points, each mode's table read at those points through
+its own index, and each mode keeps its own index in the result. ``upvt fit --model`` picks the family, and ``predict`` and ``check`` use the
 family of the last fit. Only cnd is committed.
 
 Each table is fitted either in plain values or as its natural logarithm. We predict the
@@ -366,8 +406,10 @@ Checks
   load. The bound is a median error of 10% on an extracted netlist and 25% on a plain
   one.
 
-The first held-out corner is the centre of a grid cell drawn with the fixed seed, and the
-others are uniform draws that keep clear of every grid line by a tenth of the cell.
+Held-out corners are uniform draws with a fixed seed that keep clear of every line of the
+midpoint lattice by a quarter of its finest spacing on every axis, so no round of any
+budget simulates them. ``check`` refuses a corner that equals a grid or intermediate point
+of any unit of the model.
 
 A miss fails ``check`` unless signoff/pending holds a row for that arc that states its
 measured error. ``predict`` leaves out any arc on such a row or whose last check verdict is a
@@ -380,8 +422,9 @@ Committed model
 field names the command that made it. It holds the grid lines, each table's grid values at
 6 significant digits with the domain chosen for it, the pad capacitance, and the
 provenance: the key of every table, the deck templates, the options, the netlist's kind,
-the key of its inputs and the hash of its text, the model file hashes, the grid, the index
-points and the ngspice version. The provenance key hashes all of these but the ngspice
+the key of its inputs and the hash of its text, the model file hashes, identification's
+inputs, the index points and the ngspice version. Each unit's grid and rounds sit beside
+the values, under the value digest. The provenance key hashes all of these but the ngspice
 version and the netlist's text. A value digest hashes the whole file but the digest
 itself, and every reader recomputes it, so an edited value, domain or key is refused.
 
@@ -389,13 +432,17 @@ itself, and every reader recomputes it, so an edited value, domain or key is ref
 and the committed model otherwise. Both prepare the plain schematic for the ports and
 refuse a model whose provenance key differs from the checkout's, so ``predict`` writes
 Liberty on a fresh machine without ngspice, sign-off or Magic. ``upvt sample`` takes a
-table from the committed model, without simulating it, when the table's key, grid and
-index points and the netlist's text equal the committed ones, so only changed tables are
-simulated again (``--resimulate`` runs them all). ``upvt fit --from-release`` refits from
+table entry from the committed model, without simulating it, when the table's key and
+index points and the netlist's text equal the committed ones and the model holds that
+grid or intermediate point, so only changed tables and new points are simulated (``--resimulate`` runs them all). ``upvt fit --from-release`` refits from
 the committed grid values, for a planted fault in the fit.
 
 ``upvt check --holdout 16 --release`` checks the committed model on the whole tables and
 writes its summary beside it, models/PAD.PROCESS.MODEL.check.json, with the model's digest.
+It also writes its direct runs to models/PAD.PROCESS.holdout.json, one record per entry
+with its arc, mode, table key, corner, transition and load, for the netlist text it ran
+on. ``check`` reads an entry from that file where all of these match and simulates the
+rest, so a change of index or deck runs only the entries it changes.
 
 Proof
 -----
@@ -417,12 +464,13 @@ Proof
    first entry alone (``--per-table 1``). Where the netlist's text differs from the one the
    model was fitted on under the same inputs, the proof says so and this step decides.
 
-CI's held-out check runs at the first fixed held-out corner, the centre of one grid cell,
-on a fixed subset of each table:
+CI's held-out check runs at the first held-out corner on a fixed subset of each table:
 both ends of the load index at the first transition, the last transition at the largest
 load, and the centre of the first table cell. The kit median needs no simulation and is
 always taken over the whole tables. ``upvt check --holdout N`` without ``--entries fixed``
-runs the whole tables.
+runs the whole tables. The release's held-out records hold every entry of CI's subset, so
+CI's check reads them and simulates only an entry whose key, index or netlist text moved.
+The proof's fresh runs are then CI's only transients of the committed model.
 
 CI modes
 ~~~~~~~~

@@ -123,9 +123,106 @@ the same 82 items that took 1,110 s here.
 Release runs
 ------------
 
-These runs made the committed model, its check summary and the committed option study on
-the extracted netlist. They ran on one 8-CPU machine, and are not part of CI. The sample
-took three invocations of ``upvt sample``, each reading what the one before had cached.
+Grid-size identification
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs made the committed model of the identified grids, its check summary and its
+held-out records, on one 8-CPU machine beside each other. The sample took the first
+release's values (model 5927a595ff1f) wherever its table keys and index held them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - transients
+     - result
+   * - ``upvt extract``
+     - one operating point per mode
+     - the netlist of record, 961 instances, 10,913 capacitors and 735 nodes
+   * - ``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 57
+       --workers 5``, beside the held-out runs
+     - 191 simulated and 172 read from the cache, 1,560 entries taken from the first
+       release's model, in 68 minutes
+     - 57 PVT points, no failed point, the rounds in doc/grid_study.rst
+   * - the same command again, after the rule that stops a unit at its worst axis
+     - none simulated, 1,923 entries taken from the committed model, in 2 s
+     - the same grids and rounds
+   * - ``upvt fit --release``
+     - none
+     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, value digest e01a72d1c592, with dm=110
+       and the input capacitances printed as stopped by the budget
+   * - direct runs of the held-out check at its 16 corners (seed 2000), by a scratch
+       script that calls ``sample.run_tables`` on the check's requests, corner by corner,
+       1 to 8 workers beside the sample
+     - 720 simulated (576 output, 144 disable), the enables read from the cache, from
+       22:50 to 01:44 on the machine's clock
+     - no failed point
+   * - ``upvt check --holdout 16 --release --families --workers 8``
+     - none simulated, 1,296 read from the cache, in 8 s
+     - every table passes, kit median 6.90% over 220 entries, and
+       models/sky130_fd_io__top_gpiov2.tt.holdout.json written with 1,296 records
+   * - ``upvt proof --workers 8``, two entries a table of every mode
+     - 12, in 284 s (732 CPU s)
+     - every measure equal to the committed value, the largest difference 0.0000%
+
+The held-out check on whole tables at the 16 corners of model e01a72d1c592 gave these worst
+errors, each against the bound of 5% or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc class
+     - mode
+     - entries
+     - worst error
+     - where
+   * - OUT to PAD
+     - dm=110, slow=0
+     - 1,664
+     - 3.19%
+     - rise slew, 0.775 ns, 40 pF, 1.8377 V, 3.189 V, 25.8 C
+   * - OUT to PAD
+     - dm=111, slow=0 and 1
+     - 320 each
+     - 0.34%
+     - fall delay, 1.5 ns, 50 pF, 1.9267 V, 3.617 V, 39.4 C
+   * - OE_N to PAD enable
+     - dm=110, slow=0
+     - 1,664
+     - 3.19%
+     - rise slew, 0.775 ns, 40 pF, 1.8377 V, 3.189 V, 25.8 C
+   * - OE_N to PAD enable
+     - dm=111, slow=0 and 1
+     - 320 each
+     - 0.31%
+     - rise delay, 1.5 ns, 1 pF, 1.81 V, 3.6173 V, 58.8 C
+   * - OE_N to PAD disable
+     - dm=110, slow=0
+     - 96
+     - 2.85%
+     - disable from high, 0.775 ns, 1.9267 V, 3.617 V, 39.4 C
+   * - OE_N to PAD disable
+     - dm=111, slow=0 and 1
+     - 96 each
+     - 2.69%
+     - disable from high, 0.775 ns, 1.9686 V, 2.9901 V, 55.7 C
+
+On dm=110 the identified grid of 18 points gives 3.19% where the first release's 50 points
+gave 2.83%. Table 1 on these entries gives cnd an AvgErr of 0.46% (StdDev 0.47%, N 3,424)
+on dm=110 and 0.26% (0.38%, N 736) on dm=111, against 435.57% and 52.81% for bb and 29.02%
+and 22.58% for lin, each fitted at the 12 points that the two grids share.
+
+We did not run the release sign-off configuration, signoff/gpiov2.toml, on this model.
+The spec's four commands on a fresh clone have not been run either. They need dm=110 at
+SLOW=1 sampled and checked at 16 corners, over 1,000 transients, and stay with the issue.
+
+First release
+~~~~~~~~~~~~~
+
+These runs made the first release's committed model on its fixed grid of 50 points, its
+check summary and the committed option study on the extracted netlist. They ran on one
+8-CPU machine, and are not part of CI. The sample took three invocations of ``upvt sample``,
+each reading what the one before had cached.
 
 .. list-table::
    :header-rows: 1

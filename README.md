@@ -27,23 +27,27 @@ python3 -m venv .venv && .venv/bin/pip install '.[test]' && . .venv/bin/activate
 python3 -m venv .venv && .venv/bin/pip install '.[test]' && .venv/bin/python -m pytest -q
 ```
 
-The committed model is rebuilt by `upvt extract && upvt sample && upvt fit --release`, and
-its committed check summary by `upvt check --holdout 16 --release`. `upvt options --points
-all --release` reruns the option study, which the proof requires on the netlist of record.
-`sample` simulates only the tables whose key differs from the committed model's
-(`--resimulate` runs them all). A whole rebuild of gpiov2 at tt is 1,400 transients (1,100
-of the eight-edge output deck, 200 of the disable deck and 50 each of the two capacitance
-decks), and the check at 16 corners is 768 more. dm=111 at SLOW=1 adds none to the sample,
-since its tables take the SLOW=0 transients, and 128 to the check. On the extracted netlist
-an output transient takes about 75 CPU seconds, so the sample comes to about 25 CPU hours,
-or 3.1 hours on 8 CPUs (doc/run_record.rst).
+The committed model is rebuilt by `upvt extract`, `upvt sample --modes
+"dm=110,slow=0;dm=111,slow=0,slow=1" --budget 57` and `upvt fit --release`, and its
+committed check summary and held-out records by `upvt check --holdout 16 --release`.
+`upvt options --points all --release` reruns the option study, which the proof requires on
+the netlist of record. `sample` identifies a PVT grid for each mode and capacitance deck,
+round by round, within the budget of distinct PVT points (doc/method.rst). It takes every
+entry that the committed model holds under the same table key and index, and simulates the
+rest (`--resimulate` runs them all). It runs `upvt extract` itself where the netlist of
+record is missing. The release sample used 57 PVT points and 967 transients, of which it
+simulated 191 (doc/grid_study.rst). `check` reads every held-out entry that
+models/sky130_fd_io__top_gpiov2.tt.holdout.json holds for the same table key, corner,
+transition, load and netlist text, and simulates the others. The check at 16 corners is 720
+transients. On the extracted netlist an output transient takes about 75 CPU seconds on an
+idle machine (doc/run_record.rst).
 
 | step | command | writes |
 |---|---|---|
 | extract | `upvt extract --pad PAD` | build/netlist/PAD.match.sp, build/extracted/ (sign-off's), build/netlist/PAD.extracted.sp and its record |
-| sample | `upvt sample --pad PAD --modes dm=110,slow=0 --budget 12` | build/samples/PAD/points.json, build/cache/ |
+| sample | `upvt sample --pad PAD --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 57` | build/samples/PAD/points.json, build/cache/ |
 | fit | `upvt fit --pad PAD --model cnd\|bb\|lin [--release]` | build/model/PAD.tt.MODEL.json, with `--release` also models/ (cnd only) |
-| check | `upvt check --holdout 16 --report build/accuracy.md [--families]` | build/check/PAD.json, the report; `--families` prints AvgErr and StdDev of bb, lin and cnd per mode |
+| check | `upvt check --holdout 16 --report build/accuracy.md [--families]` | build/check/PAD.json, the report; with `--release` also the summary and held-out records in models/; `--families` prints AvgErr and StdDev of bb, lin and cnd per mode |
 | predict | `upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/` | build/lib/PAD__CORNER.lib |
 | proof | `upvt proof` | nothing; fails on a stale or edited committed model |
 | option study | `upvt options --points all --candidates "trtol=0.7" --release` | build/options/study_all.json, with `--release` also models/PAD.tt.options.json |
@@ -83,12 +87,12 @@ off. SIGNOFF OPEN means that every failure stands in signoff/pending with its re
 
 `.ci/run` installs the package into a fresh virtual environment and runs the tests. It then
 extracts and reduces the layout (`upvt extract`), proves the committed model (`upvt proof
---per-table 1 --modes ci`), runs `upvt check --modes ci` at the first fixed held-out corner
-on a fixed subset of each table with the kit median, `predict` at the nominal and example
+--per-table 1 --modes ci`), runs `upvt check --modes ci` at the first held-out corner
+on a fixed subset of each table with the kit median, reading the direct runs that the
+committed held-out records hold and simulating any entry they lack, `predict` at the nominal and example
 corners, one point of the option study and `signoff run signoff/gpiov2.ci.toml`. The proof,
 the check and the sign-off take the modes that the pad description lists as `ci_modes`,
 dm=110 and dm=111 at SLOW=0, which between them run every kind of transient of the
-described modes. It
-ends by printing signoff/pending through `upvt pending`, which fails when a row records a
+modes that the committed model holds. It ends by printing signoff/pending through `upvt pending`, which fails when a row records a
 missed accuracy check. CI simulates by counts of points, not by time, and
 doc/run_record.rst gives its time per step.
