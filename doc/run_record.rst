@@ -10,12 +10,12 @@ the review rows cite them.
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit 6b88f4c, started with an empty HOME and
-pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine with nothing else running. It
-passed in 2,826 s of wall time, and sign-off ended SIGNOFF OPEN on the logic check's
-``tool:`` row. The committed model, 5927a595ff1f, holds dm=110 at SLOW=0 with nine driven
-loads and dm=111 at SLOW=0 and 1, and CI proves, checks and signs off the CI modes, dm=110
-and dm=111 at SLOW=0.
+The run was ``.ci/run`` in a clean clone of commit cedea7d, started with an empty HOME and
+pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine with nothing else running but a
+short benchmark in the first minutes. It passed in 2,698 s of wall time, 552 tests, and
+sign-off ended SIGNOFF OPEN on the logic check's ``tool:`` row. The committed model,
+e01a72d1c592, holds the identified grids of dm=110 at SLOW=0 and dm=111 at SLOW=0 and 1, and
+CI proves, checks and signs off the CI modes, dm=110 and dm=111 at SLOW=0.
 
 .. list-table::
    :header-rows: 1
@@ -25,57 +25,61 @@ and dm=111 at SLOW=0.
      - CPU s
      - transients
    * - tests
-     - 436.2
-     - 448.4
+     - 482.2
+     - 469.8
      - a few on the plain pad netlist and short runs on the stub netlists
    * - extract
-     - 47.4
-     - 69.1
+     - 108.1
+     - 182.5
      - Magic's extraction inside ``signoff extract``, and one operating point per mode
    * - proof
-     - 297.9
-     - 401.4
+     - 362.8
+     - 498.5
      - 6 (2 output, 2 disable, 1 PAD capacitance, 1 input capacitance)
    * - check
-     - 540.1
-     - 858.2
-     - 12 (8 output and 4 disable at the first held-out corner), and the enables read the 8
-       output transients from the cache
-   * - predict, nominal and example corner
-     - 5.4
      - 5.6
+     - 4.3
+     - none, its 20 entries read from the committed held-out records
+   * - predict, nominal and example corner
+     - 1.2
+     - 1.2
      - none
    * - options
-     - 217.6
-     - 217.6
+     - 282.6
+     - 279.4
      - 2, the first output point with each option set
    * - signoff
-     - 1,242.3
-     - 2,364.8
+     - 1,399.9
+     - 2,753.7
      - sign-off's own
 
-The steps come to 46.4 minutes on the two cores, within CI's 60 minutes. Sign-off is
-nearly half of it, and its arcs check simulates our netlist at both corners in 1,219 s.
+The steps come to 44.0 minutes on the two cores, within CI's 60 minutes. Sign-off is
+over half of it, and its arcs check simulates our netlist at both corners in 1,392 s.
 
 Figures from the CI run:
 
 - The proof matched all of its measures exactly, the largest difference 0.0000%.
-- The held-out worst on CI's fixed subset at the first corner (1.8 V, 3.0525 V, 63.1 C)
-  was 2.35% (dm=110 OUT to PAD), 2.13% (dm=110 enable), 2.02% (dm=110 disable), 0.11%,
-  0.14% and 1.50% (dm=111 OUT to PAD, enable and disable). The kit median was 7.26% over
+- The held-out worst on CI's fixed subset at the first corner (1.9661 V, 3.2407 V, 48.3 C)
+  was 2.46% (dm=110 OUT to PAD), 2.30% (dm=110 enable), 2.79% (dm=110 disable), 0.29%,
+  0.29% and 2.65% (dm=111 OUT to PAD, enable and disable). The kit median was 6.90% over
   the 220 entries of every mode.
-- Table 1 on the fixed subset, 36 entries per mode, with bb and lin fitted over all three
-  modes: dm=110 cnd 0.58% (StdDev 0.65%), lin 67.53% (53.67%), bb 591.14% (518.48%);
-  dm=111 cnd 0.13% (0.33%), lin 25.10% (11.13%), bb 56.29% (21.10%).
-- The option study's CI point agreed within 0.0399%. Sign-off's set took 131 CPU s and the
-  decks' set 86 CPU s.
+- Table 1 on the fixed subset, 36 entries per mode, with bb and lin fitted at the points
+  that both CI modes' grids hold: dm=110 cnd 0.59% (StdDev 0.76%), lin 70.02% (59.35%), bb
+  616.65% (535.93%); dm=111 cnd 0.35% (0.52%), lin 25.48% (11.99%), bb 57.21% (20.67%).
 - Sign-off, in the CI configuration: lock N/A (no lock beside a clone in /tmp), liberty 14
-  of 14, arcs 70 of 70 in 1,219 s, faults 3 of 3 in 23 s, logic open on its ``tool:`` row
-  after 1,117 s, and reference, spec, rebuilt and goals N/A. The arcs check ran 12 items
-  fewer than the 82 on the six-load model, as the release sign-off did, and we have not
-  compared the item lists. The arcs check noted the dm=111 SLOW=1 arcs as not simulated,
-  since the CI ``legal`` holds SLOW at 0. The reference check compared none of our tables,
-  since the kit ships no pad Liberty at either corner.
+  of 14, arcs 70 of 70 in 1,392 s, faults 3 of 3 in 7 s, logic open on its ``tool:`` row
+  after 465 s, and reference, spec, rebuilt and goals N/A.
+- ``python bench/predict.py`` in that clone after CI, on the idle machine, gave a best of
+  three of 0.55 s wall and 47.9 MiB peak for ``upvt predict`` at the example corner. In a
+  second fresh clone beside CI's first steps it gave 0.97, 1.45 and 0.69 s over three runs
+  of the benchmark.
+
+The CI runs below are of the first release's model on its fixed grid.
+
+The run of 6b88f4c, with model 5927a595ff1f, passed in 2,826 s of wall time, 46.4 minutes
+by its steps (tests 436 s, extract 47, proof 298, check 540, predict 5, options 218,
+sign-off 1,242 with arcs 70 of 70 in 1,219 s), a held-out worst at its first corner (1.8 V,
+3.0525 V, 63.1 C) of 2.35% and a kit median of 7.26%.
 
 CI cuts four parts to fit two cores, and leaves the rest to the release run.
 
@@ -90,8 +94,10 @@ CI cuts four parts to fit two cores, and leaves the rest to the release run.
        transients
      - two entries a table of every mode (``upvt proof``), 12 transients
    * - held-out check
-     - the first held-out corner on a fixed subset of each table of the CI modes
+     - the first held-out corner on a fixed subset of each table of the CI modes, read from
+       the committed held-out records
      - 16 corners on whole tables of every mode, whose committed summary the proof reads
+       and whose direct runs the held-out records keep
    * - option study
      - the first output point with both sets
      - 80 output and 4 capacitance points per set, whose committed record the proof reads
