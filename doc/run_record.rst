@@ -218,8 +218,10 @@ gave 2.83%. Table 1 on these entries gives cnd an AvgErr of 0.46% (StdDev 0.47%,
 on dm=110 and 0.26% (0.38%, N 736) on dm=111, against 435.57% and 52.81% for bb and 29.02%
 and 22.58% for lin, each fitted at the 12 points that the two grids share.
 
-We did not run the release sign-off configuration, signoff/gpiov2.toml, on this model.
-The spec's four commands on a fresh clone have not been run either. They need dm=110 at
+``signoff run signoff/gpiov2.toml``, the release configuration, on the libraries that
+``predict`` wrote from this model at both sign-off corners, after the CI run, ended SIGNOFF
+OPEN on the logic check's ``tool:`` row, with lock 2 of 2, liberty 14 of 14, arcs 104 of 104
+in 1,182 s, faults 3 of 3 and reference N/A. The spec's four commands on a fresh clone have not been run either. They need dm=110 at
 SLOW=1 sampled and checked at 16 corners, over 1,000 transients, and stay with the issue.
 
 First release
