@@ -553,15 +553,7 @@ def committed_values(release, description, table_keys):
         if name == "inputcap" and \
                 provenance.get("inputcap_pins") != list(description["inputcap"]["pins"]):
             continue
-        held = found.setdefault((name, name), {})
-        for quantity, (values, rows) in capacitance_tables(release, name).items():
-            lines = release["grids"][name]
-            for index in np.ndindex(np.shape(values)):
-                pvt = tuple(lines[a][k] for a, k in zip(corner_mod.AXES, index))
-                held.setdefault((pvt, None, None), {})[quantity] = float(
-                    np.asarray(values)[index])
-            for row in rows:
-                held.setdefault((tuple(row[:3]), None, None), {})[quantity] = row[5]
+        found[(name, name)] = capacitance_entries(release, name)
     return complete(found, release, description)
 
 
@@ -601,6 +593,21 @@ def capacitance_tables(model, name):
             for pin, values in model["inputcap"]["pins"].items() for edge in ("c_rise", "c_fall")}
 
 
+def capacitance_entries(model, name):
+    """{(pvt, None, None): {quantity: value}} of a capacitance deck, at its grid points and
+    intermediate points."""
+    entries = {}
+    lines = model["grids"][name]
+    for quantity, (values, rows) in capacitance_tables(model, name).items():
+        for index in np.ndindex(np.shape(values)):
+            pvt = tuple(lines[a][k] for a, k in zip(corner_mod.AXES, index))
+            entries.setdefault((pvt, None, None), {})[quantity] = float(
+                np.asarray(values)[index])
+        for row in rows:
+            entries.setdefault((tuple(row[:3]), None, None), {})[quantity] = row[5]
+    return entries
+
+
 def samples_from_model(model, description):
     """A sample rebuilt from a model's grid values and intermediate rows, so that fit can
     run without ngspice."""
@@ -619,17 +626,8 @@ def samples_from_model(model, description):
                 group["entries"].setdefault(key, {})[table["quantity"]] = value
         units.append(unit_record(model, mode, arcs))
     for name in ("pincap", "inputcap"):
-        entries = {}
-        for quantity, (values, rows) in capacitance_tables(model, name).items():
-            lines = model["grids"][name]
-            for index in np.ndindex(np.shape(values)):
-                pvt = tuple(lines[a][k] for a, k in zip(corner_mod.AXES, index))
-                entries.setdefault((pvt, None, None), {})[quantity] = float(
-                    np.asarray(values)[index])
-            for row in rows:
-                entries.setdefault((tuple(row[:3]), None, None), {})[quantity] = row[5]
         arcs = {name: {"key": provenance[name], "transition_ns": [], "load_pf": [],
-                       "entries": entries}}
+                       "entries": capacitance_entries(model, name)}}
         units.append(unit_record(model, name, arcs))
     fields = {k: v for k, v in provenance.items()
               if k not in ("tables", "pincap", "inputcap", "inputcap_pins", "index", "box",
