@@ -264,6 +264,21 @@ def test_identification_rows_count_the_points_off_the_grid(fitted):
     assert driven["rounds"] == 2 and driven["worst_pct"] == pytest.approx(0.5)
 
 
+@pytest.mark.parametrize("damage", ["grid", "rounds", "empty"])
+def test_garbled_identification_fails(fitted, damage):
+    from upvt import model as model_mod
+    model = model_mod.load(PAD, None, fitted)
+    unit = "dm=111,slow=0"
+    if damage == "grid":
+        del model["grids"][unit]
+    elif damage == "rounds":
+        del model["identification"][unit]["rounds"]
+    else:
+        model["identification"][unit]["rounds"] = []
+    with pytest.raises(check.CheckError, match=unit):
+        check.identification_rows(model)
+
+
 @pytest.mark.parametrize("text", ['{"records": [', '{"netlist": "x"}',
                                   '{"netlist": "N", "records": [{"arc": "out_pad"}]}'])
 def test_garbled_held_out_records_fail(tmp_path, text):

@@ -304,7 +304,13 @@ def identification_rows(model):
     took, in this sample or from the committed model."""
     rows = []
     for name, record in model["identification"].items():
-        lines = model["grids"][name]
+        lines = model["grids"].get(name)
+        fields = ("rounds", "points", "transients", "stopped", "next_points")
+        if not isinstance(lines, dict) or any(a not in lines for a in corner_mod.AXES) or \
+                not isinstance(record, dict) or any(k not in record for k in fields) or \
+                not record["rounds"]:
+            raise CheckError(f"the model's identification of {name} is garbled: it needs "
+                             f"its grid lines and {', '.join(fields)} with one round or more")
         grid_points = math.prod(len(lines[a]) for a in corner_mod.AXES)
         last = record["rounds"][-1]
         rows.append({"unit": name, "rounds": len(record["rounds"]),
