@@ -5,7 +5,8 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import corner as corner_mod, extract, identify, kit, liberty, model as model_mod
+from . import corner as corner_mod, extract, grid as grid_mod, identify, kit, liberty
+from . import model as model_mod
 from . import netlist, ngspice, pads, pending, predict, sample
 from .surrogate import Multilinear
 
@@ -132,7 +133,7 @@ def lattice_points(model):
     for name, record in model["identification"].items():
         grids = [r["lines"] for r in record.get("rounds", [])] + [model["grids"][name]]
         for lines in grids:
-            found |= set(identify.points_of(lines)) | set(identify.intermediate_points(lines))
+            found |= set(identify.points_of(lines)) | set(identify.round_points(lines))
     return found
 
 
@@ -311,10 +312,10 @@ def identification_rows(model):
                 not record["rounds"]:
             raise CheckError(f"the model's identification of {name} is garbled: it needs "
                              f"its grid lines and {', '.join(fields)} with one round or more")
-        grid_points = math.prod(len(lines[a]) for a in corner_mod.AXES)
+        grid_points = len(grid_mod.points(lines))
         last = record["rounds"][-1]
         rows.append({"unit": name, "rounds": len(record["rounds"]),
-                     "grid": " x ".join(str(len(lines[a])) for a in corner_mod.AXES),
+                     "grid": grid_mod.shape_text(lines),
                      "grid_points": grid_points,
                      "intermediate_points": record["points"] - grid_points,
                      "transients": record["transients"], "worst_pct": last["worst_pct"],

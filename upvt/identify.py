@@ -3,10 +3,11 @@ import math
 
 import numpy as np
 
-from . import corner as corner_mod
-from .surrogate import Multilinear, choose_domain, from_domain, to_domain
+from . import corner as corner_mod, grid as grid_mod
+from .surrogate import choose_domain, from_domain, to_domain
 
 AXES = corner_mod.AXES
+FACE_AXES = grid_mod.FACE_AXES
 
 
 # LATTICE
@@ -48,6 +49,10 @@ ERROR_RULE = "root mean square relative error per axis at single-axis midpoints 
              "intermediate point; each against the larger of the value and 5% or 2 ps"
 SENTINEL_RULE = "table corners and the most curved entry at the starting grid"
 INTERMEDIATE_RULE = "single-axis midpoints and cell centres"
+COEFFICIENT_RULE = "each VCCD interval has a coefficient grid over VDDIO and temperature " \
+                   "on its upper face, from the box corners up; the lowest face, each upper " \
+                   "face and the VCCD midpoints of its grid are halved by their own errors, " \
+                   "an upper face's by the error of its VCCD difference"
 
 
 def rules(description):
@@ -68,9 +73,16 @@ def rules(description):
     if depth < 2:
         raise ValueError(f"[identification] depth {depth} cannot hold a middle line and "
                          f"its halves")
-    return {"version": RULE_VERSION, "middle": middle, "share_pct": share, "depth": depth,
-            "intermediate": INTERMEDIATE_RULE, "error": ERROR_RULE,
-            "sentinels": SENTINEL_RULE}
+    found = {"version": RULE_VERSION, "middle": middle, "share_pct": share, "depth": depth,
+             "intermediate": INTERMEDIATE_RULE, "error": ERROR_RULE,
+             "sentinels": SENTINEL_RULE}
+    coefficient = given.get("vccd_coefficient", False)
+    if not isinstance(coefficient, bool):
+        raise ValueError(f"[identification] vccd_coefficient {coefficient!r} is not true or "
+                         f"false")
+    if coefficient:
+        found["coefficient"] = COEFFICIENT_RULE
+    return found
 
 
 class IdentifyError(Exception):
@@ -93,12 +105,83 @@ def start_lines(box, rules):
     return lines
 
 
+def start_grid(box, rules):
+    """The starting grid: the starting lines, and with a VCCD coefficient grid an upper
+    face on the box corners."""
+    lines = start_lines(box, rules)
+    if "coefficient" not in rules:
+        return lines
+    return dict(lines, faces=[{a: list(map(float, box[a])) for a in FACE_AXES}])
+
+
 def points_of(lines):
+    if grid_mod.faced(lines):
+        return grid_mod.points(lines)
     return list(itertools.product(*(lines[a] for a in AXES)))
+
+
+def plane_points(lines, axes):
+    """Single-axis midpoints of a grid's lines on the axes given, each with the axis it
+    halves, then cell centres with None."""
+    halves = {a: [midpoint(x, y) for x, y in zip(lines[a], lines[a][1:])] for a in axes}
+    found = {}
+    for axis in axes:
+        choices = [halves[a] if a == axis else lines[a] for a in axes]
+        for point in itertools.product(*choices):
+            found[point] = axis
+    for point in itertools.product(*(halves[a] for a in axes)):
+        found[point] = None
+    return found
+
+
+def faced_points(grid):
+    """Intermediate points of a grid with a VCCD coefficient grid. Those of the lowest face
+    carry its axis, those of upper face k carry 'facek:' and the axis, and the VCCD
+    midpoints at an upper face's grid points carry 'vccd'. Cell centres carry None."""
+    vccd = [float(v) for v in grid["vccd"]]
+    faces = grid_mod.face_lines(grid)
+    found = {}
+    for k, (level, face) in enumerate(zip(vccd, faces)):
+        for (vddio, temp), axis in plane_points(face, FACE_AXES).items():
+            group = None if axis is None else (axis if k == 0 else f"face{k}:{axis}")
+            found[(level, vddio, temp)] = group
+    for k in range(1, len(vccd)):
+        middle = midpoint(vccd[k - 1], vccd[k])
+        for (vddio, temp), axis in plane_points(faces[k], FACE_AXES).items():
+            if axis is None:
+                found[(middle, vddio, temp)] = None
+        for vddio, temp in itertools.product(faces[k]["vddio"], faces[k]["temp"]):
+            found[(middle, vddio, temp)] = "vccd"
+    return found
+
+
+def companion(point, grid):
+    """The point on the face below an upper face's intermediate point, whose value gives
+    that point's VCCD difference."""
+    vccd = [float(v) for v in grid["vccd"]]
+    return (vccd[vccd.index(point[0]) - 1],) + tuple(point[1:])
+
+
+def round_points(lines):
+    """What a round simulates: the intermediate points, and with a VCCD coefficient grid
+    the points below its upper faces' intermediate points that the grid and those points
+    do not hold already, with None."""
+    found = intermediate_points(lines)
+    if not grid_mod.faced(lines):
+        return found
+    held = set(points_of(lines))
+    for point, group in list(found.items()):
+        if group is not None and group.startswith("face"):
+            below = companion(point, lines)
+            if below not in held and below not in found:
+                found[below] = None
+    return found
 
 
 def intermediate_points(lines):
     """Single-axis midpoints, each with the axis it halves, then cell centres with None."""
+    if grid_mod.faced(lines):
+        return faced_points(lines)
     halves = {a: [midpoint(x, y) for x, y in zip(lines[a], lines[a][1:])] for a in AXES}
     found = {}
     for axis in AXES:
@@ -110,24 +193,49 @@ def intermediate_points(lines):
     return found
 
 
+def group_lines(lines, group):
+    """The box axis of a group, and the lines that halving it halves."""
+    if group.startswith("face"):
+        face, _, axis = group.partition(":")
+        return axis, lines["faces"][int(face[4:]) - 1][axis]
+    return group, lines[group]
+
+
 def can_halve(lines, axis, box, depth):
     """Whether halving an axis keeps the next round's midpoints on the lattice, so that no
     simulated point is finer than depth halvings of the box."""
-    spacing = min(b - a for a, b in zip(lines[axis], lines[axis][1:]))
+    axis, values = group_lines(lines, axis)
+    spacing = min(b - a for a, b in zip(values, values[1:]))
     return spacing / 4.0 >= finest_step(box, axis, depth) * (1.0 - 1e-9)
 
 
+def split(values):
+    return sorted(set(values) | {midpoint(x, y) for x, y in zip(values, values[1:])})
+
+
 def halved(lines, axis):
-    out = {a: list(v) for a, v in lines.items()}
-    out[axis] = sorted(set(lines[axis]) |
-                       {midpoint(x, y) for x, y in zip(lines[axis], lines[axis][1:])})
+    out = {a: list(v) for a, v in lines.items() if a != "faces"}
+    if not grid_mod.faced(lines):
+        out[axis] = split(lines[axis])
+        return out
+    faces = [{a: list(f[a]) for a in FACE_AXES} for f in lines["faces"]]
+    if axis == "vccd":
+        # Both halves of an interval start from its coefficient grid.
+        out["vccd"] = split(lines["vccd"])
+        faces = [dict(f) for f in faces for _ in range(2)]
+    elif axis.startswith("face"):
+        face, _, name = axis.partition(":")
+        faces[int(face[4:]) - 1][name] = split(faces[int(face[4:]) - 1][name])
+    else:
+        out[axis] = split(lines[axis])
+    out["faces"] = faces
     return out
 
 
 def first_round_points(box, rules):
     """Distinct PVT points of the starting grid and its first round, the least budget."""
-    lines = start_lines(box, rules)
-    return len(set(points_of(lines)) | set(intermediate_points(lines)))
+    lines = start_grid(box, rules)
+    return len(set(points_of(lines)) | set(round_points(lines)))
 
 
 # UNITS
@@ -163,18 +271,17 @@ class Unit:
         return {arc: self.missing(arc, points, self.sentinels[arc]) for arc in self.arcs}
 
     def array(self, arc, quantity, lines):
-        """Values on a grid, shaped PVT by entry."""
+        """Values on a grid, PVT by entry: one array, or one a face with a VCCD
+        coefficient grid."""
         held = self.values[(arc, quantity)]
         entries = self.arcs[arc]["entries"]
-        shape = tuple(len(lines[a]) for a in AXES) + (len(entries),)
-        out = np.empty(shape)
-        for index in np.ndindex(*shape[:3]):
-            pvt = tuple(lines[a][k] for a, k in zip(AXES, index))
+        out = grid_mod.empty(lines, (len(entries),))
+        for pvt in points_of(lines):
             for e, (t, c) in enumerate(entries):
                 if (pvt, t, c) not in held:
                     raise IdentifyError(f"{self.name} {arc} {quantity} has no value at "
                                         f"{pvt}, {t} ns, {c} pF")
-                out[index + (e,)] = held[(pvt, t, c)]
+                grid_mod.put(lines, out, pvt, (e,), held[(pvt, t, c)])
         return out
 
 
@@ -221,24 +328,61 @@ def relative_error(predicted, actual, floor):
     return (predicted - actual) / max(abs(actual), floor)
 
 
+def domain_of(lines, values):
+    """Plain values or logarithms for a table on a grid, by the error at the inner VDDIO
+    lines of its lowest face."""
+    if grid_mod.faced(lines):
+        base = grid_mod.face_lines(lines)[0]
+        return choose_domain([base[a] for a in FACE_AXES], values[0], axis=0)[0]
+    return choose_domain([lines[a] for a in AXES], values)[0]
+
+
+def fitted_surface(lines, values):
+    """The surface a unit's values give on a grid, in the domain that fit would choose,
+    with that domain."""
+    domain = domain_of(lines, values)
+    return grid_mod.surface(lines, grid_mod.apply(lines, values,
+                                                  lambda v: to_domain(v, domain))), domain
+
+
+def groups_of(lines):
+    """Every group a round can halve, in the order that breaks ties."""
+    if not grid_mod.faced(lines):
+        return list(AXES)
+    return list(AXES) + [f"face{k}:{a}" for k in range(1, len(lines["vccd"]))
+                         for a in FACE_AXES]
+
+
 def round_errors(unit, lines, points):
     """Errors of the unit's surface on a grid at its intermediate points: the root mean
-    square per axis over the single-axis midpoints, and the worst entry at any point."""
-    squares = {a: [] for a in AXES}
+    square per group over the single-axis midpoints, and the worst entry at any point. An
+    upper face's midpoint counts the error of its VCCD difference from the face below,
+    so that its group does not carry the lower face's error as well."""
+    squares = {a: [] for a in groups_of(lines)}
     worst = None
     for (arc, quantity), held in unit.values.items():
         values = unit.array(arc, quantity, lines)
-        domain, _ = choose_domain([lines[a] for a in AXES], values)
-        surface = Multilinear([lines[a] for a in AXES], to_domain(values, domain))
+        surface, domain = fitted_surface(lines, values)
         floor = unit.arcs[arc]["floor"]
         for point, axis in points.items():
             predicted = from_domain(surface(point), domain)
+            below = None
+            if axis is not None and axis.startswith("face"):
+                below = companion(point, lines)
+                under = from_domain(surface(below), domain)
             for e, (t, c) in enumerate(unit.arcs[arc]["entries"]):
                 if (point, t, c) not in held:
                     continue
                 actual = held[(point, t, c)]
                 error = relative_error(float(predicted[e]), actual, floor)
-                if axis is not None:
+                if below is not None:
+                    if (below, t, c) not in held:
+                        raise IdentifyError(f"{unit.name} {arc} {quantity} has no value at "
+                                            f"{below}, {t} ns, {c} pF below {point}")
+                    step = (float(predicted[e]) - float(under[e])) - \
+                        (actual - held[(below, t, c)])
+                    squares[axis].append((step / max(abs(actual), floor)) ** 2)
+                elif axis is not None:
                     squares[axis].append(error * error)
                 if worst is None or abs(error) > abs(worst["error"]):
                     worst = {"error": error, "arc": arc, "quantity": quantity,
@@ -254,10 +398,11 @@ def worst_axis(rms, lines, box, depth):
     """The axis with the largest error, the first in axis order where two are equal, or
     None where that axis cannot be halved. Halving another axis instead would spend points
     where the error is not."""
-    candidates = [a for a in AXES if rms[a] is not None]
+    order = groups_of(lines)
+    candidates = [a for a in order if rms.get(a) is not None]
     if not candidates:
         return None
-    axis = max(candidates, key=lambda a: (rms[a], -AXES.index(a)))
+    axis = max(candidates, key=lambda a: (rms[a], -order.index(a)))
     return axis if can_halve(lines, axis, box, depth) else None
 
 
@@ -278,7 +423,7 @@ def identify(units, box, rules, budget, simulate):
     distinct PVT points used."""
     check_budget(budget, box, rules)
     share = rules["share_pct"] / 100.0
-    start = start_lines(box, rules)
+    start = start_grid(box, rules)
     used = set(points_of(start))
     first = {u.name: u.full_request(used) for u in units}
     merge(units, first, simulate(first))
@@ -293,7 +438,7 @@ def identify(units, box, rules, budget, simulate):
         number += 1
         planned, requests, rounds, refused = set(), {}, [], []
         for unit in active:
-            points = intermediate_points(unit.lines)
+            points = round_points(unit.lines)
             new = set(points) - used
             if budget is not None and len(used | planned | new) > budget:
                 unit.stopped = "budget"
@@ -314,7 +459,8 @@ def identify(units, box, rules, budget, simulate):
             break
         for unit, points in rounds:
             rms, worst = round_errors(unit, unit.lines, points)
-            unit.measured = {a: list(v) for a, v in unit.lines.items()}
+            unit.measured = {a: (list(v) if a != "faces" else [dict(f) for f in v])
+                             for a, v in unit.lines.items()}
             record = {"round": number, "lines": unit.measured, "points": len(points),
                       "rms_pct": rms, "worst_pct": 100.0 * abs(worst["error"]),
                       "worst_at": worst, "axis": None}
@@ -364,7 +510,7 @@ def summary(unit):
     """What sample, fit and the report print of a unit's identification."""
     last = unit.rounds[-1]
     lines = final_lines(unit)
-    shape = " x ".join(str(len(lines[a])) for a in AXES)
+    shape = grid_mod.shape_text(lines)
     rounds = "1 round" if len(unit.rounds) == 1 else f"{len(unit.rounds)} rounds"
     text = (f"{unit.name}: {rounds}, grid {shape}, worst "
             f"{last['worst_pct']:.2f}% at the last round's intermediate points")

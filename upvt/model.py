@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corner_mod, decks, extract, identify, keys, kit, netlist, ngspice, pads
-from . import paths, windows
+from . import corner as corner_mod, decks, extract, grid as grid_mod, identify, keys, kit
+from . import netlist, ngspice, pads, paths, windows
 from .families import FAMILIES, combine
 from .surrogate import Multilinear, choose_domain, from_domain, to_domain
 
@@ -181,7 +181,7 @@ def grid_index(lines, pvt):
 
 
 def on_grid(lines, pvt):
-    return all(v in lines[a] for a, v in zip(corner_mod.AXES, pvt))
+    return grid_mod.on_grid(lines, pvt)
 
 
 def load_samples(pad, build="build"):
@@ -199,9 +199,8 @@ def grid_array(runs, lines, transitions, loads, quantity):
     """Grid values of one quantity on a unit's lines, shaped PVT by transition by load, PVT
     by transition for a table without a load index, or PVT alone for a capacitance. Runs
     off the lines are intermediate points and are returned as rows of their own."""
-    shape = tuple(len(lines[a]) for a in corner_mod.AXES) + \
-        ((len(transitions),) if transitions else ()) + ((len(loads),) if loads else ())
-    values = np.full(shape, np.nan)
+    trailing = ((len(transitions),) if transitions else ()) + ((len(loads),) if loads else ())
+    values = grid_mod.empty(lines, trailing)
     rows = []
     for run in runs:
         pvt = tuple(run["pvt"])
@@ -211,14 +210,14 @@ def grid_array(runs, lines, transitions, loads, quantity):
             rows.append(list(pvt) + [run["transition"], run["load"],
                                      float(f"{run['measures'][quantity]:.{DIGITS}g}")])
             continue
-        index = grid_index(lines, pvt)
+        index = ()
         if transitions:
             index += (transitions.index(run["transition"]),)
         if loads:
             index += (loads.index(run["load"]),)
-        values[index] = run["measures"][quantity]
-    if np.isnan(values).any():
-        raise ModelError(f"{int(np.isnan(values).sum())} grid entries of {quantity} were "
+        grid_mod.put(lines, values, pvt, index, run["measures"][quantity])
+    if grid_mod.missing(lines, values):
+        raise ModelError(f"{grid_mod.missing(lines, values)} grid entries of {quantity} were "
                          f"not simulated")
     return values, rows
 
@@ -254,7 +253,7 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
     # GRID VALUES PER MODE
     keys_held, own = {}, {}
     for unit in modes:
-        lines = {a: list(map(float, unit["lines"][a])) for a in corner_mod.AXES}
+        lines = grid_mod.normal(unit["lines"])
         for arc, group in unit["arcs"].items():
             if arc not in arc_classes:
                 raise ModelError(f"sample table {arc} is no arc class of {pad}")
@@ -264,28 +263,27 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
             for quantity in pads.mode_measures(description, arc_classes[arc], unit["name"]):
                 values, rows = grid_array(group["runs"], lines, transitions, loads, quantity)
                 own.setdefault((arc, quantity), {})[unit["name"]] = \
-                    (lines, transitions, loads, rounded(values), rows)
+                    (lines, transitions, loads, grid_mod.apply(lines, values, rounded), rows)
 
     # MODEL FAMILY
     # cnd keeps every mode's own grid and domain. bb and lin pool the modes at the points
     # that every pooled mode's grid holds, on the union of their index points, each mode's
     # table read through its own index, in one domain: the logarithm only where every
     # mode's own choice is the logarithm.
-    common = {a: sorted(set.intersection(*(set(map(float, u["lines"][a])) for u in modes)))
-              for a in corner_mod.AXES}
+    common = grid_mod.common_lines([grid_mod.normal(u["lines"]) for u in modes])
     grids = {}
     tables = []
     for (arc, quantity), by_mode in own.items():
         if name == "cnd":
             fitted = {}
             for mode, (lines, transitions, loads, values, rows) in by_mode.items():
-                domain = choose_domain([lines[a] for a in corner_mod.AXES], values)[0]
+                domain = identify.domain_of(lines, values)
                 fitted[mode] = (lines, domain, values)
         else:
             if any(len(common[a]) < 2 for a in corner_mod.AXES):
                 raise ModelError(f"the modes of {arc} share fewer than two lines on some axis, "
                                  f"so {name} cannot pool them")
-            shared = {mode: on_lines(values, lines, common)
+            shared = {mode: grid_mod.on_lines(lines, values, common)
                       for mode, (lines, _, _, values, _) in by_mode.items()}
             axes = [common[a] for a in corner_mod.AXES]
             domains = [choose_domain(axes, v)[0] for v in shared.values()]
@@ -303,20 +301,22 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
             grids[mode] = lines
             tables.append({"arc": arc, "mode": mode, "quantity": quantity,
                            "transition_ns": list(transitions), "load_pf": list(loads),
-                           "domain": domain, "values": rounded(values).tolist(),
+                           "domain": domain,
+                           "values": grid_mod.listed(lines, grid_mod.apply(lines, values, rounded)),
                            "intermediate": rows if name == "cnd" else []})
 
     # CAPACITANCES
     caps = {}
     for unit_name in ("pincap", "inputcap"):
         unit = units[unit_name]
-        lines = {a: list(map(float, unit["lines"][a])) for a in corner_mod.AXES}
+        lines = grid_mod.normal(unit["lines"])
         grids[unit_name] = lines
         runs = unit["arcs"][unit_name]["runs"]
         caps[unit_name] = {}
         for quantity in sorted({q for r in runs for q in r["measures"]}):
             values, rows = grid_array(runs, lines, [], [], quantity)
-            caps[unit_name][quantity] = (rounded(values).tolist(), rows)
+            caps[unit_name][quantity] = (
+                grid_mod.listed(lines, grid_mod.apply(lines, values, rounded)), rows)
     spec, inputs = description["pincap"], description["inputcap"]
     pincap = {"pin": spec["pin"], "mode": pads.mode_name(pads.parse_mode(spec["mode"])),
               "intermediate": {}}
@@ -386,13 +386,6 @@ def stopped_text(unit):
                 f"points")
     return (f"{unit['name']} stopped at {last['worst_pct']:.2f}% against its share ({where}) "
             f"with every axis at its finest spacing")
-
-
-def on_lines(values, lines, common):
-    """A table's grid values at the lines of a coarser grid that its own lines hold."""
-    for k, axis in enumerate(corner_mod.AXES):
-        values = np.take(values, [lines[axis].index(v) for v in common[axis]], axis=k)
-    return values
 
 
 def resample(values, transitions, loads, new_transitions, new_loads, domain):
@@ -571,13 +564,12 @@ def complete(found, release, description):
 def table_entries(lines, table):
     """(pvt, transition, load) and value of every grid entry and intermediate row of a
     table."""
-    values = np.asarray(table["values"])
     loads = table["load_pf"] or [None]
-    for index in np.ndindex(values.shape[:3]):
-        pvt = tuple(lines[a][k] for a, k in zip(corner_mod.AXES, index))
+    for pvt in grid_mod.points(lines):
+        values = grid_mod.value_at(lines, table["values"], pvt)
         for m, transition in enumerate(table["transition_ns"]):
             for n, load in enumerate(loads):
-                at = index + (m,) + ((n,) if load is not None else ())
+                at = (m,) + ((n,) if load is not None else ())
                 yield (pvt, transition, load), float(values[at])
     for row in table.get("intermediate", []):
         yield (tuple(row[:3]), row[3], row[4]), row[5]
@@ -599,10 +591,9 @@ def capacitance_entries(model, name):
     entries = {}
     lines = model["grids"][name]
     for quantity, (values, rows) in capacitance_tables(model, name).items():
-        for index in np.ndindex(np.shape(values)):
-            pvt = tuple(lines[a][k] for a, k in zip(corner_mod.AXES, index))
+        for pvt in grid_mod.points(lines):
             entries.setdefault((pvt, None, None), {})[quantity] = float(
-                np.asarray(values)[index])
+                grid_mod.value_at(lines, values, pvt))
         for row in rows:
             entries.setdefault((tuple(row[:3]), None, None), {})[quantity] = row[5]
     return entries
@@ -657,17 +648,24 @@ def lookup(model, corner):
     extrapolating on every axis."""
     point = (corner.vccd, corner.vddio, corner.temp)
 
-    def axes(name):
-        return [model["grids"][name][a] for a in corner_mod.AXES]
+    def mean(name, rise, fall):
+        lines = model["grids"][name]
+        faces = zip(grid_mod.face_arrays(lines, rise), grid_mod.face_arrays(lines, fall))
+        halves = [0.5 * (r + f) for r, f in faces]
+        return halves if grid_mod.faced(lines) else np.asarray(halves)
 
     tables = []
     for table in model["tables"]:
-        surface = Multilinear(axes(table["mode"]), to_domain(table["values"], table["domain"]))
-        values = from_domain(surface(point), table["domain"])
+        lines = model["grids"][table["mode"]]
+        domain = table["domain"]
+        surface = grid_mod.surface(lines, grid_mod.apply(lines, table["values"],
+                                                          lambda v: to_domain(v, domain)))
+        values = from_domain(surface(point), domain)
         tables.append(dict(table, values=np.asarray(values)))
-    caps = 0.5 * (np.asarray(model["pincap"]["c_rise"]) + np.asarray(model["pincap"]["c_fall"]))
-    cap = float(Multilinear(axes("pincap"), caps)(point))
-    inputs = {pin: float(Multilinear(axes("inputcap"), 0.5 * (np.asarray(v["c_rise"]) +
-                                                              np.asarray(v["c_fall"])))(point))
+    pincap = model["pincap"]
+    cap = float(grid_mod.surface(model["grids"]["pincap"], mean(
+        "pincap", pincap["c_rise"], pincap["c_fall"]))(point))
+    inputs = {pin: float(grid_mod.surface(model["grids"]["inputcap"], mean(
+                  "inputcap", v["c_rise"], v["c_fall"]))(point))
               for pin, v in model["inputcap"]["pins"].items()}
     return tables, cap, inputs

@@ -4,9 +4,8 @@ import shutil
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import corner as corner_mod, extract, kit, model as model_mod, ngspice, pads, sample
+from . import corner as corner_mod, extract, grid as grid_mod, kit, model as model_mod, ngspice
+from . import pads, sample
 
 # A fresh run must equal the committed value within this fraction.
 LIMIT = 1e-3
@@ -52,11 +51,11 @@ def proof_entries(model, per_table=2, modes=None):
 def committed_value(model, arc, mode, quantity, pvt, transition, load):
     table = next(t for t in model["tables"] if (t["arc"], t["mode"], t["quantity"]) ==
                  (arc, mode, quantity))
-    index = model_mod.grid_index(model["grids"][mode], pvt)
-    index += (table["transition_ns"].index(transition),)
+    values = grid_mod.value_at(model["grids"][mode], table["values"], pvt)
+    index = (table["transition_ns"].index(transition),)
     if table["load_pf"]:
         index += (table["load_pf"].index(load),)
-    return float(np.asarray(table["values"])[index])
+    return float(values[index])
 
 
 SUMMARY_FIELDS = ("digest", "holdout", "entries", "misses", "arcs", "kit_median_pct",
@@ -244,13 +243,13 @@ def judge(model, fresh, per_table=2, modes=None):
     for key in wanted:
         table, quantity, pvt, transition, load = key
         if table == "pincap":
-            index = model_mod.grid_index(model["grids"]["pincap"], pvt)
-            value = float(np.asarray(model["pincap"][quantity])[index])
+            value = float(grid_mod.value_at(model["grids"]["pincap"],
+                                            model["pincap"][quantity], pvt))
             where, unit = f"pin capacitance {quantity} at {corner_mod.text_of(pvt)}", "pF"
         elif table.startswith("inputcap:"):
             pin = table.partition(":")[2]
-            index = model_mod.grid_index(model["grids"]["inputcap"], pvt)
-            value = float(np.asarray(model["inputcap"]["pins"][pin][quantity])[index])
+            value = float(grid_mod.value_at(model["grids"]["inputcap"],
+                                            model["inputcap"]["pins"][pin][quantity], pvt))
             where, unit = f"{pin} capacitance {quantity} at {corner_mod.text_of(pvt)}", "pF"
         else:
             arc, _, mode = table.partition(":")

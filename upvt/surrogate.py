@@ -61,6 +61,50 @@ class Multilinear:
         return result
 
 
+class Faced:
+    """A surface on VCCD lines whose faces each have their own VDDIO and temperature lines.
+
+    The lowest face is multilinear on its own lines. Each VCCD interval adds the VCCD offset
+    times its coefficient, the difference quotient from the surface on the face below to
+    the values on the face above, taken at the upper face's lines and interpolated on them.
+    Each face of the surface is therefore the one the interval below reaches, so the surface
+    stays continuous across VCCD faces, and across cell faces within a face. Where every
+    face has the same lines this is the trilinear form. Outside the lines the edge
+    interval and the edge cells extrapolate."""
+
+    def __init__(self, vccd, faces, values):
+        self.vccd = np.asarray(vccd, dtype=float)
+        if self.vccd.ndim != 1 or len(self.vccd) < 2 or np.any(np.diff(self.vccd) <= 0):
+            raise ValueError("the VCCD lines need two or more strictly increasing values")
+        if len(faces) != len(self.vccd) or len(values) != len(self.vccd):
+            raise ValueError(f"{len(self.vccd)} VCCD lines need as many faces and value "
+                             f"arrays, not {len(faces)} and {len(values)}")
+        self.base = Multilinear(faces[0], values[0])
+        self.coefficients = []
+        for k in range(1, len(self.vccd)):
+            axes = [np.asarray(a, dtype=float) for a in faces[k]]
+            upper = np.asarray(values[k], dtype=float)
+            below = np.empty(upper.shape)
+            for index in itertools.product(*(range(len(a)) for a in axes)):
+                below[index] = self.on_face(k - 1, [a[i] for a, i in zip(axes, index)])
+            step = self.vccd[k] - self.vccd[k - 1]
+            self.coefficients.append(Multilinear(axes, (upper - below) / step))
+
+    def on_face(self, k, point):
+        value = self.base(point)
+        for j in range(k):
+            value = value + (self.vccd[j + 1] - self.vccd[j]) * self.coefficients[j](point)
+        return value
+
+    def __call__(self, point):
+        if len(point) != 3:
+            raise ValueError(f"point has {len(point)} coordinates, a faced grid has 3")
+        vccd, rest = point[0], list(point[1:])
+        k = int(np.clip(np.searchsorted(self.vccd, vccd, side="right") - 1, 0,
+                        len(self.vccd) - 2))
+        return self.on_face(k, rest) + (vccd - self.vccd[k]) * self.coefficients[k](rest)
+
+
 # DOMAINS
 
 def to_domain(values, domain):
