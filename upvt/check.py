@@ -319,7 +319,8 @@ def identification_rows(model):
                      "grid_points": grid_points,
                      "intermediate_points": record["points"] - grid_points,
                      "transients": record["transients"], "worst_pct": last["worst_pct"],
-                     "stopped": record["stopped"], "next_points": record["next_points"]})
+                     "stopped": record["stopped"], "next_points": record["next_points"],
+                     "subgrid": (record.get("subgrid") or {}).get("loads")})
     return rows
 
 
@@ -329,6 +330,9 @@ def identification_text(row):
             f"{row['grid_points']} grid points and {row['intermediate_points']} intermediate "
             f"points, {row['transients']} transients, worst {row['worst_pct']:.2f}% at the "
             f"last round's intermediate points")
+    if row.get("subgrid"):
+        text += (f", off its anchors a sub-grid of {len(row['subgrid'])} loads "
+                 f"({', '.join(f'{c:g}' for c in row['subgrid'])} pF)")
     if row["stopped"] == "budget":
         text += (f", stopped by the budget above its share; the next round needs "
                  f"{row['next_points']} more PVT points")

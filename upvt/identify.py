@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from . import corner as corner_mod, grid as grid_mod
+from . import corner as corner_mod, grid as grid_mod, subgrid as subgrid_mod
 from .surrogate import choose_domain, from_domain, to_domain
 
 AXES = corner_mod.AXES
@@ -82,7 +82,24 @@ def rules(description):
                          f"false")
     if coefficient:
         found["coefficient"] = COEFFICIENT_RULE
+    if "subgrid_pct" in given:
+        part = given["subgrid_pct"]
+        if isinstance(part, bool) or not isinstance(part, (int, float)) or \
+                not 0.0 < float(part) < share:
+            raise ValueError(f"[identification] subgrid_pct {part!r} is not a share inside "
+                             f"share_pct {share}")
+        found["subgrid"] = subgrid_mod.RULE
+        found["subgrid_pct"] = float(part)
     return found
+
+
+def pvt_share(rules, thinned=True):
+    """The share that the PVT rounds stop at: the surrogate's, less the sub-grid's where the
+    sub-grid leaves loads out. The two errors compound, so the PVT share is the ratio."""
+    share = rules["share_pct"] / 100.0
+    if not thinned or "subgrid_pct" not in rules:
+        return share
+    return (1.0 + share) / (1.0 + rules["subgrid_pct"] / 100.0) - 1.0
 
 
 class IdentifyError(Exception):
@@ -251,6 +268,11 @@ class Unit:
         self.arcs = arcs
         self.values = {(arc, q): {} for arc, spec in arcs.items() for q in spec["quantities"]}
         self.sentinels = {}
+        self.subgrid = None
+        self.corners = set()
+        self.subgrid_rounds = []
+        self.subgrid_points = []
+        self.anchored = {}
         self.lines = None
         self.measured = None
         self.rounds = []
@@ -263,9 +285,109 @@ class Unit:
         held = self.values[(arc, quantity)]
         return {(p, t, c) for p in points for t, c in entries if (p, t, c) not in held}
 
+    def index(self, arc):
+        entries = self.arcs[arc]["entries"]
+        return (sorted({t for t, _ in entries}),
+                sorted({c for _, c in entries if c is not None}))
+
+    def thinned(self, arc):
+        """Whether the sub-grid leaves entries of an arc out at points that are no
+        anchors."""
+        return self.subgrid is not None and not subgrid_mod.whole(self.index(arc)[1])
+
+    def entries_at(self, arc, pvt=None):
+        """The entries a grid point simulates: the whole table at an anchor, the sub-grid
+        elsewhere. None stands for a point that is no anchor."""
+        entries = self.arcs[arc]["entries"]
+        if not self.thinned(arc) or pvt in self.corners:
+            return entries
+        return [(t, c) for t, c in entries if c in self.subgrid]
+
     def full_request(self, points):
-        return {arc: self.missing(arc, points, spec["entries"])
-                for arc, spec in self.arcs.items()}
+        return {arc: set().union(*(self.missing(arc, [p], self.entries_at(arc, p))
+                                   for p in points))
+                for arc in self.arcs}
+
+    def choose_subgrid(self, lines, share, points):
+        """The unit's sub-grid from whole tables at the points given and the anchors of
+        the grid. It starts from the loads already kept, so a sub-grid only grows. A
+        unit with a non-positive value keeps every load, since a ratio cannot carry it."""
+        self.corners = set(subgrid_mod.anchors(lines))
+        thinned = [arc for arc in self.arcs if not subgrid_mod.whole(self.index(arc)[1])]
+        if not thinned:
+            return
+        indices = {tuple(map(tuple, self.index(arc))) for arc in thinned}
+        if len(indices) != 1:
+            raise IdentifyError(f"{self.name} has arcs on unequal load indices, and its "
+                                f"sub-grid needs one")
+        transitions, loads = self.index(thinned[0])
+        measured = sorted(set(points) | self.corners)
+        tables = {}
+        for arc in thinned:
+            for quantity in self.arcs[arc]["quantities"]:
+                held = self.values[(arc, quantity)]
+                missing = [(p, t, c) for p in measured for t in transitions for c in loads
+                           if (p, t, c) not in held]
+                if missing:
+                    raise IdentifyError(f"{self.name} {arc} {quantity} has no value at "
+                                        f"{missing[0]} for its sub-grid")
+                tables[(arc, quantity)] = {
+                    p: np.array([[held[(p, t, c)] for c in loads] for t in transitions])
+                    for p in measured}
+        self.subgrid_points = [list(p) for p in measured if p not in self.corners]
+        if any(np.any(table <= 0) for by_point in tables.values()
+               for table in by_point.values()):
+            self.subgrid = list(loads)
+            self.subgrid_rounds = [{"loads": list(loads), "worst_pct": 0.0,
+                                    "worst_at": None, "whole": "a non-positive value"}]
+            return
+        floor = min(self.arcs[arc]["floor"] for arc in thinned)
+        try:
+            kept, rounds = subgrid_mod.identify(tables, lines, transitions, loads, share,
+                                                floor, self.subgrid)
+        except subgrid_mod.SubgridError as error:
+            raise IdentifyError(f"{self.name}: {error}")
+        self.subgrid = kept
+        self.subgrid_rounds += rounds
+
+    def share(self, rules):
+        """The unit's PVT share: the whole surrogate share where its sub-grid keeps every
+        load."""
+        thinned = [arc for arc in self.arcs if self.thinned(arc)]
+        whole = not thinned or set(self.subgrid) >= set(self.index(thinned[0])[1])
+        return pvt_share(rules, not whole)
+
+    def check_points(self, lines):
+        """Points of the first round that the sub-grid is measured at as well: its cell
+        centres, which get whole tables."""
+        if self.subgrid is None:
+            return []
+        return [p for p, group in intermediate_points(lines).items() if group is None]
+
+    def table_at(self, arc, quantity, pvt):
+        """{(transition, load): value} of a grid point, the entries that the sub-grid left
+        out rebuilt from the anchors."""
+        held = self.values[(arc, quantity)]
+        entries = self.arcs[arc]["entries"]
+        found = {(t, c): held[(pvt, t, c)] for t, c in entries if (pvt, t, c) in held}
+        if len(found) == len(entries):
+            return found
+        if not self.thinned(arc) or pvt in self.corners:
+            t, c = next(e for e in entries if e not in found)
+            raise IdentifyError(f"{self.name} {arc} {quantity} has no value at {pvt}, {t} ns, "
+                                f"{c} pF")
+        transitions, loads = self.index(arc)
+        if (arc, quantity) not in self.anchored:
+            self.anchored[(arc, quantity)] = subgrid_mod.Anchored(
+                {p: [[held[(p, t, c)] for c in loads] for t in transitions]
+                 for p in self.corners}, transitions, loads)
+        try:
+            rebuilt = subgrid_mod.reconstruct(self.anchored[(arc, quantity)], pvt,
+                                              self.subgrid, found)
+        except subgrid_mod.SubgridError as error:
+            raise IdentifyError(f"{self.name} {arc} {quantity}: {error}")
+        return {(t, c): float(rebuilt[i, loads.index(c)])
+                for i, t in enumerate(transitions) for c in loads}
 
     def sentinel_request(self, points):
         return {arc: self.missing(arc, points, self.sentinels[arc]) for arc in self.arcs}
@@ -273,23 +395,21 @@ class Unit:
     def array(self, arc, quantity, lines):
         """Values on a grid, PVT by entry: one array, or one a face with a VCCD
         coefficient grid."""
-        held = self.values[(arc, quantity)]
         entries = self.arcs[arc]["entries"]
         out = grid_mod.empty(lines, (len(entries),))
         for pvt in points_of(lines):
-            for e, (t, c) in enumerate(entries):
-                if (pvt, t, c) not in held:
-                    raise IdentifyError(f"{self.name} {arc} {quantity} has no value at "
-                                        f"{pvt}, {t} ns, {c} pF")
-                grid_mod.put(lines, out, pvt, (e,), held[(pvt, t, c)])
+            table = self.table_at(arc, quantity, pvt)
+            for e, entry in enumerate(entries):
+                grid_mod.put(lines, out, pvt, (e,), table[entry])
         return out
 
 
 def most_curved(unit, arc, points):
     """The interior load entry whose values leave the straight line between its load
-    neighbours by the largest share, over every quantity and the points given. None where
-    the index has fewer than three loads."""
-    entries = unit.arcs[arc]["entries"]
+    neighbours by the largest share, over every quantity and the points given, among the
+    entries that a point off the anchors simulates. None where those have fewer than three
+    loads."""
+    entries = unit.entries_at(arc)
     transitions = sorted({t for t, _ in entries})
     loads = sorted({c for _, c in entries if c is not None})
     if len(loads) < 3:
@@ -312,7 +432,7 @@ def most_curved(unit, arc, points):
 
 def sentinel_entries(unit, arc, points):
     """The table's corners and its most curved entry, in table order."""
-    entries = unit.arcs[arc]["entries"]
+    entries = unit.entries_at(arc)
     transitions = sorted({t for t, _ in entries})
     loads = sorted({c for _, c in entries if c is not None}) or [None]
     chosen = {(t, c) for t in (transitions[0], transitions[-1]) for c in (loads[0], loads[-1])}
@@ -330,8 +450,10 @@ def relative_error(predicted, actual, floor):
 
 def domain_of(lines, values):
     """Plain values or logarithms for a table on a grid, by the error at the inner VDDIO
-    lines of its lowest face."""
+    lines of its lowest face. A non-positive value on any face keeps plain values."""
     if grid_mod.faced(lines):
+        if any(np.any(np.asarray(v) <= 0) for v in values):
+            return "plain"
         base = grid_mod.face_lines(lines)[0]
         return choose_domain([base[a] for a in FACE_AXES], values[0], axis=0)[0]
     return choose_domain([lines[a] for a in AXES], values)[0]
@@ -422,13 +544,14 @@ def identify(units, box, rules, budget, simulate):
     quantity): {(pvt, transition, load): value}}}, or raises on a failed point. Returns the
     distinct PVT points used."""
     check_budget(budget, box, rules)
-    share = rules["share_pct"] / 100.0
     start = start_grid(box, rules)
     used = set(points_of(start))
     first = {u.name: u.full_request(used) for u in units}
     merge(units, first, simulate(first))
     for unit in units:
         unit.lines = start
+        if "subgrid" in rules:
+            unit.choose_subgrid(start, rules["subgrid_pct"] / 100.0, points_of(start))
         unit.sentinels = {arc: sentinel_entries(unit, arc, points_of(start))
                           for arc in unit.arcs}
 
@@ -448,11 +571,19 @@ def identify(units, box, rules, budget, simulate):
             request = unit.full_request(points_of(unit.lines))
             for arc, wanted in unit.sentinel_request(points).items():
                 request[arc] = request[arc] | wanted
+            if number == 1:
+                for arc in unit.arcs:
+                    request[arc] |= unit.missing(arc, unit.check_points(unit.lines),
+                                                 unit.arcs[arc]["entries"])
             requests[unit.name] = request
             rounds.append((unit, points))
         if rounds:
             merge(units, requests, simulate(requests))
         used |= planned
+        if number == 1 and "subgrid" in rules:
+            for unit, _ in rounds:
+                unit.choose_subgrid(start, rules["subgrid_pct"] / 100.0,
+                                    points_of(start) + unit.check_points(start))
         for unit, points in refused:
             unit.next_points = len(points - used)
         if not rounds:
@@ -465,7 +596,7 @@ def identify(units, box, rules, budget, simulate):
                       "rms_pct": rms, "worst_pct": 100.0 * abs(worst["error"]),
                       "worst_at": worst, "axis": None}
             unit.rounds.append(record)
-            if abs(worst["error"]) <= share:
+            if abs(worst["error"]) <= unit.share(rules):
                 unit.stopped = "share"
                 continue
             axis = worst_axis(rms, unit.lines, box, rules["depth"])

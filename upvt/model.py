@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corner as corner_mod, decks, extract, grid as grid_mod, identify, keys, kit
-from . import netlist, ngspice, pads, paths, windows
+from . import netlist, ngspice, pads, paths, subgrid as subgrid_mod, windows
 from .families import FAMILIES, combine
 from .surrogate import Multilinear, choose_domain, from_domain, to_domain
 
@@ -195,6 +195,54 @@ def load_samples(pad, build="build"):
     return data
 
 
+def thinned(subgrid, loads):
+    return bool(subgrid) and not subgrid_mod.whole(loads)
+
+
+def completed_runs(runs, lines, transitions, loads, quantities, subgrid):
+    """Runs with a whole table at every grid point, the entries that the sub-grid left out
+    rebuilt from the anchors. Each value is taken at the model's digits first, so that a
+    fit from the committed model rebuilds the same values."""
+    if not thinned(subgrid, loads):
+        return runs
+    kept = [c for c in loads if c in subgrid["loads"]]
+    corners = {tuple(p) for p in subgrid["anchors"]}
+    held = {}
+    for run in runs:
+        pvt = tuple(run["pvt"])
+        if on_grid(lines, pvt):
+            held[(pvt, run["transition"], run["load"])] = {
+                q: float(f"{v:.{DIGITS}g}") for q, v in run["measures"].items()}
+
+    def table(pvt, quantity):
+        try:
+            return [[held[(pvt, t, c)][quantity] for c in loads] for t in transitions]
+        except KeyError:
+            raise ModelError(f"the anchor at {pvt} lacks a whole table of {quantity}")
+
+    out = list(runs)
+    rebuilt = {}
+    for quantity in quantities:
+        try:
+            anchored = subgrid_mod.Anchored({p: table(p, quantity) for p in corners},
+                                            transitions, loads)
+            for pvt in grid_mod.points(lines):
+                if pvt in corners:
+                    continue
+                entries = {(t, c): held[(pvt, t, c)][quantity] for t in transitions
+                           for c in kept if (pvt, t, c) in held}
+                values = subgrid_mod.reconstruct(anchored, pvt, kept, entries)
+                for i, t in enumerate(transitions):
+                    for j, c in enumerate(loads):
+                        if (pvt, t, c) not in held:
+                            rebuilt.setdefault((pvt, t, c), {})[quantity] = float(values[i, j])
+        except subgrid_mod.SubgridError as error:
+            raise ModelError(f"{quantity}: {error}")
+    for (pvt, t, c), measures in sorted(rebuilt.items(), key=repr):
+        out.append({"pvt": list(pvt), "transition": t, "load": c, "measures": measures})
+    return out
+
+
 def grid_array(runs, lines, transitions, loads, quantity):
     """Grid values of one quantity on a unit's lines, shaped PVT by transition by load, PVT
     by transition for a table without a load index, or PVT alone for a capacitance. Runs
@@ -260,8 +308,11 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
             transitions = list(map(float, group["transition_ns"]))
             loads = list(map(float, group["load_pf"]))
             keys_held[f"{arc}:{unit['name']}"] = group["key"]
-            for quantity in pads.mode_measures(description, arc_classes[arc], unit["name"]):
-                values, rows = grid_array(group["runs"], lines, transitions, loads, quantity)
+            quantities = list(pads.mode_measures(description, arc_classes[arc], unit["name"]))
+            runs = completed_runs(group["runs"], lines, transitions, loads, quantities,
+                                  unit.get("subgrid"))
+            for quantity in quantities:
+                values, rows = grid_array(runs, lines, transitions, loads, quantity)
                 own.setdefault((arc, quantity), {})[unit["name"]] = \
                     (lines, transitions, loads, grid_mod.apply(lines, values, rounded), rows)
 
@@ -350,6 +401,9 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
     identification = {u["name"]: {k: u[k] for k in ("stopped", "next_points", "rounds",
                                                    "points", "transients")}
                       for u in data["units"]}
+    for unit in data["units"]:
+        if unit.get("subgrid"):
+            identification[unit["name"]]["subgrid"] = unit["subgrid"]
     command = f"upvt fit --pad {pad} --model {name}" + (" --release" if release else "") + \
         (" --from-release" if from_release else "")
     model = {
@@ -537,7 +591,8 @@ def committed_values(release, description, table_keys):
         if provenance["index"].get(name) != index:
             continue
         held = found.setdefault((table["arc"], table["mode"]), {})
-        for key, value in table_entries(release["grids"][table["mode"]], table):
+        for key, value in table_entries(release["grids"][table["mode"]], table,
+                                        release["identification"][table["mode"]].get("subgrid")):
             held.setdefault(key, {})[table["quantity"]] = value
     for name in ("pincap", "inputcap"):
         if table_keys.get((name, name)) != provenance[name]:
@@ -561,14 +616,19 @@ def complete(found, release, description):
             for k, held in found.items()}
 
 
-def table_entries(lines, table):
-    """(pvt, transition, load) and value of every grid entry and intermediate row of a
-    table."""
+def table_entries(lines, table, subgrid=None):
+    """(pvt, transition, load) and value of every simulated grid entry and intermediate row
+    of a table. An entry that the sub-grid left out was rebuilt, not simulated, and is not
+    given."""
     loads = table["load_pf"] or [None]
+    left_out = thinned(subgrid, table["load_pf"])
+    corners = {tuple(p) for p in subgrid["anchors"]} if left_out else set()
     for pvt in grid_mod.points(lines):
         values = grid_mod.value_at(lines, table["values"], pvt)
         for m, transition in enumerate(table["transition_ns"]):
             for n, load in enumerate(loads):
+                if left_out and pvt not in corners and load not in subgrid["loads"]:
+                    continue
                 at = (m,) + ((n,) if load is not None else ())
                 yield (pvt, transition, load), float(values[at])
     for row in table.get("intermediate", []):
@@ -613,7 +673,8 @@ def samples_from_model(model, description):
             group = arcs.setdefault(table["arc"], {
                 "key": provenance["tables"][name], "transition_ns": table["transition_ns"],
                 "load_pf": table["load_pf"], "entries": {}})
-            for key, value in table_entries(model["grids"][mode], table):
+            for key, value in table_entries(model["grids"][mode], table,
+                                            model["identification"][mode].get("subgrid")):
                 group["entries"].setdefault(key, {})[table["quantity"]] = value
         units.append(unit_record(model, mode, arcs))
     for name in ("pincap", "inputcap"):

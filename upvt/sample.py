@@ -412,7 +412,7 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
         mode = by_name.get(unit.name)
         record = {"name": unit.name, "lines": identify.final_lines(unit),
                   "stopped": unit.stopped, "next_points": unit.next_points,
-                  "rounds": unit.rounds,
+                  "rounds": unit.rounds, "subgrid": subgrid_record(unit),
                   "points": len({p for v in unit.values.values() for p, _, _ in v}),
                   "transients": transient_count(description, unit, mode), "arcs": {}}
         for arc, spec in unit.arcs.items():
@@ -432,6 +432,15 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(out, indent=1))
     return path, out, units
+
+
+def subgrid_record(unit):
+    """The loads a unit's grid points off its anchors simulate, the anchors and the rounds
+    that chose them; None without a sub-grid."""
+    if unit.subgrid is None:
+        return None
+    return {"loads": list(unit.subgrid), "anchors": [list(p) for p in sorted(unit.corners)],
+            "rounds": unit.subgrid_rounds}
 
 
 def netlist_of_record(pad, build, description):
