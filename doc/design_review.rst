@@ -19,7 +19,9 @@ E15 are the findings of the one reviewer who read the requirements and our plan 
 work and nothing else. Code E16 was found by our first runs of ``signoff extract``, and
 codes E17 and E18 by the held-out runs of the release sample. Codes I1 to I5 are one
 reviewer's findings on the plan for grid-size identification, from short computations on
-the grid values of model 5927a595ff1f.
+the grid values of model 5927a595ff1f. Codes G1 to G9 are the findings of the one reviewer
+who read the requirements and our plan for the VCCD coefficient grid and the index
+sub-grid and nothing else.
 
 .. list-table::
    :header-rows: 1
@@ -756,3 +758,70 @@ the grid values of model 5927a595ff1f.
        entry only where all of these match and simulates the rest.
      - tests/test_check.py (a record whose load changed is simulated again and the others
        are read, garbled records fail).
+   * - G1
+     - The sub-grid chosen at the starting grid alone is measured at the two points of the
+       middle VDDIO line on the lowest face with the VCCD lever on, and never at the upper
+       face or the inner temperature line where the largest left-out errors lie.
+     - high
+     - The first round's cell centres take whole tables as well, which puts check points
+       on the inner temperature line and, with the lever, on the upper face and between
+       the VCCD lines. The sub-grid is chosen again from them after the first round and
+       only grows. Their whole tables also measure the PVT error and the rebuild together.
+     - tests/test_subgrid.py (points off the anchors simulate the sub-grid only, the first
+       round's cell centres hold whole tables).
+   * - G2
+     - A ratio cannot carry a table with a non-positive value, such as an energy, and a
+       ratio near a sign change blows up.
+     - high
+     - A unit with a non-positive value in any table of the sub-grid's deck keeps every
+       load, and its PVT share stays 2%. The rebuild refuses a non-positive anchor or
+       sub-grid value.
+     - tests/test_subgrid.py (a signed table keeps every load, a negative anchor fails).
+   * - G3
+     - The plan has no release sample, count against 1,000 transients, break-even, 16-corner
+       summary or direct run at a rebuilt entry.
+     - high
+     - Not built. signoff/pending holds it as ``upvt:cost``.
+     - signoff/pending ``upvt:cost``.
+   * - G4
+     - A fixed share split costs the PVT rounds their share even where the sub-grid keeps
+       every load, and a share of 2% or more leaves none.
+     - medium
+     - A unit whose sub-grid keeps every load, or that has no table with more than two
+       loads, keeps the whole 2%. ``subgrid_pct`` must lie strictly inside 0 to
+       ``share_pct``. The split for gpiov2 is chosen with the release sample, with the
+       measured errors per number of loads in doc/grid_study.rst.
+     - tests/test_subgrid.py (the share in both cases, shares outside the range refused).
+   * - G5
+     - With the lever, the domain test on the lowest face never sees a non-positive value
+       on an upper face.
+     - medium
+     - Any non-positive value on any face keeps plain values. The domain is still chosen by
+       the inner VDDIO lines of the lowest face, as for the grid without faces, which
+       predicts the inner lines from the outer ones and so is no tie.
+     - tests/test_faces.py (a non-positive value on the upper face keeps plain values).
+   * - G6
+     - The count is undefined where entries are read from the committed model.
+     - medium
+     - The unit's transients count every entry it holds by rule, simulated now or read from
+       the committed model, as before. Rebuilt entries are never counted or read back.
+       The count of the release sample is to come.
+     - tests/test_subgrid.py (rebuilt entries are not given back as simulated ones),
+       signoff/pending ``upvt:cost``.
+   * - G7
+     - The two relative errors compound, so 0.8% and 1.2% make 2.0096%.
+     - low
+     - The PVT share is 1.02 / (1 + s) - 1.
+     - tests/test_subgrid.py (the compounded share).
+   * - G8
+     - A proof entry at a grid point that is no anchor would be a rebuilt value.
+     - low
+     - The proof's entries lie at the box corners, which are the anchors.
+     - upvt/proof.py ``proof_entries``.
+   * - G9
+     - The figures quoted came from model e01a72d1c592, on grids with few upper-face
+       points, and the single-anchor rebuild did not match the issue's 1.52%.
+     - low
+     - ``python bench/levers.py`` runs the product's own code on model 5927a595ff1f, the
+       fixed 2 x 5 x 5 grid, and on e01a72d1c592. doc/grid_study.rst gives both.
+     - doc/grid_study.rst.

@@ -138,6 +138,102 @@ grid is every line that a grid may reach at depth 4, 9 lines an axis.
 The transients column counts every transient that the unit's values took, whether this
 run simulated it or the first release did.
 
+The cost of a point
+-------------------
+
+A grid point costs one transient per table entry of its mode, 20 for dm=110. Two levers cut
+that cost, and both are built in ``upvt sample`` and ``upvt fit`` (doc/method.rst). The pad
+description asks for them with ``vccd_coefficient`` and ``subgrid_pct`` in its
+``[identification]`` table. The gpiov2 description does not set them yet, because either
+key changes the provenance key, and the committed model must then be sampled again with
+them. That release sample has not been run, and signoff/pending holds it as
+``upvt:cost``.
+
+We measured both levers on the committed grid values with ``python bench/levers.py MODEL``,
+which runs the product's own surface and sub-grid code. Model 5927a595ff1f is the first
+release's, on the fixed 2 x 5 x 5 grid (``git show
+6b88f4c:models/sky130_fd_io__top_gpiov2.tt.cnd.json``). Model e01a72d1c592 is the present
+release.
+
+**The VCCD coefficient grid.** Each upper VCCD face keeps only the box corners, and the
+figure is the worst error at the face's other grid points. These points are left out of
+the fit, so the figure is measured where the lever saves points.
+
+.. list-table:: Worst error at the upper face's left-out points, coefficient grid on the
+   box corners
+   :header-rows: 1
+
+   * - unit
+     - 5927a595ff1f, 21 points left out
+     - e01a72d1c592
+     - where
+   * - dm=110, SLOW=0
+     - 0.37%
+     - 0.37%, 5 points
+     - disable fall at 1.98 V, 3.63 V, 42.5 C (0.22% in plain values)
+   * - dm=111, SLOW=0 and 1
+     - 0.26%
+     - 0.07%, 2 points
+     - rise slew at 1.98 V, 3.135 V, -40 C
+   * - PAD capacitance
+     - 0.04%
+     - 0.00%, 2 points
+     - rise at 1.98 V, 2.97 V, 42.5 C
+   * - input capacitances
+     - 5.01%
+     - 4.17%, 5 points
+     - OUT fall at 1.98 V, 3.465 V, 1.25 C
+
+The modes' VCCD difference is smooth, so their upper faces can stay on the corners.
+OUT, OE_N and the mode pins sit in the VCCD domain, and their capacitance bends with VCCD,
+so identification refines the input capacitances' upper face by its own error. With the
+lever the starting grid is 10 points and the least budget is 29 points, against 12 and 34.
+
+**The index sub-grid.** Off the box corners a point simulates every transition at a subset
+of the loads, and the left-out entries are rebuilt from the corners (doc/method.rst). The
+figure is the worst error at the left-out entries of every grid point that is no corner,
+40 points of 5927a595ff1f, as the sub-grid grows from the load ends by the load of the
+worst error. These are whole tables that every point of the fixed grid holds.
+
+.. list-table:: Worst left-out error of dm=110's sub-grid on model 5927a595ff1f
+   :header-rows: 1
+
+   * - loads kept
+     - worst left-out error
+     - where
+   * - 1, 50
+     - 3.98%
+     - rise slew at 1.5 ns, 11.25 pF, 1.62 V, 2.97 V, 42.5 C
+   * - 1, 11.25, 50
+     - 1.20%
+     - enable rise slew at 0.05 ns, 5.5 pF
+   * - 1, 5.5, 11.25, 50
+     - 1.01%
+     - rise slew at 0.05 ns, 30 pF
+   * - 1, 5.5, 11.25, 30, 50
+     - 0.79%
+     - enable rise slew at 1.5 ns, 7.5 pF
+   * - 6 loads, with 7.5
+     - 0.64%
+     - fall slew at 0.05 ns, 15 pF
+   * - 7 loads, with 15
+     - 0.49%
+     - rise slew at 1.5 ns, 3.5 pF
+   * - 8 loads, with 3.5
+     - 0.28%
+     - fall slew at 0.05 ns, 22.5 pF
+
+The slews carry the error, and it falls slowly with each load. The sub-grid takes its share
+from the surrogate's 2%, and the PVT rounds stop at the rest, 1.02 / (1 + s) - 1 for a
+sub-grid share s, since the two errors compound. A share of 0.8% keeps 5 of 9 loads, so a
+point off the corners costs 12 transients instead of 20, and the PVT rounds stop at 1.19%.
+A share of 0.5% keeps 7 loads, 16 transients, and leaves 1.49%. dm=111 has two loads and
+gains nothing. The share is chosen with the release sample, which measures how many points
+the tighter PVT share costs. An earlier computation that rebuilt each point from its one
+nearest corner, with the ratio linear in load, left 1.28 to 1.54% with 8 of 9 loads on
+model e01a72d1c592, so the rebuild reads the ratio against the corners' surface in
+logarithms.
+
 Why the starting grid was not kept
 ----------------------------------
 

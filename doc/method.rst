@@ -355,6 +355,57 @@ midpoint rule, the share, the depth and the sentinel rule. It does not hold the 
 reach. Each unit's lines are stored with its values under the value digest, together with
 its rounds. A rerun with the same inputs reaches the same grid.
 
+VCCD coefficient grid and index sub-grid
+----------------------------------------
+
+Two keys of the ``[identification]`` table cut the cost of a point. Each enters the
+provenance key only when it is set, and the gpiov2 description sets neither yet
+(doc/grid_study.rst has their measured errors).
+
+With ``vccd_coefficient = true`` each VCCD line above the first has its own VDDIO and
+temperature lines, its upper face. The lowest face is multilinear on its own lines. In the
+VCCD interval below an upper face the value is the surface on the face below plus the VCCD
+offset times the interval's coefficient. The coefficient is the difference quotient from
+the surface on the face below to the upper face's values, taken at the upper face's points
+and interpolated on its lines. The surface therefore holds every grid value, stays
+continuous across VCCD faces and cell faces, and is the trilinear form where every face has
+the same lines.
+
+- An upper face starts on the box corners, so the starting grid is 6 points on the lowest
+  face and 4 above, and the least budget is 29 points.
+- A round simulates the lowest face's midpoints and cell centres, each upper face's, and
+  the VCCD midpoints at each upper face's points and cell centres. It also simulates the
+  point below each upper-face midpoint where no grid or intermediate point holds it.
+- An upper-face midpoint counts the error of its VCCD difference from the point below, so
+  that its group does not carry the lower face's error too. The other midpoints count the
+  error of the surface. The group with the largest root mean square error is halved, in the
+  order VCCD, VDDIO, temperature and then the upper faces. Halving VCCD gives both halves
+  of an interval its upper face's lines.
+- The domain of a table is chosen on the lowest face, and any non-positive value on any
+  face keeps plain values.
+
+With ``subgrid_pct`` set, the eight box corners of a unit, its anchors, take whole tables,
+and every other grid point takes every transition at a sub-grid of the loads. A left-out
+entry is rebuilt as the anchors' surface at the point, multilinear in logarithms over the
+box corners, times the ratio of the point's own values to that surface at the kept loads,
+interpolated linearly in log load.
+
+- The sub-grid starts from the load ends. The starting grid and the first round's cell
+  centres take whole tables, and while the worst left-out error at those points is above
+  ``subgrid_pct``, the load where it lies joins the sub-grid. The sub-grid is chosen once
+  from the starting grid, so that the first round's sentinels come from it, and again after
+  the first round, and it only grows.
+- The PVT rounds then stop at 1.02 / (1 + s) - 1, for a sub-grid share s, since the two
+  errors compound. A unit whose sub-grid keeps every load keeps the whole 2%.
+- A table with two loads or none is whole. A unit with a non-positive value keeps every
+  load, since a ratio cannot carry a sign change.
+- Sentinels at intermediate points come from the sub-grid.
+- ``upvt fit`` writes the rebuilt whole tables, each value taken at the model's six digits
+  first, so the lookup does not change and ``fit --from-release`` rebuilds the same values.
+  The model records each unit's sub-grid and anchors. A rebuilt entry is never read back
+  as a simulated one, neither by the sample's reuse nor by ``fit --from-release``. The
+  proof's entries lie at the box corners, which are anchors.
+
 Surrogate
 ---------
 

@@ -1,4 +1,5 @@
 import json
+import math
 
 import numpy as np
 import pytest
@@ -275,3 +276,12 @@ def test_a_model_on_a_coefficient_grid_is_fitted_written_and_looked_up(fitted):
     axes = {"vccd": [1.9], "vddio": [3.2], "temp": [60.0]}
     expected = surface(axes, [0.05, 1.5], [1.0, 50.0], scale)[0, 0, 0]
     assert np.allclose(looked["values"], expected, rtol=1e-5)
+
+
+def test_a_non_positive_value_on_an_upper_face_keeps_plain_values():
+    grid = {"vccd": VCCD, **BASE, "faces": [CORNERS]}
+    lower_face = plane(BASE, lambda d, t: math.exp(2.0 * d) * (1.0 + 0.001 * (t + 40.0)))[..., None]
+    upper_face = plane(CORNERS, lambda d, t: 2.0 + 0.3 * d + 0.001 * t)[..., None]
+    assert identify.domain_of(grid, [lower_face, upper_face]) == "log"
+    upper_face[0, 0, 0] = -0.1
+    assert identify.domain_of(grid, [lower_face, upper_face]) == "plain"

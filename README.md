@@ -32,7 +32,9 @@ The committed model is rebuilt by `upvt extract`, `upvt sample --modes
 committed check summary and held-out records by `upvt check --holdout 16 --release`.
 `upvt options --points all --release` reruns the option study, which the proof requires on
 the netlist of record. `sample` identifies a PVT grid for each mode and capacitance deck,
-round by round, within the budget of distinct PVT points (doc/method.rst). It takes every
+round by round, within the budget of distinct PVT points (doc/method.rst). A pad
+description may also ask for a VCCD coefficient grid and an index sub-grid, which cut the
+transients of a point; gpiov2's does not yet (doc/grid_study.rst). It takes every
 entry that the committed model holds under the same table key and index, and simulates the
 rest (`--resimulate` runs them all). It runs `upvt extract` itself where the netlist of
 record is missing. The release sample used 57 PVT points and 967 transients, of which it
