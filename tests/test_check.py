@@ -360,3 +360,40 @@ def test_families_need_a_cnd_model(fitted):
     model = dict(model_mod.load(pad, None, fitted), model="bb")
     with pytest.raises(model_mod.ModelError, match="cnd model"):
         check.family_errors(pad, [], model, fitted)
+
+
+def test_transients_of_a_whole_point_against_a_hand_count():
+    description = pads.load(PAD)
+    # dm=110: 2 transitions by 9 loads in the output deck, which the enables share, and
+    # one disable transient per transition. dm=111 keeps two loads.
+    assert sample.point_transients(description, ["dm=110,slow=0"]) == 2 * 9 + 2
+    assert sample.point_transients(description, ["dm=111,slow=0"]) == 2 * 2 + 2
+    # SLOW does not act on pulled edges, so dm=111 at SLOW=1 takes the SLOW=0 transients.
+    assert sample.point_transients(description, ["dm=111,slow=0", "dm=111,slow=1"]) == 6
+    assert sample.point_transients(description, ["dm=110,slow=1"]) == 20
+    assert sample.point_transients(description, ["dm=110,slow=0", "dm=110,slow=1"]) == 40
+    assert sample.point_transients(description, ["pincap", "inputcap"]) == 2
+
+
+def test_the_count_against_the_full_and_fixed_grids(fitted):
+    from upvt import model as model_mod
+    description = pads.load(PAD)
+    model = model_mod.load(PAD, None, fitted)
+    rows = {r["unit"]: r for r in check.identification_rows(model, description)}
+    assert rows["dm=110,slow=0"]["full_grid_transients"] == 20 * 9 ** 3 == 14580
+    assert rows["dm=110,slow=0"]["fixed_grid_transients"] == 1000
+    assert rows["pincap"]["fixed_grid_transients"] == 50
+
+
+@pytest.mark.parametrize("used, corners", [(967, 967 / 28), (None, None)])
+def test_the_break_even_in_direct_corners(used, corners):
+    description = pads.load(PAD)
+    model = {"identification": {name: {} for name in ("dm=110,slow=0", "dm=111,slow=0",
+                                                      "dm=111,slow=1", "pincap", "inputcap")},
+             "sample": {"transients_used": used}}
+    cost = check.break_even(model, description)
+    if corners is None:
+        assert cost is None
+    else:
+        assert cost["corner_transients"] == 28
+        assert cost["corners"] == pytest.approx(corners)

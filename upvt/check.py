@@ -299,10 +299,15 @@ def family_table(errors):
                       for family in FAMILIES])
 
 
-def identification_rows(model):
+# The first release's fixed grid, 2 x 5 x 5 with whole tables at every point.
+FIXED_GRID_POINTS = 50
+
+
+def identification_rows(model, description=None):
     """Per unit of the model, the rounds identification ran, the grid it fitted, its
     grid points, the simulated points off that grid, and the transients that its values
-    took, in this sample or from the committed model."""
+    took, in this sample or from the committed model. With the pad description, also the
+    transients of the full grid and of the first release's fixed grid."""
     rows = []
     for name, record in model["identification"].items():
         lines = model["grids"].get(name)
@@ -321,7 +326,25 @@ def identification_rows(model):
                      "transients": record["transients"], "worst_pct": last["worst_pct"],
                      "stopped": record["stopped"], "next_points": record["next_points"],
                      "subgrid": (record.get("subgrid") or {}).get("loads")})
+        if description is not None:
+            depth = identify.rules(description)["depth"]
+            whole = sample.point_transients(description, [name])
+            # A grid line is never closer than two lattice steps, so the full grid has
+            # 2 ** (depth - 1) + 1 lines an axis.
+            rows[-1].update(point_transients=whole,
+                            full_grid_transients=whole * (2 ** (depth - 1) + 1) ** 3,
+                            fixed_grid_transients=whole * FIXED_GRID_POINTS)
     return rows
+
+
+def break_even(model, description):
+    """The sample's transients in all, and the direct corners over the same units and
+    whole tables that they would pay for; None where the model does not record them."""
+    used = model.get("sample", {}).get("transients_used")
+    if used is None:
+        return None
+    corner = sample.point_transients(description, list(model["identification"]))
+    return {"transients": used, "corner_transients": corner, "corners": used / corner}
 
 
 def identification_text(row):
@@ -330,6 +353,9 @@ def identification_text(row):
             f"{row['grid_points']} grid points and {row['intermediate_points']} intermediate "
             f"points, {row['transients']} transients, worst {row['worst_pct']:.2f}% at the "
             f"last round's intermediate points")
+    if "full_grid_transients" in row:
+        text += (f"; the full grid would take {row['full_grid_transients']:,} and the first "
+                 f"release's fixed grid {row['fixed_grid_transients']:,}")
     if row.get("subgrid"):
         text += (f", off its anchors a sub-grid of {len(row['subgrid'])} loads "
                  f"({', '.join(f'{c:g}' for c in row['subgrid'])} pF)")
@@ -419,9 +445,17 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
           f"from the cache, {counts['read']} entries read from {records_path.name}, "
           f"{len(corners)} held-out corners, {entries} entries, "
           f"{'every mode' if modes is None else 'CI modes ' + '; '.join(modes)}")
-    identification = identification_rows(model)
+    identification = identification_rows(model, description)
     for row in identification:
         print(f"upvt check: identification of {identification_text(row)}")
+    cost = break_even(model, description)
+    if cost is None:
+        print("upvt check: the model does not record its sample's transients in all, so no "
+              "break-even is given")
+    else:
+        print(f"upvt check: the sample took {cost['transients']:,} transients in all, the cost "
+              f"of {cost['corners']:.1f} direct corners of {cost['corner_transients']} "
+              f"transients each")
     for key, arc in sorted(arcs.items()):
         at = arc["worst_at"]
         load = "PAD held" if at["load"] is None else f"{at['load']:g} pF"
@@ -461,7 +495,7 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
            "model": {"path": model["path"], "digest": model["digest"]},
            "transients": counts, "arcs": arcs, "results": results, "kit": comparison,
            "misses": misses, "excused": notes, "families": table,
-           "identification": identification}
+           "identification": identification, "break_even": cost}
     path = Path(build) / "check" / f"{pad}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(out, indent=1))

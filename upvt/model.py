@@ -415,6 +415,8 @@ def fit(pad, name="cnd", build="build", release=False, from_release=False, write
         "sample": {k: data.get(k) for k in ("budget", "points_used", "transients")},
         "tables": tables, "pincap": pincap, "inputcap": inputcap,
     }
+    if data.get("transients_used") is not None:
+        model["sample"]["transients_used"] = data["transients_used"]
     model["digest"] = digest(model)
     for unit in data["units"]:
         if unit["stopped"] != "share":
@@ -687,7 +689,7 @@ def samples_from_model(model, description):
     return {"units": units, "provenance": fields,
             "identification": provenance["identification"],
             **{k: model.get("sample", {}).get(k) for k in ("budget", "points_used",
-                                                          "transients")}}
+                                                          "transients", "transients_used")}}
 
 
 def unit_record(model, name, arcs):

@@ -10,14 +10,26 @@ def write(path, out):
     lines += ["", "Grids that identification reached, per mode and capacitance deck. "
               "Intermediate points are the simulated points off the fitted grid.", "",
               "| unit | grid | rounds | grid points | intermediate points | transients | "
-              "worst at the last round | stopped by |", "|---|---|---|---|---|---|---|---|"]
+              "full grid | fixed grid | worst at the last round | stopped by |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for row in out["identification"]:
         stopped = row["stopped"]
         if stopped == "budget":
             stopped = f"budget, {row['next_points']} more points for the next round"
         lines.append(f"| {row['unit']} | {row['grid']} | {row['rounds']} | "
                      f"{row['grid_points']} | {row['intermediate_points']} | "
-                     f"{row['transients']} | {row['worst_pct']:.2f}% | {stopped} |")
+                     f"{row['transients']} | {row['full_grid_transients']:,} | "
+                     f"{row['fixed_grid_transients']:,} | {row['worst_pct']:.2f}% | "
+                     f"{stopped} |")
+    cost = out.get("break_even")
+    lines.append("")
+    if cost is None:
+        lines.append("The model does not record its sample's transients in all, so no "
+                     "break-even is given.")
+    else:
+        lines.append(f"The sample took {cost['transients']:,} transients in all, the cost of "
+                     f"{cost['corners']:.1f} direct corners of {cost['corner_transients']} "
+                     f"transients each.")
     kit = out["kit"]
     lines += ["", f"Median error against the kit's tables at the nominal corner: "
               f"{kit['median_pct']:.2f}% over {len(kit['entries'])} entries "

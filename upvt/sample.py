@@ -262,19 +262,46 @@ def units_of(description, modes):
     return units
 
 
-def transient_count(description, unit, mode):
-    """Transients the unit's measured entries took: one per entry of a deck, shared by the
-    arc classes of that deck, times the transients of a split template."""
+def transient_keys(description, unit, mode):
+    """The distinct transients that the unit's measured entries took. The arc classes of a
+    deck share its transients, a split template takes several, and a SLOW=1 entry takes the
+    SLOW=0 transients of the edges that SLOW does not act on."""
     if mode is None:
-        return len({p for values in unit.values.values() for p, _, _ in values})
+        return {(unit.name, p) for values in unit.values.values() for p, _, _ in values}
     arc_classes = {c["name"]: c for c in description["arc_class"]}
-    runs = {}
+    found = set()
     for (arc, _), values in unit.values.items():
-        arc_class = arc_classes[arc]
         for pvt, t, c in values:
-            runs[(arc_class["deck"], pvt, t, c)] = len(
-                entry_points(description, arc_class, mode, (pvt, t, c)))
-    return sum(runs.values())
+            for template, point in entry_points(description, arc_classes[arc], mode,
+                                                (pvt, t, c)):
+                found.add((template, json.dumps(point, sort_keys=True)))
+    return found
+
+
+def transient_count(description, unit, mode):
+    return len(transient_keys(description, unit, mode))
+
+
+def point_transients(description, names):
+    """Transients of one direct corner with whole tables of the units named, a mode or a
+    capacitance deck each."""
+    pvt = tuple(float(description["nominal"][a]) for a in corner_mod.AXES)
+    found = set()
+    for name in names:
+        if name in ("pincap", "inputcap"):
+            found.add((name, pvt))
+            continue
+        mode = pads.parse_mode(name)
+        for arc_class in description["arc_class"]:
+            if not listed(description, arc_class, mode):
+                continue
+            index = pads.index_of(arc_class, mode)
+            for t in index["transition_ns"]:
+                for c in index["load_pf"] or [None]:
+                    for template, point in entry_points(description, arc_class, mode,
+                                                        (pvt, t, c)):
+                        found.add((template, json.dumps(point, sort_keys=True)))
+    return len(found)
 
 
 class Simulator:
@@ -408,6 +435,10 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
            "provenance": model_mod.provenance_fields(description, net),
            "identification": rules, "budget": budget, "points_used": len(used),
            "units": [], "transients": simulate.counts}
+    taken = set()
+    for unit in units:
+        taken |= transient_keys(description, unit, by_name.get(unit.name))
+    out["transients_used"] = len(taken)
     for unit in units:
         mode = by_name.get(unit.name)
         record = {"name": unit.name, "lines": identify.final_lines(unit),
