@@ -252,3 +252,31 @@ def test_a_fit_on_a_sub_grid_rebuilds_the_left_out_entries(fitted):
     model_mod.fit(PAD, "cnd", fitted, from_release=True)
     again = model_mod.read(fitted / "model" / f"{PAD}.tt.cnd.json")
     assert again["tables"] == model["tables"]
+
+
+# PROOF
+
+@pytest.mark.parametrize("factor, passes", [(1.0199, True), (1.0201, False),
+                                            (0.9801, True), (0.9799, False), (0.5, False)])
+def test_a_rebuilt_entry_answers_to_the_surrogate_share(fitted, factor, passes):
+    from upvt import proof
+    from test_model import fresh_values
+    thinned_sample(fitted)
+    model_mod.fit(PAD, "cnd", fitted, release=True)
+    model = model_mod.read(model_mod.release_path(PAD, "tt"))
+    rebuilt = proof.rebuilt_entries(model)
+    # out_pad and oe_enable on dm=110 have nine loads; 7.5 pF is the left-out load
+    # nearest the middle, 7.07 pF in log load.
+    assert [(arc, mode) for arc, mode, _, _, _ in rebuilt] == [
+        ("out_pad", "dm=110,slow=0"), ("oe_enable", "dm=110,slow=0")]
+    assert all(entry[2:] == ((1.62, 2.97, 42.5), 1.5, 7.5) for entry in rebuilt)
+    fresh = fresh_values(model)
+    for arc, mode, pvt, t, c in rebuilt:
+        for quantity in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            value = proof.committed_value(model, arc, mode, quantity, pvt, t, c)
+            fresh[(f"{arc}:{mode}", quantity, pvt, t, c)] = value * (
+                factor if (arc, quantity) == ("out_pad", "cell_fall") else 1.0)
+    worst, lines, failures = proof.judge(model, fresh)
+    assert (not failures) is passes
+    assert worst == pytest.approx(0.0, abs=1e-12)
+    assert any("rebuilt from the anchors" in line for line in lines)

@@ -48,6 +48,34 @@ def proof_entries(model, per_table=2, modes=None):
     return entries
 
 
+def rebuilt_entries(model, modes=None):
+    """One entry a table that the sub-grid left out, so rebuilt from the anchors: the first
+    grid point that is no anchor, the last transition and the left-out load nearest the
+    middle of the index in log load."""
+    found = []
+    for table in model["tables"]:
+        if modes is not None and table["mode"] not in modes:
+            continue
+        subgrid = model["identification"][table["mode"]].get("subgrid")
+        loads = table["load_pf"]
+        if not model_mod.thinned(subgrid, loads):
+            continue
+        left_out = [c for c in loads if c not in subgrid["loads"]]
+        if not left_out:
+            continue
+        anchors = {tuple(p) for p in subgrid["anchors"]}
+        pvt = next((p for p in grid_mod.points(model["grids"][table["mode"]])
+                    if p not in anchors), None)
+        if pvt is None:
+            continue
+        middle = math.sqrt(loads[0] * loads[-1])
+        load = min(left_out, key=lambda c: (abs(math.log(c / middle)), c))
+        entry = (table["arc"], table["mode"], pvt, table["transition_ns"][-1], load)
+        if entry not in found:
+            found.append(entry)
+    return found
+
+
 def committed_value(model, arc, mode, quantity, pvt, transition, load):
     table = next(t for t in model["tables"] if (t["arc"], t["mode"], t["quantity"]) ==
                  (arc, mode, quantity))
@@ -174,7 +202,8 @@ def simulate(description, model, net, build, workers=None, per_table=2, modes=No
     arc_classes = {c["name"]: c for c in description["arc_class"]}
     fresh, transients = {}, 0
     by_arc = {}
-    for arc, mode, pvt, transition, load in proof_entries(model, per_table, modes):
+    for arc, mode, pvt, transition, load in proof_entries(model, per_table, modes) + \
+            rebuilt_entries(model, modes):
         by_arc.setdefault(arc, []).append((pads.parse_mode(mode), (pvt, transition, load)))
     # The build's cache is not read, since the proof is a fresh run by definition. Arc
     # classes of one deck share a cache of this run only, so a transient runs once.
@@ -236,6 +265,13 @@ def judge(model, fresh, per_table=2, modes=None):
     wanted += [(f"inputcap:{pin}", m, pvt, None, None)
                for pvt in pincap_entries(model, "inputcap", per_table)
                for pin in model["inputcap"]["pins"] for m in ("c_rise", "c_fall")]
+    # A rebuilt entry answers to the surrogate's share, since at a grid point the PVT
+    # surface adds nothing to the sub-grid's error.
+    rebuilt = {(f"{arc}:{mode}", quantity, pvt, t, c)
+               for arc, mode, pvt, t, c in rebuilt_entries(model, modes)
+               for quantity in quantities[(arc, mode)]}
+    wanted += sorted(rebuilt - set(wanted), key=repr)
+    share = model["provenance"]["identification"]["share_pct"] / 100.0
     missing = [w for w in wanted if w not in fresh]
     if missing:
         raise ProofError(f"no fresh value for {len(missing)} proof entries, first {missing[0]}")
@@ -257,14 +293,20 @@ def judge(model, fresh, per_table=2, modes=None):
             held = "PAD held" if load is None else f"{load:g} pF"
             where = (f"{arc} {mode} {quantity} at {corner_mod.text_of(pvt)}, "
                      f"{transition:g} ns, {held}")
+            if key in rebuilt:
+                where += ", rebuilt from the anchors"
             unit = "ns"
         error = difference(fresh[key], value)
         if not math.isfinite(error):
             raise ProofError(f"{where}: ngspice gave {fresh[key]}")
-        worst = max(worst, abs(error))
         line = (f"{where}: committed {value:.6g} {unit}, ngspice {fresh[key]:.6g} {unit} "
                 f"({100 * error:+.4f}%)")
         lines.append(line)
+        if key in rebuilt:
+            if abs(error) > share:
+                failures.append(line + f" past the {100 * share:g}% of a rebuilt entry")
+            continue
+        worst = max(worst, abs(error))
         if abs(error) > LIMIT:
             failures.append(line)
     return worst, lines, failures
