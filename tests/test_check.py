@@ -122,9 +122,9 @@ library (ours) {
         timing_type : combinational;
         when : "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW";
         cell_rise ("t") {
-          index_1("0.05");
-          index_2("1.0");
-          values("2.2358");
+          index_1("0.05, 0.3");
+          index_2("1.0, 3.0");
+          values("2.2358, 2.6", "2.4, 2.8");
         }
       }
     }
@@ -137,7 +137,7 @@ def test_kit_entry_against_hand_calculation(tmp_path):
     kit_path = tmp_path / "kit.lib"
     kit_path.write_text(KIT_TABLE)
     comparison = check.kit_comparison(pads.load(PAD), OURS_TABLE, kit_path, 25.0)
-    [entry] = comparison["entries"]
+    entry = next(e for e in comparison["entries"] if (e["transition"], e["load"]) == (0.05, 1.0))
     # 1 pF outside plus the kit's PAD capacitance is 2.117215 pF of total load.
     # Along the load: (2.117215 - 1.49751) / (3.46242 - 1.49751) = 0.315386
     # Row 0.01 ns: 3.2670386 + 0.315386 * 0.4517138 = 3.409503
@@ -145,8 +145,54 @@ def test_kit_entry_against_hand_calculation(tmp_path):
     # Along the transition (0.05 - 0.01) / 0.25 = 0.16: 3.409503 + 0.16 * 0.101494 = 3.425742
     assert entry["kit"] == pytest.approx(3.425742, abs=2e-6)
     assert entry["error"] == pytest.approx(2.2358 / 3.425742 - 1.0, rel=1e-5)
-    assert comparison["median_pct"] == pytest.approx(34.73, abs=0.01)
     assert comparison["verdict"] == "miss"
+
+    # The other way, only the kit's point at 0.26 ns and 3.46242 pF total, 2.345205 pF
+    # outside, lies inside our index. Ours there, by hand weights:
+    s, u = (0.26 - 0.05) / 0.25, (2.345205 - 1.0) / 2.0
+    ours = (1 - s) * (1 - u) * 2.2358 + (1 - s) * u * 2.6 + s * (1 - u) * 2.4 + s * u * 2.8
+    [back] = comparison["kit_points"]
+    assert (back["transition"], back["kit"]) == (0.26, 3.8206229)
+    assert back["load"] == pytest.approx(2.345205, abs=1e-6)
+    assert back["ours"] == pytest.approx(ours, rel=1e-9)
+    assert comparison["median_at_kit_pct"] == pytest.approx(100 * abs(ours / 3.8206229 - 1))
+
+
+@pytest.mark.parametrize("rows, larger", [
+    # The kit read at our points is 3.4257, 3.8856 and 3.5272, 3.9877. The kit's point
+    # inside our index reads our second row mostly.
+    (("3.4257, 3.8856", "2.0, 2.2"), "at_kit"),
+    (("2.0, 2.2", "3.5272, 3.9877"), "at_ours")])
+def test_the_kit_median_is_the_larger_of_both_ways_in_both_orders(tmp_path, rows, larger):
+    kit_path = tmp_path / "kit.lib"
+    kit_path.write_text(KIT_TABLE)
+    ours = OURS_TABLE.replace('values("2.2358, 2.6", "2.4, 2.8")',
+                              f'values("{rows[0]}", "{rows[1]}")')
+    comparison = check.kit_comparison(pads.load(PAD), ours, kit_path, 25.0)
+    at_ours, at_kit = comparison["median_at_ours_pct"], comparison["median_at_kit_pct"]
+    assert (at_kit > at_ours) is (larger == "at_kit")
+    assert comparison["median_pct"] == max(at_ours, at_kit)
+    arc = next(iter(comparison["by_arc"].values()))
+    assert arc["at_ours_pct"] == pytest.approx(at_ours)
+    assert arc["at_kit_pct"] == pytest.approx(at_kit)
+
+
+def test_a_kit_table_without_a_point_inside_our_index_fails(tmp_path):
+    kit_path = tmp_path / "kit.lib"
+    kit_path.write_text(KIT_TABLE.replace('index_1("0.01, 0.26")', 'index_1("0.01, 0.02")'))
+    with pytest.raises(check.CheckError, match="kit's index"):
+        check.kit_comparison(pads.load(PAD), OURS_TABLE, kit_path, 25.0)
+
+
+@pytest.mark.parametrize("garble", ['values("3.2670386, 3.7187524")',
+                                    'values("3.2670386, x", "3.3683603, 3.8206229")'])
+def test_a_garbled_kit_table_fails(tmp_path, garble):
+    from upvt import liberty
+    kit_path = tmp_path / "kit.lib"
+    kit_path.write_text(KIT_TABLE.replace(
+        'values("3.2670386, 3.7187524", "3.3683603, 3.8206229")', garble))
+    with pytest.raises((check.CheckError, liberty.LibertyError)):
+        check.kit_comparison(pads.load(PAD), OURS_TABLE, kit_path, 25.0)
 
 
 def test_kit_comparison_with_no_match_fails(tmp_path):

@@ -61,10 +61,18 @@ def kit_bound(provenance):
     return KIT_MEDIAN_PCT[kind]
 
 
+def inside(value, index):
+    return index[0] - 1e-12 <= value <= index[-1] + 1e-12
+
+
 def kit_comparison(description, ours_text, kit_path, bound):
+    """Our written tables against the kit's at the nominal corner, both ways: the kit's
+    table read at our index points, and ours read at the kit's own points inside our
+    index. The kit indexes total load, so its index is shifted by its PAD capacitance. The
+    gate takes the larger of the two medians."""
     ours, _ = liberty.read_tables(ours_text)
     kit_arcs, kit_caps = liberty.read_tables(kit.require(kit_path).read_text())
-    entries, unmatched = [], []
+    entries, unmatched, reverse = [], [], []
     for (pin, related, timing_type, when), tables in ours.items():
         kit_tables = kit_arcs.get((pin, related, timing_type, when))
         if kit_tables is None:
@@ -78,17 +86,43 @@ def kit_comparison(description, ours_text, kit_path, bound):
                 unmatched.append(f"{related}->{pin} {quantity}")
                 continue
             k1, k2, kv = kit_tables[quantity]
+            arc = f"{related}->{pin} {timing_type} {' & '.join(sorted(when))}"
             # A table without a load index holds PAD, so it meets the kit at no external load.
             for i, transition in enumerate(index_1):
                 for j, load in enumerate(index_2 or [0.0]):
                     ours_value = float(values[i, j] if index_2 else values[i])
                     reference = interpolate(k1, k2, kv, transition, load + shift)
-                    entries.append({"arc": f"{related}->{pin} {timing_type} "
-                                           f"{' & '.join(sorted(when))}",
-                                    "quantity": quantity, "transition": transition,
-                                    "load": load, "ours": ours_value, "kit": reference,
+                    entries.append({"arc": arc, "quantity": quantity,
+                                    "transition": transition, "load": load,
+                                    "ours": ours_value, "kit": reference,
                                     "error": ours_value / reference - 1.0})
-    median, verdict = median_verdict([e["error"] for e in entries], bound)
+            kit_loads = [c - shift for c in k2] if index_2 else [0.0]
+            for i, transition in enumerate(k1):
+                if not inside(transition, index_1):
+                    continue
+                for j, load in enumerate(kit_loads):
+                    if index_2 and not inside(load, index_2):
+                        continue
+                    reference = float(kv[i, j]) if index_2 else \
+                        interpolate(k1, k2, kv, transition, shift)
+                    ours_value = interpolate(index_1, index_2, values, transition, load)
+                    reverse.append({"arc": arc, "quantity": quantity,
+                                    "transition": transition, "load": load,
+                                    "ours": ours_value, "kit": reference,
+                                    "error": ours_value / reference - 1.0})
+    at_ours, _ = median_verdict([e["error"] for e in entries], bound)
+    if not reverse:
+        raise CheckError("no point of the kit's index lies inside the written tables' index")
+    at_kit, _ = median_verdict([e["error"] for e in reverse], bound)
+    median = max(at_ours, at_kit)
+    verdict = "pass" if median <= bound else "miss"
+    by_arc = {}
+    for name, group in (("at_ours_pct", entries), ("at_kit_pct", reverse)):
+        errors = {}
+        for e in group:
+            errors.setdefault(e["arc"], []).append(abs(e["error"]))
+        for arc, values in errors.items():
+            by_arc.setdefault(arc, {})[name] = 100.0 * statistics.median(values)
     split = {}
     for kind, names in (("delays", ("cell_rise", "cell_fall")),
                         ("slews", ("rise_transition", "fall_transition"))):
@@ -96,7 +130,9 @@ def kit_comparison(description, ours_text, kit_path, bound):
         if errors:
             split[kind] = statistics.median(abs(e) for e in errors) * 100.0
     return {"median_pct": median, "bound_pct": bound, "entries": entries,
-            "unmatched": unmatched, "verdict": verdict, "median_by_kind_pct": split}
+            "unmatched": unmatched, "verdict": verdict, "median_by_kind_pct": split,
+            "median_at_ours_pct": at_ours, "median_at_kit_pct": at_kit,
+            "kit_points": reverse, "by_arc": by_arc}
 
 
 def median_verdict(errors, bound):
@@ -466,9 +502,15 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
         if arc["verdict"] == "miss":
             ok, message = excused(key, arc, excluded)
             (notes if ok else misses).append(message)
-    print(f"upvt check: kit median {comparison['median_pct']:.2f}% over "
-          f"{len(comparison['entries'])} entries (bound {bound:g}%): "
+    print(f"upvt check: kit median {comparison['median_pct']:.2f}%, the larger of "
+          f"{comparison['median_at_ours_pct']:.2f}% over {len(comparison['entries'])} entries "
+          f"at our index points and {comparison['median_at_kit_pct']:.2f}% over "
+          f"{len(comparison['kit_points'])} at the kit's (bound {bound:g}%): "
           f"{comparison['verdict']}")
+    for arc, medians in sorted(comparison["by_arc"].items()):
+        both = ", ".join(f"{medians[k]:.2f}% at {where} points" for k, where in
+                         (("at_ours_pct", "our"), ("at_kit_pct", "the kit's")) if k in medians)
+        print(f"upvt check: kit median of {arc}: {both} (reported)")
     for kind, value in comparison["median_by_kind_pct"].items():
         print(f"upvt check: kit median of {kind} {value:.2f}% (reported)")
     for item in comparison["unmatched"]:
@@ -532,6 +574,10 @@ def write_summary(path, out, holdout):
         "kit_bound_pct": out["kit"]["bound_pct"],
         "kit_median_by_kind_pct": {k: round(v, 3)
                                    for k, v in out["kit"]["median_by_kind_pct"].items()},
+        "kit_median_at_ours_pct": round(out["kit"]["median_at_ours_pct"], 3),
+        "kit_median_at_kit_pct": round(out["kit"]["median_at_kit_pct"], 3),
+        "kit_median_by_arc_pct": {arc: {k: round(v, 3) for k, v in medians.items()}
+                                  for arc, medians in sorted(out["kit"]["by_arc"].items())},
         "misses": out["misses"], "excused": out["excused"],
     }
     summary["summary_digest"] = summary_digest(summary)

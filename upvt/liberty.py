@@ -332,8 +332,12 @@ def read_tables(text):
                         continue
                     if str(group.args[0]).strip('"') == "scalar":
                         continue
-                    index_1 = [float(v) for v in str(group["index_1"][0]).strip('"').split(",")]
-                    values = np.asarray(group.get_array("values"), dtype=float)
+                    try:
+                        index_1 = [float(v) for v in
+                                   str(group["index_1"][0]).strip('"').split(",")]
+                        values = np.asarray(group.get_array("values"), dtype=float)
+                    except (ValueError, TypeError) as error:
+                        raise LibertyError(f"{name} {group.group_name}: {error}")
                     if group["index_2"] is None:
                         index_2 = []
                         if values.shape == (1, len(index_1)):
@@ -343,7 +347,11 @@ def read_tables(text):
                                                f"{values.shape}, index is {len(index_1)}")
                         entry[group.group_name] = (index_1, index_2, values)
                         continue
-                    index_2 = [float(v) for v in str(group["index_2"][0]).strip('"').split(",")]
+                    try:
+                        index_2 = [float(v) for v in
+                                   str(group["index_2"][0]).strip('"').split(",")]
+                    except (ValueError, TypeError) as error:
+                        raise LibertyError(f"{name} {group.group_name}: {error}")
                     if values.shape != (len(index_1), len(index_2)):
                         raise LibertyError(f"{name} {group.group_name}: values are "
                                            f"{values.shape}, index is "

@@ -32,8 +32,16 @@ def write(path, out):
                      f"transients each.")
     kit = out["kit"]
     lines += ["", f"Median error against the kit's tables at the nominal corner: "
-              f"{kit['median_pct']:.2f}% over {len(kit['entries'])} entries "
-              f"(bound {kit['bound_pct']:g}%): {kit['verdict']}.", ""]
+              f"{kit['median_pct']:.2f}%, the larger of {kit['median_at_ours_pct']:.2f}% over "
+              f"{len(kit['entries'])} entries with the kit's tables read at our index points "
+              f"and {kit['median_at_kit_pct']:.2f}% over {len(kit['kit_points'])} with ours "
+              f"read at the kit's (bound {kit['bound_pct']:g}%): {kit['verdict']}.", "",
+              "| arc | at our points | at the kit's points |", "|---|---|---|"]
+    for arc, medians in sorted(kit["by_arc"].items()):
+        cells = [f"{medians[k]:.2f}%" if k in medians else "none inside our index"
+                 for k in ("at_ours_pct", "at_kit_pct")]
+        lines.append(f"| {arc} | {cells[0]} | {cells[1]} |")
+    lines.append("")
     if out.get("families"):
         lines += ["Model families on the held-out entries, in the form of Table 1 of \"Power "
                   "Models for Semi-autonomous RTL Macros\" (StdDev with 1/(N-1)):", "",
