@@ -197,7 +197,8 @@ def write_summary(path, model, redigest=True, **change):
            "model": {"path": "m", "digest": model["digest"]},
            "transients": {"simulated": 200, "cached": 72, "read": 40}, "arcs": arcs,
            "kit": {"median_pct": 7.12, "bound_pct": 10.0,
-                   "median_by_kind_pct": {"delays": 8.4}},
+                   "median_by_kind_pct": {"delays": 8.4}, "median_at_ours_pct": 6.9,
+                   "median_at_kit_pct": 7.12, "by_arc": {}},
            "misses": [], "excused": []}
     check.write_summary(path, out, 16)
     summary = json.loads(path.read_text())
