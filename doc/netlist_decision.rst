@@ -527,3 +527,103 @@ a straight line between its index points at 15.58 and 90.3 pF of total load, whi
 slews still grow by 0.46 to 0.72 ns per pF between 30 and 50 pF. We have not found which
 part of the extraction or the predriver's bias makes the difference, so dm=110 at SLOW=1
 stays out of the model and on signoff/pending.
+
+The slow path
+-------------
+
+At SLOW=1 our dm=110 edges are about a fifth faster than the kit's. At 0.26 ns and
+15.58 pF of total load the kit's rise slew is 16.344 ns at SLOW=1 and 2.030 ns at SLOW=0,
+and ours are 12.683 and 1.987 ns (../shared/notes/probes.md, last section). We read the kit
+SPICE, both of our netlists, the kit Liberty and our decks to find the cause before
+sampling the slow modes. No simulation has been run for this section yet.
+
+**How SLOW acts.** The level shifter ``Xopath_q0/Xopath_q0/Xctl_q0/Xls_slow_q0`` takes SLOW
+from VCCD to VDDIO as ``slow_h`` and ``slow_h_n``. In the pull-up and pull-down pre-drivers
+of the main legs, SLOW=1 kills the bias of the fast branches (``Xnbias_q0/XI24`` pulls
+``nbias_out`` low, ``Xbias_q0/XI6`` pulls ``pbias_out`` to VDDIO). Only branches of W 0.42 um
+and L 2 to 4 um stay on, so the main legs' gates ramp slowly. A separate strong_slow leg
+(pfet W 7, L 0.5, m 8 and nfet W 5, L 0.6, m 4) has a fast pre-driver in both modes and
+reaches PAD through about 400 Ohm of poly in ``Xres_q0`` and ``Xresd_q0``. The early part of
+a SLOW=1 edge is therefore an RC charge of the load through that leg.
+
+**What we read.**
+
+- The plain netlist is the kit SPICE but for the input clamp model (``clamp_model``).
+- On the extracted netlist, 858 of 868 device keys (model, L, gate, drain, source and bulk
+  nets) agree with the kit on total width and fingers. The ten others are the two input
+  clamps (``clamp_width``) and four amux pfets off the output path.
+- All 170 transistors of the slow path, with 273 fingers, agree in size and connection, and
+  so do the legs on PAD finger for finger and the strong_slow resistors. No slow-path net is
+  missing, merged or tied to a rail. The extraction adds capacitance only, which would
+  slow the edge.
+- SLOW swings to VCCD in our decks, as the level shifter expects, and HLD_H_N, ENABLE_H and
+  HLD_OVR keep it transparent. The kit header's 20 and 80% slew thresholds and derate 1.0
+  hold in both modes, and the SLOW=0 and SLOW=1 tables share one template and index.
+
+**What the kit's tables say.** Up to 15.58 pF total the kit's SLOW=1 slews are straight
+lines in load, and the slew slope is 1.96 times the delay slope, as for a single-pole RC
+edge measured at 20 and 80% (ln 4 over ln 2 is 2.0). So the kit's slow edge in this range is
+the strong_slow leg alone.
+
+.. list-table:: Slopes at 0.26 ns, 1.13 to 15.58 pF total, and the resistance they imply
+   :header-rows: 1
+
+   * - edge
+     - kit slope, ns/pF
+     - ours, ns/pF
+     - kit resistance
+     - ours
+   * - rise slew
+     - 1.006
+     - 0.774
+     - 726 Ohm
+     - 558 Ohm
+   * - fall slew
+     - 1.054
+     - 0.785
+     - 760 Ohm
+     - 567 Ohm
+   * - rise delay
+     - 0.514
+     - 0.400
+     - 742 Ohm
+     - 577 Ohm
+
+Our edge has the kit's RC shape with about 23% less resistance, and the intercepts agree
+within 0.06 ns. The difference is nearly the same on both edges, although the pull-up device
+is a 56 um pfet and the pull-down a 20 um nfet, and our SLOW=0 fall, which uses the same
+nfet bin, agrees with the kit. The pulled dm=111 edges, which run through the same
+``Xresd_q0`` and about 3.8 kOhm more poly, are low in the same direction (4.73 to 4.79 kOhm
+against the kit's 5.38). This points at the poly that the two strong_slow devices share.
+The combined ``res_generic_po`` model has no head resistance, and this path has six heads.
+The kit's characterisation netlist and models are not in the PDK, so we cannot read which
+element the kit's extra 170 to 190 Ohm sits in.
+
+**The probes to run.** Each is a few transients on a copy of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - probe
+     - what it runs
+     - what it decides
+   * - A
+     - an ideal 180 Ohm in series with ``X1157``, dm=110 at nominal and 0.26 ns, 2.35 and
+       14.46 pF external at SLOW=1 and 14.46 pF at SLOW=0, then 70 Ohm alone
+     - whether the missing series resistance explains the SLOW=1 slews and leaves SLOW=0
+   * - B
+     - the main legs' gates tied off and a DC sweep on PAD
+     - the strong_slow leg's resistance split between device and poly
+   * - C
+     - leg currents and bias nodes at SLOW=1 and 14.46 pF
+     - the main legs' share of the current inside the 20 to 80% window
+   * - D
+     - SLOW=1 at 0.01, 0.38, 2.35 and 14.46 pF
+     - whether our ratio to the kit stays constant in load, as a resistance would make it
+   * - E
+     - the 14.46 pF SLOW=1 point at trtol 0.15
+     - whether the option set holds on a driven SLOW=1 edge, which the option study did not
+       cover
+
+Until the probes have run, dm=110 at SLOW=1 stays out of the model, and the difference
+stands as stated here.
