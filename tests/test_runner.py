@@ -172,13 +172,20 @@ def test_chunks_stay_within_their_size_and_one_point_of_each_other(seed, count, 
     steps = [rng.choice([189, 551, 3738]) * rng.uniform(0.5, 2.0) for _ in range(count)]
     # The longest come last, as the pulled edges of a sample do.
     jobs = [(k, costed(s)) for k, s in enumerate(sorted(steps))]
-    parts = max(workers, math.ceil(count / ngspice.CHUNK_POINTS))
+    parts = ngspice.chunk_count(count, workers)
     chunks = ngspice.split(jobs, parts)
     assert len(chunks) == min(parts, count)
     assert all(0 < len(chunk) <= ngspice.CHUNK_POINTS for chunk in chunks)
     totals = chunk_costs(chunks)
     assert totals == sorted(totals, reverse=True)
     assert max(totals) <= min(totals) + max(steps) + 1e-6
+
+
+@pytest.mark.parametrize("count, workers, parts", [(128, 8, 8), (129, 8, 16), (140, 8, 16),
+                                                   (7, 8, 8), (33, 1, 3), (0, 4, 0),
+                                                   (17, 2, 2), (33, 2, 4)])
+def test_chunks_come_in_whole_waves_of_the_workers(count, workers, parts):
+    assert ngspice.chunk_count(count, workers) == parts
 
 
 def test_one_long_point_does_not_push_a_chunk_past_its_size():
@@ -230,7 +237,8 @@ def test_balanced_chunks_keep_each_record_with_its_point(tmp_path, monkeypatch):
     assert [r["measures"]["d_rise"] for r in records] == \
         pytest.approx([p["cload"] for p in batch])
     assert [r["point"] for r in records] == batch
-    assert len({r["run"] for r in records}) == 3
+    # Six points of at most two a chunk need three chunks, and two workers take four.
+    assert len({r["run"] for r in records}) == 4
     assert len(list((tmp_path / "cache").rglob("*.json"))) == 6
 
 

@@ -345,6 +345,13 @@ def run_chunks(deck, description, jobs, netlist, workers, run_root, label, optio
     return records
 
 
+def chunk_count(count, workers):
+    """Chunks for count points: whole waves of the workers, each chunk within CHUNK_POINTS.
+    One chunk past a whole wave would run alone at the end while the other workers idle."""
+    workers = max(1, workers)
+    return workers * math.ceil(math.ceil(count / CHUNK_POINTS) / workers)
+
+
 def run_points(deck, description, points, netlist, workers, run_root, cache, window,
                widen=None, label="grid", options=None):
     """Simulate points (dicts with a "mode") of one deck, all modes in the same processes;
@@ -376,8 +383,7 @@ def run_points(deck, description, points, netlist, workers, run_root, cache, win
     for attempt in (1, 2):
         if not todo:
             break
-        parts = max(workers, math.ceil(len(todo) / CHUNK_POINTS))
-        jobs = split([(k, points[k]) for k in todo], parts)
+        jobs = split([(k, points[k]) for k in todo], chunk_count(len(todo), workers))
         done = run_chunks(deck, description, jobs, netlist, workers, run_root,
                           f"{label}_{attempt}", options, on_record=keep)
         retry = []
