@@ -781,8 +781,11 @@ sub-grid and nothing else.
      - The plan has no release sample, count against 1,000 transients, break-even, 16-corner
        summary or direct run at a rebuilt entry.
      - high
-     - Not built. signoff/pending holds it as ``upvt:cost``.
-     - signoff/pending ``upvt:cost``.
+     - The release sample ran with both levers, 962 transients in all and 884 output and
+       disable transients, against 967 for the previous release and 1,000 for dm=110
+       alone on the fixed grid. The goal of 650 was not met. The proof compares one rebuilt
+       entry with a fresh run.
+     - doc/grid_study.rst, doc/run_record.rst (the release runs and the proof).
    * - G4
      - A fixed share split costs the PVT rounds their share even where the sub-grid keeps
        every load, and a share of 2% or more leaves none.
@@ -804,10 +807,11 @@ sub-grid and nothing else.
      - The count is undefined where entries are read from the committed model.
      - medium
      - The unit's transients count every entry it holds by rule, simulated now or read from
-       the committed model, as before. Rebuilt entries are never counted or read back.
-       The count of the release sample is to come.
+       the committed model, as before, and the sample records its distinct transients in
+       all, which ``check`` gives as direct corners. Rebuilt entries are never counted or
+       read back.
      - tests/test_subgrid.py (rebuilt entries are not given back as simulated ones),
-       signoff/pending ``upvt:cost``.
+       tests/test_check.py (the break-even and a whole point against a hand count).
    * - G7
      - The two relative errors compound, so 0.8% and 1.2% make 2.0096%.
      - low

@@ -11,132 +11,180 @@ pad description changes.
 Grid-size identification
 ------------------------
 
-Each mode and each capacitance deck is identified on its own (doc/method.rst). The release
-sample ran ``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 57`` on the
-extracted netlist of record (doc/run_record.rst). It used 57 distinct PVT points and
-simulated 191 transients. The rest of its 1,560 table entries came from the first release's
-model under the same table keys and index, and 172 transients were read from the cache.
+Each mode and each capacitance deck is identified on its own (doc/method.rst), with the VCCD
+coefficient grid and the index sub-grid of the pad description. The release sample ran
+``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 69`` on the extracted
+netlist of record (doc/run_record.rst). It used 69 distinct PVT points and 962 transients.
+Of its table entries 1,361 came from the previous release's model, e01a72d1c592, under the
+same table keys and index, and the other 523 transients were read from the build's cache,
+where the interrupted runs of the same sample had left them (doc/run_record.rst).
 
-.. list-table:: Rounds of the release sample, with the root mean square error per axis
+.. list-table:: Rounds of the release sample, with the root mean square error per group
    :header-rows: 1
 
    * - unit
      - round
-     - grid
-     - points added
+     - grid, lowest face and upper face
+     - points
      - VCCD
      - VDDIO
      - temperature
+     - upper face, VDDIO and temperature
      - worst entry
-     - axis halved
+     - halved
    * - dm=110, SLOW=0
      - 1
-     - 2 x 3 x 2
-     - 22
+     - 3 x 2, 2 x 2
+     - 19
      - 0.36%
-     - 0.70%
-     - 1.85%
+     - 0.69%
+     - 1.84%
+     - 0.03%, 0.11%
      - 7.48%
      - temperature
    * - dm=110, SLOW=0
      - 2
-     - 2 x 3 x 3
-     - 23
-     - 0.35%
-     - 0.66%
-     - 0.49%
+     - 3 x 3, 2 x 2
+     - 26
+     - 0.36%
+     - 0.62%
+     - 0.48%
+     - 0.03%, 0.13%
      - 3.94%
-     - VDDIO, not run
+     - VDDIO
+   * - dm=110, SLOW=0
+     - 3
+     - 5 x 3, 2 x 2
+     - 40
+     - 0.36%
+     - 0.17%
+     - 0.58%
+     - 0.03%, 0.13%
+     - 3.60%
+     - temperature, not run
    * - dm=111, SLOW=0 and 1
      - 1
-     - 2 x 3 x 2
-     - 22
+     - 3 x 2, 2 x 2
+     - 19
      - 0.25%
      - 0.09%
-     - 0.26%
+     - 0.24%
+     - 0.03%, 0.06%
      - 0.99%
      - none, within its share
    * - PAD capacitance
      - 1
-     - 2 x 3 x 2
-     - 22
+     - 3 x 2, 2 x 2
+     - 19
      - 0.00%
      - 0.00%
-     - 0.14%
+     - 0.12%
+     - 0.00%, 0.03%
      - 0.21%
      - none, within its share
    * - input capacitances
      - 1
-     - 2 x 3 x 2
-     - 22
-     - 0.19%
-     - 0.35%
-     - 0.71%
-     - 3.00%
-     - temperature
+     - 3 x 2, 2 x 2
+     - 19
+     - 0.20%
+     - 0.47%
+     - 0.79%
+     - 0.81%, 0.88%
+     - 4.09%
+     - upper face, temperature
    * - input capacitances
      - 2
-     - 2 x 3 x 3
-     - 23
-     - 0.17%
-     - 0.30%
-     - 0.54%
+     - 3 x 2, 2 x 3
+     - 30
+     - 0.25%
+     - 0.47%
+     - 0.79%
+     - 0.75%, 0.76%
      - 5.54%
-     - temperature, not run
+     - temperature
+   * - input capacitances
+     - 3
+     - 3 x 3, 2 x 3
+     - 33
+     - 0.18%
+     - 0.39%
+     - 0.45%
+     - 0.67%, 0.50%
+     - 5.54%
+     - upper face, VDDIO, not run
 
-The worst dm=110 entry of both rounds is the rise slew at 0.05 ns and 50 pF, 5.41 ns by
-ngspice against 5.81 ns on the starting grid at 1.62 V, 2.97 V and 42.5 C, and 4.60 ns
-against 4.78 ns on the 3 x 3 lines at 1.8 V, 3.135 V and 1.25 C. These are the figures that
-the computation on the first release's values gave, now measured at the intermediate
-points themselves. The round after the second needs 44 more points, which the budget did
-not hold, so dm=110 is fitted on its 2 x 3 x 3 lines and stands open in signoff/pending
-above its share. The held-out check gates it at 5%. The input capacitances are near
-0.04 pF, and the 5.54% of the second round is 2.4 fF on OUT's fall. They are open in
-signoff/pending in the same way.
+The worst dm=110 entry of every round is a rise slew at 50 pF, 5.41 ns by ngspice against
+5.81 ns on the starting grid at 1.62 V, 2.97 V and 42.5 C, and later at 1.25 C, between the
+two lowest temperature lines. The upper face of every mode stays on its four corners, as
+the measured VCCD differences promised. The third round's 3.60% is above the PVT share of
+1.49% that the sub-grid leaves (doc/method.rst), and the round after it needs 36 more
+points, which the budget did not hold. So dm=110 is fitted on its third grid and stands
+open in signoff/pending above its share, and the held-out check gates it at 5%. The input
+capacitances are near 0.04 pF, and the 5.54% is 2.4 fF on OUT's fall. Their upper face took
+a third temperature line, since OUT, OE_N and the mode pins sit in the VCCD domain. They are
+open in signoff/pending in the same way.
 
-The cost against the two other grids follows. A grid point takes every entry, which is 20
-transients for dm=110 and 6 for dm=111, whose SLOW=1 tables take the SLOW=0 transients. An
-intermediate point that does not join the grid takes its sentinel entries. dm=111 tables
-have four entries, all of them corners, so its sentinels are its whole tables. The full
-grid is every line that a grid may reach at depth 4, 9 lines an axis.
+dm=110's sub-grid was chosen from the load ends at its starting grid and again with the
+first round's cell centres. It keeps 8 of the 9 loads and leaves out 22.5 pF, with a worst
+left-out error of 0.24% at its check points against its 0.5% share. The steps were 3.01%
+with the ends alone, 0.77% with 11.25 pF, 0.72%, 0.64%, 0.61% and 0.46% at seven loads at
+the starting grid, then 0.65% at the cell centres, which took 5.5 pF. The proof compares one
+rebuilt entry with a fresh run, and it was within 0.15% (doc/run_record.rst).
 
-.. list-table:: PVT points and transients per unit, release sample against the fixed grid
-   of the first release and the full grid
+The cost against the two other grids follows. A whole point takes every entry, which is 20
+transients for dm=110 and 6 for dm=111, whose SLOW=1 tables take the SLOW=0 transients. A
+grid point off the box corners takes dm=110's sub-grid, 18 transients. An intermediate point
+that does not join the grid takes its sentinel entries. The full grid is every line that a
+grid may reach at depth 4, 9 lines an axis.
+
+.. list-table:: PVT points and transients per unit, release sample against the previous
+   release, the fixed grid of the first release and the full grid
    :header-rows: 1
 
    * - unit
      - identified grid
      - PVT points
      - transients
+     - previous release, e01a72d1c592
      - first release, 50 points
      - full grid, 729 points
    * - dm=110, SLOW=0
-     - 2 x 3 x 3
-     - 57
-     - 672
+     - 5 x 3 and 2 x 2, 19 points
+     - 59
+     - 710
+     - 672, on 2 x 3 x 3
      - 1,000
      - 14,580
    * - dm=111, SLOW=0 and 1
-     - 2 x 3 x 2
-     - 34
+     - 3 x 2 and 2 x 2, 10 points
+     - 29
+     - 174
      - 204
      - 300
      - 4,374
    * - PAD capacitance
-     - 2 x 3 x 2
-     - 34
+     - 3 x 2 and 2 x 2
+     - 29
+     - 29
      - 34
      - 50
      - 729
    * - input capacitances
-     - 2 x 3 x 3
-     - 57
+     - 3 x 3 and 2 x 3
+     - 49
+     - 49
      - 57
      - 50
      - 729
 
-The transients column counts every transient that the unit's values took, whether this
-run simulated it or the first release did.
+The transients column counts every transient that the unit's values took, whether this run
+simulated it or an earlier one did. The sample as a whole took 962 distinct transients,
+884 of them output and disable transients, against 967 for the previous release. A direct
+corner over the same units with whole tables takes 28 transients, so the sample costs 34.4
+direct corners. At the previous release's accuracy on dm=110, 3.94% after two rounds, the
+sample with both levers had taken 742 transients in all (``upvt sample --budget 40`` on the
+same cache). The levers bought the third round for about the transients that the previous
+release spent on two, but not the halving to 650 that was the goal.
 
 The cost of a point
 -------------------
@@ -144,10 +192,8 @@ The cost of a point
 A grid point costs one transient per table entry of its mode, 20 for dm=110. Two levers cut
 that cost, and both are built in ``upvt sample`` and ``upvt fit`` (doc/method.rst). The pad
 description asks for them with ``vccd_coefficient`` and ``subgrid_pct`` in its
-``[identification]`` table. The gpiov2 description does not set them yet, because either
-key changes the provenance key, and the committed model must then be sampled again with
-them. That release sample has not been run, and signoff/pending holds it as
-``upvt:cost``.
+``[identification]`` table, and gpiov2's sets ``vccd_coefficient = true`` and
+``subgrid_pct = 0.5``. The release sample above ran with both.
 
 We measured both levers on the committed grid values with ``python bench/levers.py MODEL``,
 which runs the product's own surface and sub-grid code. Model 5927a595ff1f is the first
@@ -228,8 +274,8 @@ from the surrogate's 2%, and the PVT rounds stop at the rest, 1.02 / (1 + s) - 1
 sub-grid share s, since the two errors compound. A share of 0.8% keeps 5 of 9 loads, so a
 point off the corners costs 12 transients instead of 20, and the PVT rounds stop at 1.19%.
 A share of 0.5% keeps 7 loads, 16 transients, and leaves 1.49%. dm=111 has two loads and
-gains nothing. The share is chosen with the release sample, which measures how many points
-the tighter PVT share costs. An earlier computation that rebuilt each point from its one
+gains nothing. We set 0.5%, and the release sample kept 8 loads, since the first round's
+cell centres asked for one more than the starting grid did. An earlier computation that rebuilt each point from its one
 nearest corner, with the ratio linear in load, left 1.28 to 1.54% with 8 of 9 loads on
 model e01a72d1c592, so the rebuild reads the ratio against the corners' surface in
 logarithms.

@@ -359,8 +359,8 @@ VCCD coefficient grid and index sub-grid
 ----------------------------------------
 
 Two keys of the ``[identification]`` table cut the cost of a point. Each enters the
-provenance key only when it is set, and the gpiov2 description sets neither yet
-(doc/grid_study.rst has their measured errors).
+provenance key only when it is set. The gpiov2 description sets both, ``vccd_coefficient =
+true`` and ``subgrid_pct = 0.5`` (doc/grid_study.rst has their measured errors).
 
 With ``vccd_coefficient = true`` each VCCD line above the first has its own VDDIO and
 temperature lines, its upper face. The lowest face is multilinear on its own lines. In the

@@ -129,6 +129,85 @@ the same 82 items that took 1,110 s here.
 Release runs
 ------------
 
+The cost of a point
+~~~~~~~~~~~~~~~~~~~
+
+These runs made the committed model on the VCCD coefficient grid and the index sub-grid,
+value digest 2b8b418360ec, on one 8-CPU machine. The sample took the previous release's
+values (model e01a72d1c592) wherever its table keys and index held them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - transients
+     - result
+   * - ``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 120
+       --workers 8``, three times, each stopped by hand
+     - the completed chunks cached, 523 transients in all
+     - the first run was stopped after 96 minutes inside its fourth round, when a second
+       copy of it had run beside it for 44 minutes, and a third was stopped after the
+       change that runs chunks in whole waves of the workers; the rounds below come from
+       their cached runs
+   * - ``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 69
+       --workers 8``
+     - none simulated, 523 read from the cache, 1,361 entries taken from model
+       e01a72d1c592, in 2 s
+     - 69 PVT points, 962 distinct transients, the rounds in doc/grid_study.rst, dm=110
+       and the input capacitances stopped by the budget
+   * - ``upvt fit --release``
+     - none
+     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, value digest 2b8b418360ec
+   * - ``upvt check --holdout 16 --release --families --workers 8``
+     - none simulated, 1,296 entries read from the held-out records, in 7 s
+     - every table passes, kit median 8.27%, the larger of 6.86% over 220 entries at our
+       index points and 8.27% over 324 at the kit's; 962 transients, the cost of 34.4
+       direct corners of 28
+   * - ``upvt proof --workers 8``
+     - 13, in 362 s (1,036 CPU s)
+     - every measure equal to the committed value; the rebuilt entries of dm=110 at 1.62 V,
+       2.97 V, 42.5 C, 1.5 ns and 22.5 pF within 0.143% of the fresh run
+
+The held-out check on whole tables at the same 16 corners gave these worst errors, each
+against the bound of 5% or 2 ps. The previous release's figures are in the next section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc class
+     - mode
+     - worst error
+     - where
+   * - OUT to PAD
+     - dm=110, slow=0
+     - 2.89%
+     - rise delay, 0.775 ns, 2.25 pF, 1.9686 V, 2.9901 V, 55.7 C
+   * - OUT to PAD
+     - dm=111, slow=0 and 1
+     - 0.34%
+     - fall delay, 1.5 ns, 50 pF, 1.9267 V, 3.617 V, 39.4 C
+   * - OE_N to PAD enable
+     - dm=110, slow=0
+     - 2.63%
+     - rise delay, 0.775 ns, 2.25 pF, 1.9686 V, 2.9901 V, 55.7 C
+   * - OE_N to PAD enable
+     - dm=111, slow=0 and 1
+     - 0.31%
+     - rise delay, 1.5 ns, 1 pF, 1.81 V, 3.6173 V, 58.8 C
+   * - OE_N to PAD disable
+     - dm=110, slow=0
+     - 3.14%
+     - disable from high, 0.775 ns, 1.9661 V, 3.2407 V, 48.3 C
+   * - OE_N to PAD disable
+     - dm=111, slow=0 and 1
+     - 2.69%
+     - disable from high, 0.775 ns, 1.9686 V, 2.9901 V, 55.7 C
+
+Table 1 on these entries gives cnd an AvgErr of 0.38% (StdDev 0.47%, N 3,424) on dm=110 and
+0.26% (0.38%, N 736) on dm=111. bb and lin pool the modes at the points that every mode's
+grid holds, which with the coefficient grid are the eight box corners, and give 1,561% and
+1,265% on dm=110.
+
 Grid-size identification
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

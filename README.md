@@ -28,17 +28,17 @@ python3 -m venv .venv && .venv/bin/pip install '.[test]' && .venv/bin/python -m 
 ```
 
 The committed model is rebuilt by `upvt extract`, `upvt sample --modes
-"dm=110,slow=0;dm=111,slow=0,slow=1" --budget 57` and `upvt fit --release`, and its
+"dm=110,slow=0;dm=111,slow=0,slow=1" --budget 69` and `upvt fit --release`, and its
 committed check summary and held-out records by `upvt check --holdout 16 --release`.
 `upvt options --points all --release` reruns the option study, which the proof requires on
 the netlist of record. `sample` identifies a PVT grid for each mode and capacitance deck,
-round by round, within the budget of distinct PVT points (doc/method.rst). A pad
-description may also ask for a VCCD coefficient grid and an index sub-grid, which cut the
-transients of a point; gpiov2's does not yet (doc/grid_study.rst). It takes every
+round by round, within the budget of distinct PVT points (doc/method.rst). The pad
+description asks for a VCCD coefficient grid and an index sub-grid, which cut the
+transients of a point (doc/grid_study.rst). It takes every
 entry that the committed model holds under the same table key and index, and simulates the
 rest (`--resimulate` runs them all). It runs `upvt extract` itself where the netlist of
-record is missing. The release sample used 57 PVT points and 967 transients, of which it
-simulated 191 (doc/grid_study.rst). `check` reads every held-out entry that
+record is missing. The release sample used 69 PVT points and 962 transients, of which 523
+were not in the previous release's model (doc/grid_study.rst). `check` reads every held-out entry that
 models/sky130_fd_io__top_gpiov2.tt.holdout.json holds for the same table key, corner,
 transition, load and netlist text, and simulates the others. The check at 16 corners is 720
 transients. On the extracted netlist an output transient takes about 75 CPU seconds on an
@@ -47,7 +47,7 @@ idle machine (doc/run_record.rst).
 | step | command | writes |
 |---|---|---|
 | extract | `upvt extract --pad PAD` | build/netlist/PAD.match.sp, build/extracted/ (sign-off's), build/netlist/PAD.extracted.sp and its record |
-| sample | `upvt sample --pad PAD --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 57` | build/samples/PAD/points.json, build/cache/ |
+| sample | `upvt sample --pad PAD --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 69` | build/samples/PAD/points.json, build/cache/ |
 | fit | `upvt fit --pad PAD --model cnd\|bb\|lin [--release]` | build/model/PAD.tt.MODEL.json, with `--release` also models/ (cnd only) |
 | check | `upvt check --holdout 16 --report build/accuracy.md [--families]` | build/check/PAD.json, the report; with `--release` also the summary and held-out records in models/; `--families` prints AvgErr and StdDev of bb, lin and cnd per mode |
 | predict | `upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/` | build/lib/PAD__CORNER.lib |
