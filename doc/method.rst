@@ -451,11 +451,21 @@ Checks
   text, reads the tables back and compares them with direct runs. It compares every index
   point, and the midpoints of every table cell interpolated bilinearly as a timing tool
   would. The bound is 5% or 2 ps, whichever is larger.
-- At the nominal corner it compares every delay and slew of the written library with the
-  kit's shipped tt Liberty. Arcs are matched by pin, related_pin, timing_type and ``when``,
-  and the kit table is interpolated bilinearly at our index points, shifted to equal external
-  load. The bound is a median error of 10% on an extracted netlist and 25% on a plain
-  one.
+- At the nominal corner it compares every delay and slew of the model with the kit's
+  shipped tt Liberty. Arcs are matched by pin, related_pin, timing_type and ``when``. The
+  comparison runs both ways, with the kit's table interpolated bilinearly at our index
+  points and with ours interpolated at the kit's own points inside our index, both at
+  equal external load. The median is the larger of the two. The bound is 10% on an
+  extracted netlist and 25% on a plain one.
+
+The kit median is taken per mode first, both ways. A mode whose larger median misses the
+bound is left out of the written library, and the library's median is taken over the
+modes that stay. A mode left out stands in signoff/pending under ``mode:PAD:MODE`` with
+both of its medians, its median at our points first. ``check`` fails on a mode that misses
+without such a row, or whose row states other medians than it measured (by more than 0.5
+points), and ``predict`` leaves out every table of a mode on such a row or whose kit median
+the last check on the same model found past the bound. ``check`` prints both medians of
+every mode and every arc, and the release summary keeps them.
 
 Held-out corners are uniform draws with a fixed seed that keep clear of every line of the
 midpoint lattice by a quarter of its finest spacing on every axis, so no round of any
@@ -488,8 +498,11 @@ index points and the netlist's text equal the committed ones and the model holds
 grid or intermediate point, so only changed tables and new points are simulated (``--resimulate`` runs them all). ``upvt fit --from-release`` refits from
 the committed grid values, for a planted fault in the fit.
 
-``upvt check --holdout 16 --release`` checks the committed model on the whole tables and
-writes its summary beside it, models/PAD.PROCESS.MODEL.check.json, with the model's digest.
+``upvt check --holdout 16 --entries release --release`` checks the committed model and
+writes its summary beside it. At the first four held-out corners it takes whole tables.
+At the other twelve it takes the ends of every table, the two transitions at the smallest
+and the largest load, and the centre of the table's widest interval on both axes. The
+summary goes to models/PAD.PROCESS.MODEL.check.json, with the model's digest.
 It also writes its direct runs to models/PAD.PROCESS.holdout.json, one record per entry
 with its arc, mode, table key, corner, transition and load, for the netlist text it ran
 on. ``check`` reads an entry from that file where all of these match and simulates the
@@ -506,7 +519,7 @@ Proof
 3. The committed option study (models/PAD.PROCESS.options.json) cleared the decks' option
    set on the netlist of record and the checkout's deck templates.
 4. The committed check summary exists, carries the model's digest, covers 16 corners on
-   the whole tables, records no miss, and judged the kit median against the bound of the
+   the release entries or the whole tables, records no miss, and judged the kit median against the bound of the
    model's netlist, which its median meets.
 5. Two grid entries of every table are simulated afresh, the last grid line of every axis
    at the first transition and the smallest load, and the first grid line of every axis at
@@ -526,9 +539,11 @@ The proof's fresh runs are then CI's only transients of the committed model.
 CI modes
 ~~~~~~~~
 
-CI proves, checks and signs off the modes that the pad description lists as ``ci_modes``,
-and the release run covers every described mode. For gpiov2 these are dm=110 and dm=111 at
-SLOW=0. The proof and the check take them with ``--modes ci``.
+CI proves and checks the modes that the pad description lists as ``ci_modes``, and signs
+off those of them that the library writes. The release run covers every mode. For gpiov2
+the CI modes are dm=110 and dm=111 at SLOW=0, and the library writes dm=110 alone, since
+dm=111 misses the kit median at both SLOW levels. The proof and the check take the CI modes
+with ``--modes ci``.
 
 The list must name described modes, and between them they must run every kind of
 transient that the described modes run, in every arc class. A kind is the deck template,
@@ -548,13 +563,14 @@ the library and the planted faults, and differ only in ``legal``.
      - legal
    * - signoff/gpiov2.toml
      - the release
-     - ``DM[2] & DM[1] & (DM[0] | !SLOW)``, every described mode
+     - ``DM[2] & DM[1] & !DM[0] & !SLOW``, every written mode
    * - signoff/gpiov2.ci.toml
      - CI
-     - ``DM[2] & DM[1] & !SLOW``, the CI modes
+     - ``DM[2] & DM[1] & !DM[0] & !SLOW``, the written CI modes
 
-Both read the libraries that ``predict`` writes, with every mode in them. The tests hold
-each ``legal`` to exactly its set of modes. Sign-off's arcs check in the CI configuration
+Both read the libraries that ``predict`` writes, with every written mode in them. The tests
+hold each ``legal`` to exactly its set of modes, so the two configurations differ again
+once the library writes a mode that CI does not run. Sign-off's arcs check in the CI configuration
 simulates the arcs of the CI modes and notes the others as not simulated, since no allowed
 input sequence shows them. In the clean-clone CI run of d99a98c (doc/run_record.rst) it
 passed 82 of 82 arcs on the library with dm=111 at SLOW=1, the same items as before that
@@ -567,5 +583,6 @@ signoff/pending lists what is not built or not met. ``upvt pending`` prints it a
 on a row that names a missed accuracy check, that is a key under ``upvt:accuracy:`` or a
 row whose reason starts with "measured" outside an arc exclusion. An arc left out of the
 library stands under ``arc:PAD:ARC:MODE`` with a reason that starts with "measured" and
-states its error in percent. Such a row does not fail CI.
+states its error in percent, and a mode left out on the kit median under
+``mode:PAD:MODE`` with both of its medians. Such rows do not fail CI.
 

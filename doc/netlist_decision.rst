@@ -534,8 +534,8 @@ The slow path
 At SLOW=1 our dm=110 edges are about a fifth faster than the kit's. At 0.26 ns and
 15.58 pF of total load the kit's rise slew is 16.344 ns at SLOW=1 and 2.030 ns at SLOW=0,
 and ours are 12.683 and 1.987 ns (../shared/notes/probes.md, last section). We read the kit
-SPICE, both of our netlists, the kit Liberty and our decks to find the cause before
-sampling the slow modes. No simulation has been run for this section yet.
+SPICE, both of our netlists, the kit Liberty and our decks to find the cause, and then ran
+five probes on copies of the extracted netlist before sampling the slow modes.
 
 **How SLOW acts.** The level shifter ``Xopath_q0/Xopath_q0/Xctl_q0/Xls_slow_q0`` takes SLOW
 from VCCD to VDDIO as ``slow_h`` and ``slow_h_n``. In the pull-up and pull-down pre-drivers
@@ -599,31 +599,426 @@ The combined ``res_generic_po`` model has no head resistance, and this path has 
 The kit's characterisation netlist and models are not in the PDK, so we cannot read which
 element the kit's extra 170 to 190 Ohm sits in.
 
-**The probes to run.** Each is a few transients on a copy of the extracted netlist.
+**The probe run.** We ran the probes on 2026-12-25 with ``taskset -c 2-7 nice -n 5 python
+bench/slow_path.py --workers 4``. The script builds every table transient through ``sample.run_tables``, so each point has the
+product's output deck, window, options and measures (20 and 80% slews, 50% delays). All
+points are dm=110 at the nominal corner (1.8 V, 3.3 V, 25 C) and 0.26 ns, at the external
+loads of the table. The kit's values are its table read at the external load plus its PAD
+capacitance of 1.117 pF, as ``upvt check`` reads it. Probes B and C add lines to the
+rendered deck (a source on PAD, a waveform dump) and start ngspice as the product does. The
+netlist of record is only read, each probe's netlist is a copy in
+build/scratch/slow_path/netlist, and the figures are in build/scratch/slow_path/slow_path.json.
 
-.. list-table::
+At most four ngspice processes ran at once, one thread each, on cores 2 to 7 of a machine
+that other runs shared. The 12 table transients, the transient of probe C and the operating
+points of probe B took 1,129 CPU seconds and 396 s of wall time, and none failed. Our
+baseline repeats the planning figures above within 0.002 ns.
+
+.. list-table:: The probes
    :header-rows: 1
 
    * - probe
-     - what it runs
-     - what it decides
+     - what it ran
+     - what it showed
    * - A
-     - an ideal 180 Ohm in series with ``X1157``, dm=110 at nominal and 0.26 ns, 2.35 and
-       14.46 pF external at SLOW=1 and 14.46 pF at SLOW=0, then 70 Ohm alone
-     - whether the missing series resistance explains the SLOW=1 slews and leaves SLOW=0
+     - an ideal 180 or 70 Ohm resistor between ``X1157`` and the node it meets toward PAD,
+       SLOW=1 at 2.35 and 14.46 pF and SLOW=0 at 14.46 pF, and the same three points on the
+       netlist of record
+     - 180 Ohm brings our SLOW=1 slope resistances within 3% of the kit's and moves SLOW=0
+       by up to 3.1%
    * - B
-     - the main legs' gates tied off and a DC sweep on PAD
-     - the strong_slow leg's resistance split between device and poly
+     - the main and weak legs' gates tied to their bulk rails, PAD forced at 20, 50 and 80%
+       of VDDIO, operating points with OUT high and low at SLOW=1
+     - the strong_slow leg is 128 to 174 Ohm of device and 422 Ohm of poly
    * - C
-     - leg currents and bias nodes at SLOW=1 and 14.46 pF
-     - the main legs' share of the current inside the 20 to 80% window
+     - a zero-volt source in the drains of each leg group and buffered copies of the gate
+       and bias nodes, SLOW=1 at 14.46 pF
+     - the strong_slow leg carries the whole edge inside the 20 to 80% window, and the main
+       legs stay off
    * - D
-     - SLOW=1 at 0.01, 0.38, 2.35 and 14.46 pF
-     - whether our ratio to the kit stays constant in load, as a resistance would make it
+     - SLOW=1 at 0.01, 0.38, 2.35 and 14.46 pF on the netlist of record
+     - our slew ratio to the kit falls from 0.84 to 0.78 on the rise and from 0.81 to 0.75 on
+       the fall
    * - E
      - the 14.46 pF SLOW=1 point at trtol 0.15
-     - whether the option set holds on a driven SLOW=1 edge, which the option study did not
-       cover
+     - every entry within 0.016% of the product's trtol 0.7
 
-Until the probes have run, dm=110 at SLOW=1 stays out of the model, and the difference
-stands as stated here.
+**A, series resistance.** ``X1157`` (res_generic_po, L 5, W 2) runs from the leg's drains on
+``strong_slow_pad`` to ``xres_q0_net34``. That node faces PAD through the metal strap to
+``net30``, ``X1158`` and ``X1153``, so the added resistor went between ``X1157`` and
+``net34``. Entries are in ns, with the difference from the kit in brackets.
+
+.. list-table:: Probe A
+   :header-rows: 1
+
+   * - point
+     - series
+     - rise slew
+     - fall slew
+     - rise delay
+     - fall delay
+   * - SLOW=1, 2.35 pF
+     - none
+     - 3.300 (-20.7%)
+     - 3.357 (-22.1%)
+     - 4.217 (-4.1%)
+     - 4.642 (-5.6%)
+   * - SLOW=1, 2.35 pF
+     - 70 Ohm
+     - 3.702 (-11.0%)
+     - 3.747 (-13.0%)
+     - 4.406 (+0.2%)
+     - 4.798 (-2.4%)
+   * - SLOW=1, 2.35 pF
+     - 180 Ohm
+     - 4.339 (+4.3%)
+     - 4.368 (+1.4%)
+     - 4.713 (+7.2%)
+     - 5.062 (+3.0%)
+   * - SLOW=1, 2.35 pF
+     - kit
+     - 4.160
+     - 4.307
+     - 4.397
+     - 4.917
+   * - SLOW=1, 14.46 pF
+     - none
+     - 12.681 (-22.4%)
+     - 12.875 (-24.6%)
+     - 9.073 (-14.6%)
+     - 9.700 (-15.7%)
+   * - SLOW=1, 14.46 pF
+     - 70 Ohm
+     - 14.229 (-12.9%)
+     - 14.392 (-15.7%)
+     - 9.820 (-7.6%)
+     - 10.379 (-9.8%)
+   * - SLOW=1, 14.46 pF
+     - 180 Ohm
+     - 16.685 (+2.1%)
+     - 16.813 (-1.5%)
+     - 11.021 (+3.7%)
+     - 11.509 (+0.0%)
+   * - SLOW=1, 14.46 pF
+     - kit
+     - 16.342
+     - 17.067
+     - 10.626
+     - 11.509
+   * - SLOW=0, 14.46 pF
+     - none
+     - 1.986 (-2.1%)
+     - 2.573 (+1.9%)
+     - 5.196 (+4.0%)
+     - 5.687 (+5.1%)
+   * - SLOW=0, 14.46 pF
+     - 70 Ohm
+     - 1.988 (-2.0%)
+     - 2.610 (+3.3%)
+     - 5.247 (+5.1%)
+     - 5.749 (+6.3%)
+   * - SLOW=0, 14.46 pF
+     - 180 Ohm
+     - 1.991 (-1.9%)
+     - 2.653 (+5.0%)
+     - 5.313 (+6.4%)
+     - 5.837 (+7.9%)
+   * - SLOW=0, 14.46 pF
+     - kit
+     - 2.029
+     - 2.526
+     - 4.994
+     - 5.410
+
+The slope between 2.35 and 14.46 pF gives the resistance of a single-pole edge, as in the
+table of the kit's slopes above.
+
+.. list-table:: Slope resistance at SLOW=1, Ohm
+   :header-rows: 1
+
+   * - series
+     - rise slew
+     - fall slew
+     - rise delay
+     - fall delay
+   * - none
+     - 559
+     - 567
+     - 579
+     - 602
+   * - 70 Ohm
+     - 627
+     - 634
+     - 645
+     - 665
+   * - 180 Ohm
+     - 735
+     - 741
+     - 751
+     - 768
+   * - kit
+     - 726
+     - 760
+     - 742
+     - 785
+
+- 180 Ohm raises our slope resistances by 166 to 176 Ohm, and the kit lies 163 to 193 Ohm
+  above us, so a series resistance of about 180 Ohm explains the SLOW=1 slopes on both
+  edges. At 14.46 pF it brings the four entries within 3.7% of the kit. At 2.35 pF it
+  overshoots the delays (+7.2% and +3.0%).
+- 70 Ohm closes 35 to 41% of the gap. It is close to what ``XRI29`` (W 2, L 3) would add at
+  49.5 Ohm per square if the ``tk_em1s`` strap across it (``XI28``, in the extraction the
+  metal ``R82`` and ``R83``) were open, so an open strap alone does not explain the gap.
+- SLOW=0 is not left unchanged. The strong_slow leg drives at SLOW=0 too, and 180 Ohm moves
+  the SLOW=0 fall slew by +3.1%, the delays by +2.3% and +2.6% and the rise slew by +0.2%.
+  That takes the SLOW=0 fall slew and delays further above the kit's, to +5.0 to +7.9%.
+
+**B, the strong_slow leg alone.** The gates of the 20 main and weak leg instances on PAD and
+``weak_pad`` were tied to their bulk rails, PAD was held by a source, and the op deck ran
+under sign-off's options. The leg's current is read at its drains.
+
+.. list-table:: Probe B
+   :header-rows: 1
+
+   * - edge
+     - PAD, V
+     - current, mA
+     - device, Ohm
+     - poly, Ohm
+   * - pull-up
+     - 0.66
+     - 4.583
+     - 153.6
+     - 422.5
+   * - pull-up
+     - 1.65
+     - 2.939
+     - 139.0
+     - 422.5
+   * - pull-up
+     - 2.64
+     - 1.199
+     - 127.8
+     - 422.5
+   * - pull-down
+     - 0.66
+     - 1.189
+     - 132.6
+     - 422.5
+   * - pull-down
+     - 1.65
+     - 2.886
+     - 149.1
+     - 422.5
+   * - pull-down
+     - 2.64
+     - 4.424
+     - 174.3
+     - 422.5
+
+The poly splits into 123.8 Ohm in ``X1157``, 0.0 Ohm across the strap from ``net34`` to
+``net30``, 49.5 Ohm in ``X1158`` and 249.2 Ohm in ``X1153``, which is 49.5 Ohm per drawn
+square in each. The source on PAD carried the leg's current to the six figures that ngspice
+prints, so the tied legs were off. Device and poly add up to 550 to 597 Ohm over the slew
+band, which is our slope resistance of 559 to 602 Ohm. The kit's 726 to 785 Ohm would take
+40 to 46% more poly, or devices of more than twice the resistance on both edges.
+
+**C, leg currents.** The sensed copy repeats the baseline's four entries within 0.003%. Each
+leg's charge inside the 20 to 80% window is given as its mean current and its share of the
+charge that the legs put into PAD, 31.5 pC on each edge.
+
+.. list-table:: Probe C, currents toward PAD
+   :header-rows: 1
+
+   * - leg
+     - rise, mA
+     - rise share
+     - fall, mA
+     - fall share
+   * - strong_slow
+     - 2.557
+     - 102.8%
+     - -2.515
+     - 102.8%
+   * - main
+     - -0.067
+     - -2.7%
+     - 0.065
+     - -2.6%
+   * - weak
+     - -0.003
+     - -0.1%
+     - 0.003
+     - -0.1%
+
+The sources sit at the device terminals, so they also carry the charge of the main legs'
+drain junctions and overlaps, which PAD charges. That is the small current against the edge,
+and the strong_slow leg supplies it too.
+
+.. list-table:: Probe C, node voltages at 20, 50 and 80% of the edge, V
+   :header-rows: 1
+
+   * - node
+     - rise
+     - fall
+   * - ``pu_h_n[2]``, ``pu_h_n[3]``, main pull-up gates
+     - 3.449, 3.381, 3.097 and 3.430, 3.396, 3.161
+     - 3.294 to 3.298
+   * - ``pd_h[2]``, ``pd_h[3]``, main pull-down gates
+     - 0.004 and below
+     - 0.338, 0.299, 0.314 and -0.079, -0.132, -0.072
+   * - ``pu_h_n[1]``, ``pd_h[1]``, strong_slow gates
+     - 0.003 and below
+     - 3.290 to 3.300
+   * - ``nbias_out``
+     - 0.000
+     - 0.000
+   * - ``pbias_out``, ``slow_h``
+     - 3.300
+     - 3.300
+
+Over the rise the main pull-up gates stay within 0.21 V of VDDIO up to 80%, pushed above it
+at first by PAD's coupling. Over the fall the main pull-down gates stay at or below 0.34 V.
+Both are below threshold, so the main legs do not conduct inside the window, and the bias
+nodes hold where SLOW=1 puts them throughout. When OUT falls the main pull-up gates have
+reached 0.98 and 1.10 V, so the main legs come on only after PAD has passed 80%. Our SLOW=1
+slews and delays at this load are the strong_slow leg's RC edge alone.
+
+**D, load sweep.** Slews and delays at SLOW=1 on the netlist of record, in ns.
+
+.. list-table:: Probe D, slews
+   :header-rows: 1
+
+   * - load, pF
+     - rise, ours
+     - rise, kit
+     - ratio
+     - fall, ours
+     - fall, kit
+     - ratio
+   * - 0.01
+     - 1.527
+     - 1.823
+     - 0.837
+     - 1.522
+     - 1.870
+     - 0.813
+   * - 0.38
+     - 1.802
+     - 2.186
+     - 0.824
+     - 1.812
+     - 2.251
+     - 0.805
+   * - 2.35
+     - 3.300
+     - 4.160
+     - 0.793
+     - 3.357
+     - 4.307
+     - 0.779
+   * - 14.46
+     - 12.681
+     - 16.342
+     - 0.776
+     - 12.875
+     - 17.067
+     - 0.754
+
+.. list-table:: Probe D, delays
+   :header-rows: 1
+
+   * - load, pF
+     - rise, ours
+     - rise, kit
+     - ratio
+     - fall, ours
+     - fall, kit
+     - ratio
+   * - 0.01
+     - 3.257
+     - 3.164
+     - 1.030
+     - 3.639
+     - 3.603
+     - 1.010
+   * - 0.38
+     - 3.412
+     - 3.362
+     - 1.015
+     - 3.802
+     - 3.813
+     - 0.997
+   * - 2.35
+     - 4.217
+     - 4.397
+     - 0.959
+     - 4.642
+     - 4.917
+     - 0.944
+   * - 14.46
+     - 9.073
+     - 10.626
+     - 0.854
+     - 9.700
+     - 11.509
+     - 0.843
+
+The slew ratio is not constant, but it falls by only 0.06 over three decades of load. Read
+as straight lines through 2.35 and 14.46 pF, our slews are 1.48 + 0.775 C and
+1.51 + 0.786 C ns, the kit's 1.80 + 1.006 C and 1.83 + 1.054 C. Intercept over slope is the
+capacitance that the edge charges with no external load, 1.91 and 1.92 pF for us and 1.79
+and 1.74 pF for the kit. A resistance alone would hold the ratio constant, and our 7 and 11%
+more of the pad's own capacitance accounts for most of the drift. The delay ratio falls
+further, from 1.03 to 0.85, because each delay has a fixed part that the resistance does
+not touch, 3.27 and 3.66 ns for us against 3.19 and 3.64 ns for the kit.
+
+**E, trtol.** The 14.46 pF SLOW=1 point at sign-off's trtol 0.15 against the product's 0.7,
+in ns.
+
+.. list-table:: Probe E
+   :header-rows: 1
+
+   * - entry
+     - trtol 0.7
+     - trtol 0.15
+     - difference
+   * - rise slew
+     - 12.6815
+     - 12.6820
+     - +0.004%
+   * - fall slew
+     - 12.8748
+     - 12.8753
+     - +0.004%
+   * - rise delay
+     - 9.0733
+     - 9.0728
+     - -0.006%
+   * - fall delay
+     - 9.6997
+     - 9.6982
+     - -0.016%
+
+Every entry is within the option study's bound of 0.1%, so the option set holds on a driven
+SLOW=1 edge.
+
+**What the probes decide.**
+
+- A series resistance of about 180 Ohm in the strong_slow path, which the kit's tables have
+  and our netlist lacks, explains the SLOW=1 difference. At SLOW=1 that leg alone drives PAD
+  through the window (C), our leg is 550 to 597 Ohm (B), and 180 Ohm in series with
+  ``X1157`` brings the slopes within 3% of the kit's and the 14.46 pF entries within 3.7%
+  (A). Only the delays at 2.35 pF overshoot, by up to 7.2%.
+- We found no cause in our netlist or decks. The strong_slow devices and resistors are the
+  kit SPICE's, the strap is shorted in both, the poly reads the PDK model's 49.5 Ohm per
+  square, the bias nodes act as the schematic says, and the options hold (E). The kit's
+  tables need about 180 Ohm more than its own SPICE holds, and its characterisation netlist
+  and models are not in the PDK, so we cannot name the element.
+- The resistance does not leave SLOW=0 unchanged. Added as a correction, it would move the
+  SLOW=0 fall slew by 3.1% and the delays by 2.3 and 2.6%, away from the kit, on the evidence
+  of nothing in the kit SPICE or layout. We do not add it.
+
+The difference therefore stays. At 0.26 ns our SLOW=1 slews are 20.7 to 24.6% below the
+kit's at 2.35 and 14.46 pF, and our delays 4.1 to 15.7% below. dm=110 at SLOW=1 stays out of
+the model and on signoff/pending with these figures.

@@ -10,12 +10,14 @@ the review rows cite them.
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit cedea7d, started with an empty HOME and
-pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine with nothing else running but a
-short benchmark in the first minutes. It passed in 2,698 s of wall time, 552 tests, and
-sign-off ended SIGNOFF OPEN on the logic check's ``tool:`` row. The committed model,
-e01a72d1c592, holds the identified grids of dm=110 at SLOW=0 and dm=111 at SLOW=0 and 1, and
-CI proves, checks and signs off the CI modes, dm=110 and dm=111 at SLOW=0.
+The run was ``.ci/run`` in a clean clone of commit 723a2d5, started with an empty HOME and
+pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine, beside a sample on the other
+six cores. It passed in about 2,300 s of wall time, 623 tests, and sign-off ended SIGNOFF
+OPEN on the logic check's ``tool:`` row. The committed model, 2b8b418360ec, holds the
+identified grids of dm=110 at SLOW=0 and dm=111 at SLOW=0 and 1 on the VCCD coefficient grid
+and the index sub-grid, and CI proves, checks and signs off the CI modes, dm=110 and dm=111
+at SLOW=0. That commit wrote dm=111 into the library, before the per-mode kit median left it
+out.
 
 .. list-table::
    :header-rows: 1
@@ -25,54 +27,55 @@ CI proves, checks and signs off the CI modes, dm=110 and dm=111 at SLOW=0.
      - CPU s
      - transients
    * - tests
-     - 482.2
-     - 469.8
+     - 269.4
+     - 278.8
      - a few on the plain pad netlist and short runs on the stub netlists
    * - extract
-     - 108.1
-     - 182.5
+     - 67.4
+     - 114.5
      - Magic's extraction inside ``signoff extract``, and one operating point per mode
    * - proof
-     - 362.8
-     - 498.5
+     - 285.9
+     - 391.2
      - 6 (2 output, 2 disable, 1 PAD capacitance, 1 input capacitance)
    * - check
-     - 5.6
-     - 4.3
+     - 3.4
+     - 3.5
      - none, its 20 entries read from the committed held-out records
    * - predict, nominal and example corner
-     - 1.2
-     - 1.2
+     - 1.1
+     - 1.3
      - none
    * - options
-     - 282.6
-     - 279.4
+     - 185.7
+     - 185.7
      - 2, the first output point with each option set
    * - signoff
-     - 1,399.9
-     - 2,753.7
+     - 1,469.0
+     - 2,340.9
      - sign-off's own
 
-The steps come to 44.0 minutes on the two cores, within CI's 60 minutes. Sign-off is
-over half of it, and its arcs check simulates our netlist at both corners in 1,392 s.
+The steps come to 38.0 minutes on the two cores, within CI's 60 minutes. Sign-off is 64%
+of it, and its arcs check simulates our netlist at both corners in 1,460 s.
 
 Figures from the CI run:
 
 - The proof matched all of its measures exactly, the largest difference 0.0000%.
 - The held-out worst on CI's fixed subset at the first corner (1.9661 V, 3.2407 V, 48.3 C)
-  was 2.46% (dm=110 OUT to PAD), 2.30% (dm=110 enable), 2.79% (dm=110 disable), 0.29%,
-  0.29% and 2.65% (dm=111 OUT to PAD, enable and disable). The kit median was 6.90% over
-  the 220 entries of every mode.
-- Table 1 on the fixed subset, 36 entries per mode, with bb and lin fitted at the points
-  that both CI modes' grids hold: dm=110 cnd 0.59% (StdDev 0.76%), lin 70.02% (59.35%), bb
-  616.65% (535.93%); dm=111 cnd 0.35% (0.52%), lin 25.48% (11.99%), bb 57.21% (20.67%).
-- Sign-off, in the CI configuration: lock N/A (no lock beside a clone in /tmp), liberty 14
-  of 14, arcs 70 of 70 in 1,392 s, faults 3 of 3 in 7 s, logic open on its ``tool:`` row
-  after 465 s, and reference, spec, rebuilt and goals N/A.
-- ``python bench/predict.py`` in that clone after CI, on the idle machine, gave a best of
-  three of 0.55 s wall and 47.9 MiB peak for ``upvt predict`` at the example corner. In a
-  second fresh clone beside CI's first steps it gave 0.97, 1.45 and 0.69 s over three runs
-  of the benchmark.
+  was 2.76% (dm=110 OUT to PAD), 2.54% (dm=110 enable), 3.14% (dm=110 disable), 0.29%,
+  0.29% and 2.64% (dm=111 OUT to PAD, enable and disable). The kit median was 8.27%, the
+  larger of 6.86% over 220 entries at our points and 8.27% over 324 at the kit's.
+- Table 1 on the fixed subset, 36 entries per mode: dm=110 cnd 0.62% (StdDev 0.90%), bb
+  1,518.65%, lin 2,022.73%; dm=111 cnd 0.35% (0.52%), bb 27.99%, lin 45.28%.
+- Sign-off, in the CI configuration: lock 2 of 2, liberty 14 of 14, arcs 70 of 70 in
+  1,460 s, faults 3 of 3 in 8 s, logic open on its ``tool:`` row after 796 s, and
+  reference, spec, rebuilt and goals N/A.
+
+The run of cedea7d, with model e01a72d1c592, passed in 2,698 s of wall time, 44.0 minutes
+by its steps (tests 482 s, extract 108, proof 363, check 6, predict 1, options 283, sign-off
+1,400 with arcs 70 of 70 in 1,392 s), with a held-out worst at the first corner of 2.79%
+and a kit median of 6.90%. ``python bench/predict.py`` in that clone after CI gave a best of
+three of 0.55 s wall and 47.9 MiB peak for ``upvt predict`` at the example corner.
 
 The CI runs below are of the first release's model on its fixed grid.
 
@@ -128,6 +131,61 @@ the same 82 items that took 1,110 s here.
 
 Release runs
 ------------
+
+The kit median per mode
+~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs applied the per-mode rule of the kit median (doc/method.rst) to the committed
+model, value digest 2b8b418360ec, on one 8-CPU machine. Nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - result
+   * - ``upvt check --holdout 16 --release --families --workers 6``
+     - 1,296 entries read from the held-out records, the same worst errors as below, and
+       the summary rewritten with both medians per mode and per arc
+   * - ``upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out doc/samples/``
+     - the sample library with dm=110 at SLOW=0 alone, read by OpenSTA and Yosys without a
+       message
+
+.. list-table:: Kit median per mode at the nominal corner
+   :header-rows: 1
+
+   * - mode
+     - at our index points
+     - at the kit's points
+     - verdict
+   * - dm=110, SLOW=0
+     - 6.67%
+     - 4.89%
+     - written
+   * - dm=111, SLOW=0
+     - 10.39%
+     - 9.72%
+     - left out
+   * - dm=111, SLOW=1
+     - 10.35%
+     - 9.71%
+     - left out
+
+The written library's median is therefore 6.67%, over 148 entries at our points and 108 at
+the kit's. Over all three modes it was 8.27%, which passed. dm=111 misses on its disables,
+which lie 32.64% below the kit's tables, while its OUT to PAD and enable arcs lie 8.57 to
+9.01% off. The two modes stand in signoff/pending with both medians, and the model still
+holds them, so the held-out check and the proof still cover them.
+
+The option study of the split output deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With dm=011 at SLOW=0 in the pad description of the working tree, ``upvt options --points
+all --decks output_pulled --workers 2`` ran the 32 study points of that deck (16 of OUT to
+PAD and 16 of the enables, on the same transients) under sign-off's options in 3,441 CPU s.
+The decks' set was read from the cache of the sample beside it. The largest difference was
+0.0517% (enable fall delay, 1.98 V, 2.97 V, -40 C, 0.05 ns, 1 pF) against the bound of 0.1%.
+The run was not given ``--release``, since dm=011 did not enter the committed model, so the
+committed study record is unchanged.
 
 The cost of a point
 ~~~~~~~~~~~~~~~~~~~

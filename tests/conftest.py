@@ -135,7 +135,11 @@ def sample_data(build, scale=1.0, sampled=None):
 
 @pytest.fixture
 def fitted(tmp_path, monkeypatch):
-    """A build folder with a fitted model, and the committed model moved into tmp_path."""
+    """A build folder with a fitted model, and the committed model moved into tmp_path. The
+    project's mode rows in signoff/pending name the committed model's modes, so they are
+    held off this one."""
+    from upvt import pending
+    monkeypatch.setattr(pending, "mode_rows", lambda path=None: {})
     release = tmp_path / "models"
     monkeypatch.setattr(model_mod, "release_path",
                         lambda pad, process, name="cnd": release / f"{pad}.{process}.{name}.json")

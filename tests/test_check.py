@@ -177,6 +177,87 @@ def test_the_kit_median_is_the_larger_of_both_ways_in_both_orders(tmp_path, rows
     assert arc["at_kit_pct"] == pytest.approx(at_kit)
 
 
+# Two modes on the kit's own index, shifted by its PAD capacitance, so that both ways
+# compare the same four points and each error is the scale of its mode.
+TWO_MODES_TIMING = """
+      timing () {{
+        related_pin : "OUT";
+        timing_type : combinational;
+        when : "{when}";
+        cell_rise ("t") {{
+          index_1("0.01, 0.26");
+          index_2("{loads}");
+          values("{a:.7f}, {b:.7f}", "{c:.7f}, {d:.7f}");
+        }}
+      }}"""
+KIT_VALUES = (3.2670386, 3.7187524, 3.3683603, 3.8206229)
+
+
+def two_modes(loads, scales):
+    groups = "".join(TWO_MODES_TIMING.format(
+        when=when, loads=loads, **dict(zip("abcd", (v * scale for v in KIT_VALUES))))
+        for when, scale in zip(("!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW",
+                                "!OE_N & !DM[2] & DM[1] & DM[0] & !SLOW"), scales))
+    return ("library (x) {\n cell (sky130_fd_io__top_gpiov2) {\n  pin (PAD) {\n"
+            "   direction : inout;\n   capacitance : 1.117215;\n" + groups + "\n  }\n }\n}\n")
+
+
+@pytest.mark.parametrize("scales, left_out, median", [
+    ((1.05, 1.1001), ["dm=011,slow=0"], 5.0),
+    ((1.1001, 1.05), ["dm=110,slow=0"], 5.0),
+    ((1.05, 1.0999), [], 7.495)])
+def test_a_mode_just_past_the_kit_median_is_left_out(tmp_path, scales, left_out, median):
+    kit_path = tmp_path / "kit.lib"
+    kit_path.write_text(two_modes("1.49751, 3.46242", (1.0, 1.0)))
+    ours = two_modes("0.380295, 2.345205", scales)
+    comparison = check.kit_comparison(pads.load(PAD), ours, kit_path, 10.0)
+    assert comparison["modes_left_out"] == left_out
+    assert comparison["median_pct"] == pytest.approx(median, abs=1e-3)
+    assert comparison["verdict"] == "pass"
+    for mode, medians in comparison["by_mode"].items():
+        scale = scales[0] if mode == "dm=110,slow=0" else scales[1]
+        assert medians["at_ours_pct"] == pytest.approx(100 * (scale - 1), abs=1e-3)
+        assert medians["at_kit_pct"] == pytest.approx(100 * (scale - 1), abs=1e-3)
+        assert (medians["verdict"] == "miss") is (mode in left_out)
+    assert comparison["written_entries"] == 4 * (2 - len(left_out))
+
+
+def test_every_mode_past_the_kit_median_misses(tmp_path):
+    kit_path = tmp_path / "kit.lib"
+    kit_path.write_text(two_modes("1.49751, 3.46242", (1.0, 1.0)))
+    ours = two_modes("0.380295, 2.345205", (1.2, 0.85))
+    comparison = check.kit_comparison(pads.load(PAD), ours, kit_path, 10.0)
+    assert comparison["modes_left_out"] == ["dm=011,slow=0", "dm=110,slow=0"]
+    assert comparison["verdict"] == "miss"
+    assert comparison["median_pct"] == pytest.approx(17.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("row, ok", [
+    (None, False),
+    ("measured kit median 10.01% at our points and 9.80% at the kit's", True),
+    ("measured kit median 10.01% at our points", False),
+    ("measured kit median 12.00% at our points and 9.80% at the kit's", False)])
+def test_a_mode_left_out_stands_only_with_both_medians(row, ok):
+    medians = {"at_ours_pct": 10.01, "at_kit_pct": 9.8, "median_pct": 10.01}
+    key = check.mode_key(PAD, "dm=011,slow=0")
+    rows = {} if row is None else {key: row}
+    assert check.mode_excused(PAD, "dm=011,slow=0", medians, rows)[0] is ok
+
+
+@pytest.mark.parametrize("arc, mode", [
+    ("OUT->PAD combinational !DM[2] & !OE_N & !SLOW & DM[0] & DM[1]", "dm=011,slow=0"),
+    ("OE_N->PAD three_state_enable DM[0] & DM[1] & DM[2] & SLOW", "dm=111,slow=1")])
+def test_the_mode_of_a_compared_arc(arc, mode):
+    assert check.mode_of_arc(arc) == mode
+
+
+@pytest.mark.parametrize("arc", ["OUT->PAD combinational !OE_N & DM[1] & DM[0] & !SLOW",
+                                 "OUT->PAD combinational"])
+def test_an_arc_without_a_whole_mode_fails(arc):
+    with pytest.raises(check.CheckError, match="no whole DM code"):
+        check.mode_of_arc(arc)
+
+
 def test_a_kit_table_without_a_point_inside_our_index_fails(tmp_path):
     kit_path = tmp_path / "kit.lib"
     kit_path.write_text(KIT_TABLE.replace('index_1("0.01, 0.26")', 'index_1("0.01, 0.02")'))
@@ -356,6 +437,34 @@ def test_fixed_entries_per_table_and_corner():
         check.entry_keys(corners, transitions, loads, "some")
 
 
+def test_release_entries_are_whole_at_four_corners_and_ends_and_widest_centre_after():
+    corners = [(1.8, 3.3, float(t)) for t in range(6)]
+    transitions, loads = [0.05, 1.5], [1.0, 3.5, 7.5, 15.0, 30.0, 50.0]
+    keys = check.entry_keys(corners, transitions, loads, "release")
+    whole = check.entry_keys(corners[:4], transitions, loads, "all")
+    assert keys[:len(whole)] == whole
+    rest = keys[len(whole):]
+    assert [(t, c) for pvt, t, c in rest if pvt == corners[4]] == [
+        (0.05, 1.0), (0.05, 50.0), (1.5, 1.0), (1.5, 50.0), (0.775, 40.0)]
+    assert len(rest) == 2 * 5
+    pulled = check.entry_keys(corners, transitions, [1.0, 50.0], "release")
+    assert pulled[-1] == (corners[5], 0.775, 25.5)
+    held = check.entry_keys(corners, [0.05, 0.5, 1.5], [], "release")
+    assert held[-3:] == [(corners[5], 0.05, None), (corners[5], 1.5, None),
+                         (corners[5], 1.0, None)]
+
+
+@pytest.mark.parametrize("values, centre", [([1.0, 3.0, 4.0], 2.0), ([1.0, 2.0, 4.0], 3.0),
+                                            ([1.0, 2.0, 3.0], 1.5)])
+def test_widest_centre_in_both_orders_and_on_a_tie(values, centre):
+    assert check.widest_centre(values) == centre
+
+
+def test_widest_centre_of_one_point_fails():
+    with pytest.raises(check.CheckError, match="no interval"):
+        check.widest_centre([1.0])
+
+
 def test_fixed_entries_of_a_table_without_a_load_index():
     keys = check.entry_keys([(1.8, 3.135, 42.5)], [0.05, 1.5], [], "fixed")
     assert keys == [((1.8, 3.135, 42.5), 0.05, None), ((1.8, 3.135, 42.5), 0.775, None)]
@@ -443,3 +552,15 @@ def test_the_break_even_in_direct_corners(used, corners):
     else:
         assert cost["corner_transients"] == 28
         assert cost["corners"] == pytest.approx(corners)
+
+
+def test_a_release_check_keeps_earlier_records_of_the_tables_it_checked():
+    corner = (1.8, 3.3, 25.0)
+    earlier = {("out_pad", "dm=110,slow=0", "k1", corner, 0.05, 1.0): {"d_rise": 1.0},
+               ("out_pad", "dm=110,slow=0", "k1", corner, 0.05, 3.5): {"d_rise": 1.1},
+               ("out_pad", "dm=110,slow=0", "k0", corner, 0.05, 3.5): {"d_rise": 9.9},
+               ("out_pad", "dm=111,slow=0", "k2", corner, 0.05, 1.0): {"d_rise": 2.0}}
+    used = {("out_pad", "dm=110,slow=0", "k1", corner, 0.05, 1.0): {"d_rise": 1.01}}
+    merged = check.merged_records(earlier, used)
+    assert merged == {("out_pad", "dm=110,slow=0", "k1", corner, 0.05, 1.0): {"d_rise": 1.01},
+                      ("out_pad", "dm=110,slow=0", "k1", corner, 0.05, 3.5): {"d_rise": 1.1}}

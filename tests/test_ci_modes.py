@@ -159,13 +159,21 @@ def test_the_legal_evaluator_on_both_slow_levels(dm, slow, expected):
     assert holds("DM[2] & DM[1] & (DM[0] | !SLOW)", dm, slow) is expected
 
 
-def test_the_release_sign_off_holds_every_committed_mode_legal_and_no_other():
-    assert legal_modes("gpiov2.toml") == set(committed_modes())
+def written_modes():
+    """The committed modes that the library writes: those signoff/pending does not leave
+    out on the kit median."""
+    from upvt import pending
+    left_out = {key.split(":", 2)[2] for key in pending.mode_rows()}
+    return set(committed_modes()) - left_out
 
 
-def test_ci_sign_off_holds_the_ci_modes_legal_and_no_other():
-    assert legal_modes("gpiov2.ci.toml") == set(pads.ci_modes(pads.load(PAD),
-                                                              committed_modes()))
+def test_the_release_sign_off_holds_every_written_mode_legal_and_no_other():
+    assert legal_modes("gpiov2.toml") == written_modes()
+
+
+def test_ci_sign_off_holds_the_written_ci_modes_legal_and_no_other():
+    assert legal_modes("gpiov2.ci.toml") == \
+        set(pads.ci_modes(pads.load(PAD), committed_modes())) & written_modes()
 
 
 def test_both_configurations_share_their_library_and_faults():

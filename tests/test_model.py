@@ -198,7 +198,8 @@ def write_summary(path, model, redigest=True, **change):
            "transients": {"simulated": 200, "cached": 72, "read": 40}, "arcs": arcs,
            "kit": {"median_pct": 7.12, "bound_pct": 10.0,
                    "median_by_kind_pct": {"delays": 8.4}, "median_at_ours_pct": 6.9,
-                   "median_at_kit_pct": 7.12, "by_arc": {}},
+                   "median_at_kit_pct": 7.12, "by_arc": {}, "by_mode": {},
+                   "modes_left_out": []},
            "misses": [], "excused": []}
     check.write_summary(path, out, 16)
     summary = json.loads(path.read_text())
@@ -215,8 +216,8 @@ def write_summary(path, model, redigest=True, **change):
 
 @pytest.mark.parametrize("change, message", [
     ({"digest": "0" * 64}, "another model"),
-    ({"holdout": ["c"] * 15}, "not the whole tables"),
-    ({"entries": "fixed"}, "not the whole tables"),
+    ({"holdout": ["c"] * 15}, "not the release entries"),
+    ({"entries": "fixed"}, "not the release entries"),
     ({"misses": ["arc x misses"]}, "records misses"),
     ({"verdict": "miss"}, "records misses"),
     ({"arcs": {}}, "no verdict on"),

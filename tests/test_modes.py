@@ -337,6 +337,24 @@ def test_released_modes_are_written_as_the_kit_writes_them(every_mode):
     assert all(w.startswith('"!OE_N & ') for w in out) and len(out) == 8 + 2 * 4
 
 
+def test_a_two_kind_mode_is_written_as_the_hand_written_group(every_mode):
+    sdf = "DM[2]==1'b0 & DM[1]==1'b1 & DM[0]==1'b1 & SLOW==1'b0"
+    expected = [
+        {"related_pin": '"OUT"', "timing_type": "combinational",
+         "timing_sense": "positive_unate",
+         "when": '"!OE_N & !DM[2] & DM[1] & DM[0] & !SLOW"',
+         "sdf_cond": f"\"OE_N==1'b0 & {sdf}\""},
+        {"related_pin": '"OE_N"', "timing_type": "three_state_enable",
+         "timing_sense": "negative_unate", "when": '"!DM[2] & DM[1] & DM[0] & !SLOW"',
+         "sdf_cond": f'"{sdf}"'},
+        {"related_pin": '"OE_N"', "timing_type": "three_state_disable",
+         "timing_sense": "positive_unate", "when": '"!DM[2] & DM[1] & DM[0] & !SLOW"',
+         "sdf_cond": f'"{sdf}"'}]
+    found = [fields for fields, _ in timing_groups(every_mode)
+             if fields["when"].endswith('!DM[2] & DM[1] & DM[0] & !SLOW"')]
+    assert found == expected
+
+
 def test_opensta_reads_every_mode_without_a_warning(every_mode, tmp_path):
     import shutil
     import subprocess

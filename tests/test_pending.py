@@ -46,3 +46,13 @@ def test_rows_in_either_order_fail_the_same(tmp_path):
 
 def test_missing_list_fails(tmp_path):
     assert pending.main(tmp_path / "absent") == 1
+
+
+@pytest.mark.parametrize("key, reason, fails", [
+    (f"mode:{'sky130_fd_io__top_gpiov2'}:dm=011,slow=0",
+     "measured kit median 10.20% at our points and 9.90% at the kit's", False),
+    ("mode:sky130_fd_io__top_gpiov2:dm=011,slow=0", "measured kit median 10.20%", True),
+    ("mode:sky130_fd_io__top_gpiov2:dm=011", "measured 10.20% and 9.90%", True),
+    ("mode:sky130_fd_io__top_gpiov2:dm=011,slow=0", "open: 10.20% and 9.90%", True)])
+def test_a_mode_row_states_both_medians(key, reason, fails):
+    assert bool(pending.gate({key: reason})) is fails

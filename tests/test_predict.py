@@ -93,3 +93,24 @@ def test_input_pins_carry_their_capacitance(build):
     assert caps["OUT"] == pytest.approx(0.011)
     assert caps["VTRIP_SEL"] == pytest.approx(0.011 + 0.0035)
     assert caps["DM[2]"] == pytest.approx(0.011 + 0.001)
+
+
+def test_a_mode_whose_kit_median_missed_is_left_out_whole(build, monkeypatch):
+    from upvt import pending
+    monkeypatch.setattr(pending, "mode_rows", lambda path=None: {
+        f"mode:{PAD}:dm=110,slow=0": "measured kit median 10.01% at our points and 9.2% at "
+                                     "the kit's"})
+    _, text, left_out = predict.library_text(PAD, "vccd=1.7,vddio=3.0,temp=0", build)
+    assert "DM[2] & DM[1] & !DM[0] & !SLOW" not in text and "timing ()" in text
+    assert left_out == [f"mode:{PAD}:dm=110,slow=0 (signoff/pending)"]
+
+
+def test_a_mode_whose_last_check_missed_the_kit_median_is_left_out(build):
+    (build / "check").mkdir()
+    (build / "check" / f"{PAD}.json").write_text(json.dumps({"arcs": {}, "kit": {"by_mode": {
+        "dm=110,slow=0": {"verdict": "miss", "median_pct": 10.01},
+        "dm=111,slow=0": {"verdict": "pass", "median_pct": 9.99}}}}))
+    _, text, left_out = predict.library_text(PAD, "vccd=1.7,vddio=3.0,temp=0", build)
+    assert left_out == ["dm=110,slow=0 (last check: kit median 10.01%)"]
+    assert "DM[2] & DM[1] & DM[0] & !SLOW" in text
+

@@ -149,3 +149,60 @@ def test_a_missing_or_garbled_study_fails(committed):
     path.unlink()
     with pytest.raises(study.StudyError, match="no committed option study"):
         study.check_summary(pads.load(PAD))
+
+
+# A STUDY OF SOME DECKS
+
+def with_two_kind_mode():
+    """The pad description with dm=011 at SLOW=0 in every arc class, which renders the
+    split output deck."""
+    import copy
+    description = copy.deepcopy(pads.load(PAD))
+    for arc_class in description["arc_class"]:
+        if "dm=011,slow=0" not in arc_class["modes"]:
+            arc_class["modes"].append("dm=011,slow=0")
+    return description
+
+
+def test_a_study_of_some_decks_takes_only_their_points():
+    description = with_two_kind_mode()
+    output, pvts = study.study_points(description, "all", ["output_pulled"])
+    assert {pads.mode_name(m) for _, m, _ in output} == {"dm=011,slow=0"}
+    assert {c["name"] for c, _, _ in output} == {"out_pad", "oe_enable"} and pvts == []
+    _, pvts = study.study_points(description, "all", ["pincap", "inputcap"])
+    assert len(pvts) == 4
+    with pytest.raises(study.StudyError, match="nokit"):
+        study.study_points(description, "all", ["nokit"])
+
+
+def test_a_study_of_one_new_deck_joins_the_committed_record(committed):
+    import json
+    path, summary = committed
+    description = with_two_kind_mode()
+    other = {"options": decks.OPTIONS, "cpu_s": 4.0, "largest_pct": 0.08, "verdict": "agrees"}
+    study.write_summary(description, [other], 32, ["output_pulled"])
+    joined = json.loads(path.read_text())
+    assert joined["largest_pct"] == 0.08 and joined["transients"] == 56 + 32
+    assert joined["commands"] == ["upvt options --points all --release",
+                                  "upvt options --points all --decks output_pulled --release"]
+    assert study.check_summary(description)["verdict"] == "agrees"
+
+
+@pytest.mark.parametrize("edit, largest, message", [
+    ("disable", 0.05, "other decks than the checkout's"),
+    (None, 0.1001, "does not clear")])
+def test_a_joined_study_keeps_every_other_deck_and_the_limit(committed, edit, largest,
+                                                             message):
+    path, summary = committed
+    description = with_two_kind_mode()
+    if edit:
+        rewrite(path, summary, decks=dict(summary["decks"], **{edit: "0" * 64}))
+    other = {"options": decks.OPTIONS, "cpu_s": 4.0, "largest_pct": largest,
+             "verdict": "agrees" if largest <= 0.1 else "differs"}
+    if edit:
+        with pytest.raises(study.StudyError, match=message):
+            study.write_summary(description, [other], 32, ["output_pulled"])
+        return
+    study.write_summary(description, [other], 32, ["output_pulled"])
+    with pytest.raises(study.StudyError, match=message):
+        study.check_summary(description)

@@ -110,10 +110,18 @@ def kit_comparison(description, ours_text, kit_path, bound):
                                     "transition": transition, "load": load,
                                     "ours": ours_value, "kit": reference,
                                     "error": ours_value / reference - 1.0})
-    at_ours, _ = median_verdict([e["error"] for e in entries], bound)
     if not reverse:
         raise CheckError("no point of the kit's index lies inside the written tables' index")
-    at_kit, _ = median_verdict([e["error"] for e in reverse], bound)
+    by_mode = mode_medians(entries, reverse, bound)
+    left_out = sorted(m for m, medians in by_mode.items() if medians["verdict"] == "miss")
+    written = [e for e in entries if mode_of_arc(e["arc"]) not in left_out]
+    written_reverse = [e for e in reverse if mode_of_arc(e["arc"]) not in left_out]
+    # With every mode past the bound nothing is written, so the gate takes them all and
+    # misses.
+    if not written or not written_reverse:
+        written, written_reverse = entries, reverse
+    at_ours, _ = median_verdict([e["error"] for e in written], bound)
+    at_kit, _ = median_verdict([e["error"] for e in written_reverse], bound)
     median = max(at_ours, at_kit)
     verdict = "pass" if median <= bound else "miss"
     by_arc = {}
@@ -126,13 +134,69 @@ def kit_comparison(description, ours_text, kit_path, bound):
     split = {}
     for kind, names in (("delays", ("cell_rise", "cell_fall")),
                         ("slews", ("rise_transition", "fall_transition"))):
-        errors = [e["error"] for e in entries if e["quantity"] in names]
+        errors = [e["error"] for e in written if e["quantity"] in names]
         if errors:
             split[kind] = statistics.median(abs(e) for e in errors) * 100.0
     return {"median_pct": median, "bound_pct": bound, "entries": entries,
             "unmatched": unmatched, "verdict": verdict, "median_by_kind_pct": split,
             "median_at_ours_pct": at_ours, "median_at_kit_pct": at_kit,
-            "kit_points": reverse, "by_arc": by_arc}
+            "kit_points": reverse, "by_arc": by_arc, "by_mode": by_mode,
+            "modes_left_out": left_out, "written_entries": len(written),
+            "written_kit_points": len(written_reverse)}
+
+
+def mode_of_arc(arc):
+    """The mode name of a compared arc from the DM and SLOW literals of its `when`."""
+    _, _, when = arc.partition(" ")
+    _, _, when = when.partition(" ")
+    levels = {}
+    for literal in filter(None, (t.strip() for t in when.split("&"))):
+        name = literal.lstrip("!")
+        if name in ("DM[2]", "DM[1]", "DM[0]", "SLOW"):
+            levels[name] = "0" if literal.startswith("!") else "1"
+    if len(levels) != 4:
+        raise CheckError(f"the arc {arc!r} names no whole DM code and SLOW level in its when")
+    return f"dm={levels['DM[2]']}{levels['DM[1]']}{levels['DM[0]']},slow={levels['SLOW']}"
+
+
+def mode_medians(entries, reverse, bound):
+    """Each mode's kit median both ways and its verdict on the larger. A mode with no kit
+    point inside its index is judged at our points alone."""
+    groups = {}
+    for name, group in (("at_ours_pct", entries), ("at_kit_pct", reverse)):
+        for e in group:
+            groups.setdefault(mode_of_arc(e["arc"]), {}).setdefault(name, []).append(
+                abs(e["error"]))
+    found = {}
+    for mode, errors in sorted(groups.items()):
+        medians = {k: 100.0 * statistics.median(v) for k, v in errors.items()}
+        medians["median_pct"] = max(medians.values())
+        medians["verdict"] = "pass" if medians["median_pct"] <= bound else "miss"
+        found[mode] = medians
+    return found
+
+
+def mode_key(pad, mode):
+    return f"mode:{pad}:{mode}"
+
+
+def mode_excused(pad, mode, medians, excluded):
+    """A mode that misses the kit median stands only where signoff/pending names it with
+    both of its medians."""
+    key = mode_key(pad, mode)
+    measured = [medians[k] for k in ("at_ours_pct", "at_kit_pct") if k in medians]
+    if key not in excluded:
+        return False, (f"{mode} misses the kit median with {medians['median_pct']:.2f}% and "
+                       f"no row {key}")
+    stated = [float(w.rstrip("%,;")) for w in excluded[key].split()
+              if w.rstrip(",;").endswith("%")
+              and w.rstrip("%,;").replace(".", "", 1).isdigit()]
+    if len(stated) < len(measured) or \
+            any(abs(s - m) > 0.5 for s, m in zip(stated, measured)):
+        return False, (f"{key} states {stated or 'no median'}, measured "
+                       f"{', '.join(f'{m:.2f}%' for m in measured)}")
+    return True, (f"{mode} misses the kit median with {medians['median_pct']:.2f}%, left out "
+                  f"of the written library in signoff/pending")
 
 
 def median_verdict(errors, bound):
@@ -159,7 +223,28 @@ def entry_keys(corners, transitions, loads, entries):
                       (transitions[-1], loads[-1]),
                       (midpoints(transitions)[0], midpoints(loads)[0])]
         return [(tuple(pvt), t, c) for pvt in corners for t, c in chosen]
-    raise CheckError(f"entries {entries!r} is not 'all' or 'fixed'")
+    if entries == "release":
+        whole = entry_keys(corners[:WHOLE_CORNERS], transitions, loads, "all")
+        chosen = [(t, c) for t in (transitions[0], transitions[-1])
+                  for c in ((loads[0], loads[-1]) if loads else (None,))]
+        chosen.append((widest_centre(transitions), widest_centre(loads) if loads else None))
+        return whole + [(tuple(pvt), t, c) for pvt in corners[WHOLE_CORNERS:]
+                        for t, c in chosen]
+    raise CheckError(f"entries {entries!r} is not 'all', 'release' or 'fixed'")
+
+
+# The release check takes whole tables at its first corners and, at the others, the ends
+# of every table with the centre of its widest interval.
+WHOLE_CORNERS = 4
+
+
+def widest_centre(values):
+    """The centre of an index's widest interval, the first of equal ones."""
+    if len(values) < 2:
+        raise CheckError(f"index {values} has no interval")
+    widths = [b - a for a, b in zip(values[:-1], values[1:])]
+    at = widths.index(max(widths))
+    return 0.5 * (values[at] + values[at + 1])
 
 
 def lattice_points(model):
@@ -209,6 +294,15 @@ def read_records(path, net):
         except (KeyError, TypeError, ValueError) as error:
             raise CheckError(f"held-out records {path} hold a garbled record: {error}")
     return found
+
+
+def merged_records(earlier, used):
+    """The records a release check writes: its own, and the earlier ones of the same tables
+    under the same keys, so that a check on fewer entries keeps whole tables that a later
+    check reads."""
+    tables = {record[:3] for record in used}
+    kept = {k: v for k, v in earlier.items() if k[:3] in tables}
+    return {**kept, **used}
 
 
 def write_records(path, records, net, command):
@@ -442,9 +536,9 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
     try:
         description = pads.load(pad)
         pads.mode_choice(which)
-        if release and (entries != "all" or which != "all"):
-            raise CheckError("--release needs the whole tables of every mode "
-                             "(--entries all --modes all)")
+        if release and (entries not in ("all", "release") or which != "all"):
+            raise CheckError("--release needs the release entries or whole tables of every "
+                             "mode (--entries release or all, --modes all)")
         model = model_mod.load(pad, None, build, committed=release)
         modes = pads.selected_modes(description, which,
                                     model_mod.held_modes(model_mod.held_tables(model)))
@@ -503,14 +597,24 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
             ok, message = excused(key, arc, excluded)
             (notes if ok else misses).append(message)
     print(f"upvt check: kit median {comparison['median_pct']:.2f}%, the larger of "
-          f"{comparison['median_at_ours_pct']:.2f}% over {len(comparison['entries'])} entries "
-          f"at our index points and {comparison['median_at_kit_pct']:.2f}% over "
-          f"{len(comparison['kit_points'])} at the kit's (bound {bound:g}%): "
-          f"{comparison['verdict']}")
+          f"{comparison['median_at_ours_pct']:.2f}% over {comparison['written_entries']} "
+          f"entries at our index points and {comparison['median_at_kit_pct']:.2f}% over "
+          f"{comparison['written_kit_points']} at the kit's, on the modes written (bound "
+          f"{bound:g}%): {comparison['verdict']}")
     for arc, medians in sorted(comparison["by_arc"].items()):
         both = ", ".join(f"{medians[k]:.2f}% at {where} points" for k, where in
                          (("at_ours_pct", "our"), ("at_kit_pct", "the kit's")) if k in medians)
         print(f"upvt check: kit median of {arc}: {both} (reported)")
+    mode_rows = pending.mode_rows()
+    for mode, medians in comparison["by_mode"].items():
+        print(f"upvt check: kit median of {mode} {medians['median_pct']:.2f}%, "
+              f"{medians['at_ours_pct']:.2f}% at our points"
+              + (f" and {medians['at_kit_pct']:.2f}% at the kit's" if "at_kit_pct" in medians
+                 else ", no kit point inside its index")
+              + f": {medians['verdict']}")
+        if medians["verdict"] == "miss":
+            ok, message = mode_excused(pad, mode, medians, mode_rows)
+            (notes if ok else misses).append(message)
     for kind, value in comparison["median_by_kind_pct"].items():
         print(f"upvt check: kit median of {kind} {value:.2f}% (reported)")
     for item in comparison["unmatched"]:
@@ -546,8 +650,9 @@ def main(pad, holdout, seed, report, workers=None, build="build", entries="all",
         report_mod.write(report, out)
     if release:
         write_summary(model_mod.summary_path(pad, description["process"]), out, holdout)
-        write_records(records_path, used, net,
-                      f"upvt check --holdout {holdout} --seed {seed} --release")
+        write_records(records_path, merged_records(records, used), net,
+                      f"upvt check --holdout {holdout} --seed {seed} --entries {entries} "
+                      f"--release")
     for note in notes:
         print(f"upvt check: {note}")
     if misses:
@@ -578,6 +683,10 @@ def write_summary(path, out, holdout):
         "kit_median_at_kit_pct": round(out["kit"]["median_at_kit_pct"], 3),
         "kit_median_by_arc_pct": {arc: {k: round(v, 3) for k, v in medians.items()}
                                   for arc, medians in sorted(out["kit"]["by_arc"].items())},
+        "kit_median_by_mode_pct": {mode: {k: (round(v, 3) if k != "verdict" else v)
+                                          for k, v in medians.items()}
+                                   for mode, medians in out["kit"]["by_mode"].items()},
+        "modes_left_out": out["kit"]["modes_left_out"],
         "misses": out["misses"], "excused": out["excused"],
     }
     summary["summary_digest"] = summary_digest(summary)

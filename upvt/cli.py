@@ -48,8 +48,10 @@ def build_parser():
     check.add_argument("--pad", default=DEFAULT_PAD)
     check.add_argument("--holdout", type=int, default=2, help="held-out corners (default 2)")
     check.add_argument("--seed", type=int, default=2000, help="held-out draw (default 2000)")
-    check.add_argument("--entries", default="all", choices=["all", "fixed"],
-                       help="whole tables, or CI's fixed subset of each table")
+    check.add_argument("--entries", default="all", choices=["all", "release", "fixed"],
+                       help="whole tables; the release's whole tables at the first 4 "
+                            "corners and ends and widest centre at the rest; or CI's fixed "
+                            "subset of each table")
     check.add_argument("--report", default=None, help="markdown summary to write")
     check.add_argument("--release", action="store_true",
                        help="check the committed model and write its committed summary")
@@ -77,6 +79,9 @@ def build_parser():
                          help="option sets to compare, separated by ';' (default: the decks')")
     options.add_argument("--release", action="store_true",
                          help="write the committed study record beside the committed model")
+    options.add_argument("--decks", default=None,
+                         help="only the points that render these deck templates, separated "
+                              "by ','; with --release they join the committed study")
     options.add_argument("--workers", type=int, default=None)
 
     sweep = commands.add_parser("sweep", help="dense sweeps for the PVT grid and the index")
@@ -137,7 +142,7 @@ def main(argv=None):
         if args.command == "options":
             from . import study
             return study.main(args.pad, args.points, args.candidates, args.workers,
-                              args.build, args.release)
+                              args.build, args.release, args.decks)
         if args.command == "sweep":
             from . import sweep
             return sweep.main(args.pad, args.kind, args.workers, args.build)

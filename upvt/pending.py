@@ -23,12 +23,19 @@ def arc_rows(path=None):
     return {k: v for k, v in rows(path).items() if k.startswith("arc:")}
 
 
+def mode_rows(path=None):
+    """Rows of modes left out of the written library on the kit median: key
+    'mode:PAD:MODE'."""
+    return {k: v for k, v in rows(path).items() if k.startswith("mode:")}
+
+
 # CI GATE
 # An accuracy gate never stands on the list: a row that names one fails CI. An arc left
 # out of the library stands under its own key with its measured error and does not.
 
 ACCURACY = ("upvt:accuracy:", )
 ARC = re.compile(r"^arc:[\w.]+:\w+:[\w=,]+$")
+MODE = re.compile(r"^mode:[\w.]+:dm=[01]{3},slow=[01]$")
 STATED_ERROR = re.compile(r"\b\d+(\.\d+)?%")
 
 
@@ -41,6 +48,11 @@ def gate(found):
                 failing.append((key, "an exclusion key is arc:PAD:ARC:MODE"))
             elif not reason.startswith("measured") or not STATED_ERROR.search(reason):
                 failing.append((key, "an exclusion row states its measured error"))
+        elif key.startswith("mode:"):
+            if not MODE.match(key):
+                failing.append((key, "a mode row's key is mode:PAD:dm=CODE,slow=LEVEL"))
+            elif not reason.startswith("measured") or len(STATED_ERROR.findall(reason)) < 2:
+                failing.append((key, "a mode row states both of its measured kit medians"))
         elif key.startswith(ACCURACY):
             failing.append((key, "an accuracy check is missed"))
         elif reason.startswith("measured"):

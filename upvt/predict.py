@@ -6,15 +6,35 @@ from . import corner as corner_mod, decks, kit, liberty, model as model_mod, net
 from . import paths, pending
 
 
-def verdicts(pad, model, build="build"):
-    """The last check's verdicts, where that check was made on this model."""
+def last_check(pad, model, build="build"):
+    """The last check's record, where that check was made on this model."""
     path = Path(build) / "check" / f"{pad}.json"
     if not path.is_file():
         return {}
     data = json.loads(path.read_text())
     if data.get("model", {}).get("digest", model["digest"]) != model["digest"]:
         return {}
-    return data.get("arcs", {})
+    return data
+
+
+def verdicts(pad, model, build="build"):
+    """The last check's verdicts, where that check was made on this model."""
+    return last_check(pad, model, build).get("arcs", {})
+
+
+def modes_left_out(pad, model, build="build"):
+    """Modes off the written library: those signoff/pending names under mode:PAD:MODE, and
+    those whose kit median the last check on this model found past its bound."""
+    found = {}
+    for key in pending.mode_rows():
+        _, row_pad, mode = key.split(":", 2)
+        if row_pad == pad:
+            found[mode] = f"{key} (signoff/pending)"
+    by_mode = last_check(pad, model, build).get("kit", {}).get("by_mode", {})
+    for mode, medians in sorted(by_mode.items()):
+        if medians.get("verdict") == "miss" and mode not in found:
+            found[mode] = (f"{mode} (last check: kit median {medians['median_pct']:.2f}%)")
+    return found
 
 
 def arc_key(pad, arc, mode):
@@ -40,10 +60,13 @@ def library_text(pad, corner_text, build="build", exclude_misses=True, committed
     if exclude_misses:
         excluded = pending.arc_rows()
         latest = verdicts(pad, model, build)
+        off_modes = modes_left_out(pad, model, build)
         kept = []
         for table in tables:
             key = arc_key(pad, table["arc"], table["mode"])
-            if key in excluded:
+            if table["mode"] in off_modes:
+                reason = off_modes[table["mode"]]
+            elif key in excluded:
                 reason = f"{key} (signoff/pending)"
             elif latest.get(key, {}).get("verdict") == "miss":
                 reason = f"{key} (last check: {latest[key]['worst_pct']:.2f}% worst)"

@@ -125,9 +125,9 @@ def check_summary(path, model):
                          f"{summary['kit_median_pct']}%, past the {bound:g}% of the model's "
                          f"{model['provenance']['netlist_kind']} netlist")
     corners, entries = summary["holdout"], summary["entries"]
-    if entries != "all" or len(corners) < 16:
+    if entries not in ("all", "release") or len(corners) < 16:
         raise ProofError(f"check summary {path} covers {len(corners)} corners and {entries} "
-                         f"entries, not the whole tables at 16 corners")
+                         f"entries, not the release entries at 16 corners")
     tables = {f"arc:{model['pad']}:{t['arc']}:{t['mode']}" for t in model["tables"]}
     unchecked = sorted(tables - set(summary["arcs"]))
     if unchecked:

@@ -7,12 +7,14 @@ corner inside it. Every table comes from our own ngspice runs on the netlist of 
 the kit's layout extracted with its capacitances and reduced exactly
 (doc/netlist_decision.rst).
 
-The first release covers sky130_fd_io__top_gpiov2 at the tt model corner in drive modes
+The committed model covers sky130_fd_io__top_gpiov2 at the tt model corner in drive modes
 dm=110 (driven both ways) at SLOW=0 and dm=111 (pulled both ways) at SLOW=0 and 1. SLOW acts
 only on the strong legs, so the dm=111 tables at SLOW=1 come from the SLOW=0 transients, and
-the held-out check measures them at SLOW=1. It writes the OUT to PAD arcs, the OE_N to PAD
-enable and disable arcs, the capacitance of PAD with the driver off and that of OUT, OE_N
-and the mode pins. The decks and arcs of the other output modes (dm=010, 011, 100 and 101,
+the held-out check measures them at SLOW=1. The written library holds dm=110 at SLOW=0. A
+mode whose own median against the kit's tables misses 10% is left out of it, and dm=111
+misses at both SLOW levels (10.39% and 10.35%), so it stands in signoff/pending. The library
+has the OUT to PAD arcs, the OE_N to PAD enable and disable arcs, the capacitance of PAD with
+the driver off and that of OUT, OE_N and the mode pins. The decks and arcs of the other output modes (dm=010, 011, 100 and 101,
 and dm=110 at SLOW=1) are built and run, but the committed model does not hold them yet.
 What is not built yet is listed in signoff/pending.
 
@@ -29,7 +31,8 @@ python3 -m venv .venv && .venv/bin/pip install '.[test]' && .venv/bin/python -m 
 
 The committed model is rebuilt by `upvt extract`, `upvt sample --modes
 "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 69` and `upvt fit --release`, and its
-committed check summary and held-out records by `upvt check --holdout 16 --release`.
+committed check summary and held-out records by `upvt check --holdout 16 --release`
+(`--entries release` takes whole tables at the first four corners only).
 `upvt options --points all --release` reruns the option study, which the proof requires on
 the netlist of record. `sample` identifies a PVT grid for each mode and capacitance deck,
 round by round, within the budget of distinct PVT points (doc/method.rst). The pad
@@ -52,7 +55,7 @@ idle machine (doc/run_record.rst).
 | check | `upvt check --holdout 16 --report build/accuracy.md [--families]` | build/check/PAD.json, the report; with `--release` also the summary and held-out records in models/; `--families` prints AvgErr and StdDev of bb, lin and cnd per mode |
 | predict | `upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/` | build/lib/PAD__CORNER.lib |
 | proof | `upvt proof` | nothing; fails on a stale or edited committed model |
-| option study | `upvt options --points all --candidates "trtol=0.7" --release` | build/options/study_all.json, with `--release` also models/PAD.tt.options.json |
+| option study | `upvt options --points all --candidates "trtol=0.7" --release` | build/options/study_all.json, with `--release` also models/PAD.tt.options.json; `--decks NAMES` studies the points of those deck templates and joins the committed record |
 | grid study | `upvt sweep grid`, `upvt sweep index` | build/sweep/grid.json, build/sweep/index.json |
 | decision run | `upvt decide --netlist plain\|extracted` | build/decision/PAD.NETLIST.json and its library |
 | open items | `upvt pending` | nothing; prints signoff/pending |
@@ -80,8 +83,8 @@ external load less that capacitance. doc/method.rst has the details.
 | Magic | the extraction inside `signoff extract` |
 | the sky130A kit in $PDK_ROOT | pad netlists, device models, the shipped pad Liberty and LEF |
 
-Sign-off is `signoff run signoff/gpiov2.toml`, which holds every characterised mode legal.
-CI runs `signoff run signoff/gpiov2.ci.toml`, which holds only the pad's CI modes legal and
+Sign-off is `signoff run signoff/gpiov2.toml`, which holds every written mode legal.
+CI runs `signoff run signoff/gpiov2.ci.toml`, which holds only the written CI modes legal and
 reads the same libraries (doc/method.rst). Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in signoff/pending with its reason.
 
@@ -93,8 +96,9 @@ extracts and reduces the layout (`upvt extract`), proves the committed model (`u
 on a fixed subset of each table with the kit median, reading the direct runs that the
 committed held-out records hold and simulating any entry they lack, `predict` at the nominal and example
 corners, one point of the option study and `signoff run signoff/gpiov2.ci.toml`. The proof,
-the check and the sign-off take the modes that the pad description lists as `ci_modes`,
+the check take the modes that the pad description lists as `ci_modes`,
 dm=110 and dm=111 at SLOW=0, which between them run every kind of transient of the
-modes that the committed model holds. It ends by printing signoff/pending through `upvt pending`, which fails when a row records a
+modes that the committed model holds, and the sign-off takes those that the library
+writes, dm=110 at SLOW=0. It ends by printing signoff/pending through `upvt pending`, which fails when a row records a
 missed accuracy check. CI simulates by counts of points, not by time, and
 doc/run_record.rst gives its time per step.
