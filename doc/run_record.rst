@@ -10,14 +10,13 @@ the review rows cite them.
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit 723a2d5, started with an empty HOME and
+The run was ``.ci/run`` in a clean clone of commit f5bde94, started with an empty HOME and
 pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine, beside a sample on the other
-six cores. It passed in about 2,300 s of wall time, 623 tests, and sign-off ended SIGNOFF
-OPEN on the logic check's ``tool:`` row. The committed model, 2b8b418360ec, holds the
-identified grids of dm=110 at SLOW=0 and dm=111 at SLOW=0 and 1 on the VCCD coefficient grid
-and the index sub-grid, and CI proves, checks and signs off the CI modes, dm=110 and dm=111
-at SLOW=0. That commit wrote dm=111 into the library, before the per-mode kit median left it
-out.
+six cores. It passed in 1,734 s of wall time, 652 tests, and sign-off ended SIGNOFF OPEN on
+the logic check's ``tool:`` row. The committed model, 2b8b418360ec, holds the identified
+grids of dm=110 at SLOW=0 and dm=111 at SLOW=0 and 1 on the VCCD coefficient grid and the
+index sub-grid. CI proves and checks the CI modes, dm=110 and dm=111 at SLOW=0, and signs off
+the one that the library writes, dm=110 at SLOW=0.
 
 .. list-table::
    :header-rows: 1
@@ -27,49 +26,54 @@ out.
      - CPU s
      - transients
    * - tests
-     - 269.4
-     - 278.8
+     - 368.6
+     - 386.8
      - a few on the plain pad netlist and short runs on the stub netlists
    * - extract
-     - 67.4
-     - 114.5
+     - 70.0
+     - 116.1
      - Magic's extraction inside ``signoff extract``, and one operating point per mode
    * - proof
-     - 285.9
-     - 391.2
-     - 6 (2 output, 2 disable, 1 PAD capacitance, 1 input capacitance)
+     - 337.4
+     - 466.4
+     - 7, one grid entry of every table of the CI modes and of the capacitance decks
    * - check
-     - 3.4
-     - 3.5
+     - 4.0
+     - 4.1
      - none, its 20 entries read from the committed held-out records
    * - predict, nominal and example corner
-     - 1.1
-     - 1.3
+     - 1.0
+     - 1.2
      - none
    * - options
-     - 185.7
-     - 185.7
+     - 197.1
+     - 197.0
      - 2, the first output point with each option set
    * - signoff
-     - 1,469.0
-     - 2,340.9
+     - 737.0
+     - 1,167.2
      - sign-off's own
 
-The steps come to 38.0 minutes on the two cores, within CI's 60 minutes. Sign-off is 64%
-of it, and its arcs check simulates our netlist at both corners in 1,460 s.
+The steps come to 28.6 minutes on the two cores, within CI's 60 minutes. Sign-off is 43%
+of it, and its arcs check simulates the arcs of dm=110 at both corners in 724 s.
 
 Figures from the CI run:
 
 - The proof matched all of its measures exactly, the largest difference 0.0000%.
 - The held-out worst on CI's fixed subset at the first corner (1.9661 V, 3.2407 V, 48.3 C)
   was 2.76% (dm=110 OUT to PAD), 2.54% (dm=110 enable), 3.14% (dm=110 disable), 0.29%,
-  0.29% and 2.64% (dm=111 OUT to PAD, enable and disable). The kit median was 8.27%, the
-  larger of 6.86% over 220 entries at our points and 8.27% over 324 at the kit's.
-- Table 1 on the fixed subset, 36 entries per mode: dm=110 cnd 0.62% (StdDev 0.90%), bb
-  1,518.65%, lin 2,022.73%; dm=111 cnd 0.35% (0.52%), bb 27.99%, lin 45.28%.
-- Sign-off, in the CI configuration: lock 2 of 2, liberty 14 of 14, arcs 70 of 70 in
-  1,460 s, faults 3 of 3 in 8 s, logic open on its ``tool:`` row after 796 s, and
+  0.29% and 2.64% (dm=111 OUT to PAD, enable and disable).
+- The kit median of the written library was 6.67%, the larger of 6.67% over 148 entries at
+  our points and 4.89% over 108 at the kit's. dm=111 stood out of it on its rows in
+  signoff/pending.
+- Sign-off, in the CI configuration: lock 2 of 2, liberty 14 of 14, arcs 36 of 36 in
+  724 s, faults 3 of 3 in 12 s, logic open on its ``tool:`` row after 255 s, and
   reference, spec, rebuilt and goals N/A.
+
+The run of 723a2d5, the same model with dm=111 still written, passed in about 2,300 s of
+wall time, 38.0 minutes by its steps (tests 269 s, extract 67, proof 286, check 3, predict
+1, options 186, sign-off 1,469 with arcs 70 of 70 in 1,460 s), with the same held-out
+worsts and a kit median of 8.27% over all three modes.
 
 The run of cedea7d, with model e01a72d1c592, passed in 2,698 s of wall time, 44.0 minutes
 by its steps (tests 482 s, extract 108, proof 363, check 6, predict 1, options 283, sign-off
@@ -105,9 +109,9 @@ CI cuts four parts to fit two cores, and leaves the rest to the release run.
      - the first output point with both sets
      - 80 output and 4 capacitance points per set, whose committed record the proof reads
    * - sign-off
-     - signoff/gpiov2.ci.toml, whose ``legal`` holds the CI modes, on the libraries of every
-       mode
-     - signoff/gpiov2.toml, whose ``legal`` holds every mode
+     - signoff/gpiov2.ci.toml, whose ``legal`` holds the written CI modes, on the libraries
+       of every written mode
+     - signoff/gpiov2.toml, whose ``legal`` holds every written mode
 
 Before the driven tables took nine loads, a clean clone of d99a98c passed the same way in
 2,339 s of wall time, 38.5 minutes by its steps (tests 331 s, extract 46, proof 238, check
@@ -186,6 +190,40 @@ The decks' set was read from the cache of the sample beside it. The largest diff
 0.0517% (enable fall delay, 1.98 V, 2.97 V, -40 C, 0.05 ns, 1 pF) against the bound of 0.1%.
 The run was not given ``--release``, since dm=011 did not enter the committed model, so the
 committed study record is unchanged.
+
+dm=011 at SLOW=0, sampled and not released
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With dm=011 at SLOW=0 added to the arc classes of the working tree's pad description, we ran
+``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1;dm=011,slow=0" --budget 69
+--workers 6`` on six cores from 07:18. The release's modes came from the committed model,
+so only dm=011 was simulated. Its mixed edges run one transient per edge kind, so each table
+entry costs two output transients. A replay of its cached rounds, with the sample's new
+per-round line, gave these worst errors at the intermediate points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - round
+     - intermediate points
+     - dm=011 worst
+     - dm=110 worst, same round
+   * - 1
+     - 19
+     - 7.43% (enable rise slew, 1.62 V, 2.97 V, 42.5 C)
+     - 7.48%
+   * - 2
+     - 26
+     - 3.93% (OUT to PAD rise slew, 1.62 V, 3.135 V, 1.25 C)
+     - 3.94%
+
+The driven rise of dm=011 is the strong pull-up of dm=110, and the mode takes the same
+lines as dm=110, round for round. By 10:40 the cache held 1,020 output and 78 disable
+transients of dm=011, counting the option study's and a first part of the held-out runs,
+and the third round was still running. A release would also need the held-out check at the
+16 release corners, about 210 more transients, and a CI run with the mode among its CI
+modes. That did not fit in the session, so dm=011 stays out of the description and in
+signoff/pending.
 
 The cost of a point
 ~~~~~~~~~~~~~~~~~~~

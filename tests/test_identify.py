@@ -150,6 +150,18 @@ def test_a_round_halves_the_axis_that_bends(axis, peak):
     assert all(first["rms_pct"][a] < 1e-9 for a in others)
 
 
+def test_every_measured_round_is_told_as_it_ends(capsys):
+    from upvt import sample
+    units = [make_unit()]
+    simulate = Simulator({"dm=110,slow=0": bumped("temp", 42.5, share_for(2.01))})
+    simulate.counts = {"simulated": 7}
+    identify.identify(units, BOX, RULES, 57, simulate, told=sample.round_line(simulate))
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(":")[1].strip() for line in lines] == [
+        "dm=110,slow=0 round 1", "dm=110,slow=0 round 2"]
+    assert "worst 2.01%" in lines[0] and "7 transients simulated so far" in lines[0]
+
+
 # STOPPING
 
 @pytest.mark.parametrize("error_pct, stopped, rounds", [(1.99, "share", 1), (2.01, None, 2)])

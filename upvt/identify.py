@@ -538,11 +538,11 @@ def check_budget(budget, box, rules):
     return least
 
 
-def identify(units, box, rules, budget, simulate):
+def identify(units, box, rules, budget, simulate, told=None):
     """Grid-size identification of every unit, round by round. simulate(requests) takes
     {unit name: {arc: {(pvt, transition, load)}}} and returns {unit name: {(arc,
-    quantity): {(pvt, transition, load): value}}}, or raises on a failed point. Returns the
-    distinct PVT points used."""
+    quantity): {(pvt, transition, load): value}}}, or raises on a failed point. told(unit,
+    record) hears of every measured round. Returns the distinct PVT points used."""
     check_budget(budget, box, rules)
     start = start_grid(box, rules)
     used = set(points_of(start))
@@ -596,6 +596,8 @@ def identify(units, box, rules, budget, simulate):
                       "rms_pct": rms, "worst_pct": 100.0 * abs(worst["error"]),
                       "worst_at": worst, "axis": None}
             unit.rounds.append(record)
+            if told is not None:
+                told(unit, record)
             if abs(worst["error"]) <= unit.share(rules):
                 unit.stopped = "share"
                 continue

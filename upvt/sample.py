@@ -426,7 +426,8 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
     units = units_of(description, modes)
     simulate = Simulator(description, modes, net, workers, run_root, cache, release)
     try:
-        used = identify.identify(units, description["box"], rules, budget, simulate)
+        used = identify.identify(units, description["box"], rules, budget, simulate,
+                                 told=round_line(simulate))
     except identify.IdentifyError as error:
         raise SampleError(str(error))
 
@@ -463,6 +464,18 @@ def sample(pad, modes_text, budget, workers=None, build="build", resimulate=Fals
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(out, indent=1))
     return path, out, units
+
+
+def round_line(simulate):
+    """Prints each measured round as it ends, since a sample runs for hours."""
+    def told(unit, record):
+        at = record["worst_at"]
+        counts = simulate.counts
+        print(f"upvt sample: {unit.name} round {record['round']}: {record['points']} "
+              f"intermediate points, worst {record['worst_pct']:.2f}% "
+              f"({at.get('arc')} {at.get('quantity')} at {at.get('pvt')}); "
+              f"{counts['simulated']} transients simulated so far", flush=True)
+    return told
 
 
 def subgrid_record(unit):
