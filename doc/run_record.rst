@@ -196,10 +196,12 @@ dm=011 at SLOW=0, sampled and not released
 
 With dm=011 at SLOW=0 added to the arc classes of the working tree's pad description, we ran
 ``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1;dm=011,slow=0" --budget 69
---workers 6`` on six cores from 07:18. The release's modes came from the committed model,
-so only dm=011 was simulated. Its mixed edges run one transient per edge kind, so each table
-entry costs two output transients. A replay of its cached rounds, with the sample's new
-per-round line, gave these worst errors at the intermediate points.
+--workers 6`` on six cores from 07:18 to 11:14, 14,107 s of wall time and 79,497 CPU s
+beside other runs. The release's modes came from the committed model, with the same rounds
+and grids as the release. Of the 1,206 transients simulated, 8 were output transients of
+dm=110 and the rest dm=011's. The mixed edges of dm=011 run one transient per edge kind,
+so each of its table entries costs two output transients. The sample gave these worst
+errors at the intermediate points.
 
 .. list-table::
    :header-rows: 1
@@ -216,14 +218,19 @@ per-round line, gave these worst errors at the intermediate points.
      - 26
      - 3.93% (OUT to PAD rise slew, 1.62 V, 3.135 V, 1.25 C)
      - 3.94%
+   * - 3
+     - 40
+     - 3.58% (OUT to PAD rise slew, 1.62 V, 3.2175 V, 1.25 C)
+     - 3.60%
 
-The driven rise of dm=011 is the strong pull-up of dm=110, and the mode takes the same
-lines as dm=110, round for round. By 10:40 the cache held 1,020 output and 78 disable
-transients of dm=011, counting the option study's and a first part of the held-out runs,
-and the third round was still running. A release would also need the held-out check at the
-16 release corners, about 210 more transients, and a CI run with the mode among its CI
-modes. That did not fit in the session, so dm=011 stays out of the description and in
-signoff/pending.
+The driven rise of dm=011 is the strong pull-up of dm=110, and the mode took the same
+lines as dm=110, round for round. It ended on dm=110's grid, 5 x 3 lines at 1.62 V and
+2 x 2 at 1.98 V, 59 PVT points, stopped by the budget with 36 more points needed. Its
+sub-grid keeps 7 of the 9 loads off the anchors (3.5 and 22.5 pF out), and it used 1,198
+transients against dm=110's 710. A release would also need the held-out check at the 16
+release corners, about 210 more transients, and a CI run with the mode among its CI modes.
+That did not fit in the session, and the sample's cache does not outlive the machine, so
+dm=011 stays out of the description and in signoff/pending.
 
 The cost of a point
 ~~~~~~~~~~~~~~~~~~~
