@@ -2,9 +2,6 @@ import argparse
 import datetime
 import json
 import math
-import os
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -185,20 +182,9 @@ def insert(text, found, lines, after=True):
 
 
 def run_deck(text, folder):
-    """An extended deck, started as ngspice.start_chunk starts a rendered one."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    command = ["ngspice", "-b", "deck.sp"]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", "-eL"] + command
-    with open(folder / "ngspice.out", "w") as out:
-        done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, OMP_NUM_THREADS="1",
-                                       HOME=str(folder.resolve())))
-    return (folder / "ngspice.out").read_text(errors="replace"), done.returncode
+    """An extended deck, run to its end as the product runs a rendered one."""
+    code = ngspice.start_deck(text, folder).wait()
+    return (Path(folder) / "ngspice.out").read_text(errors="replace"), code
 
 
 # PROBE B

@@ -244,18 +244,19 @@ def test_a_mode_left_out_stands_only_with_both_medians(row, ok):
     assert check.mode_excused(PAD, "dm=011,slow=0", medians, rows)[0] is ok
 
 
-@pytest.mark.parametrize("arc, mode", [
-    ("OUT->PAD combinational !DM[2] & !OE_N & !SLOW & DM[0] & DM[1]", "dm=011,slow=0"),
-    ("OE_N->PAD three_state_enable DM[0] & DM[1] & DM[2] & SLOW", "dm=111,slow=1")])
-def test_the_mode_of_a_compared_arc(arc, mode):
-    assert check.mode_of_arc(arc) == mode
+@pytest.mark.parametrize("when, mode", [
+    ("!DM[2] & !OE_N & !SLOW & DM[0] & DM[1]", "dm=011,slow=0"),
+    ("DM[0] & DM[1] & DM[2] & SLOW", "dm=111,slow=1")])
+def test_the_mode_of_a_compared_arc(when, mode):
+    from upvt import liberty
+    assert check.mode_of_when(liberty.literals(when), "arc") == mode
 
 
-@pytest.mark.parametrize("arc", ["OUT->PAD combinational !OE_N & DM[1] & DM[0] & !SLOW",
-                                 "OUT->PAD combinational"])
-def test_an_arc_without_a_whole_mode_fails(arc):
+@pytest.mark.parametrize("when", ["!OE_N & DM[1] & DM[0] & !SLOW", "OE_N"])
+def test_an_arc_without_a_whole_mode_fails(when):
+    from upvt import liberty
     with pytest.raises(check.CheckError, match="no whole DM code"):
-        check.mode_of_arc(arc)
+        check.mode_of_when(liberty.literals(when), "arc")
 
 
 def test_a_kit_table_without_a_point_inside_our_index_fails(tmp_path):

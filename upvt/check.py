@@ -87,12 +87,13 @@ def kit_comparison(description, ours_text, kit_path, bound):
                 continue
             k1, k2, kv = kit_tables[quantity]
             arc = f"{related}->{pin} {timing_type} {' & '.join(sorted(when))}"
+            mode = mode_of_when(when, arc)
             # A table without a load index holds PAD, so it meets the kit at no external load.
             for i, transition in enumerate(index_1):
                 for j, load in enumerate(index_2 or [0.0]):
                     ours_value = float(values[i, j] if index_2 else values[i])
                     reference = interpolate(k1, k2, kv, transition, load + shift)
-                    entries.append({"arc": arc, "quantity": quantity,
+                    entries.append({"arc": arc, "mode": mode, "quantity": quantity,
                                     "transition": transition, "load": load,
                                     "ours": ours_value, "kit": reference,
                                     "error": ours_value / reference - 1.0})
@@ -106,7 +107,7 @@ def kit_comparison(description, ours_text, kit_path, bound):
                     reference = float(kv[i, j]) if index_2 else \
                         interpolate(k1, k2, kv, transition, shift)
                     ours_value = interpolate(index_1, index_2, values, transition, load)
-                    reverse.append({"arc": arc, "quantity": quantity,
+                    reverse.append({"arc": arc, "mode": mode, "quantity": quantity,
                                     "transition": transition, "load": load,
                                     "ours": ours_value, "kit": reference,
                                     "error": ours_value / reference - 1.0})
@@ -114,8 +115,8 @@ def kit_comparison(description, ours_text, kit_path, bound):
         raise CheckError("no point of the kit's index lies inside the written tables' index")
     by_mode = mode_medians(entries, reverse, bound)
     left_out = sorted(m for m, medians in by_mode.items() if medians["verdict"] == "miss")
-    written = [e for e in entries if mode_of_arc(e["arc"]) not in left_out]
-    written_reverse = [e for e in reverse if mode_of_arc(e["arc"]) not in left_out]
+    written = [e for e in entries if e["mode"] not in left_out]
+    written_reverse = [e for e in reverse if e["mode"] not in left_out]
     # With every mode past the bound nothing is written, so the gate takes them all and
     # misses.
     if not written or not written_reverse:
@@ -145,12 +146,10 @@ def kit_comparison(description, ours_text, kit_path, bound):
             "written_kit_points": len(written_reverse)}
 
 
-def mode_of_arc(arc):
+def mode_of_when(when, arc):
     """The mode name of a compared arc from the DM and SLOW literals of its `when`."""
-    _, _, when = arc.partition(" ")
-    _, _, when = when.partition(" ")
     levels = {}
-    for literal in filter(None, (t.strip() for t in when.split("&"))):
+    for literal in when:
         name = literal.lstrip("!")
         if name in ("DM[2]", "DM[1]", "DM[0]", "SLOW"):
             levels[name] = "0" if literal.startswith("!") else "1"
@@ -165,7 +164,7 @@ def mode_medians(entries, reverse, bound):
     groups = {}
     for name, group in (("at_ours_pct", entries), ("at_kit_pct", reverse)):
         for e in group:
-            groups.setdefault(mode_of_arc(e["arc"]), {}).setdefault(name, []).append(
+            groups.setdefault(e["mode"], {}).setdefault(name, []).append(
                 abs(e["error"]))
     found = {}
     for mode, errors in sorted(groups.items()):

@@ -238,11 +238,16 @@ def parse_output(text, count, deck, returncode=0, points=None):
 # RUNS
 
 def start_chunk(deck, description, points, netlist, folder, options=None):
+    text = decks.render(deck, description, points, netlist, options=options)
+    return start_deck(text, folder)
+
+
+def start_deck(text, folder):
+    """ngspice on a deck's text in a fresh run folder, one thread, its output beside it."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    text = decks.render(deck, description, points, netlist, options=options)
     (folder / "deck.sp").write_text(text)
     command = ["ngspice", "-b", "deck.sp"]
     if shutil.which("stdbuf"):
