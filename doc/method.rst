@@ -541,9 +541,10 @@ CI modes
 
 CI proves and checks the modes that the pad description lists as ``ci_modes``, and signs
 off those of them that the library writes. The release run covers every mode. For gpiov2
-the CI modes are dm=110 and dm=111 at SLOW=0, and the library writes dm=110 alone, since
-dm=111 misses the kit median at both SLOW levels. The proof and the check take the CI modes
-with ``--modes ci``.
+the CI modes are dm=110, dm=111 and dm=011 at SLOW=0, and the library writes dm=110 and
+dm=011, since dm=111 misses the kit median at both SLOW levels. dm=011 is in the list because
+it alone renders decks/output_pulled.sp. The proof and the check take the CI modes with
+``--modes ci``.
 
 The list must name described modes, and between them they must run every kind of
 transient that the described modes run, in every arc class. A kind is the deck template,
@@ -563,10 +564,10 @@ the library and the planted faults, and differ only in ``legal``.
      - legal
    * - signoff/gpiov2.toml
      - the release
-     - ``DM[2] & DM[1] & !DM[0] & !SLOW``, every written mode
+     - ``DM[1] & !SLOW & ((DM[2] & !DM[0]) | (!DM[2] & DM[0]))``, every written mode
    * - signoff/gpiov2.ci.toml
      - CI
-     - ``DM[2] & DM[1] & !DM[0] & !SLOW``, the written CI modes
+     - the same, since every written mode is a CI mode
 
 Both read the libraries that ``predict`` writes, with every written mode in them. The tests
 hold each ``legal`` to exactly its set of modes, so the two configurations differ again

@@ -136,6 +136,131 @@ the same 82 items that took 1,110 s here.
 Release runs
 ------------
 
+The release of dm=011 at SLOW=0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs added dm=011 at SLOW=0 to the committed model, value digest 4ce7b5320d49, on one
+8-CPU machine. The pad description names dm=011 in every arc class and among its CI modes.
+The other modes came from model 2b8b418360ec, unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - transients
+     - result
+   * - ``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1;dm=011,slow=0" --budget 69
+       --workers 6``, first run
+     - 1,206 simulated in 14,107 s of wall time and 79,497 CPU s beside other runs, 8 of
+       them output transients of dm=110 and the rest dm=011's
+     - the rounds below
+   * - the same command, again
+     - none simulated, 2,294 read from the cache, 1,868 entries taken from model
+       2b8b418360ec, in 4 s
+     - 69 PVT points, 2,160 transients in all
+   * - ``upvt fit --release``
+     - none
+     - models/sky130_fd_io__top_gpiov2.tt.cnd.json, value digest 4ce7b5320d49
+   * - ``upvt options --points all --decks output_pulled --release --workers 2``
+     - none simulated, both option sets read from the cache of the run below, which took
+       3,441 CPU s
+     - the 32 study points of decks/output_pulled.sp, largest difference 0.0517% (enable
+       fall delay, 1.98 V, 2.97 V, -40 C, 0.05 ns, 1 pF) against the bound of 0.1%, joined
+       to the committed study record
+   * - ``upvt check --holdout 16 --release --families --workers 6``
+     - 790 simulated (742 output and 48 disable transients of dm=011) in 9,697 s of wall
+       time and 57,109 CPU s beside a sample on two cores, 922 read from the cache and 1,296
+       entries from the held-out records
+     - every table passes, kit median 7.00%, the larger of 7.00% over 296 entries at our
+       index points and 6.80% over 216 at the kit's
+   * - ``upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out doc/samples/``
+     - none
+     - the sample library with dm=110 and dm=011 at SLOW=0, read by OpenSTA and Yosys
+       without a message
+
+The mixed edges of dm=011 run one transient per edge kind, so each of its table entries
+costs two output transients. The sample gave these worst errors at the intermediate points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - round
+     - intermediate points
+     - dm=011 worst
+     - dm=110 worst, same round
+   * - 1
+     - 19
+     - 7.43% (enable rise slew, 1.62 V, 2.97 V, 42.5 C)
+     - 7.48%
+   * - 2
+     - 26
+     - 3.93% (OUT to PAD rise slew, 1.62 V, 3.135 V, 1.25 C)
+     - 3.94%
+   * - 3
+     - 40
+     - 3.58% (OUT to PAD rise slew, 1.62 V, 3.2175 V, 1.25 C)
+     - 3.60%
+
+The driven rise of dm=011 is the strong pull-up of dm=110, and the mode took the same
+lines as dm=110, round for round. It ended on dm=110's grid, 5 x 3 lines at 1.62 V and
+2 x 2 at 1.98 V, 59 PVT points, stopped by the budget with 36 more points needed. Its
+sub-grid keeps 7 of the 9 loads off the anchors (3.5 and 22.5 pF out). It used 1,198
+transients, against 1,900 on the first release's fixed grid and 27,702 on the full grid,
+where dm=110 used 710 against 1,000 and 14,580.
+
+The held-out check of dm=011 at the 16 release corners gave these worst errors, each
+against the bound of 5% or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc class
+     - entries
+     - worst error
+     - where
+   * - OUT to PAD
+     - 1,664
+     - 3.09%
+     - rise delay, 0.775 ns, 2.25 pF, 1.9686 V, 2.9901 V, 55.7 C
+   * - OE_N to PAD enable
+     - 1,664
+     - 2.65%
+     - rise delay, 0.775 ns, 2.25 pF, 1.9686 V, 2.9901 V, 55.7 C
+   * - OE_N to PAD disable
+     - 96
+     - 3.14%
+     - disable from high, 0.775 ns, 1.9661 V, 3.2407 V, 48.3 C
+
+The disable from high is dm=110's, since both modes disable the same strong pull-up, and its
+worst is dm=110's to the digit.
+
+.. list-table:: Kit median per mode at the nominal corner, model 4ce7b5320d49
+   :header-rows: 1
+
+   * - mode
+     - at our index points
+     - at the kit's points
+     - verdict
+   * - dm=110, SLOW=0
+     - 6.67%
+     - 4.89%
+     - written
+   * - dm=011, SLOW=0
+     - 7.20%
+     - 7.27%
+     - written
+   * - dm=111, SLOW=0
+     - 10.39%
+     - 9.72%
+     - left out
+   * - dm=111, SLOW=1
+     - 10.35%
+     - 9.71%
+     - left out
+
+Table 1 gives cnd an AvgErr of 0.26% (StdDev 0.44%, N 3,424) on dm=011. bb and lin give
+610.55% and 471.99%, since they pool the modes at the eight box corners.
+
 The kit median per mode
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -188,49 +313,8 @@ all --decks output_pulled --workers 2`` ran the 32 study points of that deck (16
 PAD and 16 of the enables, on the same transients) under sign-off's options in 3,441 CPU s.
 The decks' set was read from the cache of the sample beside it. The largest difference was
 0.0517% (enable fall delay, 1.98 V, 2.97 V, -40 C, 0.05 ns, 1 pF) against the bound of 0.1%.
-The run was not given ``--release``, since dm=011 did not enter the committed model, so the
-committed study record is unchanged.
-
-dm=011 at SLOW=0, sampled and not released
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With dm=011 at SLOW=0 added to the arc classes of the working tree's pad description, we ran
-``upvt sample --modes "dm=110,slow=0;dm=111,slow=0,slow=1;dm=011,slow=0" --budget 69
---workers 6`` on six cores from 07:18 to 11:14, 14,107 s of wall time and 79,497 CPU s
-beside other runs. The release's modes came from the committed model, with the same rounds
-and grids as the release. Of the 1,206 transients simulated, 8 were output transients of
-dm=110 and the rest dm=011's. The mixed edges of dm=011 run one transient per edge kind,
-so each of its table entries costs two output transients. The sample gave these worst
-errors at the intermediate points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - round
-     - intermediate points
-     - dm=011 worst
-     - dm=110 worst, same round
-   * - 1
-     - 19
-     - 7.43% (enable rise slew, 1.62 V, 2.97 V, 42.5 C)
-     - 7.48%
-   * - 2
-     - 26
-     - 3.93% (OUT to PAD rise slew, 1.62 V, 3.135 V, 1.25 C)
-     - 3.94%
-   * - 3
-     - 40
-     - 3.58% (OUT to PAD rise slew, 1.62 V, 3.2175 V, 1.25 C)
-     - 3.60%
-
-The driven rise of dm=011 is the strong pull-up of dm=110, and the mode took the same
-lines as dm=110, round for round. It ended on dm=110's grid, 5 x 3 lines at 1.62 V and
-2 x 2 at 1.98 V, 59 PVT points, stopped by the budget with 36 more points needed. Its
-sub-grid keeps 7 of the 9 loads off the anchors (3.5 and 22.5 pF out), and it used 1,198
-transients against dm=110's 710. A release would also need the held-out check at the 16
-release corners, about 210 more transients, and a CI run with the mode among its CI modes.
-That did not fit in the session, and the sample's cache does not outlive the machine, so
-dm=011 stays out of the description and in signoff/pending.
+That run was not given ``--release``. The release of dm=011 above reran it with
+``--release`` from the cache, which joined it to the committed study record.
 
 The cost of a point
 ~~~~~~~~~~~~~~~~~~~

@@ -7,7 +7,7 @@ import pytest
 from upvt import check, configs, decide, extract, model as model_mod, pads, paths, proof
 
 PAD = "sky130_fd_io__top_gpiov2"
-HELD = ["dm=110,slow=0", "dm=111,slow=0", "dm=111,slow=1"]
+HELD = ["dm=011,slow=0", "dm=110,slow=0", "dm=111,slow=0", "dm=111,slow=1"]
 
 
 def committed_modes():
@@ -34,14 +34,16 @@ def test_slow_sets_a_driven_mode_apart_and_not_a_pulled_one():
 
 # THE PAD'S CI MODES
 
-def test_the_pad_description_runs_dm_110_and_dm_111_in_ci():
+def test_the_pad_description_runs_one_mode_of_each_kind_of_transient_in_ci():
     assert pads.ci_modes(pads.load(PAD), committed_modes()) == ["dm=110,slow=0",
-                                                                 "dm=111,slow=0"]
+                                                                 "dm=111,slow=0",
+                                                                 "dm=011,slow=0"]
 
 
 def test_ci_modes_cover_the_modes_held_and_not_every_described_mode():
     description = pads.load(PAD)
-    assert pads.ci_modes(description, HELD) == ["dm=110,slow=0", "dm=111,slow=0"]
+    assert pads.ci_modes(description, HELD) == ["dm=110,slow=0", "dm=111,slow=0",
+                                                "dm=011,slow=0"]
     with pytest.raises(pads.PadError, match=re.escape("dm=110,slow=1")):
         pads.ci_modes(description)
 
@@ -60,8 +62,9 @@ def test_a_missing_or_garbled_ci_list_fails(ci_modes, message):
 
 
 @pytest.mark.parametrize("ci_modes, left", [
-    (["dm=110,slow=0"], "dm=111,slow=0"),
-    (["dm=111,slow=1"], "dm=110,slow=0"),
+    (["dm=110,slow=0", "dm=011,slow=0"], "dm=111,slow=0"),
+    (["dm=111,slow=1", "dm=011,slow=0"], "dm=110,slow=0"),
+    (["dm=110,slow=0", "dm=111,slow=0"], "dm=011,slow=0"),
 ])
 def test_a_ci_list_that_leaves_out_a_kind_of_transient_fails(ci_modes, left):
     with pytest.raises(pads.PadError, match=re.escape(left)):
@@ -69,18 +72,17 @@ def test_a_ci_list_that_leaves_out_a_kind_of_transient_fails(ci_modes, left):
 
 
 def test_one_pulled_mode_stands_for_both_slow_levels():
-    assert pads.ci_modes(described(["dm=111,slow=1", "dm=110,slow=0"]), HELD) == \
-        ["dm=111,slow=1", "dm=110,slow=0"]
+    assert pads.ci_modes(described(["dm=111,slow=1", "dm=110,slow=0", "dm=011,slow=0"]),
+                         HELD) == ["dm=111,slow=1", "dm=110,slow=0", "dm=011,slow=0"]
 
 
 def test_a_driven_slow_1_mode_needs_its_own_ci_mode():
-    description = described(["dm=110,slow=0", "dm=111,slow=0"])
-    for arc_class in description["arc_class"]:
-        arc_class["modes"].append("dm=110,slow=1")
+    description = described(["dm=110,slow=0", "dm=111,slow=0", "dm=011,slow=0"])
+    assert all("dm=110,slow=1" in c["modes"] for c in description["arc_class"])
     with pytest.raises(pads.PadError, match=re.escape("dm=110,slow=1")):
         pads.ci_modes(description)
     description["ci_modes"].append("dm=110,slow=1")
-    assert len(pads.ci_modes(description)) == 3
+    assert len(pads.ci_modes(description)) == 4
 
 
 # PROOF AND CHECK OVER THE CI MODES

@@ -419,7 +419,8 @@ STUB = CASES / "stub_gpiov2.sp"
 
 def test_the_operating_point_check_passes_a_netlist_with_a_dc_solution(tmp_path):
     modes, failures = extract.operating_points(pads.load(PAD), STUB, tmp_path / "runs")
-    assert modes == ["dm=110,slow=0", "dm=110,slow=1", "dm=111,slow=0", "dm=111,slow=1"]
+    assert modes == ["dm=011,slow=0", "dm=110,slow=0", "dm=110,slow=1", "dm=111,slow=0",
+                     "dm=111,slow=1"]
     assert failures == []
 
 
@@ -428,7 +429,7 @@ def test_the_operating_point_check_fails_a_node_held_only_by_capacitors(tmp_path
     floating.write_text(STUB.read_text().replace(
         ".ENDS", "Cfloat_top VDDIO float 1p\nCfloat_bottom float 0 1p\n.ENDS", 1))
     modes, failures = extract.operating_points(pads.load(PAD), floating, tmp_path / "runs")
-    assert len(failures) == len(modes) == 4
+    assert len(failures) == len(modes) == 5
     assert all("operating point needed a fallback" in f for f in failures)
 
 

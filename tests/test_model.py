@@ -330,9 +330,9 @@ def test_pooled_families_read_every_mode_through_its_own_index(fitted, name):
     modes = sorted({m for a, m, _ in cnd if a == "out_pad"})
     own = {m: np.asarray(cnd[("out_pad", m, "cell_rise")]["values"]) for m in modes}
     # dm=110 at SLOW=0 holds the middle temperature line, which the other grids lack, and
-    # both driven modes hold the whole driven load index.
+    # the driven modes hold the whole driven load index.
     own["dm=110,slow=0"] = own["dm=110,slow=0"][:, :, [0, 2]]
-    for mode in ("dm=110,slow=0", "dm=110,slow=1"):
+    for mode in ("dm=011,slow=0", "dm=110,slow=0", "dm=110,slow=1"):
         own[mode] = own[mode][..., columns]
     shared = np.asarray(strong["values"])[..., columns]
     assert shared.shape == own["dm=111,slow=0"].shape

@@ -268,7 +268,7 @@ def test_provenance_names_only_the_templates_its_modes_use(tmp_path):
     from upvt import model, netlist
     net, _ = netlist.prepare(PAD, tmp_path / "netlist")
     landed = model.provenance_fields(pads.load(PAD), net, version=False)["decks"]
-    assert sorted(landed) == ["disable", "inputcap", "output", "pincap"]
+    assert sorted(landed) == ["disable", "inputcap", "output", "output_pulled", "pincap"]
     every = model.provenance_fields(all_modes(), net, version=False)["decks"]
     assert sorted(every) == ["disable", "disable_one", "inputcap", "output",
                              "output_pulled", "pincap"]

@@ -79,7 +79,7 @@ def test_enable_and_disable_arcs_are_written_per_mode(build):
         assert set(disable) == {"cell_rise", "cell_fall"}
         index_1, index_2, values = disable["cell_rise"]
         assert index_1 == [0.05, 1.5] and index_2 == [] and values.shape == (2,)
-    assert text.count("rise_transition (scalar)") == 4
+    assert text.count("rise_transition (scalar)") == 5
     weak = arcs[("PAD", "OUT", "combinational",
                  liberty.literals("!OE_N & DM[2] & DM[1] & DM[0] & !SLOW"))]
     assert weak["cell_rise"][1] == [1.0, 50.0]

@@ -1,4 +1,5 @@
 import json
+import re
 import resource
 import sys
 from pathlib import Path
@@ -151,7 +152,8 @@ def write_summary(description, record, runs, templates=None):
     if templates is not None:
         earlier = check_summary(description, templates)
         command = f"upvt options --points all --decks {','.join(sorted(templates))} --release"
-        generators = earlier.get("commands", [earlier["generator"]]) + [command]
+        generators = earlier.get("commands") or re.findall(r"'([^']+)'", earlier["generator"])
+        generators = generators + [command]
         largest = max(largest, earlier["largest_pct"])
         verdict = "agrees" if own["verdict"] == earlier["verdict"] == "agrees" else "differs"
         runs += earlier["transients"]

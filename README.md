@@ -8,14 +8,16 @@ the kit's layout extracted with its capacitances and reduced exactly
 (doc/netlist_decision.rst).
 
 The committed model covers sky130_fd_io__top_gpiov2 at the tt model corner in drive modes
-dm=110 (driven both ways) at SLOW=0 and dm=111 (pulled both ways) at SLOW=0 and 1. SLOW acts
-only on the strong legs, so the dm=111 tables at SLOW=1 come from the SLOW=0 transients, and
-the held-out check measures them at SLOW=1. The written library holds dm=110 at SLOW=0. A
-mode whose own median against the kit's tables misses 10% is left out of it, and dm=111
-misses at both SLOW levels (10.39% and 10.35%), so it stands in signoff/pending. The library
-has the OUT to PAD arcs, the OE_N to PAD enable and disable arcs, the capacitance of PAD with
-the driver off and that of OUT, OE_N and the mode pins. The decks and arcs of the other output modes (dm=010, 011, 100 and 101,
-and dm=110 at SLOW=1) are built and run, but the committed model does not hold them yet.
+dm=110 (driven both ways) and dm=011 (driven high, pulled low) at SLOW=0, and dm=111 (pulled
+both ways) at SLOW=0 and 1. SLOW acts only on the strong legs, so the dm=111 tables at SLOW=1
+come from the SLOW=0 transients, and the held-out check measures them at SLOW=1. The written
+library holds dm=110 and dm=011 at SLOW=0. A mode whose own median against the kit's tables
+misses 10% is left out of it, and dm=111 misses at both SLOW levels, so it stands in
+signoff/pending with its medians. The library has the OUT to PAD arcs, the OE_N to PAD
+enable and disable arcs, the capacitance of PAD with the driver off and that of OUT, OE_N
+and the mode pins. The decks and arcs of the other output modes (dm=010, 100 and 101, dm=011
+at SLOW=1 and dm=110 at SLOW=1) are built and run, but the committed model does not hold
+them yet.
 What is not built yet is listed in signoff/pending.
 
 ## Set-up and use
@@ -30,27 +32,29 @@ python3 -m venv .venv && .venv/bin/pip install '.[test]' && .venv/bin/python -m 
 ```
 
 The committed model is rebuilt by `upvt extract`, `upvt sample --modes
-"dm=110,slow=0;dm=111,slow=0,slow=1" --budget 69` and `upvt fit --release`, and its
+"dm=110,slow=0;dm=111,slow=0,slow=1;dm=011,slow=0" --budget 69` and `upvt fit --release`, and its
 committed check summary and held-out records by `upvt check --holdout 16 --release`
 (`--entries release` takes whole tables at the first four corners only).
 `upvt options --points all --release` reruns the option study, which the proof requires on
-the netlist of record. `sample` identifies a PVT grid for each mode and capacitance deck,
+the netlist of record, and `upvt options --points all --decks output_pulled --release`
+studies dm=011's split output deck. `sample` identifies a PVT grid for each mode and capacitance deck,
 round by round, within the budget of distinct PVT points (doc/method.rst). The pad
 description asks for a VCCD coefficient grid and an index sub-grid, which cut the
 transients of a point (doc/grid_study.rst). It takes every
 entry that the committed model holds under the same table key and index, and simulates the
 rest (`--resimulate` runs them all). It runs `upvt extract` itself where the netlist of
-record is missing. The release sample used 69 PVT points and 962 transients, of which 523
-were not in the previous release's model (doc/grid_study.rst). `check` reads every held-out entry that
+record is missing. The release sample used 69 PVT points and 2,160 transients, 962 of them
+for dm=110, dm=111 and the capacitances and 1,198 for dm=011 (doc/run_record.rst). `check` reads every held-out entry that
 models/sky130_fd_io__top_gpiov2.tt.holdout.json holds for the same table key, corner,
-transition, load and netlist text, and simulates the others. The check at 16 corners is 720
-transients. On the extracted netlist an output transient takes about 75 CPU seconds on an
+transition, load and netlist text, and simulates the others. The release check at 16
+corners simulated 790 transients for dm=011 alone, whose entries cost two output transients
+each. On the extracted netlist an output transient takes about 75 CPU seconds on an
 idle machine (doc/run_record.rst).
 
 | step | command | writes |
 |---|---|---|
 | extract | `upvt extract --pad PAD` | build/netlist/PAD.match.sp, build/extracted/ (sign-off's), build/netlist/PAD.extracted.sp and its record |
-| sample | `upvt sample --pad PAD --modes "dm=110,slow=0;dm=111,slow=0,slow=1" --budget 69` | build/samples/PAD/points.json, build/cache/ |
+| sample | `upvt sample --pad PAD --modes "dm=110,slow=0;dm=111,slow=0,slow=1;dm=011,slow=0" --budget 69` | build/samples/PAD/points.json, build/cache/ |
 | fit | `upvt fit --pad PAD --model cnd\|bb\|lin [--release]` | build/model/PAD.tt.MODEL.json, with `--release` also models/ (cnd only) |
 | check | `upvt check --holdout 16 --report build/accuracy.md [--families]` | build/check/PAD.json, the report; with `--release` also the summary and held-out records in models/; `--families` prints AvgErr and StdDev of bb, lin and cnd per mode |
 | predict | `upvt predict --corner vccd=1.62,vddio=2.97,temp=-40 --out build/lib/` | build/lib/PAD__CORNER.lib |
@@ -97,8 +101,8 @@ on a fixed subset of each table with the kit median, reading the direct runs tha
 committed held-out records hold and simulating any entry they lack, `predict` at the nominal and example
 corners, one point of the option study and `signoff run signoff/gpiov2.ci.toml`. The proof,
 the check take the modes that the pad description lists as `ci_modes`,
-dm=110 and dm=111 at SLOW=0, which between them run every kind of transient of the
+dm=110, dm=111 and dm=011 at SLOW=0, which between them run every kind of transient of the
 modes that the committed model holds, and the sign-off takes those that the library
-writes, dm=110 at SLOW=0. It ends by printing signoff/pending through `upvt pending`, which fails when a row records a
+writes, dm=110 and dm=011 at SLOW=0. It ends by printing signoff/pending through `upvt pending`, which fails when a row records a
 missed accuracy check. CI simulates by counts of points, not by time, and
 doc/run_record.rst gives its time per step.
