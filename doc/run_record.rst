@@ -10,13 +10,14 @@ the review rows cite them.
 CI
 --
 
-The run was ``.ci/run`` in a clean clone of commit f5bde94, started with an empty HOME and
-pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine, beside a sample on the other
-six cores. It passed in 1,734 s of wall time, 652 tests, and sign-off ended SIGNOFF OPEN on
-the logic check's ``tool:`` row. The committed model, 2b8b418360ec, holds the identified
-grids of dm=110 at SLOW=0 and dm=111 at SLOW=0 and 1 on the VCCD coefficient grid and the
-index sub-grid. CI proves and checks the CI modes, dm=110 and dm=111 at SLOW=0, and signs off
-the one that the library writes, dm=110 at SLOW=0.
+The run was ``.ci/run`` in a clean clone of commit 3379f4b, started with an empty HOME and
+pinned to two cores (``taskset -c 0,1``) on an 8-CPU machine, beside a proof and then a
+sample on the other six cores. It passed in 2,756 s of wall time, 655 tests, and sign-off
+ended SIGNOFF OPEN on the logic check's ``tool:`` row. The committed model, 4ce7b5320d49,
+holds the identified grids of dm=110 and dm=011 at SLOW=0 and dm=111 at SLOW=0 and 1 on the
+VCCD coefficient grid and the index sub-grid. CI proves and checks the CI modes, dm=110,
+dm=111 and dm=011 at SLOW=0, and signs off the two that the library writes, dm=110 and
+dm=011.
 
 .. list-table::
    :header-rows: 1
@@ -26,49 +27,58 @@ the one that the library writes, dm=110 at SLOW=0.
      - CPU s
      - transients
    * - tests
-     - 368.6
-     - 386.8
+     - 384.6
+     - 410.5
      - a few on the plain pad netlist and short runs on the stub netlists
    * - extract
-     - 70.0
-     - 116.1
+     - 99.1
+     - 173.1
      - Magic's extraction inside ``signoff extract``, and one operating point per mode
    * - proof
-     - 337.4
-     - 466.4
-     - 7, one grid entry of every table of the CI modes and of the capacitance decks
+     - 524.6
+     - 810.7
+     - 12, one grid entry of every table of the CI modes and of the capacitance decks
    * - check
-     - 4.0
-     - 4.1
-     - none, its 20 entries read from the committed held-out records
+     - 5.6
+     - 5.7
+     - none, its 30 entries read from the committed held-out records
    * - predict, nominal and example corner
      - 1.0
      - 1.2
      - none
    * - options
-     - 197.1
-     - 197.0
+     - 248.4
+     - 472.9
      - 2, the first output point with each option set
    * - signoff
-     - 737.0
-     - 1,167.2
+     - 1,455.1
+     - 2,735.6
      - sign-off's own
 
-The steps come to 28.6 minutes on the two cores, within CI's 60 minutes. Sign-off is 43%
-of it, and its arcs check simulates the arcs of dm=110 at both corners in 724 s.
+The steps come to 45.3 minutes on the two cores, within CI's 60 minutes. Sign-off is 54%
+of it. Its arcs check simulates the arcs of the two written modes at both corners, 72 items
+in 1,444 s, where dm=110 alone took 36 items in 724 s in the run of f5bde94. Each written
+driven mode adds about 12 minutes to CI, so a further CI mode of that cost would bring CI
+close to its 60 minutes.
 
 Figures from the CI run:
 
-- The proof matched all of its measures exactly, the largest difference 0.0000%.
+- The proof matched all of its measures exactly, the largest difference 0.0000%, and its
+  entries rebuilt from the anchors lay within 0.143% of the fresh runs.
 - The held-out worst on CI's fixed subset at the first corner (1.9661 V, 3.2407 V, 48.3 C)
-  was 2.76% (dm=110 OUT to PAD), 2.54% (dm=110 enable), 3.14% (dm=110 disable), 0.29%,
-  0.29% and 2.64% (dm=111 OUT to PAD, enable and disable).
-- The kit median of the written library was 6.67%, the larger of 6.67% over 148 entries at
-  our points and 4.89% over 108 at the kit's. dm=111 stood out of it on its rows in
+  was 2.76% (dm=110 OUT to PAD), 2.54% (dm=110 enable), 3.14% (dm=110 disable), 2.91%,
+  2.56% and 3.14% (dm=011 OUT to PAD, enable and disable), and 0.29%, 0.29% and 2.64%
+  (dm=111 OUT to PAD, enable and disable).
+- The kit median of the written library was 7.00%, the larger of 7.00% over 296 entries at
+  our points and 6.80% over 216 at the kit's. dm=111 stood out of it on its rows in
   signoff/pending.
-- Sign-off, in the CI configuration: lock 2 of 2, liberty 14 of 14, arcs 36 of 36 in
-  724 s, faults 3 of 3 in 12 s, logic open on its ``tool:`` row after 255 s, and
+- Sign-off, in the CI configuration: lock 2 of 2, liberty 14 of 14, arcs 72 of 72 in
+  1,444 s, faults 3 of 3 in 10 s, logic open on its ``tool:`` row after 458 s, and
   reference, spec, rebuilt and goals N/A.
+
+The run of f5bde94, with model 2b8b418360ec and dm=110 alone written, passed in 1,734 s of
+wall time, 28.6 minutes by its steps (tests 369 s, extract 70, proof 337, check 4, predict
+1, options 197, sign-off 737 with arcs 36 of 36 in 724 s), with a kit median of 6.67%.
 
 The run of 723a2d5, the same model with dm=111 still written, passed in about 2,300 s of
 wall time, 38.0 minutes by its steps (tests 269 s, extract 67, proof 286, check 3, predict
@@ -177,6 +187,11 @@ The other modes came from model 2b8b418360ec, unchanged.
      - none
      - the sample library with dm=110 and dm=011 at SLOW=0, read by OpenSTA and Yosys
        without a message
+   * - ``upvt proof --workers 4``, two entries a table of every mode
+     - 21, in 567 s (1,576 CPU s) beside a sample and CI
+     - every measure equal to the committed value; the rebuilt entries within 0.143%
+       (dm=110 rise delay at 1.62 V, 2.97 V, 42.5 C, 1.5 ns and 22.5 pF) and 0.140%
+       (dm=011 enable rise slew at 1.5 ns and 3.5 pF) of the fresh run
 
 The mixed edges of dm=011 run one transient per edge kind, so each of its table entries
 costs two output transients. The sample gave these worst errors at the intermediate points.

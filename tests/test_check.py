@@ -236,7 +236,10 @@ def test_every_mode_past_the_kit_median_misses(tmp_path):
     (None, False),
     ("measured kit median 10.01% at our points and 9.80% at the kit's", True),
     ("measured kit median 10.01% at our points", False),
-    ("measured kit median 12.00% at our points and 9.80% at the kit's", False)])
+    ("measured kit median 12.00% at our points and 9.80% at the kit's", False),
+    ("measured kit median 10.51% at our points and 9.80% at the kit's", True),
+    ("measured kit median 10.52% at our points and 9.80% at the kit's", False),
+    ("measured kit median 10.01% at our points and 9.29% at the kit's", False)])
 def test_a_mode_left_out_stands_only_with_both_medians(row, ok):
     medians = {"at_ours_pct": 10.01, "at_kit_pct": 9.8, "median_pct": 10.01}
     key = check.mode_key(PAD, "dm=011,slow=0")
