@@ -21,7 +21,8 @@ codes E17 and E18 by the held-out runs of the release sample. Codes I1 to I5 are
 reviewer's findings on the plan for grid-size identification, from short computations on
 the grid values of model 5927a595ff1f. Codes G1 to G9 are the findings of the one reviewer
 who read the requirements and our plan for the VCCD coefficient grid and the index
-sub-grid and nothing else.
+sub-grid and nothing else. Code U1 was measured in OpenSTA on the nominal library and given
+with the issue that corrected the README.
 
 .. list-table::
    :header-rows: 1
@@ -829,3 +830,9 @@ sub-grid and nothing else.
      - ``python bench/levers.py`` runs the product's own code on model 5927a595ff1f, the
        fixed 2 x 5 x 5 grid, and on e01a72d1c592. doc/grid_study.rst gives both.
      - doc/grid_study.rst.
+   * - U1
+     - The README's OpenSTA advice claimed the case analysis picks PAD's slew, named dm=111
+       for paths without it, and left external loads below PAD's capacitance unstated.
+     - medium
+     - README and doc/method.rst state all three.
+     - README, doc/method.rst ("Load index").

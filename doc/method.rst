@@ -310,10 +310,13 @@ Load index
 
 Our PAD tables are indexed by the external capacitance, as sign-off simulates them. OpenSTA
 adds PAD's own capacitance to the load of PAD's driver, so a user who sets a port load in
-OpenSTA should give the external load less PAD's written capacitance. The kit's tables index
-the total load instead. Their first value is 1.127 pF, that is 0.01 pF plus the kit's PAD
-capacitance of 1.117 pF. The kit comparison therefore shifts the kit's index by the kit's
-PAD capacitance and compares at equal external load.
+OpenSTA should give the external load less PAD's written capacitance. No port load
+expresses an external load below PAD's capacitance, since OpenSTA refuses a negative one.
+With no port load OpenSTA reads the tables at PAD's capacitance, so it overstates delay and
+slew, most on the pulled edges. The kit's tables index the total load instead. Their first
+value is 1.127 pF, that is 0.01 pF plus the kit's PAD capacitance of 1.117 pF. The kit
+comparison therefore shifts the kit's index by the kit's PAD capacitance and compares at
+equal external load.
 
 Grid-size identification
 ------------------------

@@ -70,12 +70,16 @@ otherwise. Both refuse a model whose provenance key differs from the checkout's.
 Every arc carries a `when` on DM and SLOW. A timing tool takes the worst arc whose
 condition can hold, so set the pad's mode in STA, for example
 `set_case_analysis 1 [get_pins pad/DM[2]]`, on DM[2:0] and SLOW, or a path through PAD
-takes the pulled edges of dm=111.
+takes the pulled fall of dm=011. The case analysis selects the mode's delays only. OpenSTA
+still reports PAD's slew as the largest over the arcs of every written mode, in its reports,
+its max_transition checks and the arcs that PAD drives.
 
 PAD tables are indexed by the external capacitance on PAD, which is what sign-off's decks
 simulate. OpenSTA adds PAD's own capacitance (about 2.0 pF with the driver off, written in
 the library) to the load of its driver, so a port load given to OpenSTA should be the
-external load less that capacitance. doc/method.rst has the details.
+external load less that capacitance. No port load expresses an external load below PAD's
+capacitance. With no port load OpenSTA reads the tables at that capacitance, so it
+overstates delay and slew, most on the pulled edges. doc/method.rst has the details.
 
 ## Tools the project needs
 
